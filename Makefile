@@ -1,5 +1,8 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# Command benches call python3, so the environment's interpreter comes first for signoff too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
@@ -7,9 +10,18 @@ CONFIG := signoff/daufrac.toml
 BENCH ?= vco_tune
 CORNER ?= tt
 
-.PHONY: all netlists bench loop loop-full plots pytest signoff test clean
+.PHONY: all venv netlists bench loop loop-full tune-check model-cases plots pytest signoff test clean
 
 all: netlists
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -22,27 +34,40 @@ build/xschem:
 	mkdir -p $@ $(HOME)/.xschem
 
 # BENCHES
-bench: netlists
+bench: netlists venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-loop: netlists
+loop: netlists venv
 	signoff sim $(CONFIG) loop --corner tt --out build/sim/loop-tt
 	$(PYTHON) -m daufrac.plot lock build/sim/loop-tt/spec/loop/tt doc/plots/lock_tt.png
 
 # The whole loop on transistors from preset to lock, timed. Too long for CI.
-loop-full: netlists
+loop-full: netlists venv
 	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/sim/loop_full-$(CORNER)
 
-plots: netlists
+# The tuning runs' frequency reading against 200 steps a cycle, once.
+tune-check: netlists venv
+	signoff sim $(CONFIG) tune_check --corner $(CORNER) --out build/sim/tune_check-$(CORNER)
+
+# The model's parameter sets of each corner, for the controller's testbench.
+model-cases: netlists venv
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/sim/model-$$corner || exit 1; \
+	  cp build/sim/model-$$corner/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; \
+	done
+
+plots: netlists venv
 	signoff sim $(CONFIG) vco_tune --corner tt --out build/sim/vco_tune-tt
 	$(PYTHON) -m daufrac.plot tuning build/sim/vco_tune-tt/spec/vco_tune/tt doc/plots/tuning_tt.png
+	signoff sim $(CONFIG) vco_noise --corner tt --at coil_q=10 --out build/sim/vco_noise-tt
+	$(PYTHON) -m daufrac.plot phase_noise build/sim/vco_noise-tt/spec/vco_noise/tt_coil_q_10.0 doc/plots/phase_noise_tt.png
 	$(MAKE) loop
 
 # TESTS
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists venv
 	signoff run $(CONFIG)
 
 test: netlists pytest signoff

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -5,7 +6,39 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import loopbench, measure, ngspice
+from daufrac import loopbench, measure, ngspice, oscillator
+from model import loop
+from model.parameters import Parameters
+
+COMPARED_CYCLES = 80
+STEP_AT = 3.0e-6
+
+
+def loop_parameters(setting, tuned, searched, load, code, vlock):
+    """The model's parameter set for the loop's response, measured at the corner. Standby and noise are
+    left out: the response does not use them."""
+    vdd = setting["vdd"]
+    currents = loopbench.pump_currents(setting, "pump_mid", oscillator.presets(vdd)[2])
+    source, sink = loopbench.pump_currents(setting, "pump_lock", vlock)[code]
+    dynamic = loopbench.pump_charge(setting, "pump_charge", code, vlock, load)
+    dividers = loopbench.divider_timing(setting, "dividers")
+    reset = loopbench.reset_pulse(setting, "pfd")
+    # the loop sees the pump's charge per pulse, not its static current
+    scale = dynamic["current"] / ((source + sink) / 2)
+    return Parameters.from_dict({
+        "generated_by": f"benches/loop.py at corner {setting['name']} (schematic)",
+        "corner": setting["name"], "vdd": vdd, "temperature": setting["temperature"],
+        "reference_hz": loopbench.F_REF, "divide": loopbench.DIVIDE, "presets_v": tuned["presets"],
+        "tank": [loopbench.tank_entry(setting, tuned, loopbench.unit_capacitance(searched))],
+        "varactor_bias": {"pole_hz": tuned["pole_hz"], "zero_hz": tuned["zero_hz"]},
+        "vctrl_load_f": load,
+        "pump": {"current_a": [(a + b) / 2 * scale for a, b in currents],
+                 "mismatch": dynamic["offset_charge"] / (dynamic["current"] * reset),
+                 "leakage_a": loopbench.pump_leakage(setting, "pump_idle", vlock, code)},
+        "pfd": {"reset_s": reset},
+        "filter": loopbench.filter_values(setting, "filter"),
+        "divider": {"delay_s": dividers["delay_s"], "release_s": dividers["release_s"]},
+    })
 
 
 def main():
@@ -13,18 +46,21 @@ def main():
     vdd = setting["vdd"]
 
     # BAND AND PUMP CODE, AS THE CONTROLLER SETS THEM
-    band, table, _ = loopbench.fit_oscillator(setting)
-    vlock, kvco = loopbench.lock_voltage(table)
-    code = loopbench.pump_code(kvco)
+    searched = loopbench.search(setting, "search")
+    band = searched["band"]
+    tuned = loopbench.tune(setting, "tune", band)
+    calibrated = loopbench.gain(tuned)
+    code, vlock = calibrated["icp"], loopbench.lock_voltage(tuned)
+    load = loopbench.vctrl_load(setting, "load", vlock)
     print(f"band = {band}")
     print(f"icp_code = {code}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.3f}")
+    print(f"kvco_chord_mhz_per_v = {calibrated['kvco_chord'] / 1e6:.3f}")
+    print(f"vctrl_load_pf = {load * 1e12:.4f}")
 
     # SETTLING RUN: OSCILLATOR AND DIVIDERS FITTED, THE REST ON TRANSISTORS
-    wave, close = loopbench.settling_run(setting, "settling", band, table, code)
-    lock = loopbench.lock_figures(wave, vdd, after=close)
-    end = wave["time"][-1]
-    _, vctrl_end = measure.window(wave["time"], wave["vctrl"], end - 1e-6, end)
+    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=3.8e-6, step_at=STEP_AT)
+    lock = loopbench.lock_figures(wave, vdd, after=timing["close"], until=timing["step_time"], hold=0.5e-6)
+    _, vctrl_end = measure.window(wave["time"], wave["vctrl"], timing["step_time"] - 0.3e-6, timing["step_time"])
     vctrl_lock = float(vctrl_end.mean())
     print(f"settling_locked = {int(lock['locked'])}")
     print(f"lock_time_us = {lock['lock_time'] * 1e6:.4f}")
@@ -32,8 +68,23 @@ def main():
     print(f"phase_error_ps = {lock['final_error'] * 1e12:.2f}")
     print(f"vctrl_lock_v = {vctrl_lock:.5f}")
 
+    # MODEL AGAINST THE SETTLING RUN, ON THE REFERENCE'S PHASE STEP
+    transistors = loopbench.step_record(wave, vdd, timing, COMPARED_CYCLES)
+    parameters = loop_parameters(setting, tuned, searched, load, code, vctrl_lock)
+    # both responses are taken from the error that each holds in lock
+    held = loop.static_error(parameters, band, code)
+    predicted = loop.phase_step(parameters, band, code, held - timing["step"], COMPARED_CYCLES) - held
+    print(f"model_static_error_ps = {held * 1e12:.2f}")
+    (setting["folder"] / "parameters.json").write_text(json.dumps(parameters.as_dict(), indent=1) + "\n")
+    print(f"step_first_error_ps = {transistors[0] * 1e12:.2f}")
+    print(f"model_error_pct = {loop.model_error(predicted, transistors):.3f}")
+    with open(setting["folder"] / "step.csv", "w") as table:
+        table.write("cycle,transistors_ps,model_ps\n")
+        for cycle, (a, b) in enumerate(zip(transistors, predicted)):
+            table.write(f"{cycle},{a * 1e12:.3f},{b * 1e12:.3f}\n")
+
     # TEN REFERENCE CYCLES ON TRANSISTORS ALONE, STARTED IN LOCK
-    wave, enable = loopbench.transistor_run(setting, "transistors", band, code, vctrl_lock)
+    wave, enable = loopbench.transistor_run(setting, "transistors", band, code, vctrl_lock, tuned["aac"])
     time = wave["time"]
     tank = wave["outp"] - wave["outn"]
     fb = measure.crossings(time, wave["fb"], vdd / 2, start=enable)
@@ -50,7 +101,7 @@ def main():
     right_count = len(counts) >= 9 and all(count == loopbench.DIVIDE for count in counts)
     _, idd = measure.window(time, wave["idd"], fb[0], fb[-1])
     power = -float(idd.mean()) * vdd
-    frequency = measure.frequency(time, tank, 0.0, start=fb[0], stop=fb[-1])
+    frequency = oscillator.unwarped(measure.frequency(time, tank, 0.0, start=fb[0], stop=fb[-1]), 2 * oscillator.STEP)
     print(f"transistor_cycles = {len(counts)}")
     print(f"transistor_count_min = {min(counts)}")
     print(f"transistor_count_max = {max(counts)}")

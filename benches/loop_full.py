@@ -10,18 +10,18 @@ from daufrac import loopbench, measure, ngspice
 def main():
     setting = ngspice.corner()
     vdd = setting["vdd"]
-    band, table, _ = loopbench.fit_oscillator(setting)
-    _, kvco = loopbench.lock_voltage(table)
-    code = loopbench.pump_code(kvco)
-    print(f"band = {band}")
+    searched = loopbench.search(setting, "search")
+    tuned = loopbench.tune(setting, "tune", searched["band"], dynamic=False)
+    code = loopbench.gain(tuned)["icp"]
+    print(f"band = {searched['band']}")
     print(f"icp_code = {code}")
 
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    wave, close = loopbench.full_run(setting, "full", band, code)
+    wave, close = loopbench.full_run(setting, "full", searched["band"], code, tuned["aac"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"full_run_cpu_minutes = {used / 60:.2f}")
 
-    lock = loopbench.lock_figures(wave, vdd, after=close)
+    lock = loopbench.lock_figures(wave, vdd, after=close, until=wave["time"][-1])
     end = wave["time"][-1]
     _, idd = measure.window(wave["time"], wave["idd"], end - 1e-6, end)
     print(f"lock_time_us = {lock['lock_time'] * 1e6:.4f}")

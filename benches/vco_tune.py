@@ -3,49 +3,71 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import loopbench, measure, ngspice
+from daufrac import measure, ngspice, oscillator
 
-CODES = range(64)
-GRAY = [code ^ (code >> 1) for code in CODES]  # one bank bit changes a step
+# Both codes of every carry, ordered so that bits 4 and 5 change as seldom as possible.
+HIGH_SWEEP = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 63, 32]
+TARGET = 3.0e9
 
 
 def main():
     setting = ngspice.corner()
-    low, high = loopbench.presets(setting["vdd"])[0], loopbench.presets(setting["vdd"])[-1]
+    vdd = setting["vdd"]
+    low, vmid, high = oscillator.presets(vdd)[0], oscillator.presets(vdd)[2], oscillator.presets(vdd)[-1]
 
-    # every band at both ends of vctrl, in Gray order, the high end swept back
-    points = [(code, low) for code in GRAY] + [(code, high) for code in reversed(GRAY)]
-    found = loopbench.oscillator_points(setting, "bands", points)
-    at = {(point["code"], point["vctrl"]): point for point in found}
-    lows = [at[code, low]["frequency"] for code in CODES]
-    highs = [at[code, high]["frequency"] for code in CODES]
+    # CARRIES AT THE HIGH END, THE VARACTOR'S SHARE AT THE LOW END, PUSHING AT VMID
+    sweep = [(code, high) for code in HIGH_SWEEP]
+    supplies = [vdd] * len(sweep)
+    sweep += [(32, vmid)] * 3 + [(32, low), (63, low)]
+    supplies += [vdd, vdd * 1.05, vdd * 0.95, vdd, vdd]
+    found = oscillator.points(setting, "tune", sweep, supplies)
+    highs = found[:len(HIGH_SWEEP)]
+    pushed = found[len(HIGH_SWEEP):len(HIGH_SWEEP) + 3]
+    lows = found[-2:]
 
-    f_min, f_max = measure.tuning_edges(lows, highs)
-    centres = [(a + b) / 2 for a, b in zip(lows, highs)]
+    # EVERY BAND FROM THE FITTED BANK
+    constant, weights, residual = oscillator.fit_bank(highs)
+    shares = [point["frequency"] ** -2 - oscillator.band_frequency(constant, weights, point["code"]) ** -2
+              for point in lows]
+    share = sum(shares) / len(shares)
+    spread = max(abs(oscillator.band_frequency(constant, weights, point["code"], share) - point["frequency"])
+                 for point in lows)
+    band_highs = [oscillator.band_frequency(constant, weights, code) for code in range(oscillator.CODES)]
+    band_lows = [oscillator.band_frequency(constant, weights, code, share) for code in range(oscillator.CODES)]
+    centres = [(a + b) / 2 for a, b in zip(band_lows, band_highs)]
     steps = [a - b for a, b in zip(centres[:-1], centres[1:])]
+
+    # EDGES MEASURED, OVERLAP FROM THE FIT
+    f_max = next(point["frequency"] for point in highs if point["code"] == 0)
+    f_min = next(point["frequency"] for point in lows if point["code"] == 63)
     print(f"f_min_ghz = {f_min / 1e9:.5f}")
     print(f"f_max_ghz = {f_max / 1e9:.5f}")
-    print(f"overlap_pct = {measure.band_overlap_pct(lows, highs):.2f}")
+    print(f"overlap_pct = {measure.band_overlap_pct(band_lows, band_highs):.2f}")
     print(f"step_min_mhz = {min(steps) / 1e6:.3f}")
     print(f"step_max_mhz = {max(steps) / 1e6:.3f}")
-    print(f"range_min_mhz = {min(b - a for a, b in zip(lows, highs)) / 1e6:.3f}")
+    print(f"range_min_mhz = {min(b - a for a, b in zip(band_lows, band_highs)) / 1e6:.3f}")
+    print(f"bank_fit_residual_mhz = {residual / 1e6:.4f}")
+    print(f"varactor_share_spread_mhz = {spread / 1e6:.4f}")
+    print(f"drift_ppm_max = {max(abs(point['drift_ppm']) for point in found):.2f}")
     print(f"tail_ma_min = {min(point['tail'] for point in found) * 1e3:.3f}")
     print(f"tail_ma_max = {max(point['tail'] for point in found) * 1e3:.3f}")
     print(f"swing_v_min = {min(point['swing'] for point in found):.4f}")
     print(f"swing_v_max = {max(point['swing'] for point in found):.4f}")
-
-    # PUSHING at vmid in the band nearest 3 GHz, the supply stepped by 5% either way
-    vdd, vmid = setting["vdd"], loopbench.presets(setting["vdd"])[2]
-    band = min(CODES, key=lambda code: abs(centres[code] - loopbench.F_TARGET))
-    pushed = loopbench.oscillator_points(setting, "pushing", [(band, vmid)] * 3,
-                                         supplies=[vdd, vdd * 1.05, vdd * 0.95], retune=300e-9)
+    band = min(range(oscillator.CODES), key=lambda code: abs(centres[code] - TARGET))
+    print(f"band_3ghz = {band}")
+    print(f"range_3ghz_mhz = {(band_highs[band] - band_lows[band]) / 1e6:.3f}")
     pushing = (pushed[1]["frequency"] - pushed[2]["frequency"]) / (0.1 * vdd)
     print(f"pushing_mhz_per_v = {pushing / 1e6:.3f}")
 
     with open(setting["folder"] / "bands.csv", "w") as table:
         table.write("code,f_low_hz,f_high_hz\n")
-        for code, a, b in zip(CODES, lows, highs):
+        for code, a, b in zip(range(oscillator.CODES), band_lows, band_highs):
             table.write(f"{code},{a:.6e},{b:.6e}\n")
+    with open(setting["folder"] / "points.csv", "w") as table:
+        table.write("code,vctrl,supply,frequency_hz,swing_v,tail_a,drift_ppm\n")
+        for point in found:
+            table.write(f"{point['code']},{point['vctrl']},{point['supply']:.4f},{point['frequency']:.6e},"
+                        f"{point['swing']:.4f},{point['tail']:.4e},{point['drift_ppm']:.2f}\n")
 
 
 if __name__ == "__main__":

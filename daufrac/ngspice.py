@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -22,6 +23,8 @@ def corner():
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"]),
+            "process": os.environ.get("SIGNOFF_PROCESS", ""),
             "name": os.environ.get("SIGNOFF_CORNER", ""),
         }
     except KeyError as missing:
@@ -36,8 +39,12 @@ def run(setting, name, body, levels=("vco",)):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", *includes, body.strip(), ".end", ""]))
     log = folder / f"{name}.log"
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "cpu.csv", "a") as table:
+        table.write(f"{name},{now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime:.1f}\n")
     text = log.read_text(errors="replace")
     found = FAILURE.search(text)
     if done.returncode != 0 or found:

@@ -22,8 +22,9 @@ Oscillator tank
 - The ff corner reached only 2.940 GHz at code 63. The band ends move by −6.1% and +6.7% between ss
   and ff at code 63, more than the ±4.5% of the plan. The unit MIM grew from 3.35 to 3.45 µm.
 - The bank's 2^k units were written as 2^k instances, 63 switches in all, which made every oscillator
-  run three times slower. The units of a bit are now one instance with ``mult`` (switch) and ``MF``
-  (MIM), which the kit's models multiply exactly. The figures of ``vco_open`` did not change.
+  run three times slower. The units of a bit are now one instance of each device. In the kit's models
+  ``mult`` (switch) and ``MF`` (MIM) only scale the mismatch sigma. The instance's ``m``, which xschem
+  writes from the same field, is what multiplies the device. The figures of ``vco_open`` did not change.
 
 - After a bank bit changes, the oscillator takes up to 0.3 µs to settle. An off unit floats back to
   vdd through its 50 kΩ pull-ups, and an on unit of bit 5 discharges through them before its switch

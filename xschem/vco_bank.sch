@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bit k is 2^k identical units (MIM pair, switch) in parallel (MF, mult), so the MIM edge term and the switch junctions scale with the code.} 0 -240 0 0 0.3 0.3 {}
+T {Bit k is 2^k identical units (MIM pair, switch) in parallel. xschem writes MF and mult as the instance's m, which multiplies the device, so the MIM edge term and the switch junctions scale with the code. MF and mult alone only scale the mismatch.} 0 -240 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=b0}

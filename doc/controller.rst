@@ -1,0 +1,300 @@
+Controller
+==========
+
+The controller is synthesisable SystemVerilog in ``rtl/``, with ``daufrac_ctrl`` as its top. It
+runs on the 100 MHz reference and brings the synthesizer from reset to lock: it turns on the bias
+and the oscillator, searches the band, calibrates the pump code against the oscillator's gain,
+closes the loop and watches it. It also holds the loop in standby and refreshes it every
+millisecond. The reset ``rst_n`` is asserted asynchronously and released on the reference clock
+through two flip-flops.
+
+The oscillator is counted through the feedback clock ``fb`` (÷30, 100 MHz in lock). A 16-bit
+counter in the fb domain counts in Gray code, and its word crosses into the reference domain
+through two flip-flops. Every count is the difference of two samples taken a whole number of
+reference cycles apart, so it carries one count of sampling error (count rounding).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Port
+     - Dir
+     - Function
+   * - ref_clk
+     - in
+     - 100 MHz reference, the controller's clock
+   * - fb_clk
+     - in
+     - feedback clock, counted in its own domain
+   * - rst_n
+     - in
+     - reset, active low, asynchronous assertion
+   * - reg_address[4:0], reg_write_data[15:0], reg_write
+     - in
+     - register port, written at a rising edge of ref_clk while ``reg_write`` is high
+   * - reg_read_data[15:0]
+     - out
+     - register addressed in the previous cycle
+   * - band[5:0]
+     - out
+     - band code (``b0`` to ``b5``), a higher code tunes lower
+   * - icp[3:0]
+     - out
+     - pump code (``i0`` to ``i3``), 25 µA × (code + 1)
+   * - preset[4:0]
+     - out
+     - one-hot preset of the filter to ``p0`` .. ``p4``; all low releases it
+   * - en_bias, en_vco, hold, en_div, rst_b, en_cp, en_buf
+     - out
+     - enables of the analog part, with the meaning of the datasheet's port table
+   * - en_pfd
+     - out
+     - detector enable, the one output that changes on the falling edge of ref_clk
+   * - locked
+     - out
+     - high in LOCKED
+   * - cal_fail
+     - out
+     - calibration failed, until a restart or a reset
+
+Every output except ``en_pfd`` comes from a flip-flop on the rising edge of ref_clk. Every output is
+low in reset, except ``band`` (32) and ``icp`` (7), which have no effect while the oscillator and the
+pump are off.
+
+Sequence
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 42 36
+
+   * - Code
+     - State
+     - Outputs
+     - Leaves
+   * - 0
+     - BIAS
+     - ``en_bias``
+     - after 10 µs
+   * - 1
+     - VCO_ON
+     - oscillator and dividers on, band 32, preset ``p2``; ``rst_b`` low for the first 1 µs
+     - after 20 µs, to the first calibration step not overridden
+   * - 2
+     - BAND_SEARCH
+     - preset ``p2``, band under test
+     - at the end of the search; ``cal_fail`` if the kept count misses the window
+   * - 3
+     - GAIN_CAL
+     - searched band, presets ``p0`` to ``p4`` in turn
+     - when the pump code is set; ``cal_fail`` if the slope does not rise
+   * - 4
+     - CLOSE
+     - preset ``p2`` for 5.12 µs, then the release sequence below
+     - at lock; at the 100 µs timeout one retry, then ``cal_fail``
+   * - 5
+     - LOCKED
+     - pump, detector and output buffer on, ``locked`` high
+     - on standby, or on a slip, which sets loss of lock and recalibrates
+   * - 6
+     - STANDBY
+     - ``hold`` high, every other enable but ``en_bias`` low, filter floating
+     - when standby is released, through the release sequence
+   * - 7
+     - FAILED
+     - ``en_bias`` and ``cal_fail``
+     - only on restart or reset
+
+Band search
+~~~~~~~~~~~
+
+The search runs at ``p2`` with counts of 4096 reference cycles against a target of 4096. Bits 5
+down to 0 are tried in turn, and a bit is kept while its count is at least the target. The kept
+code is then followed by two more counts, first of code + 1 and then of the code again, and code +
+1 is kept only when it lies strictly nearer the target. A tie keeps the code, and at code 63 only
+the code is counted again. The search fails when the kept band's count is more than 16 counts
+from the target. Each count starts 2.56 µs after its band is applied, and the first of a search
+5.12 µs after the preset. A search takes about 350 µs.
+
+Gain calibration
+~~~~~~~~~~~~~~~~
+
+With the searched band, the filter is preset to ``p0`` .. ``p4`` in turn and each count of 16384
+cycles starts 5.12 µs after its preset. The segment is the first ``j`` with
+N\ :sub:`j` ≤ 16384 ≤ N\ :sub:`j+1`; where none brackets the target it is 0 below N\ :sub:`0` and 3
+otherwise. From the slope dN = N\ :sub:`j+1` − N\ :sub:`j` the pump code is
+
+    m = floor((901 + dN) / (2 dN)), clamped to 1 .. 16,  icp = m − 1
+
+found by repeated addition in up to 16 cycles. A slope dN ≤ 0 fails. Calibration takes about
+850 µs, so reset to lock takes about 1.25 ms.
+
+Release sequence
+~~~~~~~~~~~~~~~~
+
+CLOSE and every exit from standby release the loop in the same order:
+
+#. The preset is released, the pump is enabled, the oscillator and dividers run, and ``rst_b`` is
+   held low. This lasts 32 cycles (0.32 µs), which covers the pump's 0.2 µs start and the
+   oscillator's 0.3 µs restart.
+#. ``rst_b`` rises just after a rising edge of ref_clk. The ÷15 leaves reset on the next ÷2 edge,
+   so its first fb edge comes about one reference period later.
+#. ``en_pfd`` rises on the falling edge that follows, half a period before that first fb edge is
+   due. The detector is held in reset until then, so it holds no stale UP from standby.
+
+When CLOSE does not lock within 100 µs of the release, the preset is applied again and the loop is
+closed once more on the neighbouring band, the one on the other side of the target as the kept
+band's count says. A second timeout, or a timeout with the band overridden, sets ``cal_fail``.
+
+Lock detector
+~~~~~~~~~~~~~
+
+The detector counts fb in back-to-back windows of 256 reference cycles and adds up each window's
+error against 256. Because each window starts on the sample that ended the last, the rounding of
+the samples does not add up, and a sum of two counts is a real slip of one fb period. The first
+window after the release only starts the count.
+
+* Lock is declared after 8 windows (20.5 µs) whose sum stays within one count. A loop that is off
+  frequency by more than about 1000 ppm can't pass, so a loop held at a rail is not declared
+  locked. Lock comes about 23 µs after the release.
+* In LOCKED, a sum beyond one count is a slip. It sets the sticky loss-of-lock flag, drops
+  ``locked`` and ``en_buf``, and starts a new calibration from the band search.
+
+Standby
+~~~~~~~
+
+Standby is entered from LOCKED only. The detector is put in reset and the buffer turned off, then
+the pump, and one cycle later ``hold`` rises with ``en_vco``, ``en_div`` and ``rst_b`` low. Band,
+pump code and the tail voltage are held and the filter floats. Every 100,000 cycles (1 ms) the loop
+is refreshed: the release sequence runs with the buffer off, the loop stays closed for 1100 cycles,
+and the hold is entered again. A slip during a refresh sets loss of lock. When standby is released
+during the hold, the release sequence starts at once; during a refresh, the refresh carries on as
+the exit. Either way the controller waits in CLOSE for lock.
+
+Registers
+---------
+
+Writes take effect at the rising edge that samples ``reg_write``. Reads return the register
+addressed one cycle earlier. Addresses not listed read 0. Note that a write in the first two cycles
+after ``rst_n`` rises is lost, because the reset synchroniser still holds the registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 64
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+   * - 0
+     - CONTROL
+     - read, write
+     - 0 standby, 1 band override enable, 2 pump override enable, 3 restart (reads 0)
+   * - 1
+     - BAND_OVERRIDE
+     - read, write
+     - 5:0 band code, 32 after reset
+   * - 2
+     - ICP_OVERRIDE
+     - read, write
+     - 3:0 pump code, 7 after reset
+   * - 3
+     - STATUS
+     - read
+     - 2:0 state code, 3 locked, 4 loss of lock, 5 ``cal_fail``, 11:6 band, 15:12 pump code
+   * - 4 .. 11
+     - SEARCH_COUNT0 .. 7
+     - read
+     - counts of the last band search in the order counted: bits 5 to 0, code + 1, the code again
+       (at code 63 the code again is in SEARCH_COUNT6 and SEARCH_COUNT7 reads 0); cleared when a
+       search starts
+   * - 12 .. 16
+     - GAIN_COUNT0 .. 4
+     - read
+     - counts of the last gain calibration at ``p0`` .. ``p4``
+
+An override drives its output at once. At the next calibration the band override skips the band
+search and the pump override skips gain calibration, so with both set the controller goes from
+VCO_ON to CLOSE. Restart returns to BIAS and clears ``cal_fail`` and loss of lock; the CONTROL bits
+and the overrides are kept. The STATUS fields change with the outputs they describe.
+
+Timing notes for implementation
+-------------------------------
+
+* ``fb_clk`` is a second clock, asynchronous to ``ref_clk``. The only crossing is the registered
+  Gray word of the fb counter into two flip-flops, so the two clocks can be declared asynchronous.
+  The fb domain has its own two-flop reset synchroniser.
+* ``en_pfd`` is launched on the falling edge of ``ref_clk`` from a rising-edge flip-flop, a
+  half-period path by design.
+* The design has about 570 flip-flops and no latch (Yosys, ``synth -top daufrac_ctrl``).
+
+Verification
+------------
+
+The controller has an Icarus reset test (``tests/logic/reset_tb.sv``) and a cocotb bench
+(``tests/logic/``) that closes it around ``model.plant.Plant``, cycle by cycle, with the band and
+pump codes compared against ``model.calibration`` on the controller's own counts. ``benches/logic.py``
+runs both. The reset test holds reset for 20 cycles and then checks every output bit at both edges
+of 4000 cycles while every register is read in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Case
+     - Checks
+   * - start_up, each ``tests/cases/model_*.json``
+     - reset to lock; band and pump code equal the model's from the same counts; lock held within
+       20 ppm and inside the preset range
+   * - unreachable_target, slow and fast
+     - a tank that no band brings to the target ends the search at band 0 or 63 with ``cal_fail``
+   * - target_sweep
+     - the target moved over two band steps in twentieths; each point locks on the nearer band
+   * - close_retry, locks and fails
+     - a band moved out of reach times CLOSE out; the retry locks on the neighbour, or fails
+   * - loss_of_lock
+     - a six-step tank change in lock sets the sticky flag; restart clears it and locks again
+   * - standby
+     - codes held, a refresh every 1 ms with the buffer off, relock after exit within the model's
+       worst relock
+   * - overrides
+     - overridden codes skip their calibration and reach the outputs
+   * - reset_in_sequence
+     - a reset in gain calibration returns to BIAS with the outputs off, and the next start locks
+   * - search_arithmetic, gain_arithmetic
+     - ``band_search`` and ``gain_calibration`` alone against ``model.calibration`` over 400
+       random count sets each, with ties, clamps and failing slopes
+
+Every closed-loop case also checks the sequence every cycle: the pump is on at least 0.2 µs before
+the detector leaves reset, the detector leaves reset only on the falling edge after ``rst_b``
+rises, no preset is applied with the pump on, nothing but the bias runs under ``hold``, and the
+output buffer follows ``locked``.
+
+Results of ``benches/logic.py`` with ``model_nominal.json``, the only parameter file so far:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 36
+
+   * - Figure
+     - Value
+     - Run
+   * - Reset to LOCKED
+     - 1.25 ms (band 30, pump code 11)
+     - cocotb, start_up
+   * - Relock to 20 ppm after 0.97 ms of standby
+     - 1.58 µs (model's worst 3.00 µs)
+     - cocotb, standby
+   * - Sweep points on the nearer band
+     - 8 of 9, and at 26/20, where the two bands lie 0.06 count apart, the other one
+     - cocotb, target_sweep
+   * - Unknown output bits
+     - 0 of 66, in 8040 checks
+     - Icarus reset test
+   * - Cases, failing cases
+     - 12, 0
+     - all, 107 CPU seconds (66 s on three processes)
+

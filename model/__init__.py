@@ -1,0 +1,1 @@
+from model import calibration, loop, network, noise, parameters, plant

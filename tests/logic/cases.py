@@ -1,0 +1,447 @@
+import sys
+from pathlib import Path
+
+import cocotb
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model import calibration, loop as model_loop, parameters, plant  # noqa: E402
+
+from loop import (BAND_OVERRIDE, BAND_OVERRIDE_ENABLE, CONTROL, ICP_OVERRIDE,  # noqa: E402
+                  ICP_OVERRIDE_ENABLE, RESTART, STANDBY, ClosedLoop)
+
+CORNERS = sorted(ROOT.glob("tests/cases/model_*.json"))
+NOMINAL = ROOT / "tests/cases/model_nominal.json"
+
+PERIOD_S = 1e-8
+TARGET_HZ = 3.0e9
+START_LIMIT = 140_000           # reset to lock through both calibrations, about 126,000 cycles
+SEARCH_LIMIT = 45_000           # reset to the end of the band search, about 38,000 cycles
+CLOSE_LIMIT = 12_000            # preset, release and lock, or the CLOSE timeout
+REFRESH_CYCLES = 100_000        # one refresh a millisecond
+RELOCK_PPM = 20                 # relock ends when the cycle frequency stays this close
+RELOCK_HOLD = 300               # for this many cycles, as model.loop.relock counts it
+RELOCK_ALLOWANCE_S = 0.05e-6    # the controller releases the divider a cycle after the model's exit
+PUMP_LEAD_CYCLES = 20           # the pump's 0.2 µs start before the PFD leaves reset
+
+# Target sweep: offsets of the tank capacitance in twentieths of a bank step, over two steps. A band
+# search and close cost about 4 CPU seconds a point, so the sweep runs every tenth twentieth and the
+# twentieths on either side of each change of the nearest band, where the neighbour compare decides.
+SWEEP_STRIDE = 10
+
+
+# MODEL ARITHMETIC ON IDEAL COUNTS
+
+def ideal_count(tank, code, level, offset_f, cycles):
+    return round(cycles * tank.frequency(code, level, offset_f) / TARGET_HZ)
+
+
+def model_codes(values, offset_f=0.0):
+    """(band, icp) that model.calibration picks from noiseless counts of the parameter set's tank."""
+    tank = values.tank()
+    middle = values.presets_v[2]
+    band, ok, _ = calibration.band_search(
+        lambda code: ideal_count(tank, code, middle, offset_f, calibration.SEARCH_CYCLES))
+    assert ok, "no band of the model reaches the target"
+    counts = [ideal_count(tank, band, level, offset_f, calibration.GAIN_CYCLES) for level in values.presets_v]
+    _, _, icp, ok = calibration.gain_calibration(counts)
+    assert ok, "the model's gain calibration fails"
+    return band, icp
+
+
+def replayed_search(trace):
+    """model.calibration.band_search fed with the controller's own counts, in the order counted."""
+    asked = []
+
+    def count(code):
+        if len(asked) == len(trace):
+            raise AssertionError(f"the model counts more bands than the controller did: {trace}")
+        asked.append(code)
+        return trace[len(asked) - 1]
+
+    code, ok, model_trace = calibration.band_search(count)
+    if len(asked) != len(trace):
+        raise AssertionError(f"the model counted {len(asked)} bands, the controller {len(trace)}")
+    return code, ok, model_trace
+
+
+def nearest_bands(tank, level, offset_f):
+    """Band codes by distance from the target at level, in counts of a band-search window."""
+    return {code: abs(tank.frequency(code, level, offset_f) / TARGET_HZ - 1) * calibration.SEARCH_CYCLES
+            for code in range(64)}
+
+
+def sweep_points(tank, level):
+    nearest = [min(distances, key=distances.get)
+               for distances in (nearest_bands(tank, level, k / 20 * tank.unit_f) for k in range(41))]
+    points = set(range(0, 41, SWEEP_STRIDE))
+    for k in range(40):
+        if nearest[k] != nearest[k + 1]:
+            points |= {k, k + 1}
+    return sorted(points)
+
+
+# SEQUENCE RULES
+
+class SequenceCheck:
+    """Rules every cycle must keep, from the circuits' needs and the standby exit of the design review."""
+
+    def __init__(self):
+        self.pump_on = 0
+        self.previous = None
+        self.faults = []
+
+    def __call__(self, loop):
+        rise, fall = loop.rise, loop.fall
+        after = {**rise, **fall} if fall else rise
+        self.pump_on = self.pump_on + 1 if rise["en_cp"] else 0
+
+        if self.previous is not None:
+            if fall and fall.get("en_pfd"):
+                if self.pump_on < PUMP_LEAD_CYCLES:
+                    self.fault(loop, f"PFD released {self.pump_on} cycles after the pump")
+                if not (rise["rst_b"] and not self.previous["rst_b"]):
+                    self.fault(loop, "PFD released on a falling edge that does not follow the rst_b release")
+            if rise["en_pfd"] and not self.previous["en_pfd"]:
+                self.fault(loop, "PFD released on a rising edge")
+        for controls in (rise, after):
+            if controls["preset"] is not None and controls["en_cp"]:
+                self.fault(loop, "preset applied with the pump on")
+            if controls["hold"] and (controls["en_vco"] or controls["en_div"] or controls["en_cp"]
+                                     or controls["en_pfd"] or controls["en_buf"]):
+                self.fault(loop, "hold with a block of the loop still on")
+            if controls["en_buf"] != loop.locked_pin:
+                self.fault(loop, "output buffer not following lock")
+        self.previous = after
+
+    def fault(self, loop, text):
+        if len(self.faults) < 10:
+            self.faults.append(f"cycle {loop.cycles}: {text}")
+
+    def verify(self):
+        assert not self.faults, "; ".join(self.faults)
+
+
+async def closed_loop(dut, values, offset_f=0.0):
+    loop = ClosedLoop(dut, plant.Plant(values, capacitance_offset_f=offset_f))
+    check = SequenceCheck()
+    loop.watchers.append(check)
+    await loop.start()
+    return loop, check
+
+
+async def force_codes(loop, band, icp):
+    await loop.write(BAND_OVERRIDE, band)
+    await loop.write(ICP_OVERRIDE, icp)
+    await loop.write(CONTROL, BAND_OVERRIDE_ENABLE | ICP_OVERRIDE_ENABLE)
+
+
+def in_lock(loop):
+    return loop.status.state == "LOCKED"
+
+
+def settled(loop):
+    return loop.status.state in ("LOCKED", "FAILED")
+
+
+def frequency_error_ppm(loop):
+    """Error of the oscillator's mean frequency over the last cycle."""
+    return (loop.plant.mean_frequency / TARGET_HZ - 1) * 1e6
+
+
+# CASES
+
+@cocotb.test()
+@cocotb.parametrize(corner=[path.stem.removeprefix("model_") for path in CORNERS])
+async def start_up(dut, corner):
+    """Reset to lock, with the band and pump codes that model.calibration takes from the same counts."""
+    values = parameters.load(ROOT / f"tests/cases/model_{corner}.json")
+    loop, check = await closed_loop(dut, values)
+    searched = []
+
+    def record(loop):
+        if loop.status.state == "BAND_SEARCH" and (not searched or searched[-1] != loop.rise["band"]):
+            searched.append(loop.rise["band"])
+
+    loop.watchers.append(record)
+    taken = await loop.run_until(settled, START_LIMIT, "lock")
+    loop.watchers.remove(record)
+    status = loop.status
+    assert status.state == "LOCKED" and not status.cal_fail, f"{status}"
+    dut._log.info(f"{corner}: locked after {taken * PERIOD_S * 1e6:.1f} µs, band {status.band}, "
+                  f"icp {status.icp}, vctrl {loop.plant.vctrl:.3f} V")
+
+    trace = [count for count in await loop.search_counts() if count]
+    band, ok, model_trace = replayed_search(trace)
+    codes = [code for code, _ in model_trace]
+    # the outputs move to the kept band just before the search ends
+    collapsed = [code for index, code in enumerate(codes) if index == 0 or codes[index - 1] != code]
+    if band != collapsed[-1]:
+        collapsed.append(band)
+    assert collapsed == searched, f"model counts bands {codes}, the controller {searched}"
+    assert ok and band == status.band, f"model band {band} ok {ok}, controller {status.band}"
+
+    counts = await loop.gain_counts()
+    _, slope, icp, ok = calibration.gain_calibration(counts)
+    assert ok and icp == status.icp, f"model icp {icp} from {counts} (slope {slope}), controller {status.icp}"
+
+    await loop.run(2000)
+    assert in_lock(loop) and not loop.status.loss_of_lock, f"lock not held: {loop.status}"
+    error = frequency_error_ppm(loop)
+    assert abs(error) < RELOCK_PPM, f"locked {error:.1f} ppm off"
+    low, high = values.presets_v[0], values.presets_v[-1]
+    assert low <= loop.plant.vctrl <= high, f"locked at vctrl {loop.plant.vctrl:.3f} V"
+    check.verify()
+
+
+@cocotb.test()
+@cocotb.parametrize(side=["slow", "fast"])
+async def unreachable_target(dut, side):
+    """A tank that no band brings to the target ends the band search with cal_fail."""
+    values = parameters.load(NOMINAL)
+    offset_f = 0.4e-12 if side == "slow" else -0.4e-12
+    loop, check = await closed_loop(dut, values, offset_f)
+    await loop.run_until(settled, SEARCH_LIMIT, "end of calibration")
+    status = loop.status
+    assert status.state == "FAILED" and status.cal_fail and loop.cal_fail_pin, f"{status}"
+    assert status.band == (0 if side == "slow" else 63), f"search ended on band {status.band}"
+
+    trace = [count for count in await loop.search_counts() if count]
+    band, ok, _ = replayed_search(trace)
+    assert band == status.band and not ok, f"model band {band} ok {ok}"
+
+    await loop.run(200)
+    rise = loop.rise
+    assert not (rise["en_vco"] or rise["en_cp"] or rise["en_pfd"] or rise["en_buf"]), f"{rise}"
+    check.verify()
+
+
+@cocotb.test()
+async def target_sweep(dut):
+    """The target moved across two band steps: each point locks on the band nearer the target.
+
+    The pump code is forced to the model's so that each point costs a band search and a close only;
+    gain calibration is covered by start_up.
+    """
+    values = parameters.load(NOMINAL)
+    tank = values.tank()
+    middle = values.presets_v[2]
+    _, icp = model_codes(values)
+    failures = []
+    for twentieths in sweep_points(tank, middle):
+        offset_f = twentieths / 20 * tank.unit_f
+        loop, check = await closed_loop(dut, values, offset_f)
+        await loop.write(ICP_OVERRIDE, icp)
+        await loop.write(CONTROL, ICP_OVERRIDE_ENABLE)
+        try:
+            await loop.run_until(settled, SEARCH_LIMIT, "lock")
+        except AssertionError as error:
+            failures.append(f"{twentieths}/20: {error}")
+            continue
+        status = loop.status
+        trace = [count for count in await loop.search_counts() if count]
+        band, ok, _ = replayed_search(trace)
+
+        # up to two counts of rounding allowed between the nearest band and the one kept
+        distance = nearest_bands(tank, middle, offset_f)
+        nearest = min(distance, key=distance.get)
+        acceptable = {code for code in distance if distance[code] <= distance[nearest] + 2}
+        dut._log.info(f"{twentieths}/20 step: band {status.band} ({status.state}), nearest {nearest}, "
+                      f"acceptable {sorted(acceptable)}")
+        if status.state != "LOCKED":
+            failures.append(f"{twentieths}/20: {status}")
+        elif band != status.band or not ok:
+            failures.append(f"{twentieths}/20: model band {band}, controller {status.band}")
+        elif status.band not in acceptable:
+            failures.append(f"{twentieths}/20: band {status.band}, nearest {nearest}")
+        if check.faults:
+            failures.append(f"{twentieths}/20: {check.faults}")
+    assert not failures, "; ".join(failures)
+
+
+def close_offset(tank, band, neighbour, recovers):
+    """A tank capacitance offset at which band can't reach the target, and neighbour can (in the
+    middle of the offsets where it can) or can't either (a band step beyond the first such offset)."""
+    offsets = [step / 40 * tank.unit_f for step in range(-240, 241)]
+    own = [tank.vctrl_for(band, TARGET_HZ, offset) is not None for offset in offsets]
+    other = [tank.vctrl_for(neighbour, TARGET_HZ, offset) is not None for offset in offsets]
+    wanted = [not mine and theirs == recovers for mine, theirs in zip(own, other)]
+    first = min((index for index in range(len(offsets)) if wanted[index]), key=lambda index: abs(offsets[index]))
+    if not recovers:
+        return offsets[first] + tank.unit_f * (1 if offsets[first] > 0 else -1)
+    last = first
+    while last + 1 < len(offsets) and wanted[last + 1]:
+        last += 1
+    while first > 0 and wanted[first - 1]:
+        first -= 1
+    return (offsets[first] + offsets[last]) / 2
+
+
+@cocotb.test()
+@cocotb.parametrize(outcome=["locks", "fails"])
+async def close_retry(dut, outcome):
+    """A band that can't lock times CLOSE out, which retries once with the neighbour on the other side
+    of the target, and sets cal_fail if that one fails too. The tank is moved as CLOSE begins; the
+    pump code is forced so that gain calibration is skipped."""
+    values = parameters.load(NOMINAL)
+    tank = values.tank()
+    _, icp = model_codes(values)
+    loop, check = await closed_loop(dut, values)
+    await loop.write(ICP_OVERRIDE, icp)
+    await loop.write(CONTROL, ICP_OVERRIDE_ENABLE)
+    await loop.run_until(lambda loop: loop.status.state in ("CLOSE", "FAILED"), SEARCH_LIMIT, "CLOSE")
+    trace = [count for count in await loop.search_counts() if count]
+    band, ok, model_trace = replayed_search(trace)
+    assert ok and band == loop.status.band, f"model band {band}, controller {loop.status}"
+    above = dict(model_trace)[band] >= calibration.SEARCH_CYCLES
+    neighbour = band + 1 if above else band - 1
+    loop.plant.capacitance_offset_f = close_offset(tank, band, neighbour, outcome == "locks")
+
+    await loop.run_until(lambda loop: loop.status.band != band or loop.status.state != "CLOSE", CLOSE_LIMIT,
+                         "CLOSE timeout")
+    assert loop.status.band == neighbour and loop.status.state == "CLOSE", f"retry: {loop.status}"
+    await loop.run_until(settled, CLOSE_LIMIT + 1000, "end of the retry")
+    if outcome == "locks":
+        assert in_lock(loop) and not loop.status.cal_fail, f"{loop.status}"
+    else:
+        assert loop.status.state == "FAILED" and loop.status.cal_fail, f"{loop.status}"
+    check.verify()
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    """A large step of the tank capacitance in lock sets the sticky loss-of-lock flag."""
+    values = parameters.load(NOMINAL)
+    band, icp = model_codes(values)
+    loop, check = await closed_loop(dut, values)
+    await force_codes(loop, band, icp)
+    await loop.run_until(settled, START_LIMIT, "lock")
+    assert in_lock(loop), f"{loop.status}"
+    await loop.run(600)
+    assert in_lock(loop) and not loop.status.loss_of_lock, f"{loop.status}"
+
+    # six bank steps, beyond the varactor's reach
+    loop.plant.capacitance_offset_f = 6 * values.tank().unit_f
+    await loop.run_until(lambda loop: loop.status.loss_of_lock, 2000, "loss of lock")
+    assert not loop.locked_pin, "locked output still high"
+    await loop.run(3000)
+    assert loop.status.loss_of_lock, f"flag not sticky: {loop.status}"
+
+    # a restart clears the flag and starts again from BIAS
+    loop.plant.capacitance_offset_f = 0.0
+    await loop.write(CONTROL, RESTART | BAND_OVERRIDE_ENABLE | ICP_OVERRIDE_ENABLE)
+    await loop.run(4)
+    assert loop.status.state == "BIAS" and not loop.status.loss_of_lock, f"restart: {loop.status}"
+    await loop.run_until(settled, START_LIMIT, "lock after the restart")
+    assert in_lock(loop), f"{loop.status}"
+    check.verify()
+
+
+@cocotb.test()
+async def standby(dut):
+    """Standby holds the codes, refreshes the loop every millisecond, and relocks on exit in time."""
+    values = parameters.load(NOMINAL)
+    band, icp = model_codes(values)
+    loop, check = await closed_loop(dut, values)
+    await force_codes(loop, band, icp)
+    await loop.run_until(settled, START_LIMIT, "lock")
+    await loop.run(600)
+    assert in_lock(loop), f"{loop.status}"
+
+    await loop.write(CONTROL, BAND_OVERRIDE_ENABLE | ICP_OVERRIDE_ENABLE | STANDBY)
+    await loop.run_until(lambda loop: loop.rise["hold"], 20, "hold")
+    held_at = loop.cycles
+    assert loop.status.state == "STANDBY", f"{loop.status}"
+    assert (loop.rise["band"], loop.rise["icp"]) == (band, icp), f"codes not held: {loop.rise}"
+
+    # first refresh
+    await loop.run_until(lambda loop: not loop.rise["hold"], REFRESH_CYCLES + 100, "refresh")
+    interval = loop.cycles - held_at
+    assert abs(interval - REFRESH_CYCLES) <= REFRESH_CYCLES // 50, f"refresh after {interval} cycles"
+    awake = 0
+    while not loop.rise["hold"]:
+        assert not loop.rise["en_buf"], "buffer on during the refresh"
+        awake += 1
+        await loop.advance()
+        assert awake < 3000, "refresh does not end"
+    assert 800 <= awake <= 1500, f"refresh of {awake} cycles"
+    assert loop.status.state == "STANDBY" and not loop.status.loss_of_lock, f"refresh lost lock: {loop.status}"
+    held_at = loop.cycles
+
+    # exit just before the next refresh, the longest droop
+    await loop.run(REFRESH_CYCLES - 3000 - (loop.cycles - held_at))
+    assert loop.rise["hold"], "refresh came early"
+    vctrl_held = loop.plant.vctrl
+    await loop.write(CONTROL, BAND_OVERRIDE_ENABLE | ICP_OVERRIDE_ENABLE)
+    await loop.run_until(lambda loop: not loop.rise["hold"], 10, "exit")
+    exit_at = loop.cycles - 1
+    settled_at = exit_at
+    while loop.cycles - settled_at < RELOCK_HOLD or loop.status.state != "LOCKED":
+        await loop.step()
+        if abs(frequency_error_ppm(loop)) > RELOCK_PPM:
+            settled_at = loop.cycles
+        assert loop.cycles - exit_at < CLOSE_LIMIT, f"no relock: {loop.status}"
+    relock = (settled_at - exit_at) * PERIOD_S
+    worst = model_loop.relock(values)["relock_s"]
+    dut._log.info(f"relock {relock * 1e6:.2f} µs after exit, model's worst {worst * 1e6:.2f} µs, "
+                  f"vctrl {vctrl_held:.4f} V when held")
+    assert relock <= worst + RELOCK_ALLOWANCE_S, f"relock took {relock * 1e6:.2f} µs"
+    await loop.run(600)
+    assert in_lock(loop) and not loop.status.loss_of_lock, f"{loop.status}"
+    check.verify()
+
+
+@cocotb.test()
+async def overrides(dut):
+    """Band and pump overrides skip their calibration steps and reach the outputs."""
+    values = parameters.load(NOMINAL)
+    band, icp = model_codes(values)
+    loop, check = await closed_loop(dut, values)
+    states = set()
+    loop.watchers.append(lambda loop: states.add(loop.status.state))
+    other = icp - 2 if icp >= 2 else icp + 2
+    await force_codes(loop, band, other)
+    await loop.run_until(settled, START_LIMIT, "lock")
+    assert in_lock(loop), f"{loop.status}"
+    assert not states & {"BAND_SEARCH", "GAIN_CAL"}, f"calibration ran: {states}"
+    assert (loop.rise["band"], loop.rise["icp"]) == (band, other), f"{loop.rise}"
+
+    await loop.write(ICP_OVERRIDE, icp)
+    await loop.run(4)
+    assert loop.rise["icp"] == icp and loop.status.icp == icp, f"{loop.rise} {loop.status}"
+    await loop.run(600)
+    assert in_lock(loop), f"{loop.status}"
+    check.verify()
+
+
+@cocotb.test()
+async def reset_in_sequence(dut):
+    """A reset during gain calibration returns to BIAS with every output off, and the next start locks."""
+    values = parameters.load(NOMINAL)
+    loop, check = await closed_loop(dut, values)
+    await loop.run_until(lambda loop: loop.status.state == "GAIN_CAL", SEARCH_LIMIT, "gain calibration")
+    await loop.run(3000)
+
+    dut.rst_n.value = 0
+    await loop.step()
+    await loop.step()
+    rise = loop.rise
+    assert not any(rise[name] for name in ("en_bias", "en_vco", "hold", "en_div", "rst_b", "en_pfd", "en_cp",
+                                           "en_buf")), f"outputs in reset: {rise}"
+    dut.rst_n.value = 1
+    await loop.run(8)
+    assert loop.status.state == "BIAS" and loop.rise["en_bias"], f"{loop.status}"
+    assert all(count == 0 for count in await loop.gain_counts()), "counts survive the reset"
+
+    await loop.run_until(settled, START_LIMIT, "lock")
+    status = loop.status
+    assert status.state == "LOCKED", f"{status}"
+    trace = [count for count in await loop.search_counts() if count]
+    band, ok, _ = replayed_search(trace)
+    assert ok and band == status.band, f"model band {band}, controller {status.band}"
+    counts = await loop.gain_counts()
+    _, _, icp, ok = calibration.gain_calibration(counts)
+    assert ok and icp == status.icp, f"model icp {icp}, controller {status.icp}"
+    check.verify()

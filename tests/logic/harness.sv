@@ -1,0 +1,68 @@
+`timescale 1ps / 1ps
+// Reference clock, control snapshots and fb edge replay around the controller for the cocotb bench.
+module harness (
+  input  logic        rst_n,
+  input  logic [4:0]  reg_address,
+  input  logic [15:0] reg_write_data,
+  input  logic        reg_write,
+  input  logic [95:0] fb_toggles,   // six slots of {used, level, 14-bit time in ps after ref rises}
+  output logic [63:0] observed      // {read data, locked, cal_fail, fall controls, rise controls}
+);
+
+  localparam int HALF_PERIOD = 5000;
+
+  logic ref_clk = 1'b0;
+  logic fb_clk  = 1'b0;
+
+  logic [15:0] reg_read_data;
+  logic [5:0]  band;
+  logic [3:0]  icp;
+  logic [4:0]  preset;
+  logic        en_bias, en_vco, hold, en_div, rst_b, en_pfd, en_cp, en_buf, locked, cal_fail;
+
+  daufrac_ctrl dut (.*);
+
+  always #HALF_PERIOD ref_clk = ~ref_clk;
+
+  // SNAPSHOTS
+  // Taken 1 ps after each reference edge, once the controller's registers have moved.
+  logic [22:0] controls;
+  logic [22:0] rise_controls = '0;
+  logic [22:0] fall_controls = '0;
+  logic [15:0] rise_read_data = '0;
+  logic [1:0]  rise_status = '0;
+  logic        moved = 1'b0;        // toggles whenever a snapshot differs from the one before
+
+  assign controls = {en_buf, en_cp, en_pfd, rst_b, en_div, hold, en_vco, en_bias, preset, icp, band};
+  assign observed = {rise_read_data, rise_status, fall_controls, rise_controls};
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (controls != fall_controls) moved = ~moved;
+    rise_controls  = controls;
+    rise_read_data = reg_read_data;
+    rise_status    = {locked, cal_fail};
+  end
+
+  always @(negedge ref_clk) begin
+    #1;
+    if (controls != rise_controls) moved = ~moved;
+    fall_controls = controls;
+  end
+
+  // FB REPLAY
+  // Each slot holds one fb transition of the coming reference period. The bench writes the slots at
+  // the rising edge and they are read 1 ps later, so a transition at 0 ps lands at 1 ps.
+  for (genvar i = 0; i < 6; i++) begin : slots
+    always @(posedge ref_clk) begin : replay
+      logic [15:0] slot;
+      #1;
+      slot = fb_toggles[16 * i +: 16];
+      if (slot[15]) begin
+        if (slot[13:0] > 14'd1) #(slot[13:0] - 14'd1);
+        fb_clk = slot[14];
+      end
+    end
+  end
+
+endmodule
