@@ -20,9 +20,9 @@ def loop_parameters(setting, tuned, searched, load, code, vlock):
     vdd = setting["vdd"]
     currents = loopbench.pump_currents(setting, "pump_mid", oscillator.presets(vdd)[2])
     source, sink = loopbench.pump_currents(setting, "pump_lock", vlock)[code]
-    dynamic = loopbench.pump_charge(setting, "pump_charge", code, vlock, load)
+    reset, ref_delay = loopbench.reset_pulse(setting, "pfd")
+    dynamic = loopbench.pump_charge(setting, "pump_charge", code, vlock, load, ref_delay)
     dividers = loopbench.divider_timing(setting, "dividers")
-    reset = loopbench.reset_pulse(setting, "pfd")
     # the loop sees the pump's charge per pulse, not its static current
     scale = dynamic["current"] / ((source + sink) / 2)
     return Parameters.from_dict({
@@ -37,7 +37,7 @@ def loop_parameters(setting, tuned, searched, load, code, vlock):
                  "leakage_a": loopbench.pump_leakage(setting, "pump_idle", vlock, code)},
         "pfd": {"reset_s": reset},
         "filter": loopbench.filter_values(setting, "filter"),
-        "divider": {"delay_s": dividers["delay_s"], "release_s": dividers["release_s"]},
+        "divider": {"delay_s": dividers["delay_s"], "release_s": dividers["release_s"] - ref_delay},
     })
 
 

@@ -43,10 +43,10 @@ def measure_blocks(setting, cross_temperature=True):
     currents = loopbench.pump_currents(setting, "pump_mid", levels[2])
     at_lock = loopbench.pump_currents(setting, "pump_lock", vlock)[calibrated["icp"]]
     static_mismatch = (at_lock[0] - at_lock[1]) / ((at_lock[0] + at_lock[1]) / 2)
-    dynamic = loopbench.pump_charge(setting, "pump_charge", calibrated["icp"], vlock, load)
+    reset, ref_delay = loopbench.reset_pulse(setting, "pfd")
+    dynamic = loopbench.pump_charge(setting, "pump_charge", calibrated["icp"], vlock, load, ref_delay)
     leakage = loopbench.pump_leakage(setting, "pump_idle", vlock, calibrated["icp"])
     noise = loopbench.pump_noise(setting, "pump_noise", vlock, calibrated["icp"])
-    reset = loopbench.reset_pulse(setting, "pfd")
     # the loop sees the pump's charge per pulse, not its static current
     scale = dynamic["current"] / ((at_lock[0] + at_lock[1]) / 2)
     mismatch = dynamic["offset_charge"] / (dynamic["current"] * reset)
@@ -55,6 +55,7 @@ def measure_blocks(setting, cross_temperature=True):
     figures.update(vctrl_load_pf=load * 1e12, icp_ua=(at_lock[0] + at_lock[1]) / 2 * 1e6,
                    icp_dynamic_ua=dynamic["current"] * 1e6, pump_offset_fc=dynamic["offset_charge"] * 1e15,
                    pump_mismatch_pct=static_mismatch * 100, pump_idle_na=leakage * 1e9, pfd_reset_ps=reset * 1e12,
+                   pfd_ref_delay_ps=ref_delay * 1e12,
                    r1_kohm=filter_values["r1_ohm"] / 1e3, c1_pf=filter_values["c1_f"] * 1e12,
                    c2_pf=filter_values["c2_f"] * 1e12, r3_kohm=filter_values["r3_ohm"] / 1e3,
                    c3_pf=filter_values["c3_f"] * 1e12, divider_delay_ps=dividers["delay_s"] * 1e12,
@@ -70,7 +71,7 @@ def measure_blocks(setting, cross_temperature=True):
                  "leakage_a": leakage},
         "pfd": {"reset_s": reset},
         "filter": filter_values,
-        "divider": {"delay_s": dividers["delay_s"], "release_s": dividers["release_s"]},
+        "divider": {"delay_s": dividers["delay_s"], "release_s": dividers["release_s"] - ref_delay},
     }
     return parameters, figures, tuned, noise
 

@@ -1,6 +1,5 @@
 PFD reset pulse, phase response and enable, loaded by the pump switches
 
-.param vdd=1.8
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -8,20 +7,22 @@ vdd vdd 0 {vdd}
 * REFERENCE AND FEEDBACK
 * Ideal edges pass through one kit inverter for each input, so every PFD input sees the
 * same real slope. ref rises at 1 ns in every 10 ns period, and fb rises with it, 100 ps
-* later or 100 ps earlier.
+* later or 100 ps earlier. The PFD delays ref by about 0.92 ns at tt before its flip-flop, so
+* fb is shifted by as much and "aligned" means aligned at the flip-flops.
+.param ref_delay=0.92n
 vref ref_src 0 pulse({vdd} 0 1n 50p 50p 5n 10n)
 xref0 ref_src 0 0 vdd vdd ref0 sky130_fd_sc_hd__inv_2
 xref1 ref_src 0 0 vdd vdd ref1 sky130_fd_sc_hd__inv_2
 xref2 ref_src 0 0 vdd vdd ref2 sky130_fd_sc_hd__inv_2
 xref3 ref_src 0 0 vdd vdd ref3 sky130_fd_sc_hd__inv_2
-vfb0 fb0_src 0 pulse({vdd} 0 1n 50p 50p 5n 10n)
+vfb0 fb0_src 0 pulse({vdd} 0 {1n + ref_delay} 50p 50p 5n 10n)
 xfb0 fb0_src 0 0 vdd vdd fb0 sky130_fd_sc_hd__inv_2
-vfb1 fb1_src 0 pulse({vdd} 0 1.1n 50p 50p 5n 10n)
+vfb1 fb1_src 0 pulse({vdd} 0 {1.1n + ref_delay} 50p 50p 5n 10n)
 xfb1 fb1_src 0 0 vdd vdd fb1 sky130_fd_sc_hd__inv_2
-vfb2 fb2_src 0 pulse({vdd} 0 0.9n 50p 50p 5n 10n)
+vfb2 fb2_src 0 pulse({vdd} 0 {0.9n + ref_delay} 50p 50p 5n 10n)
 xfb2 fb2_src 0 0 vdd vdd fb2 sky130_fd_sc_hd__inv_2
 xfb3 fb1_src 0 0 vdd vdd fb3 sky130_fd_sc_hd__inv_2
-vfb4 fb4_src 0 pulse({vdd} 0 11n 50p 50p 5n 10n)
+vfb4 fb4_src 0 pulse({vdd} 0 {11n + ref_delay} 50p 50p 5n 10n)
 xfb4 fb4_src 0 0 vdd vdd fb4 sky130_fd_sc_hd__inv_2
 xref4 ref_src 0 0 vdd vdd ref4 sky130_fd_sc_hd__inv_2
 
@@ -65,7 +66,7 @@ cupb4 upb4 0 80f
 cdn4 dn4 0 80f
 cdnb4 dnb4 0 80f
 
-.tran 2p 13n 0 2p
+.tran 2p 14n 0 2p
 
 .control
 run

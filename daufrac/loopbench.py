@@ -212,7 +212,9 @@ vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 5n 10n)
 rref ref_source ref 100
 vfb fb_source 0 pulse(0 {vdd} {delay:.5e} 50p 50p 5n 10n)
 rfb fb_source fb 100
-xpfd ref fb en up up_b dn dn_b vdd 0 pfd
+* the flip-flops come out of reset at 1 ns, since the operating point can leave either set
+vpfd_en pfd_en 0 pwl(0 0 1n 0 1.05n {vdd})
+xpfd ref fb pfd_en up up_b dn dn_b vdd 0 pfd
 xcp up up_b dn dn_b i0 i1 i2 i3 en iref_cp out vdd 0 cp
 vmeter out pump 0
 xlpf pump vctrl 0 0 0 0 0 vdd 0 lpf
@@ -226,16 +228,17 @@ meas tran charge integ i(vmeter) from=21n to=31n
 """
 
 
-def pump_charge(setting, name, code, level, load, late=100e-12):
+def pump_charge(setting, name, code, level, load, ref_delay, late=100e-12):
     """Charge that the detector and pump put into the filter (from level, vctrl loaded) in the third
-    cycle, with fb on time and late. Its slope is the pump's current as the loop sees it, and the on-time
+    cycle, with fb on time and late. On time is ref_delay after ref, the PFD's own delay of ref before
+    its flip-flop (reset_pulse). Its slope is the pump's current as the loop sees it, and the on-time
     charge is its offset. Both differ from the static currents: the pump node moves during a pulse, and
     the current source's node shares its charge."""
     vdd = setting["vdd"]
     charges = []
     for index, delay in enumerate((0.0, late)):
         text = ngspice.run(setting, f"{name}_{index}", CHARGE.format(
-            vdd=vdd, pump=codes("i", code, vdd, 4), delay=2e-9 + delay, load=load, level=level), levels=())
+            vdd=vdd, pump=codes("i", code, vdd, 4), delay=2e-9 + ref_delay + delay, load=load, level=level), levels=())
         found = ngspice.values(text)
         if "charge" not in found:
             raise measure.MeasureError("the pump's charge per cycle was not measured")
@@ -328,7 +331,9 @@ vref ref_source 0 pulse({vdd} 0 2n 50p 50p 5n 10n)
 xref ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vfb fb_source 0 pulse({vdd} 0 2n 50p 50p 5n 10n)
 xfb fb_source 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
-xpfd ref fb en up up_b dn dn_b vdd 0 pfd
+* the flip-flops come out of reset at 1 ns, since the operating point can leave either set
+vpfd_en pfd_en 0 pwl(0 0 1n 0 1.05n {vdd})
+xpfd ref fb pfd_en up up_b dn dn_b vdd 0 pfd
 xcp up up_b dn dn_b hi 0 0 hi en iref out vdd 0 cp
 iref 0 iref 25u
 vout out 0 {level}
@@ -340,17 +345,21 @@ meas tran up_rise when v(up)=$&half rise=1 td=10n
 meas tran up_fall when v(up)=$&half fall=1 td=10n
 meas tran dn_rise when v(dn)=$&half rise=1 td=10n
 meas tran dn_fall when v(dn)=$&half fall=1 td=10n
+meas tran ref_edge when v(ref)=$&half rise=1 td=10n
+meas tran ref_delayed when v(xpfd.ref_delayed)=$&half rise=1 td=10n
 .endc
 """
 
 
 def reset_pulse(setting, name):
-    """Time for which both pump switches are on when ref and fb arrive together."""
+    """(time for which both pump switches are on when ref and fb arrive together, delay of ref before
+    its flip-flop)."""
     text = ngspice.run(setting, name, PFD.format(vdd=setting["vdd"], level=setting["vdd"] / 2), levels=())
     times = ngspice.values(text)
-    if not all(key in times for key in ("up_rise", "up_fall", "dn_rise", "dn_fall")):
+    if not all(key in times for key in ("up_rise", "up_fall", "dn_rise", "dn_fall", "ref_edge", "ref_delayed")):
         raise measure.MeasureError("the PFD's pulses were not measured")
-    return min(times["up_fall"], times["dn_fall"]) - max(times["up_rise"], times["dn_rise"])
+    reset = min(times["up_fall"], times["dn_fall"]) - max(times["up_rise"], times["dn_rise"])
+    return reset, times["ref_delayed"] - times["ref_edge"]
 
 
 # DIVIDERS
@@ -385,7 +394,7 @@ wrdata {name}.txt v(outp) v(outn) v(div2_p) v(div2_n) v(rst_b) v(fb)
 def divider_timing(setting, name):
     """fb's delay after the tank's rising edge that it follows, and the release latency: the first fb
     edge after rst_b rises, less 15 periods of the 1.5 GHz clock, after the clock edge that first sees
-    rst_b high. Both at 3 GHz."""
+    rst_b high. Both at 3 GHz, and at fb, before the PFD's delay of ref, which the caller takes off."""
     vdd = setting["vdd"]
     release, stop = 6.0e-9, 36e-9
     ngspice.run(setting, name, DIVIDERS.format(vdd=vdd, release=release, stop=stop, name=name), levels=())

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -48,5 +49,33 @@ def lock(folder, output, name="settling"):
     figure.savefig(output)
 
 
+def phase_noise(folder, output):
+    """Phase noise by source against offset, from the white and flicker parts at 1 MHz in the vco_noise
+    bench's sources.csv."""
+    with open(Path(folder) / "sources.csv") as table:
+        rows = list(csv.DictReader(table))
+    if not rows:
+        raise measure.MeasureError(f"{folder}/sources.csv holds no source")
+    offsets = np.logspace(4, 7, 200)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    total = np.zeros_like(offsets)
+    for row in rows:
+        rate, flicker = float(row["rate"]), float(row["flicker_rate"])
+        spectrum = ((rate - flicker) + flicker * 1e6 / offsets) / (2 * (2 * np.pi * offsets) ** 2)
+        total += spectrum
+        axes.semilogx(offsets, 10 * np.log10(spectrum), linewidth=1, label=row["source"].replace("_", " "))
+    axes.semilogx(offsets, 10 * np.log10(total), "k", linewidth=2, label="total")
+    axes.axhline(-110, color="tab:red", linestyle=":", linewidth=1)
+    axes.plot([1e6], [-110], "v", color="tab:red", label="limit at 1 MHz")
+    axes.set_xlabel("offset from 3.000 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(-170, -50)
+    axes.set_title("Phase noise by source, typical corner, coil Q 10 (schematic, estimate)", fontsize=9)
+    axes.legend(loc="upper right", fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](*sys.argv[2:])
+    {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}[sys.argv[1]](*sys.argv[2:])

@@ -31,6 +31,27 @@ Oscillator tank
   conducts (2^k × 1.3 ns). A tuning sweep in code order read code 32 40 MHz high after 30 ns. The
   sweep now runs in Gray order and waits longer after a high bit. Band search must wait as long.
 
+Varactor and its bias
+---------------------
+
+- A 1 MΩ varactor bias put a pole and zero at 0.35 and 0.53 MHz, inside the loop band, so the loop
+  saw a third less Kvco than calibration counted. The bias resistors are now 7.5 to 10 kΩ, which puts
+  the pole at 19 MHz or more (``varactor_ac`` reads 24 to 62 MHz at tt).
+- With the codes held from calibration at one temperature end, the single varactor pair's lock point
+  slid along its bell-shaped C-V curve at the other, and Kvco at the lock point changed by a factor of
+  0.5 to 2.6. The varactor is now two tuning pairs whose n-wells are on vctrl and whose gates sit on
+  taps 0.53 V apart, so their C-V steps overlap into one nearly straight curve, and a third pair with
+  its n-well on vss on a tap that rises with temperature. Its capacitance falls about 22 fF a side from
+  −40 to 105 °C while the rest of the tank's rises, so the lock point moves less. The model's
+  calibrated-to-run Kvco ratio is now 0.92 to 1.09 at the three corners.
+- vvar was a filtered divider of vdd, so it moved with the supply and carried no temperature slope.
+  It is now a PNP and beta-multiplier reference (vraw, about −0.3 mV/°C) scaled by a gain loop to
+  1.34 V at tt with −0.36 mV/°C, filtered at 10 kHz and buffered by a follower that also drives the
+  varactor's tap string (90 µA). A bypass shorts the filter for the first microseconds after en.
+- The varactor's two tuning pairs load vctrl with 0.33 to 0.38 pF at the lock point over the corners,
+  not 0.2 pF. The model and the settling run's behavioural oscillator use the value measured at the
+  corner.
+
 Amplitude control
 -----------------
 
@@ -68,12 +89,26 @@ Phase detector and pump
   those steps through pbias, which raised the PMOS current during the pulse. Both amplifiers now
   sense out through 200 kΩ and 2 pF (0.4 µs), so they act on its average only. The DC currents of
   the ``cp`` bench did not change.
+- In standby the pump's sources are off, but its output switches leaked 4.9 nA into the floating
+  filter at ss and 105 °C. vctrl rose 143 mV in 1 ms, and the model's relock took 3.9 µs. With the
+  sources off, sp and sn floated away from out, so the off switches saw a full drain voltage. The
+  dummy buffer's tails now run from iref and are not gated by en. In standby the buffer holds dummy,
+  and through the dummy switches sp and sn, at out. The pump then leaks 0.03 nA, and the buffer adds
+  about 50 µA to the standby current.
+- The PFD's flip-flops have two stable states at the operating point. With signoff's start-up file
+  the up flip-flop came up set in the pump-charge deck, its first 2 ns pulse left the pump node
+  0.6 V high, and the measured cycle read −32 fC of offset instead of −7 fC. Every deck that holds
+  the PFD now keeps it in reset for the first nanosecond.
+- Once the PFD delayed ref, the pump-charge deck's "on time" fb came 0.92 ns early and read 30 µA and
+  321 fC. The deck now delays fb by the ref delay that the reset-pulse deck measures at the corner.
 
 Output buffer
 -------------
 
 - The tail's gate switch was NMOS only and stayed off at ss: with body effect its threshold (0.88 V)
   exceeds its gate drive (0.81 V). A PMOS was added to make it a transmission gate.
+- The tail's gate switch M6, a standard PMOS, was off at ss and −40 °C, where vg (0.94 V) is its only
+  drive, and the buffer did not start. M6 is now pfet_01v8_lvt, 2/0.35 µm.
 - Turn-on took 34 ns with an L = 0.5 µm mirror, because the 20 µA reference charges about 0.6 pF of
   tail gate. L = 0.3 µm brings it to 16 to 29 ns.
 
@@ -135,3 +170,68 @@ Benches
   which set no breakpoints.
 - ngspice checks ``.if`` blocks against the kit's model files and fails on an undefined parameter of
   an unused model, so the block-swap deck is a template that a script fills instead.
+
+Run time of the oscillator and loop benches
+-------------------------------------------
+
+The figures below are CPU seconds of single ngspice runs at tt on a machine running six to eight other
+simulations, as CI does.
+
+- ``vco_tune`` took about 37 CPU minutes. Every oscillator run started from rest and needed 0.5 µs
+  to settle, 128 band points were simulated, and band search simulated nine codes. Each run now starts
+  oscillating with its held tail node near its steady state and 10 mV across the coil (settled within
+  about 0.2 µs), the bands come from a fit of 1/f² to the bits of the code at every carry (12 codes at
+  the high end of vctrl and two at the low end), and searches count two codes and use the
+  controller's arithmetic on them. ``vco_tune`` now takes 4.3 minutes.
+- A trapezoidal transient of 50 steps a cycle reads an LC oscillator 0.13% low. Every frequency is now
+  taken back through the inverse of that warping, tan(π f h)/(π h). At tt the corrected 50-step reading
+  of band 32 was 10 ppm from the corrected 200-step one, where the raw reading was 1300 ppm low. The
+  check is kept as ``make tune-check``.
+- The settling run at a 25 ps step took 892 s for 5.2 µs. A 100 ps step let the detector see edges up
+  to a step late and the loop never settled. The reference and the fitted oscillator are now XSPICE
+  oscillators (``d_osc``), which know their next edge and post it as a breakpoint, so a 500 ps step is
+  safe: 3.4 µs took 264 s, and its phase-error record followed the 25 ps run's within about 25 ps,
+  the difference being the sharper edges of the new sources.
+- The ten transistor cycles took 499 s from a 220 ns start at 50 steps a cycle. They now start with
+  the amplitude control's slow nodes at the values that the tuning run left, run 60 ns before the
+  divider's release, and use 25 steps a cycle, which resolve counts and the sign of the correction.
+- The pump's charge measurement first ran 232 ns behind a 200 ns wait (110 s); the operating point
+  already settles the bias, so three cycles suffice.
+
+Loop model against the transistors
+----------------------------------
+
+- Into an ideal held node the pump delivers its static current (153 µA for code 5 at tt), but into
+  the filter it delivers 123 µA a second of pulse width and −6 fC in a cycle without phase error. The
+  pump node moves during a pulse, and the 64 µm switches and the current sources' common nodes share
+  their charge with it. The model first took the static currents and read the loop gain 25% high.
+  The model bench now measures the charge per cycle into the filter with fb on time and 100 ps late,
+  scales the static currents per code by the ratio, and takes the on-time charge as the pump's offset.
+- The first comparison of model and transistors on a 100 ps phase step read 44%. The transistors'
+  record was taken from the error held in lock (31 ps) and the model's from zero, while the model
+  holds 43 ps. Both are now taken from their own static error, which gives 9% at tt.
+- On a 500 ps first error the transistors corrected about a third more slowly than the model: a pulse
+  that long moves the pump node by 85 mV and loses more charge. The comparison uses a 100 ps step,
+  where the pump is linear.
+
+Relock
+------
+
+- With the measured blocks at tt, the model's worst relock was 3.65 µs. The first fb edge after the
+  divider's release comes 15 periods of the 1.5 GHz clock and 0.62 ns after the first clock edge that
+  sees rst_b, so 0.62 to 1.29 ns after its reference edge, always late. The PFD now delays ref by
+  about 0.9 ns before its flip-flop, which centres that error on zero. In lock the loop aligns fb with
+  the delayed ref, which only moves the output's phase against the reference.
+
+Loop calibration
+----------------
+
+- Into the filter, the pump's charge per unit of phase error is 76% (ss) to 87% (ff) of its static
+  current, for the reasons above. Calibrated for a static Icp·Kvco of 7500 A·Hz/V, the loop's
+  bandwidth came out at 0.81 to 1.21 MHz over the corners and lock points, 0.6% inside its row at
+  ss. The controller's gain constant is now 1081, for 9000 A·Hz/V, which centres the bandwidth in the
+  row.
+- Calibration counts the slope of the preset segment that brackets the lock point, while the loop
+  sees the local slope there. Through the first varactor's five presets the two differed by up to
+  26% at tt. The model judges bandwidth and margin with the local slope of the fitted curve and
+  prints its ratio to the calibrated slope, which the flatter varactor keeps within 0.92 to 1.09.

@@ -219,7 +219,7 @@ class Parameters:
                              nonnegative(values["c3_f"], "filter.c3_f"))
         divider = section(data["divider"], "divider", ("delay_s", "release_s"))
         self.divider_delay_s = nonnegative(divider["delay_s"], "divider.delay_s")
-        self.divider_release_s = nonnegative(divider["release_s"], "divider.release_s")
+        self.divider_release_s = number(divider["release_s"], "divider.release_s")
         self.oscillator_start_s = self.standby = self.noise = None
         if "oscillator_start_s" in data:
             self.oscillator_start_s = nonnegative(data["oscillator_start_s"], "oscillator_start_s")

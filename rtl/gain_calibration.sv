@@ -14,7 +14,7 @@ module gain_calibration (
 );
 
   localparam logic [15:0] TARGET        = 16'd16384;
-  localparam logic [21:0] GAIN_CONSTANT = 22'd901;
+  localparam logic [21:0] GAIN_CONSTANT = 22'd1081;
 
   typedef enum logic [1:0] {IDLE, COUNT, SETUP, DIVIDE} phase_t;
 

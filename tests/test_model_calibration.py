@@ -10,7 +10,7 @@ from model.loop import roundings
 
 NOMINAL = Path(__file__).parent / "cases" / "model_nominal.json"
 PRESETS = (0.35, 0.625, 0.9, 1.175, 1.45)
-LOOP_GAIN = 250e-6 * 30e6     # Icp Kvco of the nominal loop, A Hz/V
+LOOP_GAIN = 300e-6 * 30e6     # Icp Kvco of the nominal loop, A Hz/V
 STEP = 0.275                  # preset step at 1.8 V
 
 
@@ -23,14 +23,14 @@ def counts_for(kvco, lock_v, window=calibration.GAIN_CYCLES):
 
 def test_constants():
     assert (calibration.SEARCH_CYCLES, calibration.GAIN_CYCLES) == (4096, 16384)
-    assert (calibration.SEARCH_WINDOW, calibration.PUMP_GAIN_CONSTANT) == (16, 901)
+    assert (calibration.SEARCH_WINDOW, calibration.PUMP_GAIN_CONSTANT) == (16, 1081)
     derived = 2 * LOOP_GAIN * 16384 * STEP / (25e-6 * 30 * 100e6)
     assert round(derived) == calibration.PUMP_GAIN_CONSTANT
 
 
-@pytest.mark.parametrize("slope, code", [(30, 14), (75, 5), (69, 6), (68, 6), (60, 7), (1, 15), (1000, 0)])
+@pytest.mark.parametrize("slope, code", [(30, 15), (75, 6), (64, 7), (63, 8), (60, 8), (1, 15), (1000, 0)])
 def test_pump_code_known_values(slope, code):
-    # m = floor((901 + dN) / (2 dN)) clamped to 1..16, less one
+    # m = floor((1081 + dN) / (2 dN)) clamped to 1..16, less one
     assert calibration.pump_code(slope) == code
 
 

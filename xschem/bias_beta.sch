@@ -502,8 +502,8 @@ C {devices/lab_pin.sym} 1660 790 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1660 820 0 0 {name=l110 lab=vdd}
 T {off: oa to vdd} 1680 800 0 0 0.2 0.2 {}
 T {VARACTOR BIAS} 200 1300 0 0 0.3 0.3 {}
-T {vraw is a beta-multiplier current through Rv and a diode. The drop on Rv rises with temperature and the diode voltage falls, so vraw moves about 60 mV from -40 to 105 C.} 200 1330 0 0 0.2 0.2 {}
-T {Rf and Cf set a 10 kHz pole. The bypass gate shorts Rf for the first microseconds after en, so vvar is settled well before the oscillator starts.} 200 1355 0 0 0.2 0.2 {}
+T {vraw is a beta-multiplier current through Rv and a PNP. The emitter voltage falls by 1.6 mV/C and the drop on Rv rises, so vraw falls by about 0.3 mV/C. vset is vraw times 1.17, and vvar follows vset: 1.34 V at 27 C, -0.36 mV/C (tt).} 200 1330 0 0 0.2 0.2 {}
+T {Rf and Cf set a 10 kHz pole between vset and the follower, which filters the gain loop's noise. The bypass gate shorts Rf for the first microseconds after en, so vvar is settled well before the oscillator starts.} 200 1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1450 0 0 {name=Mvs
 L=2
 W=20
@@ -524,69 +524,59 @@ C {devices/lab_pin.sym} 260 1420 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 260 1450 0 0 {name=l114 lab=vdd}
 T {1:1 with Mp2} 280 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 260 1600 0 0 {name=Rv
-L=42.83
+L=83.1
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 260 1570 0 0 {name=l115 lab=vraw}
-C {devices/lab_pin.sym} 260 1630 0 0 {name=l116 lab=vd}
+C {devices/lab_pin.sym} 260 1630 0 0 {name=l116 lab=ve}
 C {devices/lab_pin.sym} 240 1600 0 0 {name=l117 lab=vss}
-T {10 k, PTAT drop} 290 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1750 0 0 {name=Mvd
-L=1
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+T {19 k: sets the TC of vvar with the PNP} 290 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 240 1750 0 0 {name=Qv
+model=pnp_05v5_W3p40L3p40
+m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 1720 0 0 {name=l118 lab=vd}
-C {devices/lab_pin.sym} 220 1750 0 0 {name=l119 lab=vd}
+C {devices/lab_pin.sym} 260 1720 0 0 {name=l118 lab=ve}
+C {devices/lab_pin.sym} 220 1750 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 260 1780 0 0 {name=l120 lab=vss}
-C {devices/lab_pin.sym} 260 1750 0 0 {name=l121 lab=vss}
-T {CTAT diode, moderate inversion} 280 1730 0 0 0.2 0.2 {}
+T {CTAT, the PNP's emitter voltage spreads only a few mV between corners} 280 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 1450 0 0 {name=Rf
 L=995
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 560 1420 0 0 {name=l122 lab=vraw}
-C {devices/lab_pin.sym} 560 1480 0 0 {name=l123 lab=vvar}
+C {devices/lab_pin.sym} 560 1420 0 0 {name=l122 lab=vset}
+C {devices/lab_pin.sym} 560 1480 0 0 {name=l123 lab=vflt}
 C {devices/lab_pin.sym} 540 1450 0 0 {name=l124 lab=vss}
 T {1 M, with Cf a 9.8 kHz pole} 590 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1600 0 0 {name=Cf_1 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 1570 0 0 {name=l125 lab=vvar}
+C {devices/lab_pin.sym} 760 1570 0 0 {name=l125 lab=vflt}
 C {devices/lab_pin.sym} 760 1630 0 0 {name=l126 lab=vss}
 T {Cf = 9 plates of 1.8 pF} 790 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1600 0 0 {name=Cf_2 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1570 0 0 {name=l127 lab=vvar}
+C {devices/lab_pin.sym} 880 1570 0 0 {name=l127 lab=vflt}
 C {devices/lab_pin.sym} 880 1630 0 0 {name=l128 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=Cf_3 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1570 0 0 {name=l129 lab=vvar}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l129 lab=vflt}
 C {devices/lab_pin.sym} 1000 1630 0 0 {name=l130 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1600 0 0 {name=Cf_4 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1570 0 0 {name=l131 lab=vvar}
+C {devices/lab_pin.sym} 1120 1570 0 0 {name=l131 lab=vflt}
 C {devices/lab_pin.sym} 1120 1630 0 0 {name=l132 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1600 0 0 {name=Cf_5 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1570 0 0 {name=l133 lab=vvar}
+C {devices/lab_pin.sym} 1240 1570 0 0 {name=l133 lab=vflt}
 C {devices/lab_pin.sym} 1240 1630 0 0 {name=l134 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1600 0 0 {name=Cf_6 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1570 0 0 {name=l135 lab=vvar}
+C {devices/lab_pin.sym} 1360 1570 0 0 {name=l135 lab=vflt}
 C {devices/lab_pin.sym} 1360 1630 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1600 0 0 {name=Cf_7 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1570 0 0 {name=l137 lab=vvar}
+C {devices/lab_pin.sym} 1480 1570 0 0 {name=l137 lab=vflt}
 C {devices/lab_pin.sym} 1480 1630 0 0 {name=l138 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=Cf_8 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1570 0 0 {name=l139 lab=vvar}
+C {devices/lab_pin.sym} 1600 1570 0 0 {name=l139 lab=vflt}
 C {devices/lab_pin.sym} 1600 1630 0 0 {name=l140 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1600 0 0 {name=Cf_9 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1570 0 0 {name=l141 lab=vvar}
+C {devices/lab_pin.sym} 1720 1570 0 0 {name=l141 lab=vflt}
 C {devices/lab_pin.sym} 1720 1630 0 0 {name=l142 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 1850 0 0 {name=Mbn
 L=0.15
@@ -602,11 +592,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1820 0 0 {name=l143 lab=vraw}
+C {devices/lab_pin.sym} 560 1820 0 0 {name=l143 lab=vset}
 C {devices/lab_pin.sym} 520 1850 0 0 {name=l144 lab=bypass}
-C {devices/lab_pin.sym} 560 1880 0 0 {name=l145 lab=vvar}
+C {devices/lab_pin.sym} 560 1880 0 0 {name=l145 lab=vflt}
 C {devices/lab_pin.sym} 560 1850 0 0 {name=l146 lab=vss}
-T {bypass gate, LVT as it must conduct at mid-rail at 1.71 V and -40 C} 580 1830 0 0 0.2 0.2 {}
+T {bypass gate, LVT. Near 1.3 V Mbp carries it alone} 580 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1850 0 0 {name=Mbp
 L=0.35
 W=8
@@ -621,9 +611,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 1880 0 0 {name=l147 lab=vraw}
+C {devices/lab_pin.sym} 760 1880 0 0 {name=l147 lab=vset}
 C {devices/lab_pin.sym} 720 1850 0 0 {name=l148 lab=bypass_b}
-C {devices/lab_pin.sym} 760 1820 0 0 {name=l149 lab=vvar}
+C {devices/lab_pin.sym} 760 1820 0 0 {name=l149 lab=vflt}
 C {devices/lab_pin.sym} 760 1850 0 0 {name=l150 lab=vdd}
 T {LVT, shortest L of the device} 780 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1850 0 0 {name=Mtm
@@ -692,3 +682,333 @@ C {devices/capa.sym} 2250 300 0 0 {name=Cw4 value=10f}
 C {devices/lab_pin.sym} 2250 270 0 0 {name=l171 lab=vr}
 C {devices/lab_pin.sym} 2250 330 0 0 {name=l172 lab=vss}
 T {wire load estimate} 2270 300 0 0 0.2 0.2 {}
+T {VARACTOR BIAS GAIN LOOP} 200 2100 0 0 0.3 0.3 {}
+T {The amplifier holds vfb at vraw, so vset = vraw (1 + Rtop/Rbot). The pass device and the Miller capacitor with Rzg are the pump reference's loop.} 200 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2500 0 0 {name=Mga
+L=1
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 2470 0 0 {name=l_Mga_t lab=oag}
+C {devices/lab_pin.sym} 220 2500 0 0 {name=l_Mga_g lab=vraw}
+C {devices/lab_pin.sym} 260 2530 0 0 {name=l_Mga_u lab=tailg}
+C {devices/lab_pin.sym} 260 2500 0 0 {name=l_Mga_b lab=vss}
+T {input pair} 280 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 2500 0 0 {name=Mgb
+L=1
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 2470 0 0 {name=l_Mgb_t lab=obg}
+C {devices/lab_pin.sym} 420 2500 0 0 {name=l_Mgb_g lab=vfb}
+C {devices/lab_pin.sym} 460 2530 0 0 {name=l_Mgb_u lab=tailg}
+C {devices/lab_pin.sym} 460 2500 0 0 {name=l_Mgb_b lab=vss}
+T {matched to Mga} 480 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2350 0 0 {name=Mlga
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 2320 0 0 {name=l_Mlga_t lab=vdd}
+C {devices/lab_pin.sym} 220 2350 0 0 {name=l_Mlga_g lab=obg}
+C {devices/lab_pin.sym} 260 2380 0 0 {name=l_Mlga_u lab=oag}
+C {devices/lab_pin.sym} 260 2350 0 0 {name=l_Mlga_b lab=vdd}
+T {LVT load: headroom for inputs near 1.2 V} 280 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 2350 0 0 {name=Mlgb
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 2320 0 0 {name=l_Mlgb_t lab=vdd}
+C {devices/lab_pin.sym} 420 2350 0 0 {name=l_Mlgb_g lab=obg}
+C {devices/lab_pin.sym} 460 2380 0 0 {name=l_Mlgb_u lab=obg}
+C {devices/lab_pin.sym} 460 2350 0 0 {name=l_Mlgb_b lab=vdd}
+T {matched to Mlga} 480 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2650 0 0 {name=Mtg
+L=4
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 2620 0 0 {name=l_Mtg_t lab=tailg}
+C {devices/lab_pin.sym} 320 2650 0 0 {name=l_Mtg_g lab=nb}
+C {devices/lab_pin.sym} 360 2680 0 0 {name=l_Mtg_u lab=vss}
+C {devices/lab_pin.sym} 360 2650 0 0 {name=l_Mtg_b lab=vss}
+T {tail, one Mn1, 20 uA} 380 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 2350 0 0 {name=Mpg
+L=1
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 2320 0 0 {name=l_Mpg_t lab=vdd}
+C {devices/lab_pin.sym} 720 2350 0 0 {name=l_Mpg_g lab=oag}
+C {devices/lab_pin.sym} 760 2380 0 0 {name=l_Mpg_u lab=vset}
+C {devices/lab_pin.sym} 760 2350 0 0 {name=l_Mpg_b lab=vdd}
+T {pass device, 29 uA into the divider} 780 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2350 0 0 {name=Mog
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 2320 0 0 {name=l_Mog_t lab=vdd}
+C {devices/lab_pin.sym} 920 2350 0 0 {name=l_Mog_g lab=en}
+C {devices/lab_pin.sym} 960 2380 0 0 {name=l_Mog_u lab=oag}
+C {devices/lab_pin.sym} 960 2350 0 0 {name=l_Mog_b lab=vdd}
+T {off: oag to vdd} 980 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2550 0 0 {name=Cmg model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 2520 0 0 {name=l_Cmg_t lab=vzg}
+C {devices/lab_pin.sym} 740 2580 0 0 {name=l_Cmg_b lab=oag}
+T {Miller, 1.8 pF} 770 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 2550 0 0 {name=Rzg
+L=4
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 840 2520 0 0 {name=l_Rzg_t lab=vset}
+C {devices/lab_pin.sym} 840 2580 0 0 {name=l_Rzg_b lab=vzg}
+C {devices/lab_pin.sym} 820 2550 0 0 {name=l_Rzg_s lab=vss}
+T {5 k zero} 870 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2550 0 0 {name=Rtop
+L=5.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 2520 0 0 {name=l_Rtop_t lab=vset}
+C {devices/lab_pin.sym} 1040 2580 0 0 {name=l_Rtop_b lab=vfb}
+C {devices/lab_pin.sym} 1020 2550 0 0 {name=l_Rtop_s lab=vss}
+T {6.9 k} 1070 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2700 0 0 {name=Rbot
+L=39.23
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 2670 0 0 {name=l_Rbot_t lab=vfb}
+C {devices/lab_pin.sym} 1040 2730 0 0 {name=l_Rbot_b lab=vss}
+C {devices/lab_pin.sym} 1020 2700 0 0 {name=l_Rbot_s lab=vss}
+T {40 k: gain 1.17} 1070 2690 0 0 0.2 0.2 {}
+T {VARACTOR BIAS FOLLOWER} 1300 2100 0 0 0.3 0.3 {}
+T {A unity-gain follower drives vvar and the varactor's tap string. Its input pair sets the bias noise at 1 MHz (about 11 nV/rtHz at tt), so it is wide and runs at 80 uA.} 1300 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 2500 0 0 {name=Mfa
+L=2
+W=160
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 2470 0 0 {name=l_Mfa_t lab=oaf}
+C {devices/lab_pin.sym} 1320 2500 0 0 {name=l_Mfa_g lab=vflt}
+C {devices/lab_pin.sym} 1360 2530 0 0 {name=l_Mfa_u lab=tailf}
+C {devices/lab_pin.sym} 1360 2500 0 0 {name=l_Mfa_b lab=vss}
+T {input pair, W 160 L 2 for noise} 1380 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 2500 0 0 {name=Mfb
+L=2
+W=160
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 2470 0 0 {name=l_Mfb_t lab=obf}
+C {devices/lab_pin.sym} 1520 2500 0 0 {name=l_Mfb_g lab=vvar}
+C {devices/lab_pin.sym} 1560 2530 0 0 {name=l_Mfb_u lab=tailf}
+C {devices/lab_pin.sym} 1560 2500 0 0 {name=l_Mfb_b lab=vss}
+T {matched to Mfa} 1580 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 2350 0 0 {name=Mlfa
+L=1
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 2320 0 0 {name=l_Mlfa_t lab=vdd}
+C {devices/lab_pin.sym} 1320 2350 0 0 {name=l_Mlfa_g lab=obf}
+C {devices/lab_pin.sym} 1360 2380 0 0 {name=l_Mlfa_u lab=oaf}
+C {devices/lab_pin.sym} 1360 2350 0 0 {name=l_Mlfa_b lab=vdd}
+T {LVT load: headroom at 1.71 V} 1380 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 2350 0 0 {name=Mlfb
+L=1
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 2320 0 0 {name=l_Mlfb_t lab=vdd}
+C {devices/lab_pin.sym} 1520 2350 0 0 {name=l_Mlfb_g lab=obf}
+C {devices/lab_pin.sym} 1560 2380 0 0 {name=l_Mlfb_u lab=obf}
+C {devices/lab_pin.sym} 1560 2350 0 0 {name=l_Mlfb_b lab=vdd}
+T {matched to Mlfa} 1580 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2650 0 0 {name=Mtf
+L=4
+W=80
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 2620 0 0 {name=l_Mtf_t lab=tailf}
+C {devices/lab_pin.sym} 1420 2650 0 0 {name=l_Mtf_g lab=nb}
+C {devices/lab_pin.sym} 1460 2680 0 0 {name=l_Mtf_u lab=vss}
+C {devices/lab_pin.sym} 1460 2650 0 0 {name=l_Mtf_b lab=vss}
+T {tail, four Mn1, 80 uA} 1480 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 2350 0 0 {name=Mpf
+L=1
+W=80
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 2320 0 0 {name=l_Mpf_t lab=vdd}
+C {devices/lab_pin.sym} 1820 2350 0 0 {name=l_Mpf_g lab=oaf}
+C {devices/lab_pin.sym} 1860 2380 0 0 {name=l_Mpf_u lab=vvar}
+C {devices/lab_pin.sym} 1860 2350 0 0 {name=l_Mpf_b lab=vdd}
+T {pass device, up to 120 uA at 0.35 V drop} 1880 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 2350 0 0 {name=Mof
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2060 2320 0 0 {name=l_Mof_t lab=vdd}
+C {devices/lab_pin.sym} 2020 2350 0 0 {name=l_Mof_g lab=en}
+C {devices/lab_pin.sym} 2060 2380 0 0 {name=l_Mof_u lab=oaf}
+C {devices/lab_pin.sym} 2060 2350 0 0 {name=l_Mof_b lab=vdd}
+T {off: oaf to vdd} 2080 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 2550 0 0 {name=Cmf_1 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 2520 0 0 {name=l_Cmf_1_t lab=vzf}
+C {devices/lab_pin.sym} 1840 2580 0 0 {name=l_Cmf_1_b lab=oaf}
+T {Miller, 2 x 1.8 pF} 1870 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 2550 0 0 {name=Cmf_2 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2520 0 0 {name=l_Cmf_2_t lab=vzf}
+C {devices/lab_pin.sym} 1940 2580 0 0 {name=l_Cmf_2_b lab=oaf}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2040 2550 0 0 {name=Rzf
+L=2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2040 2520 0 0 {name=l_Rzf_t lab=vvar}
+C {devices/lab_pin.sym} 2040 2580 0 0 {name=l_Rzf_b lab=vzf}
+C {devices/lab_pin.sym} 2020 2550 0 0 {name=l_Rzf_s lab=vss}
+T {3 k zero} 2070 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2140 2700 0 0 {name=Rload
+L=49.3
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2140 2670 0 0 {name=l_Rload_t lab=vvar}
+C {devices/lab_pin.sym} 2140 2730 0 0 {name=l_Rload_b lab=vss}
+C {devices/lab_pin.sym} 2120 2700 0 0 {name=l_Rload_s lab=vss}
+T {50 k: least load, for stability without the varactor} 2170 2690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 300 0 0 {name=Cw5 value=40f}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l173 lab=vvar}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l174 lab=vss}
+T {wire load estimate, route to the varactor} 2420 300 0 0 0.2 0.2 {}

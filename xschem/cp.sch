@@ -418,10 +418,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 1070 0 0 {name=l95 lab=ta_n}
-C {devices/lab_pin.sym} 2180 1100 0 0 {name=l96 lab=gn0}
+C {devices/lab_pin.sym} 2180 1100 0 0 {name=l96 lab=iref}
 C {devices/lab_pin.sym} 2220 1130 0 0 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 2220 1100 0 0 {name=l98 lab=vss}
-T {buffer tails, one unit each} 2250 1080 0 0 0.2 0.2 {}
+T {buffer tails, one unit each, on iref and not gated by en. In standby buffer A keeps dummy, and through the dummy switches sp and sn, at out, so the off switches see almost no drain voltage and do not charge the floating filter (4.9 nA at ss with the tails gated).} 2250 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=Mta_l
 L=1
 W=12
@@ -437,7 +437,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 1170 0 0 {name=l99 lab=ta_l}
-C {devices/lab_pin.sym} 2180 1200 0 0 {name=l100 lab=gn0}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l100 lab=iref}
 C {devices/lab_pin.sym} 2220 1230 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 2220 1200 0 0 {name=l102 lab=vss}
 T {as above} 2250 1180 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=en}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vss}
-T {en low: M7 grounds the tail gate and the loads pull both outputs to vdd. Turn-on takes 20 to 30 ns while ib charges the tail gate.} 0 -320 0 0 0.3 0.3 {}
+T {en low: M7 grounds the tail gate and the loads pull both outputs to vdd. Turn-on takes 16 to 29 ns while ib charges the tail gate.} 0 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=R1
 W=6
 L=2
@@ -128,9 +128,9 @@ C {devices/lab_pin.sym} 620 370 0 0 {name=l23 lab=ib}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l24 lab=en}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l25 lab=vg}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M6
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=M6
+L=0.35
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,10 +139,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {M5 alone is off at ss, where vg sits near its threshold, so the gate switch is a transmission gate.} 840 380 0 0 0.2 0.2 {}
+T {M5 alone is off at ss, where vg sits near its threshold, so the gate switch is a transmission gate. M6 is lvt because a standard PMOS with only vg (0.94 V) of drive is also off at ss and -40 C.} 840 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l27 lab=ib}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l28 lab=en_b}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l29 lab=vg}

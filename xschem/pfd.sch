@@ -13,21 +13,21 @@ C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=dn}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=dn_b}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vss}
-T {Tri-state PFD on kit flip-flops. Both outputs are gated by the reset, delayed by three buf_1. The pulse seen by the pump} 0 -200 0 0 0.3 0.3 {}
+T {Tri-state PFD on kit flip-flops. Both outputs are gated by the reset, delayed by a buf_1 and a clkdlybuf4s15_1. The pulse seen by the pump} 0 -200 0 0 0.3 0.3 {}
 T {then ends on the delayed reset (about 200 ps at tt) and not on the flops' slow reset-to-Q, which spreads too much over the corners.} 0 -160 0 0 0.3 0.3 {}
 T {Each output pair is split by an inverter and a matched transmission gate, so up/up_b and dn/dn_b cross within about 20 ps.} 0 -120 0 0 0.3 0.3 {}
 T {Both sides are identical, since the pump loads them equally.} 0 -80 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfrtp_1.sym} 300 0 0 0 {name=xuff VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 210 -20 0 0 {name=l1 lab=ref}
+C {devices/lab_pin.sym} 210 -20 0 0 {name=l1 lab=ref_delayed}
 C {devices/lab_pin.sym} 210 0 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 210 20 0 0 {name=l3 lab=rst_b}
 C {devices/lab_pin.sym} 390 -20 0 0 {name=l4 lab=qu}
 T {D high. dfrtp_1 has the shortest reset-to-Q of the kit flops} 240 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_2.sym} 650 0 0 0 {name=xugate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 590 -20 0 0 {name=l5 lab=qu}
-C {devices/lab_pin.sym} 590 20 0 0 {name=l6 lab=rst_d}
+C {devices/lab_pin.sym} 590 -20 0 0 {name=l5 lab=rst_d}
+C {devices/lab_pin.sym} 590 20 0 0 {name=l6 lab=qu}
 C {devices/lab_pin.sym} 710 0 0 0 {name=l7 lab=qui}
-T {nand2_2: the delayed reset ends the pulse before Q falls} 590 40 0 0 0.2 0.2 {}
+T {nand2_2: the delayed reset ends the pulse before Q falls. rst_d on A, next to the output, gives about 6 ps more pulse at ff.} 590 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 950 0 0 0 {name=xuinv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 910 0 0 0 {name=l8 lab=qui}
 C {devices/lab_pin.sym} 990 0 0 0 {name=l9 lab=qun}
@@ -101,10 +101,10 @@ C {devices/lab_pin.sym} 210 620 0 0 {name=l32 lab=rst_b}
 C {devices/lab_pin.sym} 390 580 0 0 {name=l33 lab=qd}
 T {D high. dfrtp_1 has the shortest reset-to-Q of the kit flops} 240 640 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_2.sym} 650 600 0 0 {name=xdgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 590 580 0 0 {name=l34 lab=qd}
-C {devices/lab_pin.sym} 590 620 0 0 {name=l35 lab=rst_d}
+C {devices/lab_pin.sym} 590 580 0 0 {name=l34 lab=rst_d}
+C {devices/lab_pin.sym} 590 620 0 0 {name=l35 lab=qd}
 C {devices/lab_pin.sym} 710 600 0 0 {name=l36 lab=qdi}
-T {nand2_2: the delayed reset ends the pulse before Q falls} 590 640 0 0 0.2 0.2 {}
+T {as above} 590 640 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 950 600 0 0 {name=xdinv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 910 600 0 0 {name=l37 lab=qdi}
 C {devices/lab_pin.sym} 990 600 0 0 {name=l38 lab=qdn}
@@ -188,10 +188,20 @@ T {wire load estimate} 920 1330 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 1150 1300 0 0 {name=xdel0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1110 1300 0 0 {name=l67 lab=rst_b}
 C {devices/lab_pin.sym} 1190 1300 0 0 {name=l68 lab=rst_d1}
-C {sky130_stdcells/buf_1.sym} 1350 1300 0 0 {name=xdel1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s15_1.sym} 1350 1300 0 0 {name=xdel1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1310 1300 0 0 {name=l69 lab=rst_d1}
-C {devices/lab_pin.sym} 1390 1300 0 0 {name=l70 lab=rst_d2}
-C {sky130_stdcells/buf_1.sym} 1550 1300 0 0 {name=xdel2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1510 1300 0 0 {name=l71 lab=rst_d2}
-C {devices/lab_pin.sym} 1590 1300 0 0 {name=l72 lab=rst_d}
-T {reset delay, three buf_1: the pulse seen by the pump is 160 to 270 ps over the corners} 1100 1400 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1390 1300 0 0 {name=l70 lab=rst_d}
+T {reset delay, buf_1 and clkdlybuf4s15_1: the pulse seen by the pump is 157 to 277 ps over the corners and their crossings. The shortest pulse comes at ff with one input leading, since then only one a21oi input switches.} 1100 1400 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1150 1600 0 0 {name=xrdel0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1110 1600 0 0 {name=l80 lab=ref}
+C {devices/lab_pin.sym} 1190 1600 0 0 {name=l81 lab=ref_d1}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1350 1600 0 0 {name=xrdel1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1310 1600 0 0 {name=l82 lab=ref_d1}
+C {devices/lab_pin.sym} 1390 1600 0 0 {name=l83 lab=ref_d2}
+C {sky130_stdcells/buf_2.sym} 1550 1600 0 0 {name=xrdel2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1510 1600 0 0 {name=l84 lab=ref_d3}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1350 1800 0 0 {name=xrdel3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1310 1800 0 0 {name=l86 lab=ref_d2}
+C {devices/lab_pin.sym} 1390 1800 0 0 {name=l87 lab=ref_d3}
+C {devices/lab_pin.sym} 1590 1600 0 0 {name=l85 lab=ref_delayed}
+T {ref delay, two dlygate4sd3_1, a dlygate4sd1_1 and a buf_2, about 1.0 ns at tt: the first fb edge after the divider's release comes 0.6 to 1.3 ns after its reference edge, and the loop sees that error less this delay, so the worst first error after standby is about halved} 1100 1700 0 0 0.2 0.2 {}

@@ -1,0 +1,414 @@
+import math
+
+import numpy as np
+import pytest
+
+from daufrac import measure
+from daufrac import phase_noise as pn
+
+F0 = 3.0e9
+CAPACITANCE = 3.75e-12
+AMPLITUDE = 0.35
+
+
+def kicked_tank(kicks, step=1 / (F0 * 200), span=None):
+    """outp - outn of an ideal LC tank, A sin(phase), with charge kicks (time, charge) on one side.
+
+    A charge q moves the voltage by q / C, so the phase after the kick is atan2(A sin + q / C, A cos)."""
+    span = span or kicks[-1][0] + 3e-9
+    time = np.arange(0, span, step)
+    offsets = np.zeros_like(time)
+    total = 0.0
+    for when, charge in kicks:
+        phase = 2 * math.pi * F0 * when + total
+        after = math.atan2(AMPLITUDE * math.sin(phase) + charge / CAPACITANCE, AMPLITUDE * math.cos(phase))
+        total += (after - phase + math.pi) % (2 * math.pi) - math.pi
+        offsets[time >= when] = total
+    return time, AMPLITUDE * np.sin(2 * math.pi * F0 * time + offsets)
+
+
+def isf_of_tank(phase):
+    """Phase step per coulomb of the ideal tank, to first order in the charge."""
+    return np.cos(phase) / (CAPACITANCE * AMPLITUDE)
+
+
+# PHASE STEPS
+
+def test_known_phase_steps_of_a_sine():
+    time = np.arange(0, 20e-9, 1 / (F0 * 200))
+    kicks = [4.1e-9, 8.3e-9, 12.2e-9, 16.4e-9]
+    jumps = [0.01, -0.02, 0.005, -0.003]
+    phase = 2 * math.pi * F0 * time + sum(np.where(time >= when, jump, 0.0) for when, jump in zip(kicks, jumps))
+    phases, steps, residuals = pn.phase_steps(time, np.sin(phase), kicks, 0.6e-9)
+    assert steps == pytest.approx(jumps, abs=2e-5)
+    assert np.max(residuals) < 1e-15
+    expected = np.mod(2 * math.pi * F0 * np.array(kicks) + np.cumsum([0] + jumps[:-1]), 2 * math.pi)
+    assert phases == pytest.approx(expected, abs=1e-3)
+
+
+def test_a_delay_is_a_negative_step():
+    time = np.arange(0, 8e-9, 1 / (F0 * 200))
+    late = np.sin(2 * math.pi * F0 * (time - np.where(time >= 4e-9, 1e-12, 0.0)))
+    _, steps, _ = pn.phase_steps(time, late, [4e-9], 0.6e-9)
+    assert steps[0] == pytest.approx(-2 * math.pi * F0 * 1e-12, rel=1e-3)
+
+
+def test_isf_of_an_ideal_tank():
+    plan = pn.kick_plan(2e-9, 1 / F0, [("outp", 16)], pn.KICK_CYCLES)
+    charge = 10e-15
+    time, difference = kicked_tank([(when, charge) for _, when in plan])
+    phases, steps, _ = pn.phase_steps(time, difference, [when for _, when in plan], pn.KICK_SETTLE)
+    isf = pn.isf_fit(phases, steps / charge, (1, 2, 3))
+    grid = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    assert isf(grid) == pytest.approx(isf_of_tank(grid), abs=0.02 * np.max(isf_of_tank(grid)))
+    assert isf.rms() * CAPACITANCE * AMPLITUDE == pytest.approx(1 / math.sqrt(2), rel=0.02)
+
+
+def test_kicks_spread_over_their_span():
+    plan = pn.kick_plan(0.0, 1.0, [("outp", 4), ("cs", 4)], 5, {"cs": 0.5})
+    fractions = [(when % 1.0) for _, when in plan]
+    assert fractions == pytest.approx([0, 0.5, 0.25, 0.75, 0, 0.25, 0.125, 0.375])
+    assert [node for node, _ in plan] == ["outp"] * 4 + ["cs"] * 4
+
+
+@pytest.mark.parametrize("error", [-0.012, -0.006, 0.006, 0.012])
+def test_kicks_still_cover_the_cycle_off_frequency(error):
+    plan = pn.kick_plan(0.0, 1.0, [("outp", 12)], 4)
+    phases = np.sort([(when * (1 + error)) % 1.0 for _, when in plan])
+    assert np.max(np.diff(np.concatenate([phases, [phases[0] + 1]]))) < 1 / 3
+
+
+def test_too_few_crossings_fail():
+    time = np.arange(0, 3e-9, 1 / (F0 * 200))
+    with pytest.raises(measure.MeasureError):
+        pn.phase_steps(time, np.sin(2 * math.pi * F0 * time), [1.5e-9], 1.2e-9)
+
+
+def test_kicks_out_of_order_fail():
+    time = np.arange(0, 8e-9, 1 / (F0 * 200))
+    with pytest.raises(measure.MeasureError):
+        pn.phase_steps(time, np.sin(2 * math.pi * F0 * time), [5e-9, 3e-9], 0.6e-9)
+
+
+# ISF FIT
+
+def test_isf_fit_and_half_cycle_shift():
+    phases = np.linspace(0, 2 * math.pi, 12, endpoint=False)
+    isf = pn.isf_fit(phases, 2 + 3 * np.cos(phases) - np.sin(2 * phases), (1, 2))
+    assert isf.coefficients == pytest.approx([2, 3, 0, 0, -1], abs=1e-12)
+    shifted = isf.shifted(math.pi)
+    assert shifted(0.3) == pytest.approx(2 - 3 * math.cos(0.3) - math.sin(0.6), abs=1e-12)
+    assert isf.rms() == pytest.approx(math.sqrt(4 + 9 / 2 + 1 / 2))
+
+
+def test_isf_fit_needs_enough_samples():
+    phases = np.linspace(0, 2 * math.pi, 5, endpoint=False)
+    with pytest.raises(measure.MeasureError):
+        pn.isf_fit(phases, np.cos(phases), (1, 2))
+
+
+def test_isf_fit_rejects_nan_and_narrow_cover():
+    phases = np.linspace(0, 2 * math.pi, 12, endpoint=False)
+    values = np.cos(phases)
+    values[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        pn.isf_fit(phases, values, (1,))
+    narrow = np.linspace(0, 1.0, 12)
+    with pytest.raises(measure.MeasureError):
+        pn.isf_fit(narrow, np.cos(narrow), (1,))
+
+
+def test_orders_follow_the_count():
+    assert pn.orders("outp", 24) == (1, 2, 3, 4, 5)
+    assert pn.orders("outp", 8) == (1, 2, 3)
+    assert pn.orders("cs", 8) == (2, 4, 6)
+    assert pn.orders("cs", 6) == (2, 4)
+
+
+# PHASE NOISE ARITHMETIC
+
+def test_white_noise_gives_the_hajimiri_lee_figure():
+    """Gamma = cos, q_max = 1 pC, 1e-22 A^2/Hz at 1 MHz: 10 log(0.5e-22 / (2e-24 (2 pi 1e6)^2)) = -121.98."""
+    grid = np.linspace(0, 2 * math.pi, 360, endpoint=False)
+    charge = 1e-12
+    rate = pn.cyclostationary_rate(np.cos(grid) / charge, np.full(360, 1e-22))
+    assert pn.phase_dbc(rate, 1e6) == pytest.approx(-121.98, abs=0.01)
+
+
+def test_factors_of_two():
+    grid = np.linspace(0, 2 * math.pi, 360, endpoint=False)
+    isf = np.cos(grid) / 1e-12
+    base = pn.phase_dbc(pn.cyclostationary_rate(isf, np.full(360, 1e-22)))
+    assert pn.phase_dbc(pn.cyclostationary_rate(isf, np.full(360, 2e-22))) - base == pytest.approx(3.01, abs=0.01)
+    assert pn.phase_dbc(pn.cyclostationary_rate(isf / 2, np.full(360, 1e-22))) - base == pytest.approx(-6.02, abs=0.01)
+    assert pn.phase_dbc(pn.cyclostationary_rate(isf, np.full(360, 1e-22)), 2e6) - base == pytest.approx(-6.02, abs=0.01)
+
+
+def test_noise_only_where_the_isf_is_zero_is_silent():
+    grid = np.linspace(0, 2 * math.pi, 360, endpoint=False)
+    isf = np.cos(grid)
+    window = np.where(np.abs(isf) < 1e-9, 1e-22, 0.0)
+    conducting = np.where(np.abs(np.sin(grid)) > 0.999, 1e-22, 0.0)
+    assert pn.cyclostationary_rate(isf, window) == pytest.approx(0.0, abs=1e-40)
+    assert pn.cyclostationary_rate(isf, conducting) < 0.01 * pn.cyclostationary_rate(isf, np.full(360, 1e-22))
+
+
+def test_flicker_needs_a_mean_sensitivity():
+    grid = np.linspace(0, 2 * math.pi, 360, endpoint=False)
+    flicker = np.full(360, 1e-20)
+    zero = np.zeros(360)
+    assert pn.cyclostationary_rate(np.cos(grid), zero, flicker) == pytest.approx(0.0, abs=1e-30)
+    assert pn.cyclostationary_rate(np.full(360, 2.0), zero, flicker) == pytest.approx(4e-20)
+
+
+def test_noise_spectra_must_be_sane():
+    grid = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    with pytest.raises(measure.MeasureError):
+        pn.cyclostationary_rate(np.cos(grid), np.full(16, -1e-22))
+    with pytest.raises(measure.MeasureError):
+        pn.cyclostationary_rate(np.cos(grid), np.full(15, 1e-22))
+    with pytest.raises(measure.MeasureError):
+        pn.phase_dbc(0.0)
+
+
+def test_frequency_modulation_by_a_slow_noise():
+    """30 MHz/V and 26 nV/rtHz (6.76e-16 V^2/Hz) at 1 MHz: K^2 S / (2 f^2) = 3.042e-13, -125.17 dBc/Hz."""
+    assert pn.phase_dbc(pn.modulation_rate(30e6, 6.76e-16)) == pytest.approx(-125.17, abs=0.01)
+    assert pn.phase_dbc(pn.modulation_rate(60e6, 6.76e-16)) == pytest.approx(-119.15, abs=0.01)
+    assert pn.phase_dbc(pn.modulation_rate(-30e6, 6.76e-16)) == pytest.approx(-125.17, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        pn.modulation_rate(30e6, -1e-16)
+
+
+def test_summary_sums_sources_and_finds_the_corner():
+    white, flicker = 10.0, 2.0
+    pn_dbc, corner, sources = pn.summary({"coil": (white, 0.0), "tail": (flicker + white, flicker)})
+    assert pn_dbc == pytest.approx(pn.phase_dbc(2 * white + flicker))
+    assert corner == pytest.approx(1e6 * flicker / (2 * white))
+    assert sources["coil"] == pytest.approx(pn.phase_dbc(white))
+
+
+# STEP RESPONSE
+
+def test_first_order_step_gives_its_transfer():
+    time = np.linspace(0, 400e-9, 4001)
+    start, tau, gain, current = 20e-9, 30e-9, 8e3, 100e-9
+    change = np.where(time >= start, gain * current * (1 - np.exp(-(time - start) / tau)), 0.0)
+    settled, transfer = pn.step_transfer(time, change, start, current)
+    assert settled == pytest.approx(gain * current, rel=1e-4)
+    expected = gain / (1 + 2j * math.pi * 1e6 * tau)
+    assert abs(transfer) == pytest.approx(abs(expected), rel=0.01)
+    assert math.atan2(transfer.imag, transfer.real) == pytest.approx(math.atan2(expected.imag, expected.real),
+                                                                   abs=0.02)
+
+
+def test_loop_suppression_of_a_first_order_loop():
+    """Held node of C = 5.4 pF closed through a loop of g = 1e-4 S: Z = 1 / (j w C + g), so
+    1 / (1 + loop gain) = j w C / (j w C + g), 0.32 at 1 MHz."""
+    capacitance, conductance, current, start = 5.4e-12, 1e-4, 100e-9, 15e-9
+    time = np.linspace(0, 400e-9, 40001)
+    tau = capacitance / conductance
+    change = np.where(time >= start, current / conductance * (1 - np.exp(-(time - start) / tau)), 0.0)
+    _, transfer = pn.step_transfer(time, change, start, current)
+    omega = 2 * math.pi * 1e6
+    expected = abs(1j * omega * capacitance / (1j * omega * capacitance + conductance))
+    # The slope over the first 6 ns of a 54 ns response reads 5% low, which errs towards less suppression.
+    assert pn.loop_suppression(time, change, start, current, transfer) == pytest.approx(expected, rel=0.08)
+    assert pn.loop_suppression(time, change, start, current, transfer) > expected
+    with pytest.raises(measure.MeasureError):
+        pn.loop_suppression(time, -change, start, current, transfer)
+
+
+def test_short_step_record_fails():
+    time = np.linspace(0, 30e-9, 301)
+    with pytest.raises(measure.MeasureError):
+        pn.step_transfer(time, np.zeros_like(time), 20e-9, 100e-9)
+
+
+# SWEEP
+
+def test_local_slopes_of_a_parabola():
+    currents = np.array([2.0, 2.5, 3.1, 3.8, 4.4]) * 1e-3
+    frequencies = 3e9 + 8e9 * currents - 1e12 * currents ** 2
+    assert pn.local_slopes(currents, frequencies) == pytest.approx(8e9 - 2e12 * currents, abs=1e3)
+
+
+def test_local_slopes_reject_garbled_sweeps():
+    with pytest.raises(measure.MeasureError):
+        pn.local_slopes([1e-3, 2e-3], [3e9, 3.1e9])
+    with pytest.raises(measure.MeasureError):
+        pn.local_slopes([2e-3, 1e-3, 3e-3], [3e9, 3.1e9, 3.2e9])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sweep_minimum_at_the_null_of_the_slope(sign):
+    currents = np.array([2.0, 2.6, 3.1, 3.8, 4.4, 5.5]) * 1e-3
+    slopes = sign * 2e13 * (currents - 3.3e-3)
+    current, rate, at_end = pn.sweep_minimum(currents, np.full(6, 10.0), np.full(6, 3e-20), slopes)
+    assert current == pytest.approx(3.3e-3, rel=2e-3)
+    assert rate == pytest.approx(10.0, rel=1e-3)
+    assert not at_end
+
+
+def test_sweep_minimum_at_either_end():
+    currents = np.array([2.0, 3.0, 4.0]) * 1e-3
+    falling, rising = [30.0, 20.0, 10.0], [10.0, 20.0, 30.0]
+    assert pn.sweep_minimum(currents, falling, [0.0] * 3, [0.0] * 3) == pytest.approx((4e-3, 10.0, True))
+    assert pn.sweep_minimum(currents, rising, [0.0] * 3, [0.0] * 3) == pytest.approx((2e-3, 10.0, True))
+
+
+def test_sweep_minimum_rejects_garbled_sweeps():
+    currents = [2e-3, 3e-3, 4e-3]
+    with pytest.raises(measure.MeasureError):
+        pn.sweep_minimum(currents[:2], [1.0, 1.0], [0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        pn.sweep_minimum([3e-3, 2e-3, 4e-3], [1.0] * 3, [0.0] * 3, [0.0] * 3)
+    with pytest.raises(measure.MeasureError):
+        pn.sweep_minimum(currents, [1.0, -1.0, 1.0], [0.0] * 3, [0.0] * 3)
+    with pytest.raises(measure.MeasureError):
+        pn.sweep_minimum(currents, [1.0] * 3, [0.0] * 3, [0.0, math.nan, 0.0])
+
+
+def test_tail_levels_square_law():
+    levels = pn.tail_levels(0.9, 0.03, 3e-3, [0.25, 1.0, 4.0])
+    assert levels == pytest.approx([0.9 - 0.1, 0.9, 0.9 + 0.2])
+    with pytest.raises(measure.MeasureError):
+        pn.tail_levels(0.9, 0.0, 3e-3, [1.0])
+
+
+# NGSPICE OUTPUT AND NETLISTS
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise.m.xc0.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t2\tonoise.m.xc0.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+\t3\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+06
+\t5.0e-11
+\t4.0e-11
+\t5.0e-11
+ 1\t3.0e+09
+\t3.0e-11
+\t1.0e-12
+\t3.0e-11
+"""
+
+
+def test_read_raw_and_split(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    raw = pn.read_raw(path)
+    assert raw["frequency"] == pytest.approx([1e6, 3e9])
+    parts = pn.split_contributions(raw, r"onoise\.m\.x(c\d+)\.[^.]+")
+    total, flicker = parts["c0"]
+    assert total == pytest.approx([25e-22, 9e-22])
+    assert flicker == pytest.approx([16e-22, 1e-24])
+    assert pn.group_noise(raw)[0] == pytest.approx([25e-22, 9e-22])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("\t4.0e-11", "\tfour"),
+    lambda text: text.replace("\t4.0e-11", "\tinf"),
+    lambda text: text.replace("\t1.0e-12\n", ""),
+    lambda text: text.replace("No. Points: 2", "No. Points: 3"),
+    lambda text: text.replace("Flags: real", "Flags: complex"),
+    lambda text: text.split("Values:")[0],
+])
+def test_garbled_raw_fails(tmp_path, garble):
+    path = tmp_path / "noise.raw"
+    path.write_text(garble(RAW))
+    with pytest.raises(measure.MeasureError):
+        pn.read_raw(path)
+
+
+def test_flicker_of_a_device_without_current_reads_as_zero(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t4.0e-11", "\t-nan"))
+    raw = pn.read_raw(path)
+    assert pn.split_contributions(raw, r"onoise\.m\.x(c\d+)\.[^.]+")["c0"][1] == pytest.approx([0.0, 1e-24])
+    assert pn.group_noise(raw)[1] == pytest.approx([0.0, 1e-24])
+    path.write_text(RAW.replace("\t5.0e-11\n\t4.0e-11\n\t5.0e-11", "\t5.0e-11\n\t4.0e-11\n\tnan"))
+    with pytest.raises(measure.MeasureError):
+        pn.group_noise(pn.read_raw(path))
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        pn.read_raw(tmp_path / "none.raw")
+
+
+NETLIST = """* cells
+.subckt coil_pi p n ct vss
+L1 p p_loss 0.75n m=1
+R1 p_loss ct {14.137/coil_q} m=1
+L2 n n_loss 750p m=1
+.ends
+.subckt vco_core outp outn vtail vdd vss
+XM1 outp outn cs cs sky130_fd_pr__nfet_01v8 l=0.15 w=256
++ nf=32 m=1
+XM3 cs vtail vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=128 nf=16 m=1
+Cw1 cs vss 5f m=1
+.ends
+"""
+
+
+def test_netlist_parts():
+    assert pn.inductance(NETLIST) == pytest.approx(1.5e-9)
+    devices = pn.transistors(NETLIST, "vco_core")
+    assert list(devices) == ["XM1", "XM3"]
+    assert devices["XM1"][:4] == ("outp", "outn", "cs", "cs")
+    assert devices["XM1"][4].endswith("nf=32 m=1")
+    with pytest.raises(measure.MeasureError):
+        pn.transistors(NETLIST, "vco_bank")
+    with pytest.raises(measure.MeasureError):
+        pn.inductance(NETLIST, "vco_core")
+
+
+def test_spice_numbers():
+    assert pn.spice_number("0.75n") == pytest.approx(0.75e-9)
+    assert pn.spice_number("1meg") == pytest.approx(1e6)
+    assert pn.spice_number("2.2uH") == pytest.approx(2.2e-6)
+    with pytest.raises(measure.MeasureError):
+        pn.spice_number("{14.137/coil_q}")
+
+
+def test_cycle_average_of_a_sine():
+    time = np.arange(0, 4e-9, 1 / (F0 * 200))
+    wave = {"time": time, "outp": 1.8 + 0.2 * np.sin(2 * math.pi * F0 * time),
+            "outn": 1.8 - 0.2 * np.sin(2 * math.pi * F0 * time)}
+    found = pn.cycle_average(wave, ["outp"], 0.0, 4e-9, 4)
+    assert found["outp"] == pytest.approx([1.8, 2.0, 1.8, 1.6], abs=2e-4)
+
+
+def test_stop_times_stay_clear_of_the_step_grid():
+    step = 1 / (F0 * 200)
+    for stop in (2.233338e-07, 100e-9, 1e-12 * 134000 * 1.6666666666666666):
+        left = pn.clear_of_grid(stop, step) / step % 1.0
+        assert left == pytest.approx(0.5, abs=1e-6)
+
+
+def test_estimate_routes_each_source():
+    """The pair's white noise through outp's ISF, the tail's slow noise through df/dI, the coil through
+    both tank nodes and the varactor bias through Kvco, each against its closed form."""
+    charge = 1e-12
+    phases = 2 * math.pi * np.arange(pn.BIAS_POINTS) / pn.BIAS_POINTS
+    outp = pn.Isf((1,), [0.0, 1 / charge, 0.0])
+    isf = {"outp": outp, "outn": outp.shifted(math.pi), "cs": pn.Isf((2,), [0.0, 0.0, 0.0])}
+    devices = {"XM1": ("outp", "outn", "cs", "cs", "model"), "XM3": ("cs", "vtail", "vss", "vss", "model")}
+    flat = np.full(pn.BIAS_POINTS, 1e-22)
+    noise = {"XM1": {"white": flat, "flicker": 0 * flat},
+             "XM3": {"white": 0 * flat, "flicker": np.full(pn.BIAS_POINTS, 4e-20)}}
+    rates = pn.estimate(isf, devices, noise, 2e-22, 0.0, 1e9, 30e6, (6.76e-16, 0.0), (1e11, (1e-23, 0.0)))
+    assert rates["pair"][0] == pytest.approx(0.5 * 1e-22 / charge ** 2)
+    assert rates["tail"] == pytest.approx(((2 * math.pi * 1e9) ** 2 * 4e-20,) * 2)
+    assert rates["coil"][0] == pytest.approx(2 * 0.5 * 2e-22 / charge ** 2)
+    assert rates["varactor_bias"][0] == pytest.approx((2 * math.pi * 30e6) ** 2 * 6.76e-16)
+    assert rates["aac"][0] == pytest.approx((2 * math.pi * 1e11) ** 2 * 1e-23)
+    assert isf["outn"](phases) == pytest.approx(-isf["outp"](phases), abs=1e3)

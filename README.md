@@ -8,20 +8,33 @@ single-ended peak-to-peak swing at one NMOS threshold, the largest swing before 
 pair enters triode.
 
 ```
- ref_clk ──────────────────────────► PFD ──► CP ──► LPF ──► vctrl ──┐
-                                      ▲ fb                           ▼
-   TSPC ÷15 ◄── CML→CMOS ◄──┬── CML ÷2 ◄──────── LC VCO (pair, bank, varactor, coil) ◄── AAC
-                            └──► CML buffer ──► fclk_p/n 1.5 GHz
-   bias (beta multiplier, vmid/R pump reference, preset ladder) ──► every analog block
+ ref_clk ─┬─────────────────────────► PFD ──► CP ──► LPF ──► vctrl ──┐
+          │                            ▲ fb                           ▼
+          │   TSPC ÷15 ◄── CML→CMOS ◄──┬── CML ÷2 ◄──── LC VCO (pair, bank, varactor, coil) ◄── AAC
+          │                            └──► CML buffer ──► fclk_p/n 1.5 GHz
+          └──► controller (band, pump code, presets, lock detect, standby) ──► every block's controls
+   bias (beta multiplier, vmid/R pump reference, varactor bias, preset ladder) ──► every analog block
 ```
-
-This is the first cut: every analog block exists as transistors and the loop locks at the typical
-corner. The controller, the loop model, the corners, the layout and the flow are not built yet, and
-`signoff/pending` lists each of them.
+Every analog block is a transistor-level schematic, and the loop locks on transistors at tt, ss
+and ff. A SystemVerilog controller searches the band, calibrates the pump current to the measured
+oscillator gain, detects lock and runs standby with a refresh relock every 1 ms. A sampled loop model
+in Python, fitted to the blocks' simulations at each corner, judges bandwidth, phase margin, jitter and
+relock. The drawn tank, the controller's OpenROAD flow and the second output tap are not built yet,
+and `signoff/pending` lists each of them.
 
 ## Results
 
-RESULTS_TABLE
+The table is written by `python3 -m daufrac.results` from the last `signoff run signoff/daufrac.toml`
+(run `CI_RUN`). Each figure is the worst at its corner; where a row holds over temperatures or
+mismatch samples, the case is named. "schematic" figures come from transistor-level simulation of
+the schematics (no layout has been extracted yet), "model" figures from the loop model fitted to
+those simulations at the corner, and "RTL and model" from the controller's testbench. Phase noise and
+jitter are estimates.
+
+<!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->
+<!-- end of results -->
+
+CI_TIME
 
 ## Use
 
@@ -35,9 +48,14 @@ that fails stands in `signoff/pending`.
 | `make test` | netlists from the xschem sources, the pytest tests and `signoff run signoff/daufrac.toml` |
 
 Other targets: `make bench BENCH=vco_tune CORNER=ss` runs one bench at one corner, `make plots`
-makes the tuning and lock plots, and `make loop-full` runs the whole loop on transistors from the
-preset to lock (too long for CI). `bash .ci/run` is what CI runs: it installs the Python packages
-of `requirements.txt` into `build/venv`, runs `make test` and prints `signoff/pending`.
+makes the tuning, phase-noise and lock plots, `make model-cases` refits the model's parameter files
+of `tests/cases/` at tt, ss and ff, `make tune-check` compares the tuning runs' frequency reading
+with 200 steps a cycle, `make crossings` runs the block benches at the crossings of the ranges, and
+`make loop-full` runs the whole loop on transistors from the preset to lock. These are too long for
+CI, and their results are recorded in `doc/design_notes.rst`. `python3 -m daufrac.results` rewrites
+the results table from the last sign-off run. `bash .ci/run` is what CI runs: it calls `make test`,
+which builds `build/venv` from `requirements.txt` itself, and prints the CI time, its CPU minutes and
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -46,7 +64,9 @@ of `requirements.txt` into `build/venv`, runs `make test` and prints `signoff/pe
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | the levels above them: `vco`, `pll_analog`, `daufrac` |
 | `benches/` | ngspice decks and command benches run by `signoff` |
-| `daufrac/` | waveform measurements and the loop bench's runs (Python) |
+| `daufrac/` | waveform measurements, the oscillator, loop and phase-noise runs (Python) |
+| `model/` | the sampled loop model and the controller's calibration arithmetic (Python) |
+| `rtl/` | the controller (SystemVerilog) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review, plots |
-| `tests/` | pytest tests of the measurements |
+| `tests/` | pytest tests of the measurements and the model, the controller's cocotb and Icarus benches, faults, cases |
