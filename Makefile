@@ -9,8 +9,11 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/daufrac.toml
 BENCH ?= vco_tune
 CORNER ?= tt
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := vco_open aac pfd cp lpf bias div2 div15 outbuf varactor_ac
+CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 
-.PHONY: all venv netlists bench loop loop-full tune-check model-cases plots pytest signoff test clean
+.PHONY: all venv netlists bench bank-sweep crossings loop loop-full tune-check model-cases plots pytest signoff test clean
 
 all: netlists
 
@@ -36,6 +39,26 @@ build/xschem:
 # BENCHES
 bench: netlists venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+# Every band at both ends of the control range against the bank fitted from its carries.
+bank-sweep: netlists venv
+	signoff sim $(CONFIG) bank_sweep --corner $(CORNER) --out build/sim/bank_sweep-$(CORNER)
+
+# Every block bench at the crossings of the corners' ranges, once and outside CI. Each run keeps its
+# deck and log in build/crossings/BENCH-CORNER, figures.txt collects what they print, and the make
+# fails if any run or row fails.
+crossings: netlists venv
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	set -o pipefail; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	      | tee -a build/crossings/figures.txt || status=1; \
+	  done; \
+	done; \
+	if grep '^row ' build/crossings/figures.txt | grep -v ', met '; then status=1; fi; \
+	exit $$status
 
 loop: netlists venv
 	signoff sim $(CONFIG) loop --corner tt --out build/sim/loop-tt

@@ -1,6 +1,5 @@
 Charge pump currents, matching, enable and supply current, driven by the PFD
 
-.param vdd=1.8
 .option method=trap
 
 vdd vdd 0 {vdd}

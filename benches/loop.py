@@ -14,13 +14,12 @@ COMPARED_CYCLES = 80
 STEP_AT = 3.0e-6
 
 
-def loop_parameters(setting, tuned, searched, load, code, vlock):
+def loop_parameters(setting, tuned, searched, load, code, vlock, reset, ref_delay):
     """The model's parameter set for the loop's response, measured at the corner. Standby and noise are
     left out: the response does not use them."""
     vdd = setting["vdd"]
     currents = loopbench.pump_currents(setting, "pump_mid", oscillator.presets(vdd)[2])
     source, sink = loopbench.pump_currents(setting, "pump_lock", vlock)[code]
-    reset, ref_delay = loopbench.reset_pulse(setting, "pfd")
     dynamic = loopbench.pump_charge(setting, "pump_charge", code, vlock, load, ref_delay)
     dividers = loopbench.divider_timing(setting, "dividers")
     # the loop sees the pump's charge per pulse, not its static current
@@ -52,25 +51,29 @@ def main():
     calibrated = loopbench.gain(tuned)
     code, vlock = calibrated["icp"], loopbench.lock_voltage(tuned)
     load = loopbench.vctrl_load(setting, "load", vlock)
+    # the PFD compares fb with ref delayed by ref_delay, so phase errors are given at its flip-flops
+    reset, ref_delay = loopbench.reset_pulse(setting, "pfd")
     print(f"band = {band}")
     print(f"icp_code = {code}")
     print(f"kvco_chord_mhz_per_v = {calibrated['kvco_chord'] / 1e6:.3f}")
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
 
     # SETTLING RUN: OSCILLATOR AND DIVIDERS FITTED, THE REST ON TRANSISTORS
-    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=3.8e-6, step_at=STEP_AT)
+    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=3.8e-6, step_at=STEP_AT,
+                                         pfd_delay=ref_delay)
     lock = loopbench.lock_figures(wave, vdd, after=timing["close"], until=timing["step_time"], hold=0.5e-6)
     _, vctrl_end = measure.window(wave["time"], wave["vctrl"], timing["step_time"] - 0.3e-6, timing["step_time"])
     vctrl_lock = float(vctrl_end.mean())
     print(f"settling_locked = {int(lock['locked'])}")
     print(f"lock_time_us = {lock['lock_time'] * 1e6:.4f}")
-    print(f"first_error_ps = {lock['first_error'] * 1e12:.2f}")
-    print(f"phase_error_ps = {lock['final_error'] * 1e12:.2f}")
+    print(f"pfd_ref_delay_ps = {ref_delay * 1e12:.2f}")
+    print(f"first_error_ps = {(lock['first_error'] - ref_delay) * 1e12:.2f}")
+    print(f"phase_error_ps = {(lock['final_error'] - ref_delay) * 1e12:.2f}")
     print(f"vctrl_lock_v = {vctrl_lock:.5f}")
 
     # MODEL AGAINST THE SETTLING RUN, ON THE REFERENCE'S PHASE STEP
     transistors = loopbench.step_record(wave, vdd, timing, COMPARED_CYCLES)
-    parameters = loop_parameters(setting, tuned, searched, load, code, vctrl_lock)
+    parameters = loop_parameters(setting, tuned, searched, load, code, vctrl_lock, reset, ref_delay)
     # both responses are taken from the error that each holds in lock
     held = loop.static_error(parameters, band, code)
     predicted = loop.phase_step(parameters, band, code, held - timing["step"], COMPARED_CYCLES) - held
@@ -96,7 +99,7 @@ def main():
     _, early = measure.window(time, wave["vctrl"], fb[0], fb[1])
     _, late = measure.window(time, wave["vctrl"], fb[-2], fb[-1])
     moved = float(late.mean() - early.mean())
-    sign = float(np.mean(errors))
+    sign = float(np.mean(errors)) - ref_delay
     right_sign = sign != 0 and np.sign(sign) == np.sign(pumped) == np.sign(moved)
     right_count = len(counts) >= 9 and all(count == loopbench.DIVIDE for count in counts)
     _, idd = measure.window(time, wave["idd"], fb[0], fb[-1])

@@ -29,7 +29,9 @@ def main():
     calibrated = loopbench.gain(tuned)
     code, vlock = calibrated["icp"], loopbench.lock_voltage(tuned)
     load = loopbench.vctrl_load(setting, "load", vlock)
-    wave, timing = loopbench.settling_run(setting, "lock", tuned, code, load, length=1.6e-6, vlock=vlock)
+    _, ref_delay = loopbench.reset_pulse(setting, "pfd")
+    wave, timing = loopbench.settling_run(setting, "lock", tuned, code, load, length=1.6e-6, vlock=vlock,
+                                          pfd_delay=ref_delay)
     end = wave["time"][-1]
     ripple = measure.tone(wave["time"], wave["vctrl"], loopbench.F_REF, start=end - 0.5e-6, stop=end)
     lock = loopbench.lock_figures(wave, vdd, after=end - 1.0e-6, until=end, hold=0.5e-6)
@@ -43,7 +45,7 @@ def main():
     print(f"kvco_mhz_per_v = {calibrated['kvco_chord'] / 1e6:.3f}")
     print(f"kvco_100mhz_mhz_per_v = {kvco / 1e6:.3f}")
     print(f"in_lock = {int(lock['locked'])}")
-    print(f"static_error_ps = {lock['final_error'] * 1e12:.3f}")
+    print(f"static_error_ps = {(lock['final_error'] - ref_delay) * 1e12:.3f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     print(f"spur_dbc = {measure.spur_dbc(ripple, kvco, loopbench.F_REF):.2f}")
 

@@ -584,9 +584,10 @@ SETTLING_TRACES = ["ref", "fb", "vctrl", "up", "dn"]
 
 
 def settling_run(setting, name, tuned, code, load, error=0.5e-9, close=100e-9, length=3.4e-6, max_step=500e-12,
-                 vlock=None, step_at=None, step=100e-12):
+                 vlock=None, step_at=None, step=100e-12, pfd_delay=0.0):
     """Close the loop from the middle preset with the first feedback edge error seconds late, and with
-    step_at, move the reference's phase later by step there.
+    step_at, move the reference's phase later by step there. Errors are at the PFD's flip-flops, whose
+    ref is pfd_delay later than ref at its input (reset_pulse).
 
     The divider is released 2.5 ns before its first edge, which comes error after a reference edge, and
     the detector half a reference period before that edge. The pump is on from the start, idle while the
@@ -596,7 +597,7 @@ def settling_run(setting, name, tuned, code, load, error=0.5e-9, close=100e-9, l
     ref_delay = 3e-9
     first_ref = ref_delay + 10e-9 * math.ceil((close + 20e-9 - ref_delay) / 10e-9)
     error = error if vlock is None else 0.0
-    first_fb = first_ref + error
+    first_fb = first_ref + pfd_delay + error
     release, enable = first_fb - 2.5e-9, first_fb - 5e-9
     levels, frequencies = tuned["presets"], [frequency / DIVIDE for frequency in tuned["frequencies"]]
     start = vlock if vlock is not None else levels[2]

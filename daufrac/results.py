@@ -53,12 +53,13 @@ def worst(row, entries):
 def cpu_minutes(folder):
     """CPU minutes of each command bench at each corner, from the per-run cpu.csv that daufrac.ngspice
     writes (ngspice's own CPU time; deck benches have none)."""
-    spent = defaultdict(float)
+    spent, runs = defaultdict(float), defaultdict(int)
     for table in (folder / "spec").glob("*/*/cpu.csv"):
         bench, where = table.parent.parent.name, table.parent.name.split("_")[0]
         with open(table) as file:
             spent[bench, where] += sum(float(line.split(",")[-1]) for line in file if line.strip()) / 60
-    return spent
+        runs[bench, where] += 1
+    return spent, runs
 
 
 def table(folder=RUN):
@@ -80,11 +81,13 @@ def table(folder=RUN):
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells) + f" | {source} | `{bench}` |")
 
-    spent = cpu_minutes(folder)
-    lines += ["", "| Bench | tt | ss | ff |", "|---|---|---|---|"]
+    spent, runs = cpu_minutes(folder)
+    lines += ["", "CPU minutes of each command bench's ngspice runs at each corner (number of runs where more",
+              "than one):", "", "| Bench | tt | ss | ff |", "|---|---|---|---|"]
     for bench in sorted({bench for bench, _ in spent}):
-        lines.append(f"| `{bench}` | " + " | ".join(f"{spent[bench, corner]:.1f}" if (bench, corner) in spent
-                                                   else "—" for corner in CORNERS) + " |")
+        cells = [f"{spent[bench, corner]:.1f}" + (f" ({runs[bench, corner]})" if runs[bench, corner] > 1 else "")
+                 if (bench, corner) in spent else "—" for corner in CORNERS]
+        lines.append(f"| `{bench}` | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -170,6 +170,10 @@ Benches
   which set no breakpoints.
 - ngspice checks ``.if`` blocks against the kit's model files and fails on an undefined parameter of
   an unused model, so the block-swap deck is a template that a script fills instead.
+- After the PFD began to delay ref, the in-lock run of ``pfd_cp`` still started with fb aligned to
+  ref at the PFD's inputs, 0.92 ns early at its flip-flops, and spent its 1.6 µs acquiring. It read
+  a spur of −69.8 dBc off a loop that was not in lock. The settling run now places fb against the
+  delayed ref, and the loop benches print phase errors at the flip-flops.
 
 Run time of the oscillator and loop benches
 -------------------------------------------
