@@ -90,7 +90,7 @@ Phase detector and pump
   sense out through 200 kΩ and 2 pF (0.4 µs), so they act on its average only. The DC currents of
   the ``cp`` bench did not change.
 - In standby the pump's sources are off, but its output switches leaked 4.9 nA into the floating
-  filter at ss and 105 °C. vctrl rose 143 mV in 1 ms, and the model's relock took 3.9 µs. With the
+  filter at ss and 105 °C, and 268 nA at ff, 105 °C and 1.71 V. vctrl rose 143 mV in 1 ms, and the model's relock took 3.9 µs. With the
   sources off, sp and sn floated away from out, so the off switches saw a full drain voltage. The
   dummy buffer's tails now run from iref and are not gated by en. In standby the buffer holds dummy,
   and through the dummy switches sp and sn, at out. The pump then leaks 0.03 nA, and the buffer adds
@@ -226,6 +226,65 @@ Relock
   sees rst_b, so 0.62 to 1.29 ns after its reference edge, always late. The PFD now delays ref by
   about 0.9 ns before its flip-flop, which centres that error on zero. In lock the loop aligns fb with
   the delayed ref, which only moves the output's phase against the reference.
+
+Crossings of the corners
+------------------------
+
+The three corners pair slow transistors with hot, high resistance and high capacitance, and fast
+transistors with cold, low resistance and low capacitance. ``make crossings`` runs every block
+bench once at the four crossings of those ranges, outside CI, with the corners of
+``benches/crossings.toml``: ss at −40 °C (1.71 V, res and cap high), ff at 105 °C and 1.71 V (res
+and cap low), ss with res and cap low (105 °C, 1.71 V) and ff with res and cap high (−40 °C,
+1.89 V). The last run took 33 CPU minutes, and its 12 rows were met.
+
+============================================ ========= ========== ========= ========== ==============
+Bench and figure                             ss_cold   ff_hot_low ss_rc_low ff_rc_high tt, ss, ff
+============================================ ========= ========== ========= ========== ==============
+vco_open loop gain, code 63                  2.39      2.60       2.40      3.34       1.91 to 4.17
+vco_open f, code 0 at 1.45 V (GHz)           3.113     3.369      3.366     3.134      3.106 to 3.387
+vco_open f, code 63 at 0.35 V (GHz)          2.543     2.879      2.873     2.558      2.549 to 2.882
+vco_open Kvco, code 32 (MHz/V)               36.4      21.2       23.1      33.4       18.1 to 37.9
+pfd reset pulse (ps)                         270       189        268       157        157 to 268
+cp mismatch, code 9, worst (%)               −2.26     0.57       −1.23     0.50       −1.23 to 0.50
+cp disabled, out at 0.9 V (nA)               0.00      −0.04      −0.04     0.00       −0.04 to 0.00
+lpf preset settling (µs)                     3.87      2.13       2.20      3.29       1.97 to 3.62
+bias ib_aac and the other outputs (µA)       13.5      30.3       31.5      13.4       19.9 to 20.4
+bias iref_cp (µA)                            21.6      26.5       26.9      23.7       20.2 to 31.6
+bias vvar (V)                                1.346     1.368      1.381     1.347      1.276 to 1.398
+div2 ratio at 2.6, 3.0 and 3.5 GHz           2         2          2         2          2
+div2 converter duty at 3.5 GHz (%)           45.6      50         50        49         49 to 51
+div15 ratio, either release phase            15        15         15        15         15
+outbuf swing, single-ended (mV)              508       329        358       500        388 to 462
+outbuf turn-on (ns)                          28.4      18.4       22.1      16.4       16.1 to 22.4
+varactor_ac gain ratio at 1 MHz              0.9994    0.9997     0.9997    0.9993     0.9994 to 0.9997
+============================================ ========= ========== ========= ========== ==============
+
+- Both dividers counted exactly, the ÷15 released on either phase in 15 cycles, and the PFD's
+  pulses ended on its reset at every crossing. The oscillator started everywhere, and its bands
+  still cover 2.925 to 3.075 GHz with the crossing's own capacitance.
+- The ``pfd`` and ``cp`` decks set ``vdd`` to 1.8 V after the corner's header, and the later
+  ``.param`` wins in ngspice, so both benches ran at 1.8 V at every corner. The decks now take
+  ``vdd`` from the corner.
+- The ``pfd`` deck stopped at 13 ns. With the ref delay ahead of the flip-flop, the late case at
+  ss_cold and ss_rc_low reset after that, and its measure failed. The run now ends at 14 ns.
+- With the pump disabled, 268 nA flowed into the filter at ff_hot_low, the standby leak of the pump
+  described above. With the dummy buffer's tails on iref it is −0.04 nA at every crossing, and the
+  row ``cp_standby_leakage`` of ``benches/crossings.toml`` holds it within ±1 nA, which moves the
+  filter by 24 mV over 1 ms of standby.
+- At code 0 the pump's up current is 3.5 to 4.9% high at ff_hot_low, because the off lvt PMOS bits
+  leak about 0.9 µA at ff and 105 °C. Calibration picks codes 6 to 14 at Kvco 20 to 45 MHz/V, where
+  the same leakage is under 0.6%.
+- Not mended: at ss_cold the pump mismatch at code 9 and out = 1.45 V is −2.26%, past the 2%
+  budget, and ss shows −2.69% at code 15 and 1.45 V. Both are at the top of the control range and
+  1.71 V, where the up sources have the least headroom. The loop locks at 0.60 to 1.09 V over the
+  corners and temperature ends.
+- Not mended: the beta multiplier gives 19.9 to 20.4 µA at the three corners, but 13.4 µA at high
+  resistance and −40 °C and 31.5 µA at low resistance and 105 °C. Its current is 1/(2 β Rs²), and
+  the corners pair the resistor's spread with the temperature that cancels it. Each block bench runs
+  from an ideal 20 µA reference, so none of them sees this. With 13.5 µA at ss_cold, the ÷2 and
+  converter at 120 mV of input give 83.7% duty at 3.12 GHz and stop at 3.5 GHz, where 20 µA gives 47
+  and 46%. The output buffer's swing at ff_hot_low is 378 mV and its turn-on at ss_cold 34 ns with
+  the crossing's own current. Both stand in ``signoff/pending``.
 
 Loop calibration
 ----------------

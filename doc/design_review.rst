@@ -144,7 +144,7 @@ Second review
      - The controller relocks for about 10 µs every 1 ms of standby, buffer off.
      - ``rtl/daufrac_ctrl.sv`` refreshes the lock for 10 µs every 1 ms of standby with the buffer
        off (cocotb standby case). The model's ``relock`` takes the measured 1 ms droop of vctrl and
-       the tail.
+       the tail, and the circuit fault that gates the pump's dummy buffer in standby fails it at ss.
    * - R2-5
      - After calibration at one temperature end the loop runs at the other with codes held, where
        bandwidth and range are never checked.
