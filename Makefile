@@ -83,7 +83,7 @@ plots: netlists venv
 	signoff sim $(CONFIG) vco_tune --corner tt --out build/sim/vco_tune-tt
 	$(PYTHON) -m daufrac.plot tuning build/sim/vco_tune-tt/spec/vco_tune/tt doc/plots/tuning_tt.png
 	signoff sim $(CONFIG) vco_noise --corner tt --at coil_q=10 --out build/sim/vco_noise-tt
-	$(PYTHON) -m daufrac.plot phase_noise build/sim/vco_noise-tt/spec/vco_noise/tt_coil_q_10.0 doc/plots/phase_noise_tt.png
+	$(PYTHON) -m daufrac.plot phase_noise build/sim/vco_noise-tt/spec/vco_noise/tt* doc/plots/phase_noise_tt.png
 	$(MAKE) loop
 
 # TESTS

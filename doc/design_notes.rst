@@ -68,6 +68,43 @@ Amplitude control
   low, the hold node to the ib diode's voltage.
 - Detectors of the pair's finger width (8 µm) gave a swing ratio of 0.88 at ss. Their current
   density sets their level shift, so they went back to 2 µm.
+- With five fixed-seed mismatch samples at tt and 105 °C, the phase noise at the AAC point was up to
+  9.1 dB above the best of the tail sweep (``aac_optimum_mismatch``, four samples out). The sweep's
+  frequency against tail current is nearly the same in every sample, with a null of df/dI near a
+  swing of 1.004 Vth. The detectors' threshold mismatch (10 to 38 mV on the 2 µm devices) moved the
+  AAC's swing by −7.1 to +4.9%, where df/dV of the held node reached ±90 MHz/V against −7 at the
+  nominal, so the amplifier's own noise reached the carrier. The detector chain is now eight times
+  wider at the same current densities (W = 16 µm in 2 µm fingers, 16 µA, 28 µm MIM couplers), the
+  amplifier's input pair is 8/2 µm in weak inversion on an 8 µA tail, and the reference follower M6
+  runs at 29 µA to put the nominal swing on the null. The samples' swing spread is now −2.2 to
+  +1.6%, the AAC's noise at equal df/dV is 4.5 dB lower, and the loop suppresses the tail's noise by
+  10.9 dB instead of 8.5. The five samples now read −0.13 to 1.20 dB. The attempts, each an
+  ``aac_sweep`` run at tt and 105 °C with the five samples (worst sample, then nominal, in dB):
+
+  =================================================================== ======= =======
+  Attempt                                                             samples nominal
+  =================================================================== ======= =======
+  first design                                                        9.14    −0.17
+  1: detectors 8×, amplifier 8/2 µm on 4 µA, M6 25 µA                 3.58    1.80
+  2: M6 28 µA                                                         2.73    0.94
+  3: M6 35 µA, amplifier tail 8 µA                                    4.75    2.26
+  4: M6 20 µA (stopped after the held runs, swing 1.053 to 1.083 Vth) —       —
+  5: M6 30 µA (stopped after two runs)                                1.84    −0.07
+  6: M6 29 µA, the design kept                                        1.20    −0.11
+  =================================================================== ======= =======
+
+- Not met: with that design ``aac_optimum`` reads 2.44 dB at tt and −40 °C (limit 1.5), where the
+  swing sits at 0.980 Vth and df/dV is +64 MHz/V. The 8 µA amplifier tail lowered the swing by about
+  3.7%, which the M6 trim restores at 105 °C but not at −40 °C. The first design read −0.42 dB there.
+  At ss the row reads −0.56 and 0.30 dB and at ff 1.36 and 1.35 dB (−40 and 105 °C). The row stays
+  in ``signoff/pending`` with this figure. A setpoint that tracks the null over temperature, or an
+  amplifier quiet enough at 1 MHz that the null does not matter, is the next step.
+- The wider detectors load the tank: the top edge at tt fell from 3.257 to 3.244 GHz, and at ss it
+  is 3.099 GHz. The faster amplitude loop overshoots more at start-up, so the tuning runs' drift
+  within a point rose from 9 to 74 ppm.
+- At the crossings the swing is 0.939 Vth at ff, 105 °C and 1.71 V and 1.040 Vth at ss and −40 °C,
+  against 0.998 to 1.026 at the three corners. ff_hot_low is past the plan's ±5%, and stands in
+  ``signoff/pending``.
 
 Phase detector and pump
 -----------------------
