@@ -220,20 +220,21 @@ vmeter out pump 0
 xlpf pump vctrl 0 0 0 0 0 vdd 0 lpf
 cload vctrl 0 {load:.4e}
 .ic v(pump)={level:.5f} v(vctrl)={level:.5f} v(xlpf.nc1)={level:.5f}
-.tran 5p 33n 0 20p
+.tran 5p 123n 0 20p
 .control
 run
-meas tran charge integ i(vmeter) from=21n to=31n
+meas tran charge integ i(vmeter) from=111n to=121n
 .endc
 """
 
 
 def pump_charge(setting, name, code, level, load, ref_delay, late=100e-12):
-    """Charge that the detector and pump put into the filter (from level, vctrl loaded) in the third
+    """Charge that the detector and pump put into the filter (from level, vctrl loaded) in the twelfth
     cycle, with fb on time and late. On time is ref_delay after ref, the PFD's own delay of ref before
     its flip-flop (reset_pulse). Its slope is the pump's current as the loop sees it, and the on-time
     charge is its offset. Both differ from the static currents: the pump node moves during a pulse, and
-    the current source's node shares its charge."""
+    the current source's node shares its charge. The pump's amplifiers see out through 0.4 us filters,
+    so the offset still moves from cycle 3 (-16 fC at ss) to cycle 12 (-12 fC)."""
     vdd = setting["vdd"]
     charges = []
     for index, delay in enumerate((0.0, late)):

@@ -8,10 +8,10 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from daufrac import loopbench, measure  # noqa: E402
+from daufrac import loopbench, measure, ngspice  # noqa: E402
 
 
-def tuning(folder, output):
+def tuning(folder, output, run=""):
     """Each band's frequency at both ends of vctrl, from the vco_tune bench's bands.csv."""
     with open(Path(folder) / "bands.csv") as table:
         rows = list(csv.DictReader(table))
@@ -23,33 +23,38 @@ def tuning(folder, output):
     axes.axhspan(2.925, 3.075, color="tab:green", alpha=0.15, label="2.925 to 3.075 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz), vctrl 0.35 to 1.45 V")
-    axes.set_title(f"Tuning, {Path(folder).name} corner (schematic)")
+    axes.set_title(f"Tuning, {Path(folder).name} corner (schematic){run and ', ' + run}", fontsize=9)
     axes.legend(loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
 
 
-def lock(folder, output, name="settling"):
-    """vctrl and the phase error of a closed-loop run, from its wrdata file."""
+def lock(folder, output, run="", name="settling"):
+    """vctrl and the phase error of a closed-loop run, from its wrdata file, with the error taken at the
+    PFD's flip-flops by the ref delay that the run's pfd deck measured."""
     wave = measure.read_wrdata(Path(folder) / f"{name}.txt", ["ref", "fb", "vctrl", "up", "dn"])
     vdd = float(max(wave["ref"]))
-    figures = loopbench.lock_figures(wave, vdd, after=100e-9)
+    times, errors = loopbench.phase_record(wave, vdd, 100e-9)
+    found = ngspice.values((Path(folder) / "pfd.log").read_text())
+    if "ref_delayed" not in found or "ref_edge" not in found:
+        raise measure.MeasureError(f"{folder}/pfd.log holds no ref delay")
+    errors = np.asarray(errors) - (found["ref_delayed"] - found["ref_edge"])
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     top.plot(wave["time"] * 1e6, wave["vctrl"], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot(figures["times"] * 1e6, figures["errors"] * 1e12, ".", markersize=2)
-    bottom.set_ylabel("fb minus ref (ps)")
+    bottom.plot(np.asarray(times) * 1e6, np.asarray(errors) * 1e12, ".", markersize=2)
+    bottom.set_ylabel("fb minus delayed ref (ps)")
     bottom.set_xlabel("time (us)")
-    bottom.set_ylim(-1500, 1500)
     bottom.grid(alpha=0.3)
-    top.set_title(f"Lock transient, {name} run, typical corner")
+    top.set_title(f"Lock, typical corner: PFD, pump and filter on transistors, oscillator fitted"
+                  f"{run and ', ' + run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
 
-def phase_noise(folder, output):
+def phase_noise(folder, output, run=""):
     """Phase noise by source against offset, from the white and flicker parts at 1 MHz in the vco_noise
     bench's sources.csv."""
     with open(Path(folder) / "sources.csv") as table:
@@ -70,7 +75,8 @@ def phase_noise(folder, output):
     axes.set_xlabel("offset from 3.000 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -50)
-    axes.set_title("Phase noise by source, typical corner, coil Q 10 (schematic, estimate)", fontsize=9)
+    axes.set_title(f"Phase noise by source, typical corner, coil Q 10 (schematic, estimate){run and ', ' + run}",
+                   fontsize=8)
     axes.legend(loc="upper right", fontsize=7)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()

@@ -224,6 +224,11 @@ simulations, as CI does.
   about 0.2 µs), the bands come from a fit of 1/f² to the bits of the code at every carry (12 codes at
   the high end of vctrl and two at the low end), and searches count two codes and use the
   controller's arithmetic on them. ``vco_tune`` now takes 4.3 minutes.
+- ``make bank-sweep`` simulates all 64 bands at both ends of the control range (23 CPU minutes). At
+  tt, with the amplitude control before its detectors were widened, it read 2.7109 to 3.2571 GHz,
+  steps of 6.25 to 10.18 MHz, at least 29.0 MHz of range a band and 318% overlap, against 298.6%
+  from the fit of ``vco_tune``. The fitted top ends of the bands were within 1.62 MHz of the
+  simulated ones.
 - A trapezoidal transient of 50 steps a cycle reads an LC oscillator 0.13% low. Every frequency is now
   taken back through the inverse of that warping, tan(π f h)/(π h). At tt the corrected 50-step reading
   of band 32 was 10 ppm from the corrected 200-step one, where the raw reading was 1300 ppm low. The

@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
 T {20 uA at 0.65 V, which is also the detector bias} 340 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M1
 L=1
-W=16
-nf=4
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 320 120 0 0 {name=l5 lab=v1}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l7 lab=ib}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l8 lab=vss}
-T {16 uA upper detector sink} 340 130 0 0 0.2 0.2 {}
+T {1/10 of M0: 2 uA upper detector sink} 340 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2
 L=1
 W=4
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 320 600 0 0 {name=l20 lab=vdd}
 T {L=1 for mirror accuracy} 340 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=M5
 L=1
-W=16
-nf=4
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -128,11 +128,11 @@ C {devices/lab_pin.sym} 320 720 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l22 lab=v2}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l23 lab=pbias}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l24 lab=vdd}
-T {16 uA lower detector source} 340 730 0 0 0.2 0.2 {}
+T {2 uA lower detector source} 340 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=M6
 L=1
-W=29
-nf=5
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,10 +147,10 @@ C {devices/lab_pin.sym} 320 870 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l26 lab=v3}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l27 lab=pbias}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l28 lab=vdd}
-T {29 uA follower bias: puts the swing at the noise optimum} 340 880 0 0 0.2 0.2 {}
+T {4 uA follower bias} 340 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1050 0 0 {name=M7
 L=1
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 320 1020 0 0 {name=l29 lab=amp_tail}
 C {devices/lab_pin.sym} 320 1080 0 0 {name=l30 lab=amp_off}
 C {devices/lab_pin.sym} 280 1050 0 0 {name=l31 lab=ib}
 C {devices/lab_pin.sym} 320 1050 0 0 {name=l32 lab=vss}
-T {2/5 of M0: 8 uA amplifier tail, for input gm and 8 uA of output slew} 340 1030 0 0 0.2 0.2 {}
+T {1/5 of M0: 4 uA amplifier tail} 340 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M27
 L=0.15
 W=1
@@ -187,25 +187,25 @@ C {devices/lab_pin.sym} 280 1200 0 0 {name=l35 lab=en}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l36 lab=vss}
 T {enable switch, as M3} 340 1180 0 0 0.2 0.2 {}
 T {COUPLING} 880 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l37 lab=detp}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l38 lab=outp}
-T {1.6 pF, bottom plate on the tank, scaled with the detector load} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 150 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {0.2 pF, bottom plate on the tank: detectors see 96% of the swing} 940 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 150 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 120 0 0 {name=l39 lab=detn}
 C {devices/lab_pin.sym} 900 180 0 0 {name=l40 lab=outn}
 T {matched to C1} 940 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=R1
-L=13.75
+L=110
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l41 lab=detp}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l42 lab=ib}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l43 lab=vss}
-T {12.5 kOhm: 20 ns with C1, about 1% of the tank loss} 940 280 0 0 0.2 0.2 {}
+T {100 kOhm: 20 ns with C1, no load on the tank} 940 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 450 0 0 {name=R2
-L=13.75
+L=110
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -213,19 +213,19 @@ C {devices/lab_pin.sym} 900 420 0 0 {name=l44 lab=detn}
 C {devices/lab_pin.sym} 900 480 0 0 {name=l45 lab=ib}
 C {devices/lab_pin.sym} 880 450 0 0 {name=l46 lab=vss}
 T {matched to R1} 940 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 600 0 0 {name=Cw1 value=5f}
+C {devices/capa.sym} 900 600 0 0 {name=Cw1 value=2f}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l47 lab=detp}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l48 lab=vss}
 T {wire load estimate} 920 600 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 750 0 0 {name=Cw2 value=5f}
+C {devices/capa.sym} 900 750 0 0 {name=Cw2 value=2f}
 C {devices/lab_pin.sym} 900 720 0 0 {name=l49 lab=detn}
 C {devices/lab_pin.sym} 900 780 0 0 {name=l50 lab=vss}
 T {wire load estimate} 920 750 0 0 0.2 0.2 {}
 T {DETECTORS} 1480 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M8
 L=0.15
-W=16
-nf=8
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,11 +240,11 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l52 lab=v1}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l53 lab=detp}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l54 lab=v1}
-T {pair device at L=0.15 in 2 um fingers. W=16 for matching, as the detector offset moves the AAC point off the noise optimum} 1540 -20 0 0 0.2 0.2 {}
+T {pair device at L=0.15, small W to keep the tank load low} 1540 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=M9
 L=0.15
-W=16
-nf=8
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,14 +260,14 @@ C {devices/lab_pin.sym} 1520 180 0 0 {name=l56 lab=v1}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l57 lab=detn}
 C {devices/lab_pin.sym} 1520 150 0 0 {name=l58 lab=v1}
 T {matched to M8} 1540 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l59 lab=v1}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l60 lab=vss}
-T {4 pF: 4 V/us droop, 1.3 mV ripple a cycle} 1540 280 0 0 0.2 0.2 {}
+T {0.5 pF: 4 V/us droop, 1.3 mV ripple a cycle} 1540 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 450 0 0 {name=M10
 L=0.35
-W=16
-nf=8
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -282,11 +282,11 @@ C {devices/lab_pin.sym} 1520 420 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1520 480 0 0 {name=l62 lab=v2}
 C {devices/lab_pin.sym} 1480 450 0 0 {name=l63 lab=detp}
 C {devices/lab_pin.sym} 1520 450 0 0 {name=l64 lab=v2}
-T {lvt: pfet_01v8 runs out of headroom at ss, -40 C. W as M8} 1540 430 0 0 0.2 0.2 {}
+T {lvt: pfet_01v8 runs out of headroom at ss, -40 C} 1540 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=M11
 L=0.35
-W=16
-nf=8
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -302,14 +302,14 @@ C {devices/lab_pin.sym} 1520 630 0 0 {name=l66 lab=v2}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l67 lab=detn}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l68 lab=v2}
 T {matched to M10} 1540 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C4 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 720 0 0 {name=l69 lab=v2}
 C {devices/lab_pin.sym} 1500 780 0 0 {name=l70 lab=vss}
 T {as C3} 1540 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 900 0 0 {name=M12
 L=0.35
-W=16
-nf=8
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -328,8 +328,8 @@ T {follower, same device as M10: v3 = v1 + |VthP|} 1540 880 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} 2080 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M13
 L=2
-W=8
-nf=2
+W=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -344,11 +344,11 @@ C {devices/lab_pin.sym} 2120 -30 0 0 {name=l75 lab=amp_left}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l76 lab=amp_tail}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l77 lab=v3}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l78 lab=vss}
-T {nmos input, as v2 and v3 reach 1.1 V at ss, -40 C. Weak inversion at 4 uA each for the least noise} 2140 -20 0 0 0.2 0.2 {}
+T {nmos input, as v2 and v3 reach 1.1 V at ss, -40 C. 2 uA each, loop of a few MHz} 2140 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 150 0 0 {name=M14
 L=2
-W=8
-nf=2
+W=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -365,8 +365,8 @@ C {devices/lab_pin.sym} 2080 150 0 0 {name=l81 lab=v2}
 C {devices/lab_pin.sym} 2120 150 0 0 {name=l82 lab=vss}
 T {matched to M13} 2140 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 300 0 0 {name=M15
-L=4
-W=4
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,8 +384,8 @@ C {devices/lab_pin.sym} 2080 300 0 0 {name=l85 lab=amp_left}
 C {devices/lab_pin.sym} 2120 300 0 0 {name=l86 lab=vdd}
 T {lvt load diode keeps the input pair saturated} 2140 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 450 0 0 {name=M16
-L=4
-W=4
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,7 +403,7 @@ C {devices/lab_pin.sym} 2080 450 0 0 {name=l89 lab=amp_right}
 C {devices/lab_pin.sym} 2120 450 0 0 {name=l90 lab=vdd}
 T {matched to M15} 2140 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M17
-L=4
+L=2
 W=4
 nf=1
 mult=1
@@ -420,9 +420,9 @@ C {devices/lab_pin.sym} 2120 570 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l92 lab=amp_mirror}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l93 lab=amp_left}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l94 lab=vdd}
-T {1:1 to the output, 8 uA into the hold} 2140 580 0 0 0.2 0.2 {}
+T {2x to the output: 8 uA into the hold} 2140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=M18
-L=8
+L=2
 W=2
 nf=1
 mult=1
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 2080 750 0 0 {name=l97 lab=amp_mirror}
 C {devices/lab_pin.sym} 2120 750 0 0 {name=l98 lab=vss}
 T {output mirror} 2140 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M19
-L=8
+L=2
 W=2
 nf=1
 mult=1
@@ -460,7 +460,7 @@ C {devices/lab_pin.sym} 2080 900 0 0 {name=l101 lab=amp_mirror}
 C {devices/lab_pin.sym} 2120 900 0 0 {name=l102 lab=vss}
 T {matched to M18} 2140 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1050 0 0 {name=M20
-L=4
+L=2
 W=4
 nf=1
 mult=1

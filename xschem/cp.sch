@@ -386,8 +386,8 @@ C {devices/lab_pin.sym} 2220 900 0 0 {name=l90 lab=vss}
 T {one unit into the PMOS diode} 2250 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=Mnrep
 L=1
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 2220 970 0 0 {name=l91 lab=rn}
 C {devices/lab_pin.sym} 2180 1000 0 0 {name=l92 lab=gn0}
 C {devices/lab_pin.sym} 2220 1030 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2220 1000 0 0 {name=l94 lab=vss}
-T {replica unit} 2250 980 0 0 0.2 0.2 {}
+T {replica, four units: its noise reaches every up source through the replica loop, so four units bring it 6 dB below one} 2250 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=Mta_n
 L=1
 W=12
@@ -785,8 +785,8 @@ C {devices/lab_pin.sym} 1820 2000 0 0 {name=l174 lab=vdd}
 T {bit 3: 8 units} 1850 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1600 0 0 {name=Mprep
 L=1
-W=24
-nf=4
+W=96
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -801,7 +801,7 @@ C {devices/lab_pin.sym} 2220 1630 0 0 {name=l175 lab=rp}
 C {devices/lab_pin.sym} 2180 1600 0 0 {name=l176 lab=gp0}
 C {devices/lab_pin.sym} 2220 1570 0 0 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 2220 1600 0 0 {name=l178 lab=vdd}
-T {replica unit} 2250 1580 0 0 0.2 0.2 {}
+T {replica, four units as Mnrep} 2250 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2250 0 0 {name=Mswup
 L=0.15
 W=64
@@ -880,8 +880,8 @@ C {devices/lab_pin.sym} 920 2450 0 0 {name=l194 lab=vss}
 T {matched to Mswdn} 950 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2250 0 0 {name=Mrepup
 L=0.15
-W=16
-nf=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -896,11 +896,11 @@ C {devices/lab_pin.sym} 1520 2280 0 0 {name=l195 lab=rep}
 C {devices/lab_pin.sym} 1480 2250 0 0 {name=l196 lab=vss}
 C {devices/lab_pin.sym} 1520 2220 0 0 {name=l197 lab=rp}
 C {devices/lab_pin.sym} 1520 2250 0 0 {name=l198 lab=vdd}
-T {a quarter of Mswup: replica current density equals code 3, which centres the error over the codes} 1550 2230 0 0 0.2 0.2 {}
+T {as Mswup: with four units the replica current density equals code 3, which centres the error over the codes} 1550 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2450 0 0 {name=Mrepdn
 L=0.15
-W=16
-nf=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -51,8 +51,9 @@ Other targets: `make bench BENCH=vco_tune CORNER=ss` runs one bench at one corne
 makes the tuning, phase-noise and lock plots, `make model-cases` refits the model's parameter files
 of `tests/cases/` at tt, ss and ff, `make tune-check` compares the tuning runs' frequency reading
 with 200 steps a cycle, `make crossings` runs the block benches at the crossings of the ranges, and
-`make loop-full` runs the whole loop on transistors from the preset to lock. These are too long for
-CI, and their results are recorded in `doc/design_notes.rst`. `python3 -m daufrac.results` rewrites
+`make bank-sweep` simulates every band against the fitted bank. These are too long for CI, and
+their results are recorded in `doc/design_notes.rst`. `make loop-full` runs the whole loop on
+transistors from the preset to lock; it takes hours and has not been run on the present circuits. `python3 -m daufrac.results` rewrites
 the results table from the last sign-off run. `bash .ci/run` is what CI runs: it calls `make test`,
 which builds `build/venv` from `requirements.txt` itself, and prints the CI time, its CPU minutes and
 `signoff/pending`.
