@@ -68,43 +68,42 @@ Amplitude control
   low, the hold node to the ib diode's voltage.
 - Detectors of the pair's finger width (8 µm) gave a swing ratio of 0.88 at ss. Their current
   density sets their level shift, so they went back to 2 µm.
-- With five fixed-seed mismatch samples at tt and 105 °C, the phase noise at the AAC point was up to
-  9.1 dB above the best of the tail sweep (``aac_optimum_mismatch``, four samples out). The sweep's
-  frequency against tail current is nearly the same in every sample, with a null of df/dI near a
-  swing of 1.004 Vth. The detectors' threshold mismatch (10 to 38 mV on the 2 µm devices) moved the
-  AAC's swing by −7.1 to +4.9%, where df/dV of the held node reached ±90 MHz/V against −7 at the
-  nominal, so the amplifier's own noise reached the carrier. The detector chain is now eight times
-  wider at the same current densities (W = 16 µm in 2 µm fingers, 16 µA, 28 µm MIM couplers), the
-  amplifier's input pair is 8/2 µm in weak inversion on an 8 µA tail, and the reference follower M6
-  runs at 29 µA to put the nominal swing on the null. The samples' swing spread is now −2.2 to
-  +1.6%, the AAC's noise at equal df/dV is 4.5 dB lower, and the loop suppresses the tail's noise by
-  10.9 dB instead of 8.5. The five samples now read −0.13 to 1.20 dB. The attempts, each an
-  ``aac_sweep`` run at tt and 105 °C with the five samples (worst sample, then nominal, in dB):
+- Not met: with five fixed-seed mismatch samples at tt and 105 °C, the phase noise at the AAC point
+  is up to 9.14 dB above the best of the tail sweep (``aac_optimum_mismatch``, four samples of five
+  out, limit 1.5 dB). The sweep's frequency against tail current is nearly the same in every sample,
+  with a null of df/dI near a swing of 1.004 Vth. The detectors' threshold mismatch (10 to 38 mV on
+  the 2 µm devices) moves the AAC's swing by −7.1 to +4.9%, where df/dV of the held node reaches
+  ±90 MHz/V against −7 at the nominal, so the error amplifier's own noise reaches the carrier. The
+  nominal passes only because it sits near the null.
+- Six attempts were made, each an ``aac_sweep`` run at tt and 105 °C with the five samples (worst
+  sample, then nominal, in dB). From the first, the detector chain was eight times wider at the same
+  current densities (W = 16 µm in 2 µm fingers, 16 µA, 28 µm MIM couplers) and the amplifier's input
+  pair 8/2 µm in weak inversion. The later ones trimmed the reference follower M6 to put the nominal
+  swing on the null.
 
   =================================================================== ======= =======
   Attempt                                                             samples nominal
   =================================================================== ======= =======
-  first design                                                        9.14    −0.17
+  design kept                                                         9.14    −0.17
   1: detectors 8×, amplifier 8/2 µm on 4 µA, M6 25 µA                 3.58    1.80
   2: M6 28 µA                                                         2.73    0.94
   3: M6 35 µA, amplifier tail 8 µA                                    4.75    2.26
   4: M6 20 µA (stopped after the held runs, swing 1.053 to 1.083 Vth) —       —
   5: M6 30 µA (stopped after two runs)                                1.84    −0.07
-  6: M6 29 µA, the design kept                                        1.20    −0.11
+  6: M6 29 µA                                                         1.20    −0.11
   =================================================================== ======= =======
 
-- Not met: with that design ``aac_optimum`` reads 2.44 dB at tt and −40 °C (limit 1.5), where the
-  swing sits at 0.980 Vth and df/dV is +64 MHz/V. The 8 µA amplifier tail lowered the swing by about
-  3.7%, which the M6 trim restores at 105 °C but not at −40 °C. The first design read −0.42 dB there.
-  At ss the row reads −0.56 and 0.30 dB and at ff 1.36 and 1.35 dB (−40 and 105 °C). The row stays
-  in ``signoff/pending`` with this figure. A setpoint that tracks the null over temperature, or an
-  amplifier quiet enough at 1 MHz that the null does not matter, is the next step.
-- The wider detectors load the tank: the top edge at tt fell from 3.257 to 3.244 GHz, and at ss it
-  is 3.099 GHz. The faster amplitude loop overshoots more at start-up, so the tuning runs' drift
-  within a point rose from 9 to 74 ppm.
-- At the crossings the swing is 0.939 Vth at ff, 105 °C and 1.71 V and 1.040 Vth at ss and −40 °C,
-  against 0.998 to 1.026 at the three corners. ff_hot_low is past the plan's ±5%, and stands in
-  ``signoff/pending``.
+- Attempt 6 met the mismatch row, but it was not kept. Its 8 µA amplifier tail lowered the swing by
+  about 3.7%, which the M6 trim restores at 105 °C only, so ``aac_optimum`` read 2.44 dB at tt and
+  −40 °C (the kept design reads −0.42 dB there), and 1.36 dB at ff. Its faster loop rang after a
+  restart at ff, where the frequency still moved by 200 ppm 0.45 µs after the hold was released, and
+  the wider detectors took 13 MHz off the tank's top edge at tt. The row stays in
+  ``signoff/pending`` with the kept design's 9.14 dB. A setpoint that tracks the null over
+  temperature and process, or an amplifier quiet enough at 1 MHz that the null does not matter, is
+  the next step.
+- At the crossings the swing is 0.939 Vth at ff, 105 °C and 1.71 V, and 1.048 to 1.050 Vth at ss
+  with −40 °C or low resistance, against 0.986 to 1.040 at the three corners. ff_hot_low is past the
+  plan's ±5%, and stands in ``signoff/pending``.
 
 Phase detector and pump
 -----------------------
@@ -126,6 +125,15 @@ Phase detector and pump
   those steps through pbias, which raised the PMOS current during the pulse. Both amplifiers now
   sense out through 200 kΩ and 2 pF (0.4 µs), so they act on its average only. The DC currents of
   the ``cp`` bench did not change.
+- The replica loop copies the noise of its one-unit replica into every up source, so at code 8 the
+  replica's flicker noise was 74% of the pump's output noise at 100 kHz, and the pump gave 1.50 of
+  the 1.51 ps of jitter at ss. The replica is now four units (Mnrep 48 µm, Mprep 96 µm, its switches
+  as wide as the output switches, so its current density still equals code 3). The pump's noise fell
+  by 4.6 dB at 10 kHz and 2.4 dB at 1 MHz (ss), and the replica draws 75 µA more. The up and down
+  currents still match within 0.9% at tt and ff and 2.5% at ss (code 15, out at 1.45 V).
+- The pump-charge deck first read the charge of the third cycle. The pump's amplifiers see out
+  through 0.4 µs filters, so the offset was still moving: −16 fC in cycle 3, −13 fC in cycle 6 and
+  −12 fC in cycle 12 at ss. The deck now reads cycle 12.
 - In standby the pump's sources are off, but its output switches leaked 4.9 nA into the floating
   filter at ss and 105 °C, and 268 nA at ff, 105 °C and 1.71 V. vctrl rose 143 mV in 1 ms, and the model's relock took 3.9 µs. With the
   sources off, sp and sn floated away from out, so the off switches saw a full drain voltage. The
