@@ -11,7 +11,7 @@ from model import loop
 from model.parameters import Parameters
 
 COMPARED_CYCLES = 80
-STEP_AT = 3.0e-6
+STEP_AT = 2.6e-6
 
 
 def loop_parameters(setting, tuned, searched, load, code, vlock, reset, ref_delay):
@@ -59,7 +59,7 @@ def main():
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
 
     # SETTLING RUN: OSCILLATOR AND DIVIDERS FITTED, THE REST ON TRANSISTORS
-    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=3.8e-6, step_at=STEP_AT,
+    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=3.4e-6, step_at=STEP_AT,
                                          pfd_delay=ref_delay)
     lock = loopbench.lock_figures(wave, vdd, after=timing["close"], until=timing["step_time"], hold=0.5e-6)
     _, vctrl_end = measure.window(wave["time"], wave["vctrl"], timing["step_time"] - 0.3e-6, timing["step_time"])

@@ -30,7 +30,7 @@ def main():
     code, vlock = calibrated["icp"], loopbench.lock_voltage(tuned)
     load = loopbench.vctrl_load(setting, "load", vlock)
     _, ref_delay = loopbench.reset_pulse(setting, "pfd")
-    wave, timing = loopbench.settling_run(setting, "lock", tuned, code, load, length=1.6e-6, vlock=vlock,
+    wave, timing = loopbench.settling_run(setting, "lock", tuned, code, load, length=1.2e-6, vlock=vlock,
                                           pfd_delay=ref_delay)
     end = wave["time"][-1]
     ripple = measure.tone(wave["time"], wave["vctrl"], loopbench.F_REF, start=end - 0.5e-6, stop=end)

@@ -1,5 +1,6 @@
-"""Results table of the README, from the last `signoff run`: python3 -m daufrac.results [README.md]."""
+"""Results table of the README, from the last `signoff run`: python3 -m daufrac.results [README.md [RUN]]."""
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -63,8 +64,9 @@ def cpu_minutes(folder):
 
 
 def table(folder=RUN):
+    folder = Path(folder)
     found = values(folder)
-    lines = ["| Row | Limit | tt | ss | ff | Source | Bench |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | ss | ff | Status | Source | Bench |", "|---|---|---|---|---|---|---|---|"]
     for row in rows():
         bench = row["figure"].split(".")[0]
         cells = []
@@ -79,7 +81,15 @@ def table(folder=RUN):
         netlists = {entry[2] for corner in CORNERS for entry in found.get((row["name"], corner), [])}
         source = SOURCES.get(bench, " and ".join(sorted(netlists)) or "not run")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells) + f" | {source} | `{bench}` |")
+        judged = [entry[1] for corner in CORNERS for entry in found.get((row["name"], corner), [])]
+        if not judged:
+            status = "not run"
+        elif all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for value in judged):
+            status = "met"
+        else:
+            status = "missed"
+        lines.append(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells)
+                     + f" | {status} | {source} | `{bench}` |")
 
     spent, runs = cpu_minutes(folder)
     lines += ["", "CPU minutes of each command bench's ngspice runs at each corner (number of runs where more",
@@ -91,12 +101,12 @@ def table(folder=RUN):
     return "\n".join(lines)
 
 
-def main(readme="README.md"):
+def main(readme="README.md", folder=RUN):
     text = Path(readme).read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         raise SystemExit(f"{readme} holds no results markers")
-    Path(readme).write_text(pattern.sub(lambda _: f"{BEGIN}\n{table()}\n{END}", text))
+    Path(readme).write_text(pattern.sub(lambda _: f"{BEGIN}\n{table(folder)}\n{END}", text))
 
 
 if __name__ == "__main__":

@@ -112,8 +112,8 @@ Blocks
      - with the pump, 0.35 mA
    * - Pump
      - ``cp``
-     - current steering, replica loop for up/down matching, unity-gain dummy buffer that stays on in
-       standby and keeps the off switches at out, 4-bit DAC
+     - current steering, replica loop of four units for up/down matching, unity-gain dummy buffer
+       that stays on in standby and keeps the off switches at out, 4-bit DAC
      - 
    * - Filter
      - ``lpf``

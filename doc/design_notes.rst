@@ -93,14 +93,18 @@ Amplitude control
   6: M6 29 µA                                                         1.20    −0.11
   =================================================================== ======= =======
 
-- Attempt 6 met the mismatch row, but it was not kept. Its 8 µA amplifier tail lowered the swing by
-  about 3.7%, which the M6 trim restores at 105 °C only, so ``aac_optimum`` read 2.44 dB at tt and
-  −40 °C (the kept design reads −0.42 dB there), and 1.36 dB at ff. Its faster loop rang after a
-  restart at ff, where the frequency still moved by 200 ppm 0.45 µs after the hold was released, and
-  the wider detectors took 13 MHz off the tank's top edge at tt. The row stays in
-  ``signoff/pending`` with the kept design's 9.14 dB. A setpoint that tracks the null over
-  temperature and process, or an amplifier quiet enough at 1 MHz that the null does not matter, is
-  the next step.
+- The kept design also misses ``aac_optimum`` at ff: 1.59 dB at −40 °C and 2.07 dB at 105 °C, with
+  the swing at 1.005 and 0.975 Vth and df/dV at −39 and +29 MHz/V. At tt and ss it reads −0.88 to
+  −0.17 dB. Both rows stand in ``signoff/pending``.
+- Attempt 6 met the mismatch row, and ``aac_optimum`` at ff (1.36 and 1.35 dB), but it was not
+  kept. Its 8 µA amplifier tail lowered the swing by about 3.7%, which the M6 trim restores at 105 °C
+  only, so ``aac_optimum`` read 2.44 dB at tt and −40 °C (the kept design reads −0.42 dB there). Its
+  faster loop rang after a restart at ff, where the frequency still moved by 200 ppm 0.45 µs after
+  the hold was released, so the model bench could not read a restart time there, and the restart at
+  ss took 0.30 µs instead of 0.18 µs. The wider detectors also took 13 MHz off the tank's top edge
+  at tt. Both rows stay in ``signoff/pending`` with the kept design's figures. A setpoint that tracks
+  the null over temperature and process, or an amplifier quiet enough at 1 MHz that the null does
+  not matter, is the next step.
 - At the crossings the swing is 0.939 Vth at ff, 105 °C and 1.71 V, and 1.048 to 1.050 Vth at ss
   with −40 °C or low resistance, against 0.986 to 1.040 at the three corners. ff_hot_low is past the
   plan's ±5%, and stands in ``signoff/pending``.
@@ -339,11 +343,13 @@ varactor_ac gain ratio at 1 MHz              0.9994    0.9997     0.9997    0.99
 Loop calibration
 ----------------
 
-- Into the filter, the pump's charge per unit of phase error is 76% (ss) to 87% (ff) of its static
+- Into the filter, the pump's charge per unit of phase error is 63% (ss) to 80% (ff) of its static
   current, for the reasons above. Calibrated for a static Icp·Kvco of 7500 A·Hz/V, the loop's
   bandwidth came out at 0.81 to 1.21 MHz over the corners and lock points, 0.6% inside its row at
-  ss. The controller's gain constant is now 1081, for 9000 A·Hz/V, which centres the bandwidth in the
-  row.
+  ss. The controller's gain constant is now 1081, for 9000 A·Hz/V. The last CI run reads 0.83 to
+  1.21 MHz. A larger constant would centre the bandwidth in its row, but the pump's 16 units then
+  fall short of the gain at Kvco 20 MHz/V (0.79 of the target at 10170 A·Hz/V), and the
+  calibration's unit test holds the loop gain within 15% from 20 to 50 MHz/V, so the constant stays.
 - Calibration counts the slope of the preset segment that brackets the lock point, while the loop
   sees the local slope there. Through the first varactor's five presets the two differed by up to
   26% at tt. The model judges bandwidth and margin with the local slope of the fitted curve and

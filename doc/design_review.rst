@@ -98,7 +98,8 @@ First review
        105 °C.
      - moderate
      - Mismatch row at 105 °C.
-     - ``aac_sweep`` with five fixed-seed samples at 105 °C (``aac_optimum_mismatch``).
+     - ``aac_sweep`` with five fixed-seed samples at 105 °C (``aac_optimum_mismatch``), which is
+       not met (9.14 dB) and stands in ``signoff/pending``.
 
 Second review
 -------------

@@ -32,6 +32,44 @@ those simulations at the corner, and "RTL and model" from the controller's testb
 jitter are estimates.
 
 <!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->
+| Row | Limit | tt | ss | ff | Status | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| vco_low_edge | ≤ 2.925 GHz | 2.71089 | 2.55674 | 2.88232 | met | schematic | `vco_tune` |
+| vco_high_edge | ≥ 3.075 GHz | 3.25713 | 3.11279 | 3.4175 | met | schematic | `vco_tune` |
+| band_overlap | ≥ 30 % | 298.55 | 229.67 | 370.57 | met | schematic | `vco_tune` |
+| vco_phase_noise | ≤ -110 dBc/Hz | -120.53 (coil_q=10) | -119.06 (coil_q=10) | -120.47 (coil_q=10) | met | schematic | `vco_noise` |
+| aac_optimum | ≤ 1.5 dB | -0.17 (temp=105) | -0.23 (temp=105) | 2.07 (temp=105) | missed | schematic | `aac_sweep` |
+| aac_optimum_mismatch | ≤ 1.5 dB | 9.14 (temp=105 sample 1) | — | — | missed | schematic | `aac_sweep` |
+| loop_bandwidth | 0.8 to 1.6 MHz | 0.9751 | 0.8284 | 0.9977 | met | model | `model` |
+| phase_margin | ≥ 50 deg | 63.78 | 64.047 | 64.349 | met | model | `model` |
+| jitter | ≤ 1.5 ps | — | 1.1067 | — | met | model | `model` |
+| jitter_stretch (stretch) | ≤ 1 ps | — | 1.1067 | — | missed | model | `model` |
+| relock | ≤ 3 us | 1.76 | 2.66 | 2.04 | met | model | `model` |
+| reference_spur | ≤ -40 dBc | -83 | -81.9 | -82.69 | met | schematic | `pfd_cp` |
+| reference_spur_stretch (stretch) | ≤ -45 dBc | -83 | -81.9 | -82.69 | met | schematic | `pfd_cp` |
+| lock_typical | ≥ 1 | 1 | — | — | met | schematic | `loop` |
+| lock | ≥ 1 | 1 | 1 | 1 | met | schematic | `loop` |
+| model_agreement | ≤ 20 % | 8.493 | 10.474 | 9.989 | met | schematic | `loop` |
+| power | ≤ 40 mW | 18.731 | — | — | met | schematic | `loop` |
+| logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
+| logic_cases | ≥ 6 | 15 | — | — | met | RTL and model | `logic` |
+| logic_reset | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
+| flow_setup_slack | ≥ 0 ns | — | — | — | not run | not run | `flow` |
+| flow_hold_slack | ≥ 0 ns | — | — | — | not run | not run | `flow` |
+| flow_violations | ≤ 0 | — | — | — | not run | not run | `flow` |
+| varactor_bias_pole | ≥ 0.95 | 0.99954 | 0.999401 | 0.999687 | met | schematic | `varactor_ac` |
+
+CPU minutes of each command bench's ngspice runs at each corner (number of runs where more
+than one):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `aac_sweep` | 26.9 (7) | 7.7 (2) | 7.6 (2) |
+| `loop` | 15.3 | 15.2 | 16.4 |
+| `model` | 11.6 | 11.7 | 10.6 |
+| `pfd_cp` | 8.4 | 7.6 | 9.1 |
+| `vco_noise` | 2.3 | 2.4 | 2.6 |
+| `vco_tune` | 5.2 | 4.9 | 5.2 |
 <!-- end of results -->
 
 CI_TIME
