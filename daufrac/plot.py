@@ -23,7 +23,7 @@ def tuning(folder, output, run=""):
     axes.axhspan(2.925, 3.075, color="tab:green", alpha=0.15, label="2.925 to 3.075 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz), vctrl 0.35 to 1.45 V")
-    axes.set_title(f"Tuning, {Path(folder).name} corner (schematic){run and ', ' + run}", fontsize=9)
+    axes.set_title(f"Tuning, {Path(folder).name} corner (schematic){run and chr(10) + run}", fontsize=9)
     axes.legend(loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -49,7 +49,7 @@ def lock(folder, output, run="", name="settling"):
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     top.set_title(f"Lock, typical corner: PFD, pump and filter on transistors, oscillator fitted"
-                  f"{run and ', ' + run}", fontsize=8)
+                  f"{run and chr(10) + run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -75,7 +75,7 @@ def phase_noise(folder, output, run=""):
     axes.set_xlabel("offset from 3.000 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -50)
-    axes.set_title(f"Phase noise by source, typical corner, coil Q 10 (schematic, estimate){run and ', ' + run}",
+    axes.set_title(f"Phase noise by source, typical corner, coil Q 10 (schematic, estimate){run and chr(10) + run}",
                    fontsize=8)
     axes.legend(loc="upper right", fontsize=7)
     axes.grid(alpha=0.3, which="both")

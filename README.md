@@ -25,7 +25,7 @@ and `signoff/pending` lists each of them.
 ## Results
 
 The table is written by `python3 -m daufrac.results` from the last `signoff run signoff/daufrac.toml`
-(run `CI_RUN`). Each figure is the worst at its corner; where a row holds over temperatures or
+(the clean-clone CI run of commit c7ea8d5 on 2026-12-22). Each figure is the worst at its corner; where a row holds over temperatures or
 mismatch samples, the case is named. "schematic" figures come from transistor-level simulation of
 the schematics (no layout has been extracted yet), "model" figures from the loop model fitted to
 those simulations at the corner, and "RTL and model" from the controller's testbench. Phase noise and
@@ -72,7 +72,21 @@ than one):
 | `vco_tune` | 5.2 | 4.9 | 5.2 |
 <!-- end of results -->
 
-CI_TIME
+The run of commit c7ea8d5 took 54 minutes on an 8-core machine, of which 33 were the sign-off's
+spec check and 21 its faults. Its ngspice runs used 203.4 CPU minutes (170.8 for the rows and 32.6
+for the faults), just over the 200 that the run is held to. Its `.ci/run` printed 0.0 CPU minutes,
+because `times` ran in a pipeline's subshell, which has no children; `.ci/run` now reads it in its
+own shell. That run ended in SIGNOFF FAIL for three reasons. `aac_optimum` was missed at ff and was not yet
+in `signoff/pending`, where it now stands, and the two circuit faults
+patched schematics without rebuilding their netlists, so they were not caught (each now rebuilds,
+and the varactor fault was checked by hand to fail `varactor_bias_pole`). The later commits also
+shorten the settling runs of `pfd_cp` (1.6 to 1.2 µs) and `loop` (3.8 to 3.4 µs, phase step at
+2.6 µs), which saves about 6 CPU minutes by the run times of c7ea8d5. No whole run has been made
+since, and the figures above are from the longer runs.
+
+![Tuning at tt](doc/plots/tuning_tt.png)
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 ## Use
 
