@@ -225,7 +225,8 @@ Benches
 - The CI run of commit c7ea8d5 used 203.4 CPU minutes of ngspice (170.8 for the rows, 32.6 for the
   faults, of which the relock fault's three model runs took 31). ``pfd_cp``'s in-lock run was then
   cut from 1.6 to 1.2 µs and ``loop``'s settling run from 3.8 to 3.4 µs with the phase step at
-  2.6 µs instead of 3.0 µs, which saves about 6 CPU minutes at those run times.
+  2.6 µs instead of 3.0 µs, which saves about 6 CPU minutes at those run times. Run alone at tt,
+  the shorter runs read a spur of −82.5 dBc and a model error of 10.2%, against −83.0 dBc and 8.5%.
 - After the PFD began to delay ref, the in-lock run of ``pfd_cp`` still started with fb aligned to
   ref at the PFD's inputs, 0.92 ns early at its flip-flops, and spent its 1.6 µs acquiring. It read
   a spur of −69.8 dBc off a loop that was not in lock. The settling run now places fb against the
