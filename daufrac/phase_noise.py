@@ -938,17 +938,10 @@ def sweep_minimum(currents, steady, baseband_psd, slopes, count=400):
 def aac_sweep(setting, name, ratios=SWEEP_RATIOS, counts=SWEEP_COUNTS):
     """Phase noise at the AAC's operating point (AAC closed) and over a sweep of tail currents set by the
     bench, at the band nearest 3.000 GHz and the middle preset."""
-    point = operating_point(setting, name)
-    wave, plan = closed_run(setting, f"{name}_aac", point["code"], point["frequency"], point["state"], counts)
-    isf, residual = read_kicks(wave, plan)
-    settled = settled_state(wave, plan)
-    held = float(np.mean(settled["bias"]["vtail"]))
-    noise = noise_run(setting, f"{name}_aac_noise", [settled["bias"]], point["code"], held, settled["frequency"])
+    found = closed_loop(setting, name, counts)
+    point, settled, noise, held = found["point"], found["settled"], found["noise"], found["held"]
     part = noise["sets"][0][tail_device(noise["devices"])]
-    rates = estimate(isf, noise["devices"], noise["sets"][0], noise["coil"], noise["bank"],
-                     point["tail_gain"] / float(np.mean(part["gm"])) * point["suppression"], point["kvco"],
-                     noise["varactor"], (point["aac_gain"], noise["aac"]))
-    aac = {"tail": settled["tail"], "swing": settled["swing"], "rates": rates, "residual": residual,
+    aac = {"tail": settled["tail"], "swing": settled["swing"], "rates": found["rates"], "residual": found["residual"],
            "vth": pair_threshold(noise["devices"], noise["sets"][0])}
 
     levels = tail_levels(held, float(np.mean(part["gm"])), float(np.mean(part["id"])), ratios)

@@ -10,7 +10,7 @@ Oscillator tank
 - The first-cut pair (W = 96 µm) had a small-signal loop gain of 1.5 at ss, code 63, 3.2 mA. The
   cause is the lower current efficiency at 105 °C. The pair was widened to 256 µm, which gives 1.94
   at 3.3 mA and 3.0 at 6 mA.
-- The kit's deep n-well diode (``diode_pw2dn``) sets a series resistance of 900e-12 Ω, and every
+- The kit's p-well to deep n-well diode sets a series resistance of 900e-12 Ω, and every
   transient with it stops with "timestep too small". The diode is left out of ``vco_core``. It adds
   about 110 fF of common-mode capacitance on the pair's source node, which does not tune the tank.
 - The bank's carries were uneven (1.44 LSB at code 31 to 32). The pull-up resistors' own
