@@ -7,15 +7,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/daufrac.toml
+TANK_CONFIG := signoff/vco_tank.toml
 BENCH ?= vco_tune
 CORNER ?= tt
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := vco_open aac pfd cp lpf bias div2 div15 outbuf varactor_ac
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 
-.PHONY: all venv netlists bench bank-sweep crossings loop loop-full tune-check model-cases plots pytest signoff test clean
+.PHONY: all venv netlists layout layout-plot bench bank-sweep crossings loop loop-full tune-check model-cases plots pytest signoff test clean
 
-all: netlists
+all: netlists layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/done
@@ -35,6 +36,30 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@ $(HOME)/.xschem
+
+# LAYOUT
+# The drawn tank, from its Magic script; the GDS stays in build/.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# The benches simulate the extraction with each transistor's parallel fingers merged, as LVS merges
+# them: ngspice's time goes into device evaluation, and 260 finger instances would triple it.
+layout: build/layout/vco_tank.gds build/layout/vco_tank.spice
+
+build/layout/vco_tank.gds: layout/vco_tank.tcl
+	mkdir -p build/layout
+	cd layout && magic -dnull -noconsole -rcfile $(MAGICRC) vco_tank.tcl > ../build/layout/magic.log 2>&1
+	test -s build/layout/vco_tank.gds
+	test -s build/layout/vco_tank.ext.spice
+
+build/layout/vco_tank.ext.spice: build/layout/vco_tank.gds
+	test -s $@
+
+build/layout/vco_tank.spice: build/layout/vco_tank.ext.spice build/xschem/vco_tank.spice daufrac/netlist.py
+	python3 -m daufrac.netlist build/layout/vco_tank.ext.spice build/xschem/vco_tank.spice $@
+
+# Metal and MIM layers of the drawn tank, with the PDK's layer colours; klayout's Python is $(PYTHON_EXE).
+layout-plot: layout
+	$(PYTHON_EXE) layout/render.py build/layout/vco_tank.gds doc/plots/layout.png "vco_tank"
 
 # BENCHES
 bench: netlists venv
@@ -81,7 +106,9 @@ model-cases: netlists venv
 
 plots: netlists venv
 	signoff sim $(CONFIG) vco_tune --corner tt --out build/sim/vco_tune-tt
-	$(PYTHON) -m daufrac.plot tuning build/sim/vco_tune-tt/spec/vco_tune/tt doc/plots/tuning_tt.png
+	signoff sim $(CONFIG) vco_tune --corner tt --schematic --out build/sim/vco_tune-tt-schematic
+	$(PYTHON) -m daufrac.plot tuning build/sim/vco_tune-tt/spec/vco_tune/tt doc/plots/tuning_tt.png "" \
+	  build/sim/vco_tune-tt-schematic/spec/vco_tune/tt
 	signoff sim $(CONFIG) vco_noise --corner tt --at coil_q=10 --out build/sim/vco_noise-tt
 	$(PYTHON) -m daufrac.plot phase_noise build/sim/vco_noise-tt/spec/vco_noise/tt* doc/plots/phase_noise_tt.png
 	$(MAKE) loop
@@ -90,10 +117,14 @@ plots: netlists venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
-	signoff run $(CONFIG)
+# Both configurations run whole, and the make fails if either does.
+signoff: netlists layout venv
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(TANK_CONFIG) || status=1; \
+	exit $$status
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 clean:
 	rm -rf build

@@ -8,10 +8,18 @@ iib vdd ib 20u
 
 * OSCILLATOR
 xcoil outp outn ct 0 coil_pi
-xcore outp outn vtail vdd 0 vco_core
-xbank outp outn b0 b1 b2 b3 b4 b5 vdd 0 vco_bank
+xtank outp outn vtail b0 b1 b2 b3 b4 b5 vdd 0 vco_tank
 xvaractor outp outn vctrl vbias vdd 0 vco_varactor
 xaac outp outn vtail en hold ib vdd_aac 0 aac
+
+* THRESHOLD PROBE
+* One finger of the pair, driven through ideal copies of the tank's gate, drain and source voltages
+* so that it loads nothing. The drawn pair is renumbered by the extraction, so the probe stands in for
+* reading its own device.
+egate probe_g 0 outn 0 1
+edrain probe_d 0 outp 0 1
+esource probe_s 0 xtank.cs 0 1
+xprobe probe_d probe_g probe_s probe_s sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
 
 * NEXT STAGE
 * divide-by-2 clock inputs
@@ -45,7 +53,7 @@ ikick outp outn pwl(0 0 200n 0 200.05n 10u 200.1n 0 2.21u 0 2.21005u 10u 2.2101u
 .tran 6.7p 3.3u 0 6.7p
 
 .control
-save v(outp) v(outn) v(vtail) v(xaac.held) i(vtank) i(vaac) @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vth]
+save v(outp) v(outn) v(vtail) v(xaac.held) i(vtank) i(vaac) @m.xprobe.msky130_fd_pr__nfet_01v8[vth]
 run
 
 * SETTLED OPERATION
@@ -53,8 +61,8 @@ meas tran v_high max v(outp) from=1.15u to=1.2u
 meas tran v_low min v(outp) from=1.15u to=1.2u
 meas tran i_tail avg i(vtank) from=1.15u to=1.2u
 meas tran i_aac avg i(vaac) from=1.15u to=1.2u
-* The pair's threshold is that of core device M1, averaged over the last cycles.
-meas tran vth_pair avg @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vth] from=1.15u to=1.2u
+* The pair's threshold is the probe's, averaged over the last cycles.
+meas tran vth_pair avg @m.xprobe.msky130_fd_pr__nfet_01v8[vth] from=1.15u to=1.2u
 meas tran t_first when v(outp)=v(outn) rise=1 from=1.13u
 meas tran t_last when v(outp)=v(outn) rise=201 from=1.13u
 meas tran v_settled avg v(xaac.held) from=1.15u to=1.2u

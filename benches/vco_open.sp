@@ -4,8 +4,7 @@ vco_open: LC oscillator open loop, band and varactor tuning, swing and tail curr
 vdd vdd 0 {vdd}
 vtank vdd ct 0
 xcoil outp outn ct 0 coil_pi
-xcore outp outn vtail vdd 0 vco_core
-xbank outp outn b0 b1 b2 b3 b4 b5 vdd 0 vco_bank
+xtank outp outn vtail b0 b1 b2 b3 b4 b5 vdd 0 vco_tank
 xvaractor outp outn vctrl vbias vdd 0 vco_varactor
 
 * NEXT STAGES

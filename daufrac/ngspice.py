@@ -9,16 +9,20 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted
                      r"no such command|unknown subckt|unable to open|too (few|many) parameters|could not find",
                      re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.MULTILINE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
 
 
-def corner():
-    """The corner that signoff gives a command bench: header, cell netlist, run folder and supply."""
+def corner(cells=()):
+    """The corner that signoff gives a command bench: header, cell netlist, run folder and supply. cells
+    are further cells that the bench takes from their schematic netlists."""
     try:
-        return {
+        setting = {
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "folder": Path(os.environ["SIGNOFF_DIR"]),
@@ -29,12 +33,44 @@ def corner():
         }
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
+    setting["cells"] = schematic_cells(setting, cells) if cells else []
+    return setting
+
+
+def schematic_cells(setting, cells):
+    """Paths of the schematic netlists of cells, and of a file in the run folder with the kit's standard
+    cells that they use and the corner's netlist lacks.
+
+    A drawn cell comes extracted and flat, so the standard cells that its schematic used are not in the
+    corner's netlist any more, while the schematics of the other cells still call them."""
+    paths = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in cells]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"no netlist {', '.join(missing)}; run make netlists")
+    texts = [setting["netlist"].read_text()] + [path.read_text() for path in paths]
+    defined = {name.lower() for text in texts for name in SUBCKT.findall(text)}
+    wanted = sorted({name.lower() for text in texts[1:] for name in KIT_CELL.findall(text)} - defined)
+    if not wanted:
+        return paths
+    library = Path(os.environ.get("PDK_ROOT", "")) / KIT_CELLS
+    if not library.is_file():
+        raise SimulationError(f"{library}: no standard-cell netlist for {', '.join(wanted)}")
+    found = {}
+    for block in re.split(r"(?im)^(?=\s*\.subckt\s)", library.read_text()):
+        match, ends = SUBCKT.match(block), re.search(r"(?im)^\s*\.ends\b.*$", block)
+        if match and ends and match.group(1).lower() in wanted:
+            found[match.group(1).lower()] = block[:ends.end()]
+    if len(found) != len(wanted):
+        raise SimulationError(f"{library} lacks {', '.join(sorted(set(wanted) - set(found)))}")
+    kit = setting["folder"] / "kit_cells.spice"
+    kit.write_text("\n".join(found[name] for name in wanted) + "\n")
+    return paths + [kit]
 
 
 def run(setting, name, body, levels=("vco",)):
     """Write and run one deck in the corner's folder; return the log's text."""
     folder = setting["folder"]
-    includes = [f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"']
+    includes = [f'.include "{path}"' for path in [setting["header"], setting["netlist"], *setting.get("cells", [])]]
     includes += [f'.include "{ROOT / "spice" / level}.spice"' for level in levels]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", *includes, body.strip(), ".end", ""]))

@@ -277,6 +277,79 @@ def transistors(netlist, cell):
     return found
 
 
+def tank_lines(netlist, cell="vco_tank"):
+    """{transistor: (drain, gate, [(instance, source, body, model and parameters)])} of the tank's pair
+    halves (pair_outp, pair_outn) and tail, found by their terminals.
+
+    A drawn transistor is split into fingers and halves that the extractor numbers as it likes, so each
+    device line is placed by its nets instead: a pair device has one diffusion on an output, its gate on
+    the other and its other diffusion on the common source, and a tail device has its gate on the tail
+    port and a diffusion on that source. Bank switches and the bits' inverters match neither. Drain and
+    source are put in that order whatever order the extractor gave them."""
+    ports, _ = subcircuit(netlist, cell)
+    if len(ports) < 3:
+        raise measure.MeasureError(f"{cell} has fewer than three ports")
+    outp, outn, vtail = ports[:3]
+    lines = transistors(netlist, cell).items()
+
+    # PAIR
+    pair = {outp: [], outn: []}
+    for instance, (drain, gate, source, body, model) in lines:
+        for side, other in ((outp, outn), (outn, outp)):
+            if gate == other and side in (drain, source) and other not in (drain, source) and drain != source:
+                pair[side].append((instance, source if drain == side else drain, body, model))
+    if not pair[outp] or not pair[outn]:
+        raise measure.MeasureError(f"{cell} has no pair device on {outp if not pair[outp] else outn}")
+    commons = {common for side in pair.values() for _, common, _, _ in side}
+    if len(commons) != 1:
+        raise measure.MeasureError(f"the pair of {cell} has sources on {', '.join(sorted(commons))}, not one net")
+    (common,) = commons
+
+    # TAIL
+    tail = [(instance, source if drain == common else drain, body, model)
+            for instance, (drain, gate, source, body, model) in lines
+            if gate == vtail and common in (drain, source) and drain != source]
+    if not tail:
+        raise measure.MeasureError(f"{cell} has no tail device from {common} with its gate on {vtail}")
+    return {"pair_outp": (outp, outn, pair[outp]), "pair_outn": (outn, outp, pair[outn]),
+            "tail": (common, vtail, tail)}
+
+
+def tank_transistors(netlist, cell="vco_tank"):
+    """{transistor: (drain, gate, source, body, {model and parameters: count})} of the tank's pair halves
+    and tail, each distinct device line counted as often as it occurs."""
+    found = {}
+    for name, (drain, gate, parts) in tank_lines(netlist, cell).items():
+        sources, bodies = {each[1] for each in parts}, {each[2] for each in parts}
+        if len(sources) != 1 or len(bodies) != 1:
+            raise measure.MeasureError(f"the devices of {name} in {cell} differ in source or body")
+        counts = {}
+        for _, _, _, model in parts:
+            counts[model] = counts.get(model, 0) + 1
+        found[name] = (drain, gate, sources.pop(), bodies.pop(), counts)
+    return found
+
+
+def without_devices(raw, prefix, instances):
+    """Output noise power density of a noise raw file less the whole contribution of each instance under
+    the hierarchical prefix (xtank for m.xtank.x0...)."""
+    total = group_noise(raw)[0]
+    wanted = {instance.lower() for instance in instances}
+    found = set()
+    for name, values in raw.items():
+        match = re.fullmatch(rf"onoise\.m\.{re.escape(prefix)}\.([^.]+)\.[^.]+", name)
+        if match and match.group(1) in wanted:
+            if not np.all(np.isfinite(values)):
+                raise measure.MeasureError(f"{name} is not finite")
+            total = total - values ** 2
+            found.add(match.group(1))
+    if found != wanted:
+        raise measure.MeasureError(f"no noise of {', '.join(sorted(wanted - found))} under {prefix}")
+    if np.any(total <= 0):
+        raise measure.MeasureError("the noise left is not positive")
+    return total
+
+
 def inductance(netlist, cell="coil_pi"):
     """Sum of the inductors of a cell, in H (the coil's differential inductance)."""
     _, body = subcircuit(netlist, cell)
@@ -348,7 +421,7 @@ HELD_STEP = 100e-9          # small enough for a linear response: 0.7 mV on the 
 HELD_START = 15e-9
 HELD_WATCH = 100e-9
 AAC_STATE = ("held", "v1", "v2", "v3", "amp_out")   # AAC nodes set by .ic in the later runs
-STATE_SAVES = ["v(xvco.xcore.cs)"] + [f"v(xvco.xaac.{node})" for node in AAC_STATE]
+STATE_SAVES = ["v(xvco.xtank.cs)"] + [f"v(xvco.xaac.{node})" for node in AAC_STATE]
 STATE_TRACES = oscillator.TRACES + ["cs", *AAC_STATE]
 
 
@@ -503,8 +576,8 @@ def closed_run(setting, name, code, frequency, state, counts):
     plan = kick_plan(KICK_START, period, counts, KICK_CYCLES, SPANS)
     stop = clear_of_grid(plan[-1][1] + KICK_CYCLES * period, FINE_STEP)
     schedule = oscillator.Schedule([(code, oscillator.presets(vdd)[2])], [vdd], stop, 0.0, 0.0, 0.0)
-    nodes = {"outp": "outp", "cs": "xvco.xcore.cs"}
-    body = oscillator.deck(setting, name, schedule, extra=kick_extra(plan, nodes), saves=["v(xvco.xcore.cs)"],
+    nodes = {"outp": "outp", "cs": "xvco.xtank.cs"}
+    body = oscillator.deck(setting, name, schedule, extra=kick_extra(plan, nodes), saves=["v(xvco.xtank.cs)"],
                            step=FINE_STEP, stop=stop)
     ngspice.run(setting, name, body + preset(state))
     wave = measure.read_wrdata(Path(setting["folder"]) / f"{name}.txt", oscillator.TRACES + ["cs"])
@@ -524,10 +597,11 @@ def settled_state(wave, plan):
 
 
 # NOISE AT THE BIAS POINTS
-# Each transistor of the core is copied once for each bias point, its terminals held by sources at the
-# cycle's voltages, so .noise gives its drain current noise there. The coil and the bank give the noise
-# current into a held tank node, the AAC its output current with the held node held and its detectors
-# balanced by a slow bench loop, and the varactor the noise on its gates. No KLU: it breaks .noise.
+# Each transistor of the pair and tail is copied once for each bias point, its terminals held by sources
+# at the cycle's voltages, so .noise gives its drain current noise there. The coil and the bank give the
+# noise current into a held tank node, the AAC its output current with the held node held and its
+# detectors balanced by a slow bench loop, and the varactor the noise on its gates. No KLU: it breaks
+# .noise.
 
 BIAS_POINTS = 24
 DETECTORS = ("detp", "detn")
@@ -563,7 +637,10 @@ hcoil coil_out 0 vcoil_p 1
 vbank_p bank_p 0 {vdd}
 vbank_n bank_n 0 {vdd}
 {bits}
-xbank bank_p bank_n bank_b0 bank_b1 bank_b2 bank_b3 bank_b4 bank_b5 vdd 0 vco_bank
+* The pair and tail sit in the tank too, held off. Their devices still add noise at the carrier through
+* their junctions and body resistors, which is taken off the total so that the figure is the bank's.
+vbank_tail bank_tail 0 0
+xtank bank_p bank_n bank_tail bank_b0 bank_b1 bank_b2 bank_b3 bank_b4 bank_b5 vdd 0 vco_tank
 hbank bank_out 0 vbank_p 1
 
 * BIAS, AAC AND VARACTOR
@@ -621,29 +698,33 @@ def op_values(path):
 
 
 def copies_noise(setting, name, sets):
-    """(core devices, [{device: white and flicker drain noise at OFFSET, gm, vth, id, each at every bias
-    point}] for each set of bias points)."""
-    devices = transistors(Path(setting["netlist"]).read_text(), "vco_core")
+    """(tank transistors, [{transistor: white and flicker drain noise at OFFSET, gm, vth, id, each at every
+    bias point}] for each set of bias points).
+
+    Each distinct device line of a transistor is copied once and counted as often as it occurs, and the
+    transistor's noise, gm and current are the sums over its lines, its threshold their mean."""
+    devices = tank_transistors(Path(setting["netlist"]).read_text())
     vdd = setting["vdd"]
     copies, prints, index = [], [], {}
     for number, bias in enumerate(sets):
         levels = dict(bias, vss=np.zeros(BIAS_POINTS), vdd=np.full(BIAS_POINTS, vdd))
-        for device, (drain, gate, source, body, model) in devices.items():
-            for phase in range(BIAS_POINTS):
-                tag = f"c{len(index)}"
-                index[tag] = (number, device, phase)
-                nets = []
-                for role, net in zip("dgsb", (drain, gate, source, body)):
-                    if net not in levels:
-                        raise measure.MeasureError(f"vco_core net {net} has no bias waveform")
-                    copies.append(f"v{tag}{role} {tag}{role} 0 {levels[net][phase]:.5f}")
-                    nets.append(f"{tag}{role}")
-                copies.append(f"x{tag} {' '.join(nets)} {model}")
-                previous = f"chain{len(index) - 1}" if len(index) > 1 else "0"
-                copies.append(f"h{tag} chain{len(index)} {previous} v{tag}d 1")
-                device_name = f"m.x{tag}.m{model.split()[0]}"
-                prints += [f"let gm_{tag} = @{device_name}[gm]", f"let vth_{tag} = @{device_name}[vth]",
-                           f"let id_{tag} = @{device_name}[id]"]
+        for device, (drain, gate, source, body, parts) in devices.items():
+            for model, count in parts.items():
+                for phase in range(BIAS_POINTS):
+                    tag = f"c{len(index)}"
+                    index[tag] = (number, device, phase, count)
+                    nets = []
+                    for role, net in zip("dgsb", (drain, gate, source, body)):
+                        if net not in levels:
+                            raise measure.MeasureError(f"vco_tank net {net} has no bias waveform")
+                        copies.append(f"v{tag}{role} {tag}{role} 0 {levels[net][phase]:.5f}")
+                        nets.append(f"{tag}{role}")
+                    copies.append(f"x{tag} {' '.join(nets)} {model}")
+                    previous = f"chain{len(index) - 1}" if len(index) > 1 else "0"
+                    copies.append(f"h{tag} chain{len(index)} {previous} v{tag}d 1")
+                    device_name = f"m.x{tag}.m{model.split()[0]}"
+                    prints += [f"let gm_{tag} = @{device_name}[gm]", f"let vth_{tag} = @{device_name}[vth]",
+                               f"let id_{tag} = @{device_name}[id]"]
     copies.append(f"vcopies_out copies_out chain{len(index)} 0")
     ngspice.run(setting, name, COPIES_DECK.format(copies="\n".join(copies), prints="\n".join(prints), name=name,
                                                   offset=OFFSET))
@@ -656,15 +737,25 @@ def copies_noise(setting, name, sets):
     for number in range(len(sets)):
         noise = {}
         for device in devices:
-            tags = [tag for tag, (each, owner, _) in index.items() if (each, owner) == (number, device)]
-            total = np.array([contributions[tag][0][0] for tag in tags])
-            flicker = np.array([contributions[tag][1][0] for tag in tags])
-            noise[device] = {"white": total - flicker, "flicker": flicker,
-                             "gm": np.array([values[f"gm_{tag}"] for tag in tags]),
-                             "vth": np.array([values[f"vth_{tag}"] for tag in tags]),
-                             "id": np.array([values[f"id_{tag}"] for tag in tags])}
+            noise[device] = summed_copies(
+                (phase, count, contributions[tag][0][0], contributions[tag][1][0], values[f"gm_{tag}"],
+                 values[f"vth_{tag}"], values[f"id_{tag}"])
+                for tag, (each, owner, phase, count) in index.items() if (each, owner) == (number, device))
         found.append(noise)
     return devices, found
+
+
+def summed_copies(records):
+    """White and flicker noise, gm, vth and id at every bias point of one transistor, from (phase, count,
+    total noise, flicker noise, gm, vth, id) of each copy: sums over its lines, with vth as their mean."""
+    total, flicker, gm, vth, current, counts = (np.zeros(BIAS_POINTS) for _ in range(6))
+    for phase, count, *figures in records:
+        for array, value in zip((total, flicker, gm, vth, current), figures):
+            array[phase] += count * value
+        counts[phase] += count
+    if np.any(counts == 0):
+        raise measure.MeasureError("a transistor has no copy at some bias point")
+    return {"white": total - flicker, "flicker": flicker, "gm": gm, "vth": vth / counts, "id": current}
 
 
 def blocks_noise(setting, name, code, held, frequency):
@@ -695,14 +786,16 @@ def blocks_noise(setting, name, code, held, frequency):
     folder = Path(setting["folder"])
     if abs(op_values(folder / f"{name}_op.raw").get("aac_current", math.inf)) > 10e-9:
         raise measure.MeasureError("the AAC's detectors could not be balanced in the noise deck")
-    groups = {part: group_noise(read_raw(folder / f"{name}_{part}.raw")) for part in ("coil", "bank", "aac", "varactor")}
-    return {"coil": float(groups["coil"][0][1]), "bank": float(groups["bank"][0][1]),
+    groups = {part: group_noise(read_raw(folder / f"{name}_{part}.raw")) for part in ("coil", "aac", "varactor")}
+    quiet = [instance for _, _, parts in tank_lines(netlist).values() for instance, _, _, _ in parts]
+    bank = without_devices(read_raw(folder / f"{name}_bank.raw"), "xtank", quiet)
+    return {"coil": float(groups["coil"][0][1]), "bank": float(bank[1]),
             "aac": (float(groups["aac"][0][0]), float(groups["aac"][1][0])),
             "varactor": (float(groups["varactor"][0][0]), float(groups["varactor"][1][0]))}
 
 
 def noise_run(setting, name, sets, code, held, frequency, blocks=None):
-    """The core's copies at each set of bias points, with the blocks' noise run or reused."""
+    """The pair and tail copies at each set of bias points, with the blocks' noise run or reused."""
     devices, found = copies_noise(setting, f"{name}_copies", sets)
     blocks = blocks or blocks_noise(setting, f"{name}_blocks", code, held, frequency)
     return dict(blocks, devices=devices, sets=found)
@@ -719,15 +812,15 @@ def baseband(part):
 def tail_device(devices):
     tail = [device for device, nets in devices.items() if not {"outp", "outn"} & {nets[0], nets[2]}]
     if len(tail) != 1:
-        raise measure.MeasureError("the core needs exactly one tail device")
+        raise measure.MeasureError("the tank needs exactly one tail transistor")
     return tail[0]
 
 
 def estimate(isf, devices, noise, coil, bank, tail_sensitivity, kvco, varactor, aac=None):
     """{source: (rate, flicker part of the rate)} in rad^2/s^2/Hz at OFFSET.
 
-    Fast noise acts through the ISF of the nets that a device's drain and source touch, with each core
-    device's noise from its bias points. Slow noise moves the frequency: the tail's noise at the offset
+    Fast noise acts through the ISF of the nets that a device's drain and source touch, with the noise of
+    each pair and tail transistor from its bias points. Slow noise moves the frequency: the tail's noise at the offset
     through the frequency's sensitivity to the tail current (Hz/A, with the AAC closed already scaled by
     the loop's suppression), the AAC's output current noise through the held node's measured closed-loop
     transfer (Hz/A), and the varactor gates' noise through Kvco."""
@@ -828,8 +921,7 @@ xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xload_cp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 vtank vdd tank 0
 xcoil outp outn tank 0 coil_pi
-xcore outp outn vtail vdd 0 vco_core
-xbank outp outn b0 b1 b2 b3 b4 b5 vdd 0 vco_bank
+xtank outp outn vtail b0 b1 b2 b3 b4 b5 vdd 0 vco_tank
 xvaractor outp outn vctrl vvar vdd 0 vco_varactor
 xaac outp outn aac_open en hold ib_aac vdd 0 aac
 {tail}
@@ -839,11 +931,11 @@ cbuf_p div2_p 0 90f
 cbuf_n div2_n 0 90f
 {kicks}
 .ic v(outp)={tank_p:.5f} v(outn)={tank_n:.5f}
-.save v(outp) v(outn) v(vtail) i(vtank) v(xcore.cs)
+.save v(outp) v(outn) v(vtail) i(vtank) v(xtank.cs)
 .tran {step} {stop:.6e} 0 {step}
 .control
 run
-wrdata {name}.txt v(outp) v(outn) v(vtail) i(vtank) v(xcore.cs)
+wrdata {name}.txt v(outp) v(outn) v(vtail) i(vtank) v(xtank.cs)
 .endc
 """
 
@@ -889,7 +981,7 @@ def sweep_run(setting, name, code, frequencies, levels, counts):
         starts.append(begin)
         plans.append(kick_plan(begin + SWEEP_SETTLE, period, counts, KICK_CYCLES, SPANS))
         begin = plans[-1][-1][1] + (KICK_CYCLES + 1) * period
-    nodes = {"outp": "outp", "cs": "xcore.cs"}
+    nodes = {"outp": "outp", "cs": "xtank.cs"}
     everything = [kick for plan in plans for kick in plan]
     ngspice.run(setting, name, sweep_deck(setting, name, code, levels, starts, FINE_STEP,
                                           clear_of_grid(begin, FINE_STEP), kick_extra(everything, nodes)))

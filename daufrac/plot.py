@@ -11,20 +11,27 @@ import matplotlib.pyplot as plt  # noqa: E402
 from daufrac import loopbench, measure, ngspice  # noqa: E402
 
 
-def tuning(folder, output, run=""):
-    """Each band's frequency at both ends of vctrl, from the vco_tune bench's bands.csv."""
+def bands(folder):
     with open(Path(folder) / "bands.csv") as table:
         rows = list(csv.DictReader(table))
-    codes = [int(row["code"]) for row in rows]
-    lows = [float(row["f_low_hz"]) / 1e9 for row in rows]
-    highs = [float(row["f_high_hz"]) / 1e9 for row in rows]
+    codes = np.array([int(row["code"]) for row in rows])
+    return codes, [float(row["f_low_hz"]) / 1e9 for row in rows], [float(row["f_high_hz"]) / 1e9 for row in rows]
+
+
+def tuning(folder, output, run="", schematic=""):
+    """Each band's frequency at both ends of vctrl, from the vco_tune bench's bands.csv: the extracted
+    tank of folder, and beside it the schematic of the run in schematic, if given."""
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.vlines(codes, lows, highs, linewidth=3)
+    codes, lows, highs = bands(folder)
+    axes.vlines(codes, lows, highs, linewidth=3, label="extracted layout")
+    if schematic:
+        codes, lows, highs = bands(schematic)
+        axes.vlines(codes + 0.4, lows, highs, linewidth=2, color="tab:gray", label="schematic")
     axes.axhspan(2.925, 3.075, color="tab:green", alpha=0.15, label="2.925 to 3.075 GHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz), vctrl 0.35 to 1.45 V")
-    axes.set_title(f"Tuning, {Path(folder).name} corner (schematic){run and chr(10) + run}", fontsize=9)
-    axes.legend(loc="upper right")
+    axes.set_title(f"Tuning, {Path(folder).name} corner{run and chr(10) + run}", fontsize=9)
+    axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

@@ -86,11 +86,11 @@ Blocks
      - 1.5 nH differential pi model, Q = ``coil_q`` at 3 GHz, 60 fF per end (the kit has no coil)
      - 
    * - Oscillator core
-     - ``vco_core``
+     - ``vco_tank``
      - NMOS pair 256/0.15 µm in deep n-well, body on its sources; tail 128/0.3 µm
      - 3.5 mA (set by the AAC)
    * - Bank
-     - ``vco_bank``
+     - ``vco_tank``
      - 6 binary bits of 3.45 µm MIM units and 10 µm switches, 50 kΩ off-state pull-ups;
        LSB 20.9 fF per side
      - 

@@ -350,25 +350,144 @@ L1 p p_loss 0.75n m=1
 R1 p_loss ct {14.137/coil_q} m=1
 L2 n n_loss 750p m=1
 .ends
-.subckt vco_core outp outn vtail vdd vss
+.subckt vco_tank outp outn vtail b0 b1 b2 b3 b4 b5 vdd vss
 XM1 outp outn cs cs sky130_fd_pr__nfet_01v8 l=0.15 w=256
 + nf=32 m=1
+XM2 outn outp cs cs sky130_fd_pr__nfet_01v8 l=0.15 w=256 nf=32 m=1
 XM3 cs vtail vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=128 nf=16 m=1
-Cw1 cs vss 5f m=1
+XCp0 outp ap0 sky130_fd_pr__cap_mim_m3_1 W=3.45 L=3.45 MF=1 m=1
+XMs0 ap0 b0 an0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 m=1
+x0 b0 vss vss vdd vdd bb0 sky130_fd_sc_hd__inv_1
+XCf outp outn sky130_fd_pr__cap_mim_m3_1 W=22.86 L=22.86 MF=1 m=1
+.ends
+"""
+
+# As an extractor writes it: flat, renumbered, each half of the pair in two pieces of four fingers for a
+# common centroid, some with drain and source exchanged, a dummy, a bank switch and an inverter's devices.
+EXTRACTED = """.subckt vco_tank outp outn vtail b0 b1 b2 b3 b4 b5 vdd vss
+X0 cs outn outp cs sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=1.16 ps=8.58 w=8 l=0.15
+X1 outn outp cs cs sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=0.58 ps=4.58 w=8 l=0.15
+X2 outp outn cs cs sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=0.58 ps=4.58 w=8 l=0.15
+X3 cs outp outn cs sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=1.16 ps=8.58 w=8 l=0.15
+X4 outp outn cs cs sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=0.58 ps=4.58 w=8 l=0.15
+X5 vss vtail cs vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=0.3
+X6 cs vtail vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=0.3
+X7 outp vss outp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
+X8 an0 b0 ap0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+X9 vss b0 bb0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X10 vdd b0 bb0 vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X11 outp ap0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+C0 outp vss 12.3f
 .ends
 """
 
 
 def test_netlist_parts():
     assert pn.inductance(NETLIST) == pytest.approx(1.5e-9)
-    devices = pn.transistors(NETLIST, "vco_core")
-    assert list(devices) == ["XM1", "XM3"]
+    devices = pn.transistors(NETLIST, "vco_tank")
+    assert list(devices) == ["XM1", "XM2", "XM3", "XMs0"]
     assert devices["XM1"][:4] == ("outp", "outn", "cs", "cs")
     assert devices["XM1"][4].endswith("nf=32 m=1")
     with pytest.raises(measure.MeasureError):
-        pn.transistors(NETLIST, "vco_bank")
+        pn.transistors(NETLIST, "vco_varactor")
     with pytest.raises(measure.MeasureError):
-        pn.inductance(NETLIST, "vco_core")
+        pn.inductance(NETLIST, "vco_tank")
+
+
+def test_tank_transistors_of_the_schematic():
+    found = pn.tank_transistors(NETLIST)
+    assert list(found) == ["pair_outp", "pair_outn", "tail"]
+    assert found["pair_outp"][:4] == ("outp", "outn", "cs", "cs")
+    assert found["pair_outn"][:4] == ("outn", "outp", "cs", "cs")
+    assert found["tail"][:4] == ("cs", "vtail", "vss", "vss")
+    assert found["pair_outp"][4] == {"sky130_fd_pr__nfet_01v8 l=0.15 w=256 nf=32 m=1": 1}
+    assert pn.tail_device(found) == "tail"
+
+
+def test_tank_transistors_of_a_split_pair():
+    found = pn.tank_transistors(EXTRACTED)
+    inner = "sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=0.58 ps=4.58 w=8 l=0.15"
+    outer = "sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=1.16 ps=8.58 w=8 l=0.15"
+    assert found["pair_outp"] == ("outp", "outn", "cs", "cs", {outer: 1, inner: 2})
+    assert found["pair_outn"] == ("outn", "outp", "cs", "cs", {inner: 1, outer: 1})
+    assert found["tail"][:4] == ("cs", "vtail", "vss", "vss")
+    assert sum(found["tail"][4].values()) == 2
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "",
+    lambda text: text.replace("vco_tank", "vco_pair"),
+    lambda text: text.split(".ends")[0],
+    lambda text: text.replace("X0 cs outn outp", "X0 cs outn outp_0").replace("X2 outp", "X2 outp_0")
+                     .replace("X4 outp", "X4 outp_0"),
+    lambda text: text.replace("X1 outn outp cs", "X1 outn outp cs2"),
+    lambda text: text.replace("vtail cs vss", "vtail_0 cs vss").replace("vtail vss vss", "vtail_0 vss vss"),
+    lambda text: text.replace("X4 outp outn cs cs", "X4 outp outn cs vss"),
+    lambda text: text.replace("sky130_fd_pr__nfet_01v8", "model_01v8").replace("pfet_01v8_hvt", "pmodel"),
+])
+def test_garbled_tank_fails(garble):
+    with pytest.raises(measure.MeasureError):
+        pn.tank_transistors(garble(EXTRACTED))
+
+
+def test_tank_lines_name_every_piece():
+    found = pn.tank_lines(EXTRACTED)
+    assert [each[0] for each in found["pair_outp"][2]] == ["X0", "X2", "X4"]
+    assert [each[0] for each in found["pair_outn"][2]] == ["X1", "X3"]
+    assert [each[0] for each in found["tail"][2]] == ["X5", "X6"]
+
+
+BANK_RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise.m.xtank.x0.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t2\tonoise.m.xtank.x0.msky130_fd_pr__nfet_01v8.rbpd\tvoltage-density
+\t3\tonoise.m.xtank.x8.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t4\tonoise.m.xtank.x8.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+\t5\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+06
+\t3.0e-11
+\t3.0e-11
+\t4.5e-11
+\t0.0
+\t5.0e-11
+ 1\t3.0e+09
+\t2.0e-11
+\t2.0e-11
+\t1.0e-11
+\t0.0
+\t3.0e-11
+"""
+
+
+def test_noise_without_the_pair(tmp_path):
+    path = tmp_path / "bank.raw"
+    path.write_text(BANK_RAW)
+    raw = pn.read_raw(path)
+    assert pn.without_devices(raw, "xtank", ["X0"]) == pytest.approx([16e-22, 5e-22])
+    with pytest.raises(measure.MeasureError):
+        pn.without_devices(raw, "xtank", ["X0", "X5"])
+    with pytest.raises(measure.MeasureError):
+        pn.without_devices(raw, "xtank", ["X0", "X8"])
+
+
+def test_copies_sum_a_transistors_lines():
+    records = [(phase, count, 4.0, 1.0, 0.01, vth, 1e-3) for phase in range(pn.BIAS_POINTS)
+               for count, vth in ((1, 0.70), (3, 0.74))]
+    found = pn.summed_copies(records)
+    assert found["white"] == pytest.approx(np.full(pn.BIAS_POINTS, 12.0))
+    assert found["flicker"] == pytest.approx(np.full(pn.BIAS_POINTS, 4.0))
+    assert found["gm"] == pytest.approx(np.full(pn.BIAS_POINTS, 0.04))
+    assert found["id"] == pytest.approx(np.full(pn.BIAS_POINTS, 4e-3))
+    assert found["vth"] == pytest.approx(np.full(pn.BIAS_POINTS, 0.73))
+    with pytest.raises(measure.MeasureError):
+        pn.summed_copies([record for record in records if record[0] != 5])
 
 
 def test_spice_numbers():
