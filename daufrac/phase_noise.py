@@ -21,12 +21,19 @@ def kick_plan(start, period, counts, cycles, spans=None):
 
     The kicks on a node take the fractions of the bit-reversed sequence 0, 1/2, 1/4, 3/4, 1/8 ... in turn.
     A frequency that differs from the one planned adds a drift that grows kick by kick, and in this order
-    the drift can't gather the kicks into part of the cycle as it can in rising order."""
-    plan, slot = [], cycles * period
+    the drift can't gather the kicks into part of the cycle as it can in rising order.
+
+    Where a kick's fraction is lower than the one before, it moves a whole period later, so that every
+    kick is at least `cycles` periods from the last and both sides of it keep their crossings."""
+    plan, slot, late = [], cycles * period, 0.0
     for node, count in counts:
         span = (spans or {}).get(node, 1.0)
         for index in range(count):
-            plan.append((node, start + len(plan) * slot + reversed_bits(index) * span * period))
+            time = start + len(plan) * slot + late + reversed_bits(index) * span * period
+            if plan and time - plan[-1][1] < slot:
+                late += period
+                time += period
+            plan.append((node, time))
     return plan
 
 

@@ -6,11 +6,13 @@ differential CML fabric clock. The oscillator's tail current is held by a thresh
 amplitude control, so the tank's single-ended peak-to-peak swing equals the NMOS threshold of the
 pair at every corner and band. The controller (``rtl/``, described in ``doc/controller.rst``) sets a
 band code of 6 bits by counting, a pump code of 4 bits from the measured oscillator gain, detects
-lock and holds the codes and the tail voltage in standby. Every analog block is transistors, at the
-schematic level with estimated wire loads.
+lock and holds the codes and the tail voltage in standby. Every analog block is transistors. The
+pair, its tail and the switched bank are drawn as one cell, ``vco_tank``, and the benches simulate
+its extraction; the other blocks are schematics with estimated wire loads.
 
 Every figure names the run that made it, and says whether it comes from the model, the schematic
-or the extracted layout. No figure yet comes from an extracted layout.
+or the extracted layout. The oscillator's figures, tuning range included, come from the extracted
+tank with the other blocks as schematics.
 
 Ports of the analog part
 ------------------------
@@ -91,8 +93,8 @@ Blocks
      - 3.5 mA (set by the AAC)
    * - Bank
      - ``vco_tank``
-     - 6 binary bits of 3.45 µm MIM units and 10 µm switches, 50 kΩ off-state pull-ups;
-       LSB 20.9 fF per side
+     - 6 binary bits of 3.70 µm MIM units and 10 µm switches (three 3.335 µm fingers each), 50 kΩ
+       off-state pull-ups; fixed MIM 20.06 µm; LSB 20.6 fF per side (``vco_open``, extracted, tt)
      - 
    * - Varactor
      - ``vco_varactor``

@@ -31,6 +31,54 @@ Oscillator tank
   conducts (2^k × 1.3 ns). A tuning sweep in code order read code 32 40 MHz high after 30 ns. The
   sweep now runs in Gray order and waits longer after a high bit. Band search must wait as long.
 
+Drawn tank
+----------
+
+The pair, the tail and the bank are one cell, ``vco_tank``, drawn by ``layout/vco_tank.tcl``. The
+benches simulate its capacitance-only extraction, written by the same script.
+
+- The first extraction gave 2.77 GHz at ss, code 0, with the tail gate at the supply and 6 V of
+  differential swing. The dummy MIMs' plates floated, so the DC operating point was singular and
+  ngspice started the transient from a fallback solution. The dummies' plates are now joined and
+  tied to vss.
+- With the dummies tied, the extracted tank reached 2.486 to 2.904 GHz at ss and 2.781 to 3.156 GHz
+  at ff, against 2.559 to 3.117 GHz and 2.882 to 3.418 GHz for the schematic. The top edge fell about
+  three times as far as the bottom one. Two causes were found in the extraction:
+
+  - about 250 fF on each of outp and outn, against the 10 fF of the old wire estimate: 57 fF to the
+    pair's own source node (the p-well under the drain strips and the interleaved source metal),
+    77 fF across to the other side (45 fF of it the fixed MIM's edge), 80 fF to the unit's own
+    bottom plate beside the MIM, and 20 to 40 fF to vss;
+  - about 3.5 fF between ap and an of every unit, plus 1.3 fF to vss, which adds some 5 fF to the
+    capacitance of an off unit and about 300 fF a side at code 0.
+
+  Fixes tried, in order:
+
+  1. The ap and an lines that join a bit's units ran under the other side's plate. They now run
+     under their own plate and cross the other plate's width in the channel between rows. This cut
+     ap to an from 3.9 to 3.5 fF a unit only. A single unit extracted alone shows 2.0 fF across its
+     three-finger switch, from the facing source and drain strips, which stays.
+  2. The outn straps were on met5, 1.6 µm wide. They are now met4 like outp, with a via4 to the
+     outn bus at their ends, which cut outn to vss from 42 to 27 fF.
+  3. The unit MIM grew from 3.45 to 3.70 µm, which gives the switched range back what the off
+     capacitance took, and the fixed MIM shrank from 22.86 to 20.06 µm, which hands the wiring its
+     share of the fixed capacitance. The extracted tank now reaches 2.552 to 3.094 GHz at ss and
+     2.855 to 3.341 GHz at ff (tank bench).
+
+  The plan's goal of 40 fF of wiring a side stays unmet. The figure that the extraction reports,
+  1390 fF, sums every net of the cell.
+- Magic lists every finger and every MIM unit of the drawing as its own device, 534 in all, and the
+  oscillator runs took 3.7 times as long as on the schematic (tank bench at ss: 3.1 against
+  0.85 CPU minutes). ``daufrac.netlist`` merges the parallel fingers into one transistor of nf
+  fingers and the parallel units into one MIM of m units, and drops the dummies whose plates are
+  joined, as LVS does. The merged netlist has 46 devices, gives the same band edges within 2 MHz, and
+  runs in 0.91 minutes. It is the netlist that the configurations name as the cell's extraction,
+  and LVS checks it against the schematic.
+- On the extracted tank the estimated phase noise at tt rose from −120.4 to −115.1 dBc/Hz (coil
+  Q 10). The amplitude control's share rose from −143.7 to −116.6 dBc/Hz, because the source node's
+  coupling to outp and outn makes the frequency follow the tail current more closely. The row
+  (−110 dBc/Hz) still holds. The AAC rows of the tail-current sweep are pending.
+
 Varactor and its bias
 ---------------------
 

@@ -71,6 +71,13 @@ def test_kicks_spread_over_their_span():
     assert [node for node, _ in plan] == ["outp"] * 4 + ["cs"] * 4
 
 
+def test_kicks_keep_a_whole_slot_apart():
+    plan = pn.kick_plan(0.0, 1.0, [("outp", 24), ("cs", 12)], 4, {"cs": 0.5})
+    gaps = np.diff([when for _, when in plan])
+    assert gaps.min() >= 4.0 - 1e-9
+    assert gaps.max() <= 5.0 + 1e-9
+
+
 @pytest.mark.parametrize("error", [-0.012, -0.006, 0.006, 0.012])
 def test_kicks_still_cover_the_cycle_off_frequency(error):
     plan = pn.kick_plan(0.0, 1.0, [("outp", 12)], 4)

@@ -15,12 +15,13 @@ pair enters triode.
           └──► controller (band, pump code, presets, lock detect, standby) ──► every block's controls
    bias (beta multiplier, vmid/R pump reference, varactor bias, preset ladder) ──► every analog block
 ```
-Every analog block is a transistor-level schematic, and the loop locks on transistors at tt, ss
-and ff. A SystemVerilog controller searches the band, calibrates the pump current to the measured
+Every analog block is transistors, and the loop locks on transistors at tt, ss and ff. The pair,
+its tail and the switched bank are drawn in Magic as one cell, `vco_tank`, and every oscillator bench
+simulates its extraction; the other blocks are schematics with estimated wire loads. A SystemVerilog controller searches the band, calibrates the pump current to the measured
 oscillator gain, detects lock and runs standby with a refresh relock every 1 ms. A sampled loop model
 in Python, fitted to the blocks' simulations at each corner, judges bandwidth, phase margin, jitter and
-relock. The drawn tank, the controller's OpenROAD flow and the second output tap are not built yet,
-and `signoff/pending` lists each of them.
+relock. The controller's OpenROAD flow and the second output tap are not built yet, and
+`signoff/pending` lists each of them.
 
 ## Results
 
@@ -97,10 +98,12 @@ that fails stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make loop` | the closed loop at the typical corner, with its lock transient plot in `doc/plots/lock_tt.png` |
-| `make test` | netlists from the xschem sources, the pytest tests and `signoff run signoff/daufrac.toml` |
+| `make test` | netlists from the xschem sources, the drawn tank, the pytest tests, and `signoff run` on `signoff/daufrac.toml` and `signoff/vco_tank.toml` |
+| `make layout` | the drawn tank from `layout/vco_tank.tcl`: GDS, extraction and the merged netlist that the benches simulate, in `build/layout` |
 
 Other targets: `make bench BENCH=vco_tune CORNER=ss` runs one bench at one corner, `make plots`
-makes the tuning, phase-noise and lock plots, `make model-cases` refits the model's parameter files
+makes the tuning (extracted and schematic), phase-noise and lock plots, `make layout-plot` draws
+`doc/plots/layout.png`, `make model-cases` refits the model's parameter files
 of `tests/cases/` at tt, ss and ff, `make tune-check` compares the tuning runs' frequency reading
 with 200 steps a cycle, `make crossings` runs the block benches at the crossings of the ranges, and
 `make bank-sweep` simulates every band against the fitted bank. These are too long for CI, and
@@ -115,6 +118,7 @@ which builds `build/venv` from `requirements.txt` itself, and prints the CI time
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic each |
+| `layout/` | the Magic script of the drawn tank and its plot script |
 | `spice/` | the levels above them: `vco`, `pll_analog`, `daufrac` |
 | `benches/` | ngspice decks and command benches run by `signoff` |
 | `daufrac/` | waveform measurements, the oscillator, loop and phase-noise runs (Python) |
