@@ -17,6 +17,18 @@ END = "<!-- end of results -->"
 SOURCES = {"model": "model", "logic": "RTL and model"}
 
 
+def drawn_benches():
+    """Benches that hold a cell with a drawn layout, whose extraction they simulate."""
+    config = tomllib.loads(CONFIGS[1].read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    found = set()
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        if drawn & set([cells] if isinstance(cells, str) else cells):
+            found.add(bench["name"])
+    return found
+
+
 def rows():
     found = []
     for path in CONFIGS:
@@ -66,6 +78,7 @@ def cpu_minutes(folder):
 def table(folder=RUN):
     folder = Path(folder)
     found = values(folder)
+    drawn = drawn_benches()
     lines = ["| Row | Limit | tt | ss | ff | Status | Source | Bench |", "|---|---|---|---|---|---|---|---|"]
     for row in rows():
         bench = row["figure"].split(".")[0]
@@ -80,6 +93,8 @@ def table(folder=RUN):
             cells.append(f"{value:g}" + (f" ({detail})" if detail else ""))
         netlists = {entry[2] for corner in CORNERS for entry in found.get((row["name"], corner), [])}
         source = SOURCES.get(bench, " and ".join(sorted(netlists)) or "not run")
+        if bench in drawn and source != "not run":
+            source += " (tank extracted)"
         stretch = " (stretch)" if row.get("stretch") else ""
         judged = [entry[1] for corner in CORNERS for entry in found.get((row["name"], corner), [])]
         if not judged:

@@ -70,8 +70,8 @@ Performance
 
 The figures of every row of the specification at tt, ss and ff, with the run that made each, are in
 the results table of the README, which is written from the last sign-off run. The loop figures come
-from the model fitted to the blocks' schematic simulations at the corner, and jitter and phase noise
-are estimates.
+from the model fitted to the blocks' simulations at the corner (the tank extracted, the other blocks
+schematics), and jitter and phase noise are estimates.
 
 Blocks
 ------
@@ -146,6 +146,59 @@ Blocks
 
 The block currents are from each block's own bench at tt (schematic): ``aac``, ``pfd``, ``cp``,
 ``lpf``, ``div2``, ``div15``, ``outbuf`` and ``bias``.
+
+Drawn tank
+----------
+
+The pair, its tail and the bank are drawn in Magic by ``layout/vco_tank.tcl`` (``make layout``) as one
+cell of 16953 µm². The pair is drawn as A B B A halves of 16 fingers of 8 µm in deep n-well, with an
+n-well ring on vdd and a p-well tap ring on the pair's sources. The bank is an array of 10 by 12
+places with a full ring of dummies. Each unit holds its Cp MIM, its switch and its Cn MIM, mirrored
+about the switch, and bit k has 2^k units. The outp and outn straps run on met4 over the Cp and Cn
+columns to buses below the array. The kit's KLayout deck and Magic find no DRC error, and netgen
+matches the extraction to the schematic.
+
+The benches simulate the capacitance-only extraction with the parallel fingers and units merged, as
+LVS merges them. The drawing adds about 250 fF a side to outp and outn, most of it to the pair's
+source node, across the fixed MIM's edge and to the units' own bottom plates. The fixed MIM and the
+unit MIM were sized on the extracted tank (20.06 µm and 3.70 µm).
+
+Band edges (``vco_tune``, varactor at its ends; extracted: clean-clone CI run of da37414; schematic
+of the same sizes without wiring: ``make plots`` runs at 4f06ec7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted low edge (GHz)
+     - Extracted high edge (GHz)
+     - Extracted overlap (%)
+     - Schematic low edge (GHz)
+     - Schematic high edge (GHz)
+   * - tt
+     - 2.696
+     - 3.211
+     - 235
+     - 2.792
+     - 3.532
+   * - ss
+     - 2.552
+     - 3.094
+     - 189
+     - 2.632
+     - 3.384
+   * - ff
+     - 2.855
+     - 3.341
+     - 294
+     - 2.970
+     - 3.697
+
+The tank bench of ``signoff/vco_tank.toml`` holds the extracted high edge to 3.075 GHz at every
+corner, and the project's goal to 3.085 GHz at ss.
+
+.. image:: plots/tuning_tt.png
+.. image:: plots/layout.png
 
 Start-up and lock
 -----------------

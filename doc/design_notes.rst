@@ -257,6 +257,11 @@ Benches
 - A side run of ngspice without signoff's start-up file (``ngbehavior=hsa``) gave 3.26 mA where the
   bench gave 2.88 mA. Scratch runs copy that file.
 - Vectors made with ``let`` are lost after ``reset``, so they are made inside a bench's loop.
+- On the extracted tank at ss, the ISF run of ``vco_noise`` and ``model`` stopped with a kick that
+  had only two zero crossings after it. The kicks came four periods apart plus a fraction of a
+  period that falls from one kick to the next in bit-reversed order, so two kicks could come 3.1
+  periods apart, which leaves 0.48 ns after the settling time. A kick whose fraction falls now moves
+  a whole period later, so every kick is at least four periods from the last.
 - An integrator node that counts cycles of 3 GHz reaches thousands of volts, where reltol allows
   errors of whole cycles. The behavioural oscillator integrates only the excess over 3 GHz.
 - ngspice repeats a time point in wrdata output where digital events settle, so the reader keeps the

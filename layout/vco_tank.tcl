@@ -87,19 +87,10 @@ proc nmos {cell w l nf sources drains} {
     return $xd
 }
 
-# P-tap strip on met1, for the substrate or an isolated p-well
-proc ptap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect locali [expr {$x1 + 0.04}] [expr {$y1 + 0.12}] [expr {$x2 - 0.04}] [expr {$y2 - 0.12}]
-    rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect metal1 [expr {$x1 + 0.06}] [expr {$y1 + 0.09}] [expr {$x2 - 0.06}] [expr {$y2 - 0.09}]
-}
-
-# N-tap strip on met1
-proc ntap {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect nsubdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+# Tap strip on met1: p for the substrate or an isolated p-well, n for an n-well
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}subdiff $x1 $y1 $x2 $y2
+    rect ${kind}subdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect locali [expr {$x1 + 0.04}] [expr {$y1 + 0.12}] [expr {$x2 - 0.04}] [expr {$y2 - 0.12}]
     rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect metal1 [expr {$x1 + 0.06}] [expr {$y1 + 0.09}] [expr {$x2 - 0.06}] [expr {$y2 - 0.09}]
@@ -155,7 +146,7 @@ cellname create bank_unit
 pushstack bank_unit
 set xs [expr {$UW / 2 - 0.885}]
 place switch $xs 0.87
-ptap [expr {$xs - 0.3}] 0.10 [expr {$xs + 2.07}] 0.52
+tap p [expr {$xs - 0.3}] 0.10 [expr {$xs + 2.07}] 0.52
 lines 0.1 [expr {$UW - 0.1}]
 mim 0.6 0.55
 rect metal3 4.7 [expr {$AP_Y - 0.02}] 5.25 [expr {$AP_Y + 0.34}]
@@ -404,10 +395,10 @@ set px1 [expr {$xp - 2.0}]
 set px2 [expr {$pair_x2 + 2.0}]
 set py1 [expr {$YP - 2.4}]
 set py2 [expr {$YP + 10.0}]
-ptap $px1 $py1 $px2 [expr {$py1 + 0.42}]
-ptap $px1 [expr {$py2 - 0.42}] $px2 $py2
-ptap $px1 $py1 [expr {$px1 + 0.42}] $py2
-ptap [expr {$px2 - 0.42}] $py1 $px2 $py2
+tap p $px1 $py1 $px2 [expr {$py1 + 0.42}]
+tap p $px1 [expr {$py2 - 0.42}] $px2 $py2
+tap p $px1 $py1 [expr {$px1 + 0.42}] $py2
+tap p [expr {$px2 - 0.42}] $py1 $px2 $py2
 via1 [expr {$px2 - 0.34}] [expr {$YP - 1.13}]
 rect pwell [expr {$px1 - 0.5}] [expr {$py1 - 0.5}] [expr {$px2 + 0.5}] [expr {$py2 + 0.5}]
 set nx1 [expr {$px1 - 2.0}]
@@ -418,10 +409,10 @@ foreach {x1 y1 x2 y2} [list $nx1 $ny1 $nx2 [expr {$ny1 + 1.5}]  $nx1 [expr {$ny2
                             $nx1 $ny1 [expr {$nx1 + 1.5}] $ny2  [expr {$nx2 - 1.5}] $ny1 $nx2 $ny2] {
     rect nwell $x1 $y1 $x2 $y2
 }
-ntap [expr {$nx1 + 0.54}] [expr {$ny1 + 0.54}] [expr {$nx2 - 0.54}] [expr {$ny1 + 0.96}]
-ntap [expr {$nx1 + 0.54}] [expr {$ny2 - 0.96}] [expr {$nx2 - 0.54}] [expr {$ny2 - 0.54}]
-ntap [expr {$nx1 + 0.54}] [expr {$ny1 + 0.54}] [expr {$nx1 + 0.96}] [expr {$ny2 - 0.54}]
-ntap [expr {$nx2 - 0.96}] [expr {$ny1 + 0.54}] [expr {$nx2 - 0.54}] [expr {$ny2 - 0.54}]
+tap n [expr {$nx1 + 0.54}] [expr {$ny1 + 0.54}] [expr {$nx2 - 0.54}] [expr {$ny1 + 0.96}]
+tap n [expr {$nx1 + 0.54}] [expr {$ny2 - 0.96}] [expr {$nx2 - 0.54}] [expr {$ny2 - 0.54}]
+tap n [expr {$nx1 + 0.54}] [expr {$ny1 + 0.54}] [expr {$nx1 + 0.96}] [expr {$ny2 - 0.54}]
+tap n [expr {$nx2 - 0.96}] [expr {$ny1 + 0.54}] [expr {$nx2 - 0.54}] [expr {$ny2 - 0.54}]
 rect dnwell [expr {$nx1 + 0.4}] [expr {$ny1 + 0.4}] [expr {$nx2 - 0.4}] [expr {$ny2 - 0.4}]
 set ring_vdd_x [expr {($nx1 + $nx2) / 2}]
 via1 $ring_vdd_x [expr {$ny1 + 0.62}]
@@ -437,7 +428,7 @@ foreach yb {1.0 3.0} { rect metal2 [expr {$xt + $XT}] [expr {$YP + $yb - 0.03}] 
 rect metal2 [expr {$xt - 0.6}] [expr {$YP - 1.2}] [expr {$xt - 0.2}] [expr {$YP + 7.32}]
 rect metal2 [expr {$pair_x2 + 8.0}] [expr {$YP - 1.2}] [expr {$xt - 0.2}] [expr {$YP - 0.8}]
 set tail_source_x [expr {$xt + $XT + 0.2}]
-ptap [expr {$xt - 0.3}] [expr {$YP - 2.4}] [expr {$xt + $XT + 0.3}] [expr {$YP - 1.98}]
+tap p [expr {$xt - 0.3}] [expr {$YP - 2.4}] [expr {$xt + $XT + 0.3}] [expr {$YP - 1.98}]
 via1 [expr {$tail_source_x + 0.07}] [expr {$YP - 2.32}]
 label_at vtail metal1 [expr {$xt + 1.0}] [expr {$YP + 8.3}] [expr {$xt + 1.5}] [expr {$YP + 8.53}]
 

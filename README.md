@@ -26,38 +26,39 @@ relock. The controller's OpenROAD flow and the second output tap are not built y
 ## Results
 
 The table is written by `python3 -m daufrac.results` from the last `signoff run signoff/daufrac.toml`
-(the clean-clone CI run of commit c7ea8d5 on 2026-12-22). Each figure is the worst at its corner; where a row holds over temperatures or
-mismatch samples, the case is named. "schematic" figures come from transistor-level simulation of
-the schematics (no layout has been extracted yet), "model" figures from the loop model fitted to
-those simulations at the corner, and "RTL and model" from the controller's testbench. Phase noise and
-jitter are estimates.
+(the clean-clone CI run of commit da37414 on 2026-12-22). Each figure is the worst at its corner; where a row holds over temperatures or
+mismatch samples, the case is named. "schematic (tank extracted)" figures come from transistor-level
+simulation in which the drawn tank is its capacitance-only extraction and every other block its
+schematic, "model" figures from the loop model fitted to those simulations at the corner, and "RTL
+and model" from the controller's testbench. Phase noise and jitter are estimates.
 
 <!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | ≤ 2.925 GHz | 2.71089 | 2.55674 | 2.88232 | met | schematic | `vco_tune` |
-| vco_high_edge | ≥ 3.075 GHz | 3.25713 | 3.11279 | 3.4175 | met | schematic | `vco_tune` |
-| band_overlap | ≥ 30 % | 298.55 | 229.67 | 370.57 | met | schematic | `vco_tune` |
-| vco_phase_noise | ≤ -110 dBc/Hz | -120.53 (coil_q=10) | -119.06 (coil_q=10) | -120.47 (coil_q=10) | met | schematic | `vco_noise` |
-| aac_optimum | ≤ 1.5 dB | -0.17 (temp=105) | -0.23 (temp=105) | 2.07 (temp=105) | missed | schematic | `aac_sweep` |
-| aac_optimum_mismatch | ≤ 1.5 dB | 9.14 (temp=105 sample 1) | — | — | missed | schematic | `aac_sweep` |
-| loop_bandwidth | 0.8 to 1.6 MHz | 0.9751 | 0.8284 | 0.9977 | met | model | `model` |
-| phase_margin | ≥ 50 deg | 63.78 | 64.047 | 64.349 | met | model | `model` |
-| jitter | ≤ 1.5 ps | — | 1.1067 | — | met | model | `model` |
-| jitter_stretch (stretch) | ≤ 1 ps | — | 1.1067 | — | missed | model | `model` |
-| relock | ≤ 3 us | 1.76 | 2.66 | 2.04 | met | model | `model` |
-| reference_spur | ≤ -40 dBc | -83 | -81.9 | -82.69 | met | schematic | `pfd_cp` |
-| reference_spur_stretch (stretch) | ≤ -45 dBc | -83 | -81.9 | -82.69 | met | schematic | `pfd_cp` |
-| lock_typical | ≥ 1 | 1 | — | — | met | schematic | `loop` |
-| lock | ≥ 1 | 1 | 1 | 1 | met | schematic | `loop` |
-| model_agreement | ≤ 20 % | 8.493 | 10.474 | 9.989 | met | schematic | `loop` |
-| power | ≤ 40 mW | 18.731 | — | — | met | schematic | `loop` |
+| vco_low_edge | ≤ 2.925 GHz | 2.69638 | 2.55173 | 2.85517 | met | schematic (tank extracted) | `vco_tune` |
+| vco_high_edge | ≥ 3.075 GHz | 3.21131 | 3.09368 | 3.34092 | met | schematic (tank extracted) | `vco_tune` |
+| band_overlap | ≥ 30 % | 234.73 | 189.48 | 294.1 | met | schematic (tank extracted) | `vco_tune` |
+| vco_phase_noise | ≤ -110 dBc/Hz | -115.12 (coil_q=10) | -115.39 (coil_q=10) | -119.86 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
+| aac_optimum | ≤ 1.5 dB | 4.83 (temp=-40) | 3.75 (temp=105) | 6.83 (temp=105) | missed | schematic (tank extracted) | `aac_sweep` |
+| aac_optimum_mismatch | ≤ 1.5 dB | 12.06 (temp=105 sample 1) | — | — | missed | schematic (tank extracted) | `aac_sweep` |
+| loop_bandwidth | 0.8 to 1.6 MHz | 1.0392 | 0.8037 | 1.0279 | met | model (tank extracted) | `model` |
+| phase_margin | ≥ 50 deg | 63.072 | 64.699 | 64.768 | met | model (tank extracted) | `model` |
+| jitter | ≤ 1.5 ps | — | 1.1487 | — | met | model (tank extracted) | `model` |
+| jitter_stretch (stretch) | ≤ 1 ps | — | 1.1487 | — | missed | model (tank extracted) | `model` |
+| relock | ≤ 3 us | 1.63 | 2.59 | 2.06 | met | model (tank extracted) | `model` |
+| reference_spur | ≤ -40 dBc | -82.39 | -82.63 | -82.48 | met | schematic (tank extracted) | `pfd_cp` |
+| reference_spur_stretch (stretch) | ≤ -45 dBc | -82.39 | -82.63 | -82.48 | met | schematic (tank extracted) | `pfd_cp` |
+| lock_typical | ≥ 1 | 1 | — | — | met | schematic (tank extracted) | `loop` |
+| lock | ≥ 1 | 1 | 1 | 1 | met | schematic (tank extracted) | `loop` |
+| model_agreement | ≤ 20 % | 9.391 | 6.028 | 13.161 | met | schematic (tank extracted) | `loop` |
+| power | ≤ 40 mW | 19.157 | — | — | met | schematic (tank extracted) | `loop` |
 | logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
 | logic_cases | ≥ 6 | 15 | — | — | met | RTL and model | `logic` |
 | logic_reset | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
 | flow_setup_slack | ≥ 0 ns | — | — | — | not run | not run | `flow` |
 | flow_hold_slack | ≥ 0 ns | — | — | — | not run | not run | `flow` |
 | flow_violations | ≤ 0 | — | — | — | not run | not run | `flow` |
+| standby_relock_hot | ≤ 3 us | — | 2.59 | — | met | model (tank extracted) | `model` |
 | varactor_bias_pole | ≥ 0.95 | 0.99954 | 0.999401 | 0.999687 | met | schematic | `varactor_ac` |
 
 CPU minutes of each command bench's ngspice runs at each corner (number of runs where more
@@ -65,27 +66,27 @@ than one):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `aac_sweep` | 26.9 (7) | 7.7 (2) | 7.6 (2) |
-| `loop` | 15.3 | 15.2 | 16.4 |
-| `model` | 11.6 | 11.7 | 10.6 |
-| `pfd_cp` | 8.4 | 7.6 | 9.1 |
-| `vco_noise` | 2.3 | 2.4 | 2.6 |
-| `vco_tune` | 5.2 | 4.9 | 5.2 |
+| `aac_sweep` | 27.7 (7) | 7.7 (2) | 7.8 (2) |
+| `loop` | 13.0 | 12.7 | 14.3 |
+| `model` | 10.5 | 10.4 | 8.9 |
+| `pfd_cp` | 6.2 | 6.1 | 6.9 |
+| `vco_noise` | 2.0 | 2.0 | 2.1 |
+| `vco_tune` | 4.4 | 4.3 | 4.6 |
 <!-- end of results -->
 
-The run of commit c7ea8d5 took 54 minutes on an 8-core machine, of which 33 were the sign-off's
-spec check and 21 its faults. Its ngspice runs used 203.4 CPU minutes (170.8 for the rows and 32.6
-for the faults), just over the 200 that the run is held to. Its `.ci/run` printed 0.0 CPU minutes,
-because `times` ran in a pipeline's subshell, which has no children; `.ci/run` now reads it in its
-own shell. That run ended in SIGNOFF FAIL for three reasons. `aac_optimum` was missed at ff and was not yet
-in `signoff/pending`, where it now stands, and the two circuit faults
-patched schematics without rebuilding their netlists, so they were not caught (each now rebuilds,
-and the varactor fault was checked by hand to fail `varactor_bias_pole`). The later commits also
-shorten the settling runs of `pfd_cp` (1.6 to 1.2 µs) and `loop` (3.8 to 3.4 µs, phase step at
-2.6 µs), which saves about 6 CPU minutes by the run times of c7ea8d5. No whole run has been made
-since, and the figures above are from the longer runs.
+The drawn tank has its own configuration, `signoff/vco_tank.toml`. In the same run it ended in
+SIGNOFF OPEN: DRC (Magic and the kit's KLayout deck) and LVS clean, the extracted top edge
+`tank_high_edge` at 3.213, 3.094 and 3.341 GHz at tt, ss and ff (at least 3.075, and the project's
+goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of 40 fF a side open
+(the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
+cell's area is 16953 µm².
 
-![Tuning at tt](doc/plots/tuning_tt.png)
+The run of commit da37414 took 41 minutes on an 8-core machine and 170.7 CPU minutes, of which the
+ngspice runs of `signoff/daufrac.toml` took 151.5 for the rows and 10.8 for its three faults. Both
+configurations ended in SIGNOFF OPEN, with every failing item in `signoff/pending`.
+
+![Tuning at tt, extracted and schematic](doc/plots/tuning_tt.png)
+![Layout of the drawn tank](doc/plots/layout.png)
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
