@@ -110,8 +110,12 @@ def merge(text, cell, order):
     else:
         raise NetlistError("no .ends")
 
+    # Magic lists devices and coupling capacitors in an order that changes from run to run, and the order
+    # moves ngspice's rounding. Everything is written sorted, so that one drawing gives one netlist.
     out = [f".subckt {cell} {' '.join(order)}"]
-    for index, (key, fingers) in enumerate(groups.items()):
+    ordered = sorted(groups.items(), key=lambda item: (item[0][0], item[0][1], item[0][2], sorted(item[0][3]),
+                                                       item[0][4], item[0][5]))
+    for index, (key, fingers) in enumerate(ordered):
         model, gate, bulk, _, length, width = key
         drain, source = fingers[0][0], fingers[0][1]
         total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
@@ -125,9 +129,13 @@ def merge(text, cell, order):
         out.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={width * count:.6g} l={length:.6g} "
                    f"nf={count} ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} "
                    f"ps={total['ps']:.6g}")
-    for index, ((model, top, bottom, length, width), count) in enumerate(units.items()):
+    for index, ((model, top, bottom, length, width), count) in enumerate(sorted(units.items())):
         out.append(f"XC{index} {top} {bottom} {model} w={width:.6g} l={length:.6g} MF={count} m={count}")
-    out.extend(kept)
+    capacitors = sorted((line.split()[1:] for line in kept if line.split()[0].lower().startswith("c")),
+                        key=lambda words: (sorted(words[:2]), words[2:]))
+    others = sorted((line.split()[1:] for line in kept if not line.split()[0].lower().startswith("c")))
+    out.extend(f"XR{index} {' '.join(words)}" for index, words in enumerate(others))
+    out.extend(f"C{index} {' '.join(words)}" for index, words in enumerate(capacitors))
     out.append(f".ends {cell}")
     return "\n".join(out) + "\n"
 

@@ -11,7 +11,8 @@ Oscillator tank
   cause is the lower current efficiency at 105 °C. The pair was widened to 256 µm, which gives 1.94
   at 3.3 mA and 3.0 at 6 mA.
 - The kit's p-well to deep n-well diode sets a series resistance of 900e-12 Ω, and every
-  transient with it stops with "timestep too small". The diode is left out of ``vco_core``. It adds
+  transient with it stops with "timestep too small". The diode is left out of the tank's schematic,
+  and Magic's extraction of the drawn tank does not produce it either. It adds
   about 110 fF of common-mode capacitance on the pair's source node, which does not tune the tank.
 - The bank's carries were uneven (1.44 LSB at code 31 to 32). The pull-up resistors' own
   capacitance and switches with many fingers loaded the two sides unequally. The fix is 50 kΩ
@@ -74,6 +75,11 @@ benches simulate its capacitance-only extraction, written by the same script.
   joined, as LVS does. The merged netlist has 46 devices, gives the same band edges within 2 MHz, and
   runs in 0.91 minutes. It is the netlist that the configurations name as the cell's extraction,
   and LVS checks it against the schematic.
+- The loop bench's model error at ss read 6.0% in one CI run and 28.6% in the next on the same
+  drawing (limit 20%). Magic lists the extracted devices and capacitors in an order that changes
+  from run to run, and the order moves ngspice's rounding enough to change the ten reference cycles
+  on transistors. ``daufrac.netlist`` now writes every device and capacitor sorted, so one drawing
+  gives one netlist (4.8% at ss with it). The comparison's sensitivity to rounding is not mended.
 - On the extracted tank the estimated phase noise at tt rose from −120.4 to −115.1 dBc/Hz (coil
   Q 10). The amplitude control's share rose from −143.7 to −116.6 dBc/Hz, because the source node's
   coupling to outp and outn makes the frequency follow the tail current more closely. The row
