@@ -229,7 +229,7 @@ Timing notes for implementation
   The fb domain has its own two-flop reset synchroniser.
 * ``en_pfd`` is launched on the falling edge of ``ref_clk`` from a rising-edge flip-flop, a
   half-period path by design.
-* The design has 569 flip-flops and no latch (Yosys ``read_slang`` and ``synth -top daufrac_ctrl``, run by hand; no CI check runs it).
+* The design has 569 flip-flops and no latch (Yosys with its SystemVerilog reader and ``synth``, run by hand; no CI check runs it).
 
 Verification
 ------------
