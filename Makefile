@@ -14,7 +14,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := vco_open aac pfd cp lpf bias div2 div15 outbuf varactor_ac
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 
-.PHONY: all venv netlists layout layout-plot bench bank-sweep crossings loop loop-full tune-check model-cases plots pytest signoff test clean
+.PHONY: all venv netlists layout layout-plot flow bench bank-sweep crossings loop loop-full relock standby-exit tune-check model-cases plots pytest signoff test clean
 
 all: netlists layout
 
@@ -61,6 +61,11 @@ build/layout/vco_tank.spice: build/layout/vco_tank.ext.spice build/xschem/vco_ta
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/layout/vco_tank.gds doc/plots/layout.png "vco_tank"
 
+# CONTROLLER FLOW
+# The kit's OpenROAD flow on the controller, with its layout, SPEFs and reports in build/flow.
+flow:
+	bash flow/run.sh build/flow
+
 # BENCHES
 bench: netlists venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
@@ -88,6 +93,16 @@ crossings: netlists venv
 loop: netlists venv
 	signoff sim $(CONFIG) loop --corner tt --out build/sim/loop-tt
 	$(PYTHON) -m daufrac.plot lock build/sim/loop-tt/spec/loop/tt doc/plots/lock_tt.png
+
+# Standby exit on transistors at one corner, driven by the controller's recorded exit sequence.
+relock: netlists venv
+	signoff sim $(CONFIG) relock --corner $(CORNER) --out build/sim/relock-$(CORNER)
+
+# The controller's exit sequence, recorded by the logic bench's standby case. The case fails while the
+# committed copy differs, so its verdict is ignored here and the logic bench must pass afterwards.
+standby-exit: venv
+	-$(PYTHON) tests/logic/run.py --top harness --filter '^cases\.standby$$'
+	cp build/logic/harness/standby_exit.json tests/cases/standby_exit.json
 
 # The whole loop on transistors from preset to lock, timed. Too long for CI.
 loop-full: netlists venv

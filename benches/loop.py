@@ -91,14 +91,7 @@ def main():
     time = wave["time"]
     tank = wave["outp"] - wave["outn"]
     fb = measure.crossings(time, wave["fb"], vdd / 2, start=enable)
-    ref = measure.crossings(time, wave["ref"], vdd / 2, start=enable)
-    cycles = measure.crossings(time, tank, 0.0, start=enable)
-    counts = [int(np.sum((cycles > a) & (cycles <= b))) for a, b in zip(fb[:-1], fb[1:])]
-    _, errors = measure.phase_errors(ref, fb)
-    pumped = np.trapezoid(wave["up"] - wave["dn"], time) / vdd
-    _, early = measure.window(time, wave["vctrl"], fb[0], fb[1])
-    _, late = measure.window(time, wave["vctrl"], fb[-2], fb[-1])
-    moved = float(late.mean() - early.mean())
+    counts, errors, pumped, moved = loopbench.correction_record(wave, vdd, fb, enable, enable)
     sign = float(np.mean(errors)) - ref_delay
     right_sign = sign != 0 and np.sign(sign) == np.sign(pumped) == np.sign(moved)
     right_count = len(counts) >= 9 and all(count == loopbench.DIVIDE for count in counts)

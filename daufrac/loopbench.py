@@ -722,6 +722,20 @@ def transistor_run(setting, name, band, code, vlock, aac, error=0.5e-9, start=60
     return measure.read_wrdata(setting["folder"] / f"{name}.txt", TRANSISTOR_TRACES), enable
 
 
+def correction_record(wave, vdd, fb, cycles_from, ref_from):
+    """Oscillator cycles in each fb period, the phase errors of fb against ref, the pump's net charge in
+    seconds of full pulse and vctrl's move from the first fb period to the last, of a transistor run."""
+    time = wave["time"]
+    cycles = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, start=cycles_from)
+    counts = [int(np.sum((cycles > a) & (cycles <= b))) for a, b in zip(fb[:-1], fb[1:])]
+    ref = measure.crossings(time, wave["ref"], vdd / 2, start=ref_from)
+    _, errors = measure.phase_errors(ref, fb)
+    pumped = np.trapezoid(wave["up"] - wave["dn"], time) / vdd
+    _, early = measure.window(time, wave["vctrl"], fb[0], fb[1])
+    _, late = measure.window(time, wave["vctrl"], fb[-2], fb[-1])
+    return counts, errors, pumped, float(late.mean() - early.mean())
+
+
 # WHOLE LOOP ON TRANSISTORS, FROM THE PRESET
 
 FULL = TRANSISTORS.replace("vp2 p2 0 0\n", "").replace(

@@ -82,7 +82,7 @@ def phase_noise(folder, output, run=""):
     axes.set_xlabel("offset from 3.000 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -50)
-    axes.set_title(f"Phase noise by source, typical corner, coil Q 10 (schematic, estimate){run and chr(10) + run}",
+    axes.set_title(f"Phase noise by source, typical corner, coil Q 10 (tank extracted, estimate){run and chr(10) + run}",
                    fontsize=8)
     axes.legend(loc="upper right", fontsize=7)
     axes.grid(alpha=0.3, which="both")

@@ -1,38 +1,40 @@
-"""Results table of the README, from the last `signoff run`: python3 -m daufrac.results [README.md [RUN]]."""
+"""Results tables from the last `signoff run` of each configuration:
+python3 -m daufrac.results readme [README.md]  and  python3 -m daufrac.results datasheet [doc/datasheet.rst]."""
 import csv
-import math
 import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-RUN = Path("build/signoff/daufrac")
-CONFIGS = [Path("signoff/daufrac.limits.toml"), Path("signoff/daufrac.toml")]
 CORNERS = ["tt", "ss", "ff"]
-BEGIN = "<!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->"
-END = "<!-- end of results -->"
 
-# Benches whose figures come from the loop model (fitted to the blocks' transistors) or the RTL.
-SOURCES = {"model": "model", "logic": "RTL and model"}
+# configuration files and the run folder that signoff leaves
+CONFIGURATIONS = {
+    "daufrac": ([Path("signoff/daufrac.limits.toml"), Path("signoff/daufrac.toml")], Path("build/signoff/daufrac")),
+    "vco_tank": ([Path("signoff/vco_tank.limits.toml"), Path("signoff/vco_tank.toml")], Path("build/signoff/vco_tank")),
+}
+
+# Benches whose figures come from the loop model (fitted to the blocks' transistors), the RTL or the
+# routed controller rather than from a transistor netlist.
+SOURCES = {"model": "model", "logic": "RTL and model", "flow": "routed controller"}
+
+MARKERS = {
+    "readme": ("<!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->",
+               "<!-- end of results -->"),
+    "datasheet": (".. results: written by daufrac/results.py from the last signoff run; do not edit by hand",
+                  ".. end of results"),
+}
 
 
-def drawn_benches():
+def drawn_benches(config):
     """Benches that hold a cell with a drawn layout, whose extraction they simulate."""
-    config = tomllib.loads(CONFIGS[1].read_text())
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
     found = set()
     for bench in config.get("bench", []):
         cells = bench.get("cell", [])
         if drawn & set([cells] if isinstance(cells, str) else cells):
             found.add(bench["name"])
-    return found
-
-
-def rows():
-    found = []
-    for path in CONFIGS:
-        found += tomllib.loads(path.read_text()).get("spec", [])
     return found
 
 
@@ -54,13 +56,78 @@ def values(folder):
     return table
 
 
+def margin(row, value):
+    """Distance from the limit, positive inside it."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
 def worst(row, entries):
-    if "max" in row and "min" not in row:
-        return max(entries, key=lambda entry: entry[1])
-    if "min" in row and "max" not in row:
-        return min(entries, key=lambda entry: entry[1])
-    middle = (row["min"] + row["max"]) / 2
-    return max(entries, key=lambda entry: abs(entry[1] - middle))
+    return min(entries, key=lambda entry: margin(row, entry[1]))
+
+
+def source(row, bench, netlists, drawn, name):
+    if bench in SOURCES:
+        text = SOURCES[bench]
+    elif not netlists:
+        return "not run"
+    elif name == "vco_tank":
+        return "extracted layout"
+    else:
+        text = " and ".join(sorted(netlists))
+    if bench in drawn:
+        text += " (tank extracted)"
+    return text
+
+
+def results(name):
+    """One entry a row of the configuration: the worst figure at each corner, the worst margin and
+    its corner, status, source and bench."""
+    paths, folder = CONFIGURATIONS[name]
+    config = tomllib.loads(paths[1].read_text())
+    drawn = drawn_benches(config)
+    found = values(folder)
+    entries = []
+    for path in paths:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            bench = row["figure"].split(".")[0]
+            cells, judged, netlists = {}, [], set()
+            for corner in CORNERS:
+                at = found.get((row["name"], corner))
+                if not at:
+                    continue
+                cells[corner] = worst(row, at)
+                judged += [(corner, value) for _, value, _ in at]
+                netlists |= {netlist for _, _, netlist in at}
+            if not judged:
+                status, least = "not run", None
+            else:
+                least = min(judged, key=lambda entry: margin(row, entry[1]))
+                status = "met" if margin(row, least[1]) >= 0 else "missed"
+            entries.append({"row": row, "bench": bench, "cells": cells, "status": status,
+                            "margin": None if least is None else (least[0], margin(row, least[1])),
+                            "source": source(row, bench, netlists, drawn, name)})
+    return entries
+
+
+def figure(entry, corner):
+    if corner not in entry["cells"]:
+        return "—"
+    where, value, _ = entry["cells"][corner]
+    detail = where[len(corner):].strip()
+    return f"{value:g}" + (f" ({detail})" if detail else "")
+
+
+def margin_text(entry):
+    if entry["margin"] is None:
+        return "—"
+    corner, distance = entry["margin"]
+    unit = f" {entry['row']['unit']}" if "unit" in entry["row"] else ""
+    return f"{distance:.4g}{unit} ({corner})"
 
 
 def cpu_minutes(folder):
@@ -75,38 +142,15 @@ def cpu_minutes(folder):
     return spent, runs
 
 
-def table(folder=RUN):
-    folder = Path(folder)
-    found = values(folder)
-    drawn = drawn_benches()
+def readme_table():
     lines = ["| Row | Limit | tt | ss | ff | Status | Source | Bench |", "|---|---|---|---|---|---|---|---|"]
-    for row in rows():
-        bench = row["figure"].split(".")[0]
-        cells = []
-        for corner in CORNERS:
-            entries = found.get((row["name"], corner))
-            if not entries:
-                cells.append("—")
-                continue
-            where, value, _ = worst(row, entries)
-            detail = where[len(corner):].strip()
-            cells.append(f"{value:g}" + (f" ({detail})" if detail else ""))
-        netlists = {entry[2] for corner in CORNERS for entry in found.get((row["name"], corner), [])}
-        source = SOURCES.get(bench, " and ".join(sorted(netlists)) or "not run")
-        if bench in drawn and source != "not run":
-            source += " (tank extracted)"
-        stretch = " (stretch)" if row.get("stretch") else ""
-        judged = [entry[1] for corner in CORNERS for entry in found.get((row["name"], corner), [])]
-        if not judged:
-            status = "not run"
-        elif all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for value in judged):
-            status = "met"
-        else:
-            status = "missed"
-        lines.append(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells)
-                     + f" | {status} | {source} | `{bench}` |")
+    for entry in results("daufrac"):
+        stretch = " (stretch)" if entry["row"].get("stretch") else ""
+        lines.append(f"| {entry['row']['name']}{stretch} | {limit(entry['row'])} | "
+                     + " | ".join(figure(entry, corner) for corner in CORNERS)
+                     + f" | {entry['status']} | {entry['source']} | `{entry['bench']}` |")
 
-    spent, runs = cpu_minutes(folder)
+    spent, runs = cpu_minutes(CONFIGURATIONS["daufrac"][1])
     lines += ["", "CPU minutes of each command bench's ngspice runs at each corner (number of runs where more",
               "than one):", "", "| Bench | tt | ss | ff |", "|---|---|---|---|"]
     for bench in sorted({bench for bench, _ in spent}):
@@ -116,12 +160,34 @@ def table(folder=RUN):
     return "\n".join(lines)
 
 
-def main(readme="README.md", folder=RUN):
-    text = Path(readme).read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+def datasheet_table():
+    header = ["Row", "Limit", "tt", "ss", "ff", "Worst margin", "Status", "Source", "Bench"]
+    lines = ["", ".. list-table::", "   :header-rows: 1", "   :widths: 16 10 10 10 10 12 7 15 10", ""]
+    lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(header)]
+    for name in CONFIGURATIONS:
+        for entry in results(name):
+            row = entry["row"]
+            title = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            cells = [title, limit(row)] + [figure(entry, corner) for corner in CORNERS] + [
+                margin_text(entry), entry["status"], entry["source"], f"``{name}: {entry['bench']}``"]
+            lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(cells)]
+    return "\n".join(lines + [""])
+
+
+def rewrite(kind, path):
+    begin, end = MARKERS[kind]
+    text = Path(path).read_text()
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
     if not pattern.search(text):
-        raise SystemExit(f"{readme} holds no results markers")
-    Path(readme).write_text(pattern.sub(lambda _: f"{BEGIN}\n{table(folder)}\n{END}", text))
+        raise SystemExit(f"{path} holds no results markers")
+    table = readme_table() if kind == "readme" else datasheet_table()
+    Path(path).write_text(pattern.sub(lambda _: f"{begin}\n{table}\n{end}", text))
+
+
+def main(kind="readme", path=None):
+    if kind not in MARKERS:
+        raise SystemExit(f"unknown table {kind}: readme or datasheet")
+    rewrite(kind, path or ("README.md" if kind == "readme" else "doc/datasheet.rst"))
 
 
 if __name__ == "__main__":

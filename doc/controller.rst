@@ -129,7 +129,8 @@ otherwise. From the slope dN = N\ :sub:`j+1` − N\ :sub:`j` the pump code is
 
     m = floor((1081 + dN) / (2 dN)), clamped to 1 .. 16,  icp = m − 1
 
-found by repeated addition in up to 16 cycles. A slope dN ≤ 0 fails. Calibration takes about
+found by repeated addition in up to 16 cycles, after one cycle that registers the slope. A slope
+dN ≤ 0 fails. Calibration takes about
 850 µs, so reset to lock takes about 1.25 ms.
 
 Release sequence
@@ -155,7 +156,8 @@ Lock detector
 The detector counts fb in back-to-back windows of 256 reference cycles and adds up each window's
 error against 256. Because each window starts on the sample that ended the last, the rounding of
 the samples does not add up, and a sum of two counts is a real slip of one fb period. The first
-window after the release only starts the count.
+window after the release only starts the count. Each window's error is registered at its end and
+judged one cycle later.
 
 * Lock is declared after 8 windows (20.5 µs) whose sum stays within one count. A loop that is off
   frequency by more than about 1000 ppm can't pass, so a loop held at a rail is not declared
@@ -177,49 +179,7 @@ the exit. Either way the controller waits in CLOSE for lock.
 Registers
 ---------
 
-Writes take effect at the rising edge that samples ``reg_write``. Reads return the register
-addressed one cycle earlier. Addresses not listed read 0. Note that a write in the first two cycles
-after ``rst_n`` rises is lost, because the reset synchroniser still holds the registers.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 18 10 64
-
-   * - Address
-     - Register
-     - Access
-     - Bits
-   * - 0
-     - CONTROL
-     - read, write
-     - 0 standby, 1 band override enable, 2 pump override enable, 3 restart (reads 0)
-   * - 1
-     - BAND_OVERRIDE
-     - read, write
-     - 5:0 band code, 32 after reset
-   * - 2
-     - ICP_OVERRIDE
-     - read, write
-     - 3:0 pump code, 7 after reset
-   * - 3
-     - STATUS
-     - read
-     - 2:0 state code, 3 locked, 4 loss of lock, 5 ``cal_fail``, 11:6 band, 15:12 pump code
-   * - 4 .. 11
-     - SEARCH_COUNT0 .. 7
-     - read
-     - counts of the last band search in the order counted: bits 5 to 0, code + 1, the code again
-       (at code 63 the code again is in SEARCH_COUNT6 and SEARCH_COUNT7 reads 0); cleared when a
-       search starts
-   * - 12 .. 16
-     - GAIN_COUNT0 .. 4
-     - read
-     - counts of the last gain calibration at ``p0`` .. ``p4``
-
-An override drives its output at once. At the next calibration the band override skips the band
-search and the pump override skips gain calibration, so with both set the controller goes from
-VCO_ON to CLOSE. Restart returns to BIAS and clears ``cal_fail`` and loss of lock; the CONTROL bits
-and the overrides are kept. The STATUS fields change with the outputs they describe.
+The register map is in the datasheet, section Registers.
 
 Timing notes for implementation
 -------------------------------
@@ -229,7 +189,40 @@ Timing notes for implementation
   The fb domain has its own two-flop reset synchroniser.
 * ``en_pfd`` is launched on the falling edge of ``ref_clk`` from a rising-edge flip-flop, a
   half-period path by design.
-* The design has 569 flip-flops and no latch (Yosys with its SystemVerilog reader and ``synth``, run by hand; no CI check runs it).
+* The slope of gain calibration and the lock detector's window error are registered, so that no
+  subtraction feeds a decision in the same cycle. Each had missed setup at the slow corner by up
+  to 1.6 ns after routing.
+
+Implementation
+--------------
+
+``flow/run.sh`` takes the controller through the kit's stock OpenROAD flow (sky130hd) with the
+constraints of ``flow/daufrac_ctrl.sdc``, and ``benches/flow.py`` times the routed layout one corner
+at a time with a 5% derate on cells and nets. The kit's Liberty stops short of the supply range, so
+the slow corner is ss at 100 °C and 1.60 V with the maximum RC extraction and the fast corner ff at
+−40 °C and 1.95 V with the minimum. ``fb_clk`` is constrained at 8 ns, the top of every band divided
+by 30 with margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 0.296
+     - 1.870
+   * - Hold slack (ns)
+     - 0.409
+     - 0.244
+   * - Routing, DRC, antenna, slew and capacitance violations
+     - 0
+     - 0
+
+The routed block has 3985 cells (without fill, tap and decap) in a core of 91,663 µm² at 38%
+utilisation. Figures from ``signoff sim signoff/daufrac.toml flow`` at the commit that adds the
+flow, which took 6.8 minutes and 11.5 CPU minutes on an 8-core machine. Each CI run remakes them.
 
 Verification
 ------------
@@ -259,7 +252,8 @@ of 4000 cycles while every register is read in turn.
      - a six-step tank change in lock sets the sticky flag; restart clears it and locks again
    * - standby
      - codes held, a refresh every 1 ms with the buffer off, relock after exit within the model's
-       worst relock
+       worst relock; the exit's output changes equal the committed ``tests/cases/standby_exit.json``,
+       which the ``relock`` bench replays on transistors
    * - overrides
      - overridden codes skip their calibration and reach the outputs
    * - reset_in_sequence
@@ -273,7 +267,8 @@ the detector leaves reset, the detector leaves reset only on the falling edge af
 rises, no preset is applied with the pump on, nothing but the bias runs under ``hold``, and the
 output buffer follows ``locked``.
 
-Results of ``benches/logic.py`` with ``model_nominal.json``, the only parameter file so far:
+Results of ``benches/logic.py`` (``signoff sim signoff/daufrac.toml logic``) with the parameter
+sets refitted on the extracted tank, at the commit that adds the flow:
 
 .. list-table::
    :header-rows: 1
@@ -283,18 +278,17 @@ Results of ``benches/logic.py`` with ``model_nominal.json``, the only parameter 
      - Value
      - Run
    * - Reset to LOCKED
-     - 1.25 ms (band 30, pump code 11)
+     - 1.25 ms at every set (tt: band 22, pump code 8; ss: 8, 9; ff: 42, 9; nominal: 30, 13)
      - cocotb, start_up
-   * - Relock to 20 ppm after 0.97 ms of standby
-     - 1.58 µs (model's worst 3.00 µs)
+   * - Relock to 20 ppm after 0.97 ms of standby (nominal set)
+     - 1.41 µs (model's worst 2.81 µs)
      - cocotb, standby
    * - Sweep points on the nearer band
      - 8 of 9, and at 26/20, where the two bands lie 0.06 count apart, the other one
      - cocotb, target_sweep
    * - Unknown output bits
-     - 0 of 66, in 8040 checks
+     - 0
      - Icarus reset test
    * - Cases, failing cases
-     - 12, 0
-     - all, 107 CPU seconds (66 s on three processes)
-
+     - 15, 0
+     - all, about 1.8 CPU minutes

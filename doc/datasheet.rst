@@ -14,11 +14,101 @@ Every figure names the run that made it, and says whether it comes from the mode
 or the extracted layout. The oscillator's figures, tuning range included, come from the extracted
 tank with the other blocks as schematics.
 
-Ports of the analog part
-------------------------
+Operating conditions
+--------------------
 
-``spice/pll_analog.spice`` and ``spice/daufrac.spice``. The controller drives every input but
-``ref``, ``vdd`` and ``vss``; its own ports and registers are in ``doc/controller.rst``.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply ``vdd``
+     - 1.8 V ±5% (1.71 to 1.89 V)
+   * - Junction temperature
+     - −40 to 105 °C
+   * - Reference ``ref``
+     - 100 MHz, CMOS levels, 50 ps edges through 100 Ω in every bench
+   * - Output ``fclk_p``, ``fclk_n``
+     - 1.5 GHz differential CML into 150 fF a side
+   * - Coil
+     - 1.5 nH differential, Q of 10 to 12 at 3 GHz (pi model, outside the drawn cell)
+
+Every row is judged at three corners of process, supply, temperature and passives. The two
+extremes pair slow transistors with the hot end, high resistance and high capacitance, and fast
+transistors with the cold end, low resistance and low capacitance. The crossings of those ranges
+are run once outside CI (``make crossings``), and their results are in ``doc/design_notes.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (°C)
+     - Resistors and MIM
+     - Coil Q
+   * - tt
+     - typical
+     - 1.80
+     - 27
+     - typical
+     - 11
+   * - ss
+     - slow
+     - 1.71
+     - 105
+     - high
+     - 10
+   * - ff
+     - fast
+     - 1.89
+     - −40
+     - low
+     - 12
+
+Ports
+-----
+
+The IP is the analog part (``spice/pll_analog.spice``, wrapped by ``spice/daufrac.spice``) and its
+controller (``rtl/daufrac_ctrl.sv``). The ASIC sees the ports below. The controller drives every
+input of the analog part but ``ref``, ``vdd`` and ``vss``, and its fb input is the analog part's
+``fb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk (analog ``ref``)
+     - in
+     - 100 MHz reference, which also clocks the controller
+   * - rst_n
+     - in
+     - reset, active low, asserted asynchronously and released on ref_clk
+   * - reg_address[4:0], reg_write_data[15:0], reg_write
+     - in
+     - register port, written at a rising edge of ref_clk while ``reg_write`` is high
+   * - reg_read_data[15:0]
+     - out
+     - register addressed in the previous cycle
+   * - locked, cal_fail
+     - out
+     - lock, and calibration failed (until a restart or a reset)
+   * - fclk_p, fclk_n
+     - out
+     - 1.5 GHz CML fabric clock, on while ``locked``
+   * - fb, vctrl
+     - out
+     - feedback clock and control voltage, test points
+   * - vdd, vss
+     - supply
+     - 1.8 V ±5%
+
+Inner ports of the analog part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +155,76 @@ Ports of the analog part
      - supply
      - 1.8 V ±5%
 
+
+Registers
+---------
+
+Writes take effect at the rising edge that samples ``reg_write``. Reads return the register
+addressed one cycle earlier. Addresses not listed read 0. Note that a write in the first two cycles
+after ``rst_n`` rises is lost, because the reset synchroniser still holds the registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 64
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+   * - 0
+     - CONTROL
+     - read, write
+     - 0 standby, 1 band override enable, 2 pump override enable, 3 restart (reads 0)
+   * - 1
+     - BAND_OVERRIDE
+     - read, write
+     - 5:0 band code, 32 after reset
+   * - 2
+     - ICP_OVERRIDE
+     - read, write
+     - 3:0 pump code, 7 after reset
+   * - 3
+     - STATUS
+     - read
+     - 2:0 state code, 3 locked, 4 loss of lock, 5 ``cal_fail``, 11:6 band, 15:12 pump code
+   * - 4 .. 11
+     - SEARCH_COUNT0 .. 7
+     - read
+     - counts of the last band search in the order counted: bits 5 to 0, code + 1, the code again
+       (at code 63 the code again is in SEARCH_COUNT6 and SEARCH_COUNT7 reads 0); cleared when a
+       search starts
+   * - 12 .. 16
+     - GAIN_COUNT0 .. 4
+     - read
+     - counts of the last gain calibration at ``p0`` .. ``p4``
+
+An override drives its output at once. At the next calibration the band override skips the band
+search and the pump override skips gain calibration, so with both set the controller goes from
+VCO_ON to CLOSE. Restart returns to BIAS and clears ``cal_fail`` and loss of lock; the CONTROL bits
+and the overrides are kept. The STATUS fields change with the outputs they describe.
+
 Performance
 -----------
 
-The figures of every row of the specification at tt, ss and ff, with the run that made each, are in
-the results table of the README, which is written from the last sign-off run. The loop figures come
-from the model fitted to the blocks' simulations at the corner (the tank extracted, the other blocks
-schematics), and jitter and phase noise are estimates.
+The table gives every row of the specification, and the project's own rows, at tt, ss and ff. Each
+figure is the worst at its corner; where a row holds over temperatures or mismatch samples, the case
+is named. The worst margin is the distance from the limit at the corner where it is least, in the
+row's unit. The source says where a figure comes from:
+
+* schematic (tank extracted): transistor-level simulation in which the drawn tank is its
+  capacitance-only extraction and every other block its schematic with estimated wire loads;
+* extracted layout: the drawn tank's own configuration (``signoff/vco_tank.toml``);
+* model: the sampled loop model, fitted at the corner to block simulations of the same netlists;
+* RTL and model: the controller's cocotb bench closed around the model;
+* routed controller: the controller after the kit's stock OpenROAD flow, timed on its own
+  extraction.
+
+Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
+has no periodic noise analysis and its devices are silent in transient.
+
+.. results: written by daufrac/results.py from the last signoff run; do not edit by hand
+.. end of results
+
 
 Blocks
 ------
@@ -197,15 +350,114 @@ of the same sizes without wiring: ``make plots`` runs at 4f06ec7):
 The tank bench of ``signoff/vco_tank.toml`` holds the extracted high edge to 3.075 GHz at every
 corner, and the project's goal to 3.085 GHz at ss.
 
-.. image:: plots/tuning_tt.png
-.. image:: plots/layout.png
+The tuning curves and the layout are in the plots below.
 
 Start-up and lock
 -----------------
 
 The oscillator starts within 0.3 µs of ``en_vco``, with the hold node preset from the bias while
-``en_vco`` is low. After a change of the band code the oscillator needs up to 0.3 µs to settle
-(bit 5), so the controller waits 2.56 µs after a band change and 5.12 µs after a preset before it
-counts. The pump is enabled before the detector. The detector is released half a reference period
-before the first fb edge, so that no stale UP from standby is compared. The ``loop`` bench follows
-this sequence, and the controller's release sequence is in ``doc/controller.rst``.
+``en_vco`` and ``hold`` are both low. After a change of the band code the oscillator needs up to
+0.3 µs to settle (bit 5), so the controller waits 2.56 µs after a band change and 5.12 µs after a
+preset before it counts. The pump is enabled before the detector. The detector is released half a
+reference period before the first fb edge, so that no stale UP from standby is compared. The
+``loop`` bench follows this sequence, and the controller's release sequence is in
+``doc/controller.rst``. Reset to lock takes 1.25 ms (cocotb bench on the model).
+
+Standby and relock
+------------------
+
+In standby the controller holds the band and pump codes, turns off the oscillator, the dividers,
+the pump and the detector, and holds the tail voltage on the AAC's 5.5 pF hold capacitor while the
+filter floats. Every 1 ms the loop is refreshed for 11 µs. On exit the release sequence above runs
+from the held state. The specification's relock row (at most 3 µs to within 20 ppm) is judged on
+the model, whose oscillator restart and 1 ms droops of vctrl and of the held tail voltage are
+simulated on transistors at each corner by the ``model`` bench. The performance table gives it.
+
+The ``relock`` bench (``make relock CORNER=tt``) shows the exit on transistors. Every block is
+transistors, with the drawn tank extracted. The run starts in the controller's HOLD phase with the
+codes that the band search and gain calibration give at the corner, the filter at its lock voltage
+less 1 ms of droop and the held tail voltage less its own droop. The exit's control edges are the
+controller's own, recorded from the RTL by the cocotb ``standby`` case and committed as
+``tests/cases/standby_exit.json``. The logic bench fails if the RTL no longer produces them. A
+noiseless tank does not start by itself, so a 50 ps pulse of 2 µA across the tank 1 ns after
+``hold`` falls leaves about 30 µV on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, pump code
+     - 21, 8
+     - 8, 9
+     - 42, 9
+   * - Held tail voltage at exit (V)
+     - 0.875
+     - 0.891
+     - 0.866
+   * - Droop in 1 ms: vctrl, tail (mV)
+     - −0.08, −0.16
+     - −3.6, −1.15
+     - −1.47, −1.19
+   * - Reference cycles from exit to rst_b release
+     - 34
+     - 34
+     - 34
+   * - Oscillator at rst_b release (ppm)
+     - +335
+     - +64
+     - +91
+   * - fb periods measured, count in each
+     - 10, 30
+     - 10, 30
+     - 10, 30
+   * - First phase error (ps)
+     - +19.8
+     - −300.8
+     - −101.2
+   * - Mean error, C1 move (ps, mV)
+     - +250.9, +4.46
+     - −13.0, −1.97
+     - +157.7, +3.54
+   * - Correction of the right sign
+     - yes
+     - yes
+     - yes
+   * - Model's worst relock (µs)
+     - 1.63
+     - 2.59
+     - 2.07
+   * - Model's first error over start phases (ps)
+     - −295 to +367
+     - −690 to −29
+     - −169 to +493
+
+Figures from ``make relock`` at tt, ss and ff (schematic, tank extracted) on the circuits of the
+commit that adds the bench, 7.4 to 8.0 CPU minutes a corner. The model's figures come from the
+parameter sets of ``tests/cases``, refitted on the same circuits.
+
+The run covers the first ten reference cycles only, so the relock time itself is the model's,
+which the table repeats beside the transistor run. The phase error ramps by about 54 ps a cycle in
+these runs, because a transient of 25 steps a cycle shows the oscillator 0.53% slow. The
+correction is therefore judged on the charge of the filter's integrating capacitor against the
+mean phase error and the pump's net charge. The relock bench costs about 8 CPU minutes a corner and
+is not part of the CI run, whose budget it would exceed at three corners.
+
+Controller implementation
+-------------------------
+
+The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``, ``make flow``) and
+the ``flow`` bench times the routed block at the slow and fast corners with a 5% derate. The
+figures are in the performance table (rows ``flow_*``), and the floorplan, corners and constraints
+in ``doc/controller.rst``, section Implementation.
+
+Plots
+-----
+
+.. image:: plots/tuning_tt.png
+.. image:: plots/phase_noise_tt.png
+.. image:: plots/lock_tt.png
+.. image:: plots/layout.png

@@ -205,6 +205,44 @@ Phase detector and pump
 - Once the PFD delayed ref, the pump-charge deck's "on time" fb came 0.92 ns early and read 30 µA and
   321 fC. The deck now delays fb by the ref delay that the reset-pulse deck measures at the corner.
 
+- At ss, −40 °C and 1.71 V the pump's up current at code 9 and out = 1.45 V read 2.07% low (the
+  recorded crossing run read 2.26%). Amplifier B's PMOS diode loads
+  (16/0.5 µm lvt) needed 0.76 V there, against 0.53 V at ss and 105 °C, so its input pairs' drains
+  sat at 0.95 V with both inputs at 1.45 V. The native pair ran at 24 mV of drain-source voltage,
+  the lvt pair was at the edge of saturation, and the replica settled 24 mV below out (rep at
+  1.426 V). The output sources at code 9 already see 38 mV less source-drain voltage than the
+  replica (sp at 1.474 V, rp at 1.436 V), because their switch carries 2.5 times the replica's
+  current, so the replica loop's offset added to the switch drop at the top of the range.
+- The four diode loads are now 64/0.5 µm in four fingers. The pump's DC sweep (reduced deck) showed
+  the same length at 0.35 µm reaching −1.12%, but its mirror error put ff, 105 °C at +2.98%. It also
+  showed that doubling the PMOS sources brings codes 9 and 15 within 2% everywhere, but raises the
+  code 0 error at ss and 0.35 V from 1.67 to 2.24%. Neither was taken.
+
+  ============================================ ========= ======= ======= =======
+  ``cp`` bench, mismatch (%)                   ss_cold   tt      ss      ff
+  ============================================ ========= ======= ======= =======
+  code 9, out 1.45 V, 16 µm loads              −2.07     0.22    −1.07   0.26
+  code 9, out 1.45 V, 64 µm loads              −1.48     0.24    −0.68   0.34
+  code 15, out 1.45 V, 16 µm loads             −3.01     −0.13   −2.54   0.14
+  code 15, out 1.45 V, 64 µm loads             −2.42     −0.10   −2.16   0.23
+  code 0, out 0.35 V, 16 µm loads              1.32      1.36    1.67    1.09
+  code 0, out 0.35 V, 64 µm loads              1.33      1.40    1.70    1.12
+  ============================================ ========= ======= ======= =======
+
+- The pump currents at tt, ss and ff moved by 0.4% or less (code 9 at 0.9 V by 0.04%), the averaged
+  output current with aligned inputs by 0.1%, and the supply current at code 9 rose by 1.0% (691 to
+  698 µA at tt). At the other crossings code 9 at 1.45 V reads +0.81% at ff_hot_low, −0.68% at
+  ss_rc_low and +0.34% at ff_rc_high, and code 15 at 1.45 V reads −0.59, −2.16 and +0.23%.
+- ``pfd_cp`` at ss, before and after: pump current at code 9 206.20 and 206.25 µA, ``icp_mismatch_pct``
+  1.815 and 1.851, spur −82.67 and −82.83 dBc, static error 52.98 and 52.93 ps, Kvco 39.41 MHz/V in
+  both. ``pfd_cp`` does not print a bandwidth or a margin and the model bench was not run. Scaled by
+  the pump current alone, the ss bandwidth moves from 0.8037 to about 0.8039 MHz.
+- Code 15 at 1.45 V still reads −2.42% at ss_cold and −2.16% at ss. That error is the switch drop
+  (sp sits 25 mV above rp at ss), with the replica on out. Calibration picks codes 6 to 14.
+- The row ``cp_mismatch_top`` of ``benches/crossings.toml`` holds code 9 at 1.45 V within ±2% at the
+  four crossings. It was met at all four (−1.48, +0.81, −0.68 and +0.34%), beside
+  ``cp_standby_leakage``.
+
 Output buffer
 -------------
 
@@ -348,6 +386,51 @@ Relock
   about 0.9 ns before its flip-flop, which centres that error on zero. In lock the loop aligns fb with
   the delayed ref, which only moves the output's phase against the reference.
 
+- The first standby exit on transistors (``relock``) started with the AAC's held node at 0.63 to
+  0.68 V instead of about 0.88 V. In standby the controller turns ``en_vco`` off with ``hold`` on,
+  and the disable preset (M26 in ``aac``) tied the held node to the bias diode, so the tail voltage
+  was not held at all. The swing then reached 90% only 332 ns after the exit at ss, after ``rst_b``'s
+  release, and the loop started 950 ppm low. The model had missed it, because its standby bench saw
+  the held node pinned and read no droop. A series switch on ``hold_b`` (M41) now opens the preset
+  in standby. The held node droops 0.16 mV (tt) and 1.15 mV (ss) in 1 ms, and the oscillator is
+  within 64 to 335 ppm of its final frequency when ``rst_b`` is released.
+- At 25 steps a cycle the simulated oscillator runs 0.53% slow, so every fb period of a transistor
+  run is about 54 ps long and the phase error ramps by that much a cycle. Started 300 ps early, the
+  error changes sign within the ten cycles, and vctrl's period means follow the last pump pulses
+  through R1. The ``relock`` bench therefore judges the correction on the charge of C1, against the
+  mean error and the pump's net charge. A run at 50 steps a cycle would cut the ramp to 14 ps but
+  cost 4.5 CPU minutes more a corner.
+- The committed model sets of ``tests/cases`` still held the schematic tank, whose band at tt is 25
+  against 21 on the extraction. They are refitted (``make model-cases``) on the extracted tank with
+  the AAC's hold mended, and the ``relock`` bench measures its own band and pump code.
+
+Controller flow
+---------------
+
+- The platform's adder map gave half- and full-adder chains, and Yosys's quick ABC pass inside
+  ``synth`` turned a prefix map back into ripple chains. A 16-bit subtraction took about 9 ns at the
+  slow corner and setup missed by 7.8 ns. ``ADDER_MAP_FILE`` is now empty and ``SYNTH_ARGS`` is
+  ``-noabc``, so only the timing-driven ABC pass maps the adders (−1.4 ns).
+- Two single-cycle paths still missed setup at the slow corner after routing (−1.6 ns). Gain
+  calibration chose the segment, subtracted and decided in one cycle (about 11 ns of logic at ss),
+  and the lock detector subtracted, clamped, summed and compared in one. The slope and the window
+  error are now registered, which costs one reference cycle in calibration and in each lock
+  decision. Setup slack is then 0.296 ns at the slow corner.
+- A fresh DRC check of the final layout sometimes finds one li1 spacing fault at a buf_4 output pin
+  that the router's own last count (0) misses. It depends on where one buffer lands, so the seed
+  does not move it. The committed floorplan (38% utilisation, density 0.55) is clean, and the bench
+  counts the larger of the router's count and the fresh check, so a run that lands the buffer there
+  fails.
+- The kit has no cell Liberty at 1.71 or 1.89 V. The slow corner uses ss at 1.60 V and 100 °C, whose
+  lower supply outweighs the 5 °C, and the fast corner ff at 1.95 V and −40 °C.
+- OpenSTA's fanout count crashes openroad when no fanout limit is set, so the bench counts slew and
+  capacitance violations but not fanout.
+- The flow passes ABC a target of 10 ps, since it reads the SDC's period in ns as picoseconds. ABC
+  therefore maps for speed throughout. We left it so.
+- Two runs of the flow from one source, in two folders, gave the same slack and counts. A run takes
+  about 6.8 minutes and 11.5 CPU minutes on an idle 8-core machine, and about 20 CPU minutes beside
+  other runs.
+
 Crossings of the corners
 ------------------------
 
@@ -395,17 +478,78 @@ varactor_ac gain ratio at 1 MHz              0.9994    0.9997     0.9997    0.99
 - At code 0 the pump's up current is 3.5 to 4.9% high at ff_hot_low, because the off lvt PMOS bits
   leak about 0.9 µA at ff and 105 °C. Calibration picks codes 6 to 14 at Kvco 20 to 45 MHz/V, where
   the same leakage is under 0.6%.
-- Not mended: at ss_cold the pump mismatch at code 9 and out = 1.45 V is −2.26%, past the 2%
-  budget, and ss shows −2.69% at code 15 and 1.45 V. Both are at the top of the control range and
-  1.71 V, where the up sources have the least headroom. The loop locks at 0.60 to 1.09 V over the
-  corners and temperature ends.
+- The pump mismatch at ss_cold is mended (see "Phase detector and pump"): code 9 at 1.45 V now reads
+  −1.48%.
 - Not mended: the beta multiplier gives 19.9 to 20.4 µA at the three corners, but 13.4 µA at high
-  resistance and −40 °C and 31.5 µA at low resistance and 105 °C. Its current is 1/(2 β Rs²), and
-  the corners pair the resistor's spread with the temperature that cancels it. Each block bench runs
-  from an ideal 20 µA reference, so none of them sees this. With 13.5 µA at ss_cold, the ÷2 and
-  converter at 120 mV of input give 83.7% duty at 3.12 GHz and stop at 3.5 GHz, where 20 µA gives 47
-  and 46%. The output buffer's swing at ff_hot_low is 378 mV and its turn-on at ss_cold 34 ns with
-  the crossing's own current. Both stand in ``signoff/pending``.
+  resistance and −40 °C and 31.5 µA at low resistance and 105 °C. Each block bench runs from an
+  ideal 20 µA reference, so none of them sees this. With 13.5 µA at ss_cold, the ÷2 and converter
+  at 120 mV of input give 83.7% duty at 3.12 GHz and stop at 3.5 GHz, where 20 µA gives 47 and
+  46%. The output buffer's swing at ff_hot_low is 378 mV and its turn-on at ss_cold 34 ns with the
+  crossing's own current.
+- The beta multiplier's current is 1/(2 β Rs²) for K = 4. Mobility falls with temperature, so the
+  current rises about 1.5 times from −40 to 105 °C, and the resistor corners move 1/Rs² by about
+  the same factor. The three corners pair hot with high resistance and cold with low resistance,
+  which cancel. The crossings pair them the other way, which compounds.
+- For any current of the form f(T)·g(R) that is equal at ss and ff, the crossings sit at 20/k and
+  20·k µA, where k is both the temperature ratio and the resistor ratio. The crossings can only
+  narrow if the temperature and the resistance dependence shrink together. Every resistor of the
+  kit moves with the res corner (res_high_po 325 +45/−48 Ω/sq, res_xhigh_po ±15%, the diffusions
+  about ±14%), so the resistance dependence can only shrink by putting a transistor into the
+  degeneration, and a transistor brings a process spread between ss and ff.
+- Note that vvar is built from the same current (the PNP plus I·Rv), so any change to the
+  current's law also moves vvar.
+- Three attempts, each a triode nfet_01v8 in series with a shorter Rs:
+
+  ================================================ ======= ======= ======= ======= ========== ========= ==========
+  ``bias`` bench, ib_aac (µA)                      tt      ss      ff      ss_cold ff_hot_low ss_rc_low ff_rc_high
+  ================================================ ======= ======= ======= ======= ========== ========= ==========
+  design kept, Rs 15.82 µm                         20.00   19.92   20.36   13.51   30.32      31.45     13.37
+  1: Rs 14 µm and 40/4 µm, gate at vdd             20.39   19.49   21.51   14.39   28.04      28.65     14.45
+  2: Rs 10 µm and 10/4 µm, gate at vdd             18.99   16.42   22.24   15.41   20.83      20.57     16.28
+  3: Rs 12 µm and 80/1 µm, gate on nb              19.19   19.36   19.23   12.40   30.54      31.66     12.33
+  ================================================ ======= ======= ======= ======= ========== ========= ==========
+
+- Attempt 1 narrowed the crossings a little and put ff 5.6% high. Attempt 2 gave the narrowest
+  crossings, 15.4 to 20.8 µA, but ss fell 18% and vvar at ss fell from 1.276 to 1.175 V. Attempt 3,
+  whose gate drive follows the core's own diode, held the three corners within 0.9% of each other
+  but 4% low, and left the crossings as they were. None was kept, and the schematic is as before.
+  iref_cp did not move in any attempt (it is vmid across Rref). Start-up stayed under 1.1 µs.
+- The next step is a current that needs neither the resistor nor the mobility, for example one that
+  is trimmed, or consumers (the ÷2 at 3.5 GHz and the output buffer) with enough margin at 13.4 µA.
+
+AAC swing at the crossings, three attempts:
+
+- The upper detector reads a gate-source voltage at its peak current, and the row's reference is
+  the pair's threshold. At 105 °C and 1.71 V the detector's gate-source voltage moves by about
+  70 mV between ss and ff, while the pair's threshold moves by 11 mV (0.677 V at ss_rc_low,
+  0.666 V at ff_hot_low, 8 µm finger). At 1 µA/µm and 1.36 V of drain voltage the gate-source
+  voltage of an L = 0.15 µm device is 0.590 V at ss_rc_low and 0.519 V at ff_hot_low for W = 2 µm,
+  and the spread was 72 to 99 mV for widths of 1 to 8 µm at 1 and 10 µA/µm. The swing over Vth
+  therefore spans 0.943 at ff_hot_low to about 1.047 at ss_rc_low, wider than the ±5% window, and
+  any resizing of the detector trades one end against the other.
+- The two PMOS level shifts (M10 as a peak detector, M12 as a follower) are the same device and
+  moved by only 6 mV between those two crossings. With the upper detector's drain held at 0.95 V in
+  the reduced deck, nearer the pair's own drain voltage, the spread fell by only 9 mV. Drain-induced
+  barrier lowering is not the cause.
+- Three attempts (``aac`` bench, swing over Vth, settling in µs in brackets):
+
+  ============================================================ ============ ============ ============ ============
+  Attempt                                                      ff_hot_low   tt           ss           ff
+  ============================================================ ============ ============ ============ ============
+  design kept                                                  0.943 (0.31) 1.014 (0.32) 1.044 (0.45) 1.002 (0.27)
+  1: M8, M9 1/0.15 µm, M1 1 µA                                 0.979 (0.31) 1.027 (0.34) 1.075 (0.54) 0.999 (0.30)
+  2: M8, M9 8/0.15 µm (the pair's finger), M1 8 µA             0.897 (0.31) 1.000 (0.31) 1.039 (0.48) 0.995 (0.22)
+  3: as 1, M6 4.8 µA                                           0.943 (0.30) 1.002 (0.33) 1.043 (0.54) 0.981 (0.30)
+  ============================================================ ============ ============ ============ ============
+
+- Attempt 1 met ff_hot_low but put ss at 1.075, past the window, and moved the tail current at ss by
+  3%. It would also move ``aac_optimum``, whose swing sits near the tail-current null. Attempt 2,
+  with the same current density at the pair's finger width, widened the spread. Attempt 3 pulled
+  attempt 1 back to the center with the follower current and returned ff_hot_low to 0.943. None was
+  kept, and the schematic is as before. ``aac_sweep`` was not run, because no attempt was kept.
+- The next step is a reference that moves with process as the detector does, for example a threshold
+  taken from a diode-connected pair device at the detector's current density, rather than a new
+  detector size.
 
 Loop calibration
 ----------------

@@ -16,11 +16,12 @@ module gain_calibration (
   localparam logic [15:0] TARGET        = 16'd16384;
   localparam logic [21:0] GAIN_CONSTANT = 22'd1081;
 
-  typedef enum logic [1:0] {IDLE, COUNT, SETUP, DIVIDE} phase_t;
+  typedef enum logic [2:0] {IDLE, COUNT, SLOPE, SETUP, DIVIDE} phase_t;
 
   phase_t      phase;
   logic [1:0]  segment;
-  logic signed [16:0] slope;          // N(j+1) - N(j)
+  logic signed [16:0] slope;          // N(j+1) - N(j), registered
+  logic signed [16:0] slope_next;
   logic [21:0] numerator;             // GAIN_CONSTANT + slope
   logic [21:0] step_size;             // 2 * slope
   logic [21:0] product;               // m * step_size
@@ -43,10 +44,10 @@ module gain_calibration (
 
   always_comb
     case (segment)
-      2'd0:    slope = $signed({1'b0, n1}) - $signed({1'b0, n0});
-      2'd1:    slope = $signed({1'b0, n2}) - $signed({1'b0, n1});
-      2'd2:    slope = $signed({1'b0, n3}) - $signed({1'b0, n2});
-      default: slope = $signed({1'b0, n4}) - $signed({1'b0, n3});
+      2'd0:    slope_next = $signed({1'b0, n1}) - $signed({1'b0, n0});
+      2'd1:    slope_next = $signed({1'b0, n2}) - $signed({1'b0, n1});
+      2'd2:    slope_next = $signed({1'b0, n3}) - $signed({1'b0, n2});
+      default: slope_next = $signed({1'b0, n4}) - $signed({1'b0, n3});
     endcase
 
   assign numerator = GAIN_CONSTANT + {5'd0, slope[16:0]};
@@ -66,8 +67,10 @@ module gain_calibration (
       icp           <= 4'd7;
       product       <= '0;
       multiple      <= 5'd1;
+      slope         <= '0;
     end else begin
       count_request <= 1'b0;
+      slope         <= slope_next;
       done          <= 1'b0;
 
       if (start) begin
@@ -82,12 +85,17 @@ module gain_calibration (
           if (count_done) begin
             counts[point] <= count;
             if (point == 3'd4) begin
-              phase <= SETUP;
+              phase <= SLOPE;
             end else begin
               point         <= point + 3'd1;
               count_request <= 1'b1;
             end
           end
+
+        // the slope of the last count is registered here, which keeps the segment choice and
+        // subtraction out of the decision below
+        SLOPE:
+          phase <= SETUP;
 
         SETUP:
           if (slope <= 0) begin

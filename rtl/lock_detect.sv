@@ -19,6 +19,8 @@ module lock_detect (
   logic [3:0]        good_windows;
   logic [15:0]       difference;   // this window's count minus the expected count, modulo 2^16
   logic signed [7:0] error;        // the same, clamped
+  logic signed [7:0] window_error; // error of the window that just ended
+  logic              judge;        // window_error is ready
   logic signed [7:0] drift;        // sum of the window errors since the run began
   logic signed [8:0] drift_next;
 
@@ -30,7 +32,7 @@ module lock_detect (
   assign error    = $signed(difference) > 16'sd64  ? 8'sd64 :
                     $signed(difference) < -16'sd64 ? -8'sd64 : $signed(low_byte);
 
-  assign drift_next = drift + error;
+  assign drift_next = drift + window_error;
 
   // WINDOWS
   // The windows are back to back and each starts on the sample that ended the last, so the sampling
@@ -47,8 +49,12 @@ module lock_detect (
       drift        <= '0;
       lock         <= 1'b0;
       slip         <= 1'b0;
+      window_error <= '0;
+      judge        <= 1'b0;
     end else begin
-      slip <= 1'b0;
+      slip         <= 1'b0;
+      judge        <= 1'b0;
+      window_error <= error;
 
       if (!enable) begin
         running      <= 1'b0;
@@ -65,17 +71,21 @@ module lock_detect (
         if (timer == 8'd0) begin
           window_start <= fb_count;
           primed       <= 1'b1;
-          if (primed) begin
-            if (drift_next > 9'sd1 || drift_next < -9'sd1) begin
-              slip         <= 1'b1;
-              drift        <= '0;
-              good_windows <= '0;
-              lock         <= 1'b0;
-            end else begin
-              drift <= drift_next[7:0];
-              if (good_windows != 4'(LOCK_WINDOWS)) good_windows <= good_windows + 4'd1;
-              lock <= good_windows >= 4'(LOCK_WINDOWS - 1);
-            end
+          judge        <= primed;
+        end
+
+        // The window's error is registered at its last edge and judged one cycle later, which
+        // keeps the subtraction and the clamp out of the drift sum.
+        if (judge) begin
+          if (drift_next > 9'sd1 || drift_next < -9'sd1) begin
+            slip         <= 1'b1;
+            drift        <= '0;
+            good_windows <= '0;
+            lock         <= 1'b0;
+          end else begin
+            drift <= drift_next[7:0];
+            if (good_windows != 4'(LOCK_WINDOWS)) good_windows <= good_windows + 4'd1;
+            lock <= good_windows >= 4'(LOCK_WINDOWS - 1);
           end
         end
       end

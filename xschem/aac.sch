@@ -588,11 +588,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 720 0 0 {name=l127 lab=held}
+C {devices/lab_pin.sym} 2720 720 0 0 {name=l127 lab=preset_path}
 C {devices/lab_pin.sym} 2720 780 0 0 {name=l128 lab=ib}
 C {devices/lab_pin.sym} 2680 750 0 0 {name=l129 lab=en_b}
 C {devices/lab_pin.sym} 2720 750 0 0 {name=l130 lab=vss}
-T {disable: hold preset to the ib diode, well under the start current} 2740 730 0 0 0.2 0.2 {}
+T {disable without hold: hold preset to the ib diode, well under the start current} 2740 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 750 0 0 {name=M41
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 720 0 0 {name=l200 lab=held}
+C {devices/lab_pin.sym} 2520 780 0 0 {name=l201 lab=preset_path}
+C {devices/lab_pin.sym} 2480 750 0 0 {name=l202 lab=hold_b}
+C {devices/lab_pin.sym} 2520 750 0 0 {name=l203 lab=vss}
+T {minimum: opens the preset in standby, so the held node keeps its voltage} 2300 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 900 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 870 0 0 {name=l131 lab=held}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l132 lab=vss}

@@ -1000,8 +1000,8 @@ C {devices/lab_pin.sym} 1370 2900 0 0 {name=l220 lab=vss}
 T {matched to the left} 1400 2880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3100 0 0 {name=Mxbp1
 L=0.5
-W=16
-nf=1
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1016,11 +1016,11 @@ C {devices/lab_pin.sym} 320 3130 0 0 {name=l221 lab=xb1}
 C {devices/lab_pin.sym} 280 3100 0 0 {name=l222 lab=xb1}
 C {devices/lab_pin.sym} 320 3070 0 0 {name=l223 lab=vdd}
 C {devices/lab_pin.sym} 320 3100 0 0 {name=l224 lab=vdd}
-T {16/0.5: diode near 0.45 V, so the inputs keep 0.1 V at out = 1.45 V} 350 3080 0 0 0.2 0.2 {}
+T {64/0.5: at ss and -40 C a 16 um diode needed 0.76 V, which left the input pairs in triode at out = 1.45 V} 350 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 3100 0 0 {name=Mxbp2
 L=0.5
-W=16
-nf=1
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1038,8 +1038,8 @@ C {devices/lab_pin.sym} 670 3100 0 0 {name=l228 lab=vdd}
 T {mirror output} 700 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 3100 0 0 {name=Mxbp3
 L=0.5
-W=16
-nf=1
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1057,8 +1057,8 @@ C {devices/lab_pin.sym} 1020 3100 0 0 {name=l232 lab=vdd}
 T {as Mxbp1} 1050 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 3100 0 0 {name=Mxbp4
 L=0.5
-W=16
-nf=1
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,7 +1,10 @@
+import json
 import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -10,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import calibration, loop as model_loop, parameters, plant  # noqa: E402
 
 from loop import (BAND_OVERRIDE, BAND_OVERRIDE_ENABLE, CONTROL, ICP_OVERRIDE,  # noqa: E402
-                  ICP_OVERRIDE_ENABLE, RESTART, STANDBY, ClosedLoop)
+                  ICP_OVERRIDE_ENABLE, PERIOD_PS, RESTART, STANDBY, ClosedLoop)
 
 CORNERS = sorted(ROOT.glob("tests/cases/model_*.json"))
 NOMINAL = ROOT / "tests/cases/model_nominal.json"
@@ -25,6 +28,12 @@ RELOCK_PPM = 20                 # relock ends when the cycle frequency stays thi
 RELOCK_HOLD = 300               # for this many cycles, as model.loop.relock counts it
 RELOCK_ALLOWANCE_S = 0.05e-6    # the controller releases the divider a cycle after the model's exit
 PUMP_LEAD_CYCLES = 20           # the pump's 0.2 µs start before the PFD leaves reset
+
+# Standby exit trace for the relock bench: every output change from the rising edge that takes the
+# exit write, compared with the committed copy so that the copy can't go stale.
+EXIT_TRACE = ROOT / "tests/cases/standby_exit.json"
+EXIT_TRACE_CYCLES = 40          # past the detector's release, 34.5 cycles after the write
+TRACED = ("band", "icp", "preset", "en_bias", "en_vco", "hold", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
 
 # Target sweep: offsets of the tank capacitance in twentieths of a bank step, over two steps. A band
 # search and close cost about 4 CPU seconds a point, so the sweep runs every tenth twentieth and the
@@ -149,6 +158,43 @@ def settled(loop):
 def frequency_error_ppm(loop):
     """Error of the oscillator's mean frequency over the last cycle."""
     return (loop.plant.mean_frequency / TARGET_HZ - 1) * 1e6
+
+
+# OUTPUT TRACE
+
+async def record_outputs(dut, cycles):
+    """Values of the controller's outputs at the next rising edge and their changes over cycles
+    periods from it, in ps after that edge."""
+    await RisingEdge(dut.ref_clk)
+    zero = get_sim_time("ps")
+    signals = {name: getattr(dut, name) for name in TRACED}
+    initial = {name: int(signal.value) for name, signal in signals.items()}
+    changes = []
+
+    async def watch(name, signal):
+        while True:
+            await signal.value_change
+            changes.append([int(get_sim_time("ps") - zero), name, int(signal.value)])
+
+    watchers = [cocotb.start_soon(watch(name, signal)) for name, signal in signals.items()]
+    await Timer(cycles * PERIOD_PS, "ps")
+    for watcher in watchers:
+        watcher.cancel()
+    return {"period_ps": PERIOD_PS, "initial": initial, "changes": sorted(changes)}
+
+
+def compare_trace(trace, path):
+    """Write the recorded trace beside the run and fail unless the committed copy holds the same."""
+    header = {"generated_by": "tests/logic/cases.py, case standby; make standby-exit copies it",
+              "zero": "the rising reference edge that takes the standby exit write",
+              "period_ps": trace["period_ps"], "initial": trace["initial"]}
+    lines = [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in header.items()]
+    changes = ",\n".join(f"  {json.dumps(change)}" for change in trace["changes"])
+    Path("standby_exit.json").write_text("{\n" + "\n".join(lines) + f"\n \"changes\": [\n{changes}\n ]\n}}\n")
+    assert path.is_file(), f"no committed trace {path}"
+    committed = json.loads(path.read_text())
+    differing = [key for key in trace if committed.get(key) != trace[key]]
+    assert not differing, f"the standby exit no longer matches {path.name}: {', '.join(differing)} differ"
 
 
 # CASES
@@ -374,6 +420,7 @@ async def standby(dut):
     await loop.run(REFRESH_CYCLES - 3000 - (loop.cycles - held_at))
     assert loop.rise["hold"], "refresh came early"
     vctrl_held = loop.plant.vctrl
+    recorder = cocotb.start_soon(record_outputs(dut, EXIT_TRACE_CYCLES))
     await loop.write(CONTROL, BAND_OVERRIDE_ENABLE | ICP_OVERRIDE_ENABLE)
     await loop.run_until(lambda loop: not loop.rise["hold"], 10, "exit")
     exit_at = loop.cycles - 1
@@ -391,6 +438,7 @@ async def standby(dut):
     await loop.run(600)
     assert in_lock(loop) and not loop.status.loss_of_lock, f"{loop.status}"
     check.verify()
+    compare_trace(await recorder, EXIT_TRACE)
 
 
 @cocotb.test()

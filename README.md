@@ -20,8 +20,9 @@ its tail and the switched bank are drawn in Magic as one cell, `vco_tank`, and e
 simulates its extraction; the other blocks are schematics with estimated wire loads. A SystemVerilog controller searches the band, calibrates the pump current to the measured
 oscillator gain, detects lock and runs standby with a refresh relock every 1 ms. A sampled loop model
 in Python, fitted to the blocks' simulations at each corner, judges bandwidth, phase margin, jitter and
-relock. The controller's OpenROAD flow and the second output tap are not built yet, and
-`signoff/pending` lists each of them.
+relock. The controller goes through the kit's stock OpenROAD flow and is timed routed at the slow
+and fast corners. A transistor run replays the controller's own standby exit. The second output tap
+for a slower fabric domain is later work, and `signoff/pending` lists it with every unmet figure.
 
 ## Results
 
@@ -101,16 +102,19 @@ that fails stands in `signoff/pending`.
 | `make loop` | the closed loop at the typical corner, with its lock transient plot in `doc/plots/lock_tt.png` |
 | `make test` | netlists from the xschem sources, the drawn tank, the pytest tests, and `signoff run` on `signoff/daufrac.toml` and `signoff/vco_tank.toml` |
 | `make layout` | the drawn tank from `layout/vco_tank.tcl`: GDS, extraction and the merged netlist that the benches simulate, in `build/layout` |
+| `make flow` | the controller through the kit's OpenROAD flow (`flow/run.sh`), in `build/flow` |
+| `make relock CORNER=ss` | standby exit on transistors, driven by the controller's recorded exit sequence |
 
 Other targets: `make bench BENCH=vco_tune CORNER=ss` runs one bench at one corner, `make plots`
 makes the tuning (extracted and schematic), phase-noise and lock plots, `make layout-plot` draws
-`doc/plots/layout.png`, `make model-cases` refits the model's parameter files
+`doc/plots/layout.png`, `make standby-exit` records the controller's standby exit for the relock
+bench, `make model-cases` refits the model's parameter files
 of `tests/cases/` at tt, ss and ff, `make tune-check` compares the tuning runs' frequency reading
 with 200 steps a cycle, `make crossings` runs the block benches at the crossings of the ranges, and
 `make bank-sweep` simulates every band against the fitted bank. These are too long for CI, and
 their results are recorded in `doc/design_notes.rst`. `make loop-full` runs the whole loop on
-transistors from the preset to lock; it takes hours and has not been run on the present circuits. `python3 -m daufrac.results` rewrites
-the results table from the last sign-off run. `bash .ci/run` is what CI runs: it calls `make test`,
+transistors from the preset to lock; it takes hours and has not been run on the present circuits. `python3 -m daufrac.results readme` and
+`python3 -m daufrac.results datasheet` rewrite the results tables from the last sign-off run. `bash .ci/run` is what CI runs: it calls `make test`,
 which builds `build/venv` from `requirements.txt` itself, and prints the CI time, its CPU minutes and
 `signoff/pending`.
 
@@ -125,6 +129,7 @@ which builds `build/venv` from `requirements.txt` itself, and prints the CI time
 | `daufrac/` | waveform measurements, the oscillator, loop and phase-noise runs (Python) |
 | `model/` | the sampled loop model and the controller's calibration arithmetic (Python) |
 | `rtl/` | the controller (SystemVerilog) |
+| `flow/` | the controller's OpenROAD flow script, design configuration and constraints |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review, plots |
 | `tests/` | pytest tests of the measurements and the model, the controller's cocotb and Icarus benches, faults, cases |
