@@ -11,6 +11,9 @@ TANK_CONFIG := signoff/vco_tank.toml
 BENCH ?= vco_tune
 CORNER ?= tt
 CROSSINGS := benches/crossings.toml
+# plots name the commit whose circuits made them
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+RUN_LABEL = make plots at $(COMMIT)
 CROSSING_BENCHES := vco_open aac pfd cp lpf bias div2 div15 outbuf varactor_ac
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 
@@ -92,7 +95,8 @@ crossings: netlists venv
 
 loop: netlists venv
 	signoff sim $(CONFIG) loop --corner tt --out build/sim/loop-tt
-	$(PYTHON) -m daufrac.plot lock build/sim/loop-tt/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m daufrac.plot lock build/sim/loop-tt/spec/loop/tt doc/plots/lock_tt.png \
+	  "make loop at $(COMMIT) (loop bench, tank extracted)"
 
 # Standby exit on transistors at one corner, driven by the controller's recorded exit sequence.
 relock: netlists venv
@@ -122,10 +126,11 @@ model-cases: netlists venv
 plots: netlists venv
 	signoff sim $(CONFIG) vco_tune --corner tt --out build/sim/vco_tune-tt
 	signoff sim $(CONFIG) vco_tune --corner tt --schematic --out build/sim/vco_tune-tt-schematic
-	$(PYTHON) -m daufrac.plot tuning build/sim/vco_tune-tt/spec/vco_tune/tt doc/plots/tuning_tt.png "" \
-	  build/sim/vco_tune-tt-schematic/spec/vco_tune/tt
+	$(PYTHON) -m daufrac.plot tuning build/sim/vco_tune-tt/spec/vco_tune/tt doc/plots/tuning_tt.png \
+	  "$(RUN_LABEL): extracted tank and schematic" build/sim/vco_tune-tt-schematic/spec/vco_tune/tt
 	signoff sim $(CONFIG) vco_noise --corner tt --at coil_q=10 --out build/sim/vco_noise-tt
-	$(PYTHON) -m daufrac.plot phase_noise build/sim/vco_noise-tt/spec/vco_noise/tt* doc/plots/phase_noise_tt.png
+	$(PYTHON) -m daufrac.plot phase_noise build/sim/vco_noise-tt/spec/vco_noise/tt* doc/plots/phase_noise_tt.png \
+	  "$(RUN_LABEL) (vco_noise, tt, coil_q=10)"
 	$(MAKE) loop
 
 # TESTS

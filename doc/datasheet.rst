@@ -457,7 +457,22 @@ in ``doc/controller.rst``, section Implementation.
 Plots
 -----
 
-.. image:: plots/tuning_tt.png
-.. image:: plots/phase_noise_tt.png
-.. image:: plots/lock_tt.png
-.. image:: plots/layout.png
+.. figure:: plots/tuning_tt.png
+
+   Each band at both ends of vctrl at tt (``vco_tune``), extracted tank and schematic of the same
+   sizes (``make plots`` at 3ccc3c0).
+
+.. figure:: plots/phase_noise_tt.png
+
+   Estimated phase noise by source at tt with a coil Q of 10, AAC closed (``vco_noise``, tank
+   extracted, ``make plots`` at 3ccc3c0).
+
+.. figure:: plots/lock_tt.png
+
+   Settling run of the ``loop`` bench at tt: PFD, pump and filter on transistors, the oscillator
+   and dividers fitted to the extracted tank's runs, with the reference's 100 ps phase step at
+   2.6 µs (``make loop`` at 3ccc3c0).
+
+.. figure:: plots/layout.png
+
+   Metal and MIM layers of the drawn tank (``make layout-plot``, from ``layout/vco_tank.tcl``).

@@ -86,6 +86,10 @@ The run of commit da37414 took 41 minutes on an 8-core machine and 170.7 CPU min
 ngspice runs of `signoff/daufrac.toml` took 151.5 for the rows and 10.8 for its three faults. Both
 configurations ended in SIGNOFF OPEN, with every failing item in `signoff/pending`.
 
+The plots are made by `make plots` and `make loop` at 3ccc3c0 and `make layout-plot`. Tuning at tt
+comes from the extracted tank and the schematic, the phase-noise estimate and the lock transient
+from runs with the tank extracted.
+
 ![Tuning at tt, extracted and schematic](doc/plots/tuning_tt.png)
 ![Layout of the drawn tank](doc/plots/layout.png)
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
