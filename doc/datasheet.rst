@@ -220,9 +220,262 @@ row's unit. The source says where a figure comes from:
   extraction.
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
-has no periodic noise analysis and its devices are silent in transient.
+has no periodic noise analysis and its devices are silent in transient. The table is written by
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 3ccc3c0 on
+2026-12-23, in which both configurations ended in SIGNOFF OPEN with every failing item in
+``signoff/pending``. The flow rows run once and give the worst of the routed controller's slow and
+fast corners.
 
 .. results: written by daufrac/results.py from the last signoff run; do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 12 7 15 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Worst margin
+     - Status
+     - Source
+     - Bench
+   * - vco_low_edge
+     - ≤ 2.925 GHz
+     - 2.69638
+     - 2.55173
+     - 2.85517
+     - 0.06983 GHz (ff)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: vco_tune``
+   * - vco_high_edge
+     - ≥ 3.075 GHz
+     - 3.21131
+     - 3.09368
+     - 3.34092
+     - 0.01868 GHz (ss)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: vco_tune``
+   * - band_overlap
+     - ≥ 30 %
+     - 234.74
+     - 189.49
+     - 294.1
+     - 159.5 % (ss)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: vco_tune``
+   * - vco_phase_noise
+     - ≤ -110 dBc/Hz
+     - -115.12 (coil_q=10)
+     - -115.4 (coil_q=10)
+     - -119.86 (coil_q=10)
+     - 5.12 dBc/Hz (tt)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: vco_noise``
+   * - aac_optimum
+     - ≤ 1.5 dB
+     - 4.83 (temp=-40)
+     - 3.75 (temp=105)
+     - 6.83 (temp=105)
+     - -5.33 dB (ff)
+     - missed
+     - schematic (tank extracted)
+     - ``daufrac: aac_sweep``
+   * - aac_optimum_mismatch
+     - ≤ 1.5 dB
+     - 11.95 (temp=105 sample 1)
+     - —
+     - —
+     - -10.45 dB (tt)
+     - missed
+     - schematic (tank extracted)
+     - ``daufrac: aac_sweep``
+   * - loop_bandwidth
+     - 0.8 to 1.6 MHz
+     - 1.0393
+     - 0.8035
+     - 1.0271
+     - 0.0035 MHz (ss)
+     - met
+     - model (tank extracted)
+     - ``daufrac: model``
+   * - phase_margin
+     - ≥ 50 deg
+     - 63.071
+     - 64.702
+     - 64.773
+     - 13.07 deg (tt)
+     - met
+     - model (tank extracted)
+     - ``daufrac: model``
+   * - jitter
+     - ≤ 1.5 ps
+     - —
+     - 1.1487
+     - —
+     - 0.3513 ps (ss)
+     - met
+     - model (tank extracted)
+     - ``daufrac: model``
+   * - jitter_stretch (stretch)
+     - ≤ 1 ps
+     - —
+     - 1.1487
+     - —
+     - -0.1487 ps (ss)
+     - missed
+     - model (tank extracted)
+     - ``daufrac: model``
+   * - relock
+     - ≤ 3 us
+     - 1.63
+     - 2.59
+     - 2.07
+     - 0.41 us (ss)
+     - met
+     - model (tank extracted)
+     - ``daufrac: model``
+   * - reference_spur
+     - ≤ -40 dBc
+     - -82.47
+     - -82.83
+     - -82.83
+     - 42.47 dBc (tt)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: pfd_cp``
+   * - reference_spur_stretch (stretch)
+     - ≤ -45 dBc
+     - -82.47
+     - -82.83
+     - -82.83
+     - 37.47 dBc (tt)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: pfd_cp``
+   * - lock_typical
+     - ≥ 1
+     - 1
+     - —
+     - —
+     - 0 (tt)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: loop``
+   * - lock
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - 0 (tt)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: loop``
+   * - model_agreement
+     - ≤ 20 %
+     - 10.33
+     - 5.637
+     - 13.411
+     - 6.589 % (ff)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: loop``
+   * - power
+     - ≤ 40 mW
+     - 19.169
+     - —
+     - —
+     - 20.83 mW (tt)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: loop``
+   * - logic_bench
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - 0 (tt)
+     - met
+     - RTL and model
+     - ``daufrac: logic``
+   * - logic_cases
+     - ≥ 6
+     - 15
+     - —
+     - —
+     - 9 (tt)
+     - met
+     - RTL and model
+     - ``daufrac: logic``
+   * - logic_reset
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - 0 (tt)
+     - met
+     - RTL and model
+     - ``daufrac: logic``
+   * - flow_setup_slack
+     - ≥ 0 ns
+     - 0.296
+     - —
+     - —
+     - 0.296 ns (tt)
+     - met
+     - routed controller
+     - ``daufrac: flow``
+   * - flow_hold_slack
+     - ≥ 0 ns
+     - 0.2436
+     - —
+     - —
+     - 0.2436 ns (tt)
+     - met
+     - routed controller
+     - ``daufrac: flow``
+   * - flow_violations
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - 0 (tt)
+     - met
+     - routed controller
+     - ``daufrac: flow``
+   * - standby_relock_hot
+     - ≤ 3 us
+     - —
+     - 2.59
+     - —
+     - 0.41 us (ss)
+     - met
+     - model (tank extracted)
+     - ``daufrac: model``
+   * - varactor_bias_pole
+     - ≥ 0.95
+     - 0.99954
+     - 0.999401
+     - 0.999687
+     - 0.0494 (ss)
+     - met
+     - schematic
+     - ``daufrac: varactor_ac``
+   * - tank_high_edge
+     - ≥ 3.075 GHz
+     - 3.21131
+     - 3.09368
+     - 3.34092
+     - 0.01868 GHz (ss)
+     - met
+     - extracted layout
+     - ``vco_tank: tank``
+
 .. end of results
 
 
@@ -316,7 +569,7 @@ LVS merges them. The drawing adds about 250 fF a side to outp and outn, most of 
 source node, across the fixed MIM's edge and to the units' own bottom plates. The fixed MIM and the
 unit MIM were sized on the extracted tank (20.06 µm and 3.70 µm).
 
-Band edges (``vco_tune``, varactor at its ends; extracted: clean-clone CI run of da37414; schematic
+Band edges (``vco_tune``, varactor at its ends; extracted: clean-clone CI run of 3ccc3c0; schematic
 of the same sizes without wiring: ``make plots`` runs at 4f06ec7):
 
 .. list-table::
