@@ -407,9 +407,9 @@ Relock
 Controller flow
 ---------------
 
-- The platform's adder map gave half- and full-adder chains, and Yosys's quick ABC pass inside
-  ``synth`` turned a prefix map back into ripple chains. A 16-bit subtraction took about 9 ns at the
-  slow corner and setup missed by 7.8 ns. ``ADDER_MAP_FILE`` is now empty and ``SYNTH_ARGS`` is
+- The platform's adder map gave half- and full-adder chains, and the quick ABC pass of the flow's
+  generic synthesis turned a prefix map back into ripple chains. A 16-bit subtraction took about
+  9 ns at the slow corner and setup missed by 7.8 ns. ``ADDER_MAP_FILE`` is now empty and ``SYNTH_ARGS`` is
   ``-noabc``, so only the timing-driven ABC pass maps the adders (−1.4 ns).
 - Two single-cycle paths still missed setup at the slow corner after routing (−1.6 ns). Gain
   calibration chose the segment, subtracted and decided in one cycle (about 11 ns of logic at ss),

@@ -162,3 +162,11 @@ def test_exit_figures_need_a_running_oscillator(tmp_path):
     wave["outp"] = wave["outn"] = np.full_like(wave["time"], VDD)
     with pytest.raises(measure.MeasureError, match="restart"):
         relock.exit_figures(wave, VDD, trace, 0.0, 0.9)
+
+
+def test_exit_figures_judge_the_correction_on_c1(tmp_path):
+    trace = relock.exit_trace(written(tmp_path, TRACE))
+    wave = exit_wave(trace, 200e-12, -1e4)
+    wave["integral"] = 0.9 + 1e4 * np.clip(wave["time"] - relock.REF_DELAY - trace["release"], 0.0, None)
+    figures = relock.exit_figures(wave, VDD, trace, 0.0, 0.9)
+    assert figures["vctrl_move"] < 0 < figures["integral_move"] and figures["right_sign"]
