@@ -70,11 +70,13 @@ flow:
 	bash flow/run.sh build/flow
 
 # BENCHES
-bench: netlists venv
+# Every bench of $(CONFIG) that holds vco_tank simulates its extraction, so each target that runs one
+# builds the layout as well as the netlists. The crossings' configuration keeps the tank's schematic.
+bench: netlists layout venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
 # Every band at both ends of the control range against the bank fitted from its carries.
-bank-sweep: netlists venv
+bank-sweep: netlists layout venv
 	signoff sim $(CONFIG) bank_sweep --corner $(CORNER) --out build/sim/bank_sweep-$(CORNER)
 
 # Every block bench at the crossings of the corners' ranges, once and outside CI. Each run keeps its
@@ -93,13 +95,13 @@ crossings: netlists venv
 	if grep '^row ' build/crossings/figures.txt | grep -v ', met '; then status=1; fi; \
 	exit $$status
 
-loop: netlists venv
+loop: netlists layout venv
 	signoff sim $(CONFIG) loop --corner tt --out build/sim/loop-tt
 	$(PYTHON) -m daufrac.plot lock build/sim/loop-tt/spec/loop/tt doc/plots/lock_tt.png \
 	  "make loop at $(COMMIT) (loop bench, tank extracted)"
 
 # Standby exit on transistors at one corner, driven by the controller's recorded exit sequence.
-relock: netlists venv
+relock: netlists layout venv
 	signoff sim $(CONFIG) relock --corner $(CORNER) --out build/sim/relock-$(CORNER)
 
 # The controller's exit sequence, recorded by the logic bench's standby case. The case fails while the
@@ -109,21 +111,21 @@ standby-exit: venv
 	cp build/logic/harness/standby_exit.json tests/cases/standby_exit.json
 
 # The whole loop on transistors from preset to lock, timed. Too long for CI.
-loop-full: netlists venv
+loop-full: netlists layout venv
 	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/sim/loop_full-$(CORNER)
 
 # The tuning runs' frequency reading against 200 steps a cycle, once.
-tune-check: netlists venv
+tune-check: netlists layout venv
 	signoff sim $(CONFIG) tune_check --corner $(CORNER) --out build/sim/tune_check-$(CORNER)
 
 # The model's parameter sets of each corner, for the controller's testbench.
-model-cases: netlists venv
+model-cases: netlists layout venv
 	for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/sim/model-$$corner || exit 1; \
 	  cp build/sim/model-$$corner/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; \
 	done
 
-plots: netlists venv
+plots: netlists layout venv
 	signoff sim $(CONFIG) vco_tune --corner tt --out build/sim/vco_tune-tt
 	signoff sim $(CONFIG) vco_tune --corner tt --schematic --out build/sim/vco_tune-tt-schematic
 	$(PYTHON) -m daufrac.plot tuning build/sim/vco_tune-tt/spec/vco_tune/tt doc/plots/tuning_tt.png \

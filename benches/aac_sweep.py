@@ -38,6 +38,8 @@ def main():
         print(f"est_pn_aac_point_{source}_1mhz_dbc = {sources[source]:.2f}")
     print(f"tail_gain_aac_mhz_per_v = {found['point']['tail_gain'] / 1e6:.2f}")
     print(f"aac_loop_suppression_db = {20 * math.log10(found['point']['suppression']):.1f}")
+    print(f"aac_margin_db = {phase_noise.aac_margin(sources):.1f}")
+    print(f"aac_lock_ugf_khz = {found['point']['unity_gain'] / 1e3:.1f}")
 
     # SWEEP
     for index, (point, point_level) in enumerate(zip(points, levels), 1):

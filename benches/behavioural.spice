@@ -3,7 +3,7 @@
 * OSCILLATOR
 * Phase kept as excess cycles over 3 GHz, so the integrator node stays small against reltol.
 * The integrator's current is zero at the operating point, which starts the phase at 0.
-.subckt b_vco outp outn vctrl b0 b1 b2 b3 b4 b5 en hold ib vvar vtank vdd vss f_centre=3e9 kvco=30e6 v_centre=0.9 amplitude=0.25
+.subckt b_vco outp outn vctrl b0 b1 b2 b3 b4 b5 en hold fast ib vvar vtank vdd vss f_centre=3e9 kvco=30e6 v_centre=0.9 amplitude=0.25
 bfreq vss excess i={time > 0 ? f_centre - 3e9 + kvco * (v(vctrl) - v_centre) : 0}
 cexcess excess vss 1
 rexcess excess vss 1e12

@@ -14,6 +14,8 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 benvco en_vco 0 v={vdd * (1 + tanh((time - 10e-9) / 25e-12)) / 2}
 vhold hold 0 0
+* The amplitude control settles in its fast gear and is released just before the loop closes.
+bfast fast 0 v={vdd * (1 - tanh((time - close + 20e-9) / 25e-12)) / 2}
 brst rst_b 0 v={vdd * (1 + tanh((time - close) / 25e-12)) / 2}
 benloop en_loop 0 v={vdd * (1 + tanh((time - close - 5e-9) / 25e-12)) / 2}
 vb0 b0 0 {vdd * (band - 2 * floor(band / 2))}
@@ -38,7 +40,7 @@ rref refsrc ref 100
 BIAS_SECTION
 
 * OSCILLATOR
-xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold ib_aac vvar vdd vdd 0 BLOCK_VCO
+xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold fast ib_aac vvar vdd vdd 0 BLOCK_VCO
 
 * DIVIDERS
 xdiv2 outp outn d2p d2n en ib_div2 vdd 0 BLOCK_DIV2

@@ -15,8 +15,8 @@ REF_DELAY = 3e-9                # reference rises at REF_DELAY + k 10 ns, the tr
 MEASURED_CYCLES = 10
 LAST_CYCLES = 5                 # fb periods of the frequency reading
 STEP = 2 * oscillator.STEP
-SWITCHES = ("en_bias", "en_vco", "hold", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
-HOLD_STATE = {"en_bias": 1, "en_vco": 0, "hold": 1, "en_div": 0, "rst_b": 0, "en_pfd": 0, "en_cp": 0, "en_buf": 0}
+SWITCHES = ("en_bias", "en_vco", "hold", "aac_fast", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
+HOLD_STATE = {"en_bias": 1, "en_vco": 0, "hold": 1, "aac_fast": 0, "en_div": 0, "rst_b": 0, "en_pfd": 0, "en_cp": 0, "en_buf": 0}
 
 
 # CONTROLLER TRACE
@@ -88,7 +88,7 @@ vdd vdd 0 {vdd}
 {controls}
 {reference}
 xpll ref fclk_p fclk_n fb vctrl b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 p0 p1 p2 p3 p4
-+ en_bias en_vco hold en_div rst_b en_pfd en_cp en_buf vdd 0 pll_analog
++ en_bias en_vco hold aac_fast en_div rst_b en_pfd en_cp en_buf vdd 0 pll_analog
 cfclk_p fclk_p 0 150f
 cfclk_n fclk_n 0 150f
 * A noiseless tank never starts, so a 50 ps current pulse just after hold's release leaves about

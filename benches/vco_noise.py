@@ -34,6 +34,9 @@ def main():
     print(f"tail_gain_mhz_per_v = {point['tail_gain'] / 1e6:.2f}")
     print(f"aac_gain_khz_per_na = {point['aac_gain'] / 1e12:.4f}")
     print(f"aac_loop_suppression_db = {20 * math.log10(point['suppression']):.1f}")
+    print(f"aac_margin_db = {phase_noise.aac_margin(sources):.1f}")
+    print(f"aac_lock_ugf_khz = {point['unity_gain'] / 1e3:.1f}")
+    print(f"aac_held_pf = {point['held_capacitance'] * 1e12:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

@@ -8,6 +8,7 @@ from daufrac import measure, ngspice, oscillator
 # Both codes of every carry, ordered so that bits 4 and 5 change as seldom as possible.
 HIGH_SWEEP = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 63, 32]
 TARGET = 3.0e9
+SETTLE = 45e-9
 
 
 def main():
@@ -20,7 +21,8 @@ def main():
     supplies = [vdd] * len(sweep)
     sweep += [(32, vmid)] * 3 + [(32, low), (63, low)]
     supplies += [vdd, vdd * 1.05, vdd * 0.95, vdd, vdd]
-    found = oscillator.points(setting, "tune", sweep, supplies)
+    # The AAC's fast gear needs about 45 ns to settle the swing after a code change.
+    found = oscillator.points(setting, "tune", sweep, supplies, settle=SETTLE, probe=True)
     highs = found[:len(HIGH_SWEEP)]
     pushed = found[len(HIGH_SWEEP):len(HIGH_SWEEP) + 3]
     lows = found[-2:]
@@ -53,6 +55,11 @@ def main():
     print(f"tail_ma_max = {max(point['tail'] for point in found) * 1e3:.3f}")
     print(f"swing_v_min = {min(point['swing'] for point in found):.4f}")
     print(f"swing_v_max = {max(point['swing'] for point in found):.4f}")
+    # The swing against the pair's threshold, at the nominal supply, where the AAC holds it
+    held = [point for point in found if point["supply"] == vdd]
+    print(f"swing_to_vth_min = {min(point['swing'] / point['vth'] for point in held):.3f}")
+    print(f"swing_to_vth_max = {max(point['swing'] / point['vth'] for point in held):.3f}")
+    print(f"swing_drift_pct_max = {max(abs(point['swing_drift_pct']) for point in held):.2f}")
     band = min(range(oscillator.CODES), key=lambda code: abs(centres[code] - TARGET))
     print(f"band_3ghz = {band}")
     print(f"range_3ghz_mhz = {(band_highs[band] - band_lows[band]) / 1e6:.3f}")
@@ -64,10 +71,11 @@ def main():
         for code, a, b in zip(range(oscillator.CODES), band_lows, band_highs):
             table.write(f"{code},{a:.6e},{b:.6e}\n")
     with open(setting["folder"] / "points.csv", "w") as table:
-        table.write("code,vctrl,supply,frequency_hz,swing_v,tail_a,drift_ppm\n")
+        table.write("code,vctrl,supply,frequency_hz,swing_v,vth_v,tail_a,drift_ppm,swing_drift_pct\n")
         for point in found:
             table.write(f"{point['code']},{point['vctrl']},{point['supply']:.4f},{point['frequency']:.6e},"
-                        f"{point['swing']:.4f},{point['tail']:.4e},{point['drift_ppm']:.2f}\n")
+                        f"{point['swing']:.4f},{point['vth']:.4f},{point['tail']:.4e},{point['drift_ppm']:.2f},"
+                        f"{point['swing_drift_pct']:.2f}\n")
 
 
 if __name__ == "__main__":

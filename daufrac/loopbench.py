@@ -14,6 +14,7 @@ ICP_UNIT = 25e-6
 SEARCH_CODES = (16, 48)      # they differ in bit 5 alone, so the bank settles once
 STEP_VOLTS = 0.05            # vctrl step of the dynamic gain measurement
 STEP_LENGTH = 200e-9         # about eight time constants of the varactor's bias network
+RELEASE_LEAD = 20e-9         # AAC's fast gear released this long before the step
 
 
 def count(frequency, cycles):
@@ -48,9 +49,13 @@ def tune(setting, name, band, temperature=None, dynamic=True):
         sweep.append((band, vmid + STEP_VOLTS))
     schedule = oscillator.Schedule(sweep, [setting["vdd"]] * len(sweep), first=200e-9, settle=25e-9,
                                    window=8e-9, retune=150e-9)
+    fast = None
     if dynamic:
         schedule.ends[-1] = schedule.starts[-1] + STEP_LENGTH
-    wave = oscillator.run(setting, name, schedule, temperature, states=True)
+        # The loop sees the oscillator in the AAC's lock gear, so the step is read there.
+        release = schedule.starts[-1] - RELEASE_LEAD
+        fast = oscillator.steps_source("fast", "fast", [setting["vdd"], 0.0], [0.0, release])
+    wave = oscillator.run(setting, name, schedule, temperature, states=True, fast=fast)
     found = oscillator.read_points(wave, schedule)
     by_level = {point["vctrl"]: point["frequency"] for point in found[:5]}
     result = {"band": band, "presets": levels, "frequencies": [by_level[level] for level in levels],
@@ -420,6 +425,7 @@ STANDBY = """
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vhold hold 0 {vdd}
+vfast fast 0 0
 ven_vco en_vco 0 0
 vb0 b0 0 0
 vb1 b1 0 0
@@ -432,7 +438,7 @@ xload_div ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xload_conv ib_conv ib_conv 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 vtank vdd tank 0
-xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold ib_aac vvar tank vdd 0 vco
+xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold fast ib_aac vvar tank vdd 0 vco
 vcp_off cp_en 0 0
 vup up 0 0
 vupb up_b 0 {vdd}
@@ -474,7 +480,8 @@ def restart(setting, name, band, level, held, tolerance_ppm=20, length=500e-9):
     schedule = oscillator.Schedule([(band, level)], [vdd], first=length, settle=0.0, window=20e-9, retune=0.0)
     hold = oscillator.steps_source("hold", "hold", [vdd, 0.0], [0.0, release])
     kick = f"ikick outn outp pulse(0 2u {release + 1e-9:.4e} 10p 10p 50p 1)"
-    ngspice.run(setting, name, oscillator.deck(setting, name, schedule, extra=kick, hold=hold, held=held))
+    ngspice.run(setting, name, oscillator.deck(setting, name, schedule, extra=kick, hold=hold, held=held,
+                                               fast="vfast fast 0 0"))
     wave = measure.read_wrdata(setting["folder"] / f"{name}.txt", oscillator.TRACES)
     edges = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, start=release)
     edges = edges[np.append(True, np.diff(edges) > 0.2 / F_TARGET)]
@@ -670,6 +677,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 ven_vco en_vco 0 {vdd}
 vhold hold 0 0
+vfast fast 0 0
 {bands}
 {pump}
 vp0 p0 0 0
@@ -680,7 +688,7 @@ vp4 p4 0 0
 {controls}
 {reference}
 xpll ref fclk_p fclk_n fb vctrl b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 p0 p1 p2 p3 p4
-+ en en_vco hold en rst_b en_loop en en vdd 0 pll_analog
++ en en_vco hold fast en rst_b en_loop en en vdd 0 pll_analog
 cfclk_p fclk_p 0 150f
 cfclk_n fclk_n 0 150f
 * Filter at the lock voltage, the amplitude control as the tuning run left it and 10 mV across the coil,

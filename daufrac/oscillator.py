@@ -64,6 +64,7 @@ DECK = """
 ven en 0 {vdd}
 ven_vco en_vco 0 {vdd}
 {hold}
+{fast}
 {bands}
 {control}
 xbias en ib_aac ib_div2 ib_conv ib_buf iref_cp vvar vdd 0 bias_beta
@@ -71,7 +72,7 @@ xload_conv ib_conv ib_conv 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xload_cp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 vtank vdd tank 0
-xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold ib_aac vvar tank vdd 0 vco
+xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold fast ib_aac vvar tank vdd 0 vco
 xdiv2 outp outn div2_p div2_n en ib_div2 vdd 0 div2_cml
 * converter and buffer inputs
 cbuf_p div2_p 0 90f
@@ -112,7 +113,8 @@ class Schedule:
 
 
 def deck(setting, name, schedule, temperature=None, extra="", saves=(), step=STEP, stop=None, hold="vhold hold 0 0",
-         held=None):
+         held=None, fast=None):
+    """An oscillator run, with the amplitude control in its fast gear unless fast gives another source."""
     vdd = setting["vdd"]
     points = schedule.points
     held = held if held is not None else HELD_START.get(setting.get("process", ""), 0.9)
@@ -123,30 +125,44 @@ def deck(setting, name, schedule, temperature=None, extra="", saves=(), step=STE
         supply=steps_source("dd", "vdd", schedule.supplies, schedule.starts),
         bands="\n".join(bit_sources("b", [code for code, _ in points], schedule.starts, vdd, 6)),
         control=steps_source("tune", "vctrl", [level for _, level in points], schedule.starts),
-        extra=extra, saves=" ".join(saves), hold=hold)
+        extra=extra, saves=" ".join(saves), hold=hold, fast=fast or f"vfast fast 0 {vdd}")
 
 
 # The amplitude control's slow nodes: its held tail, the detector outputs and their coupled inputs
 AAC_NODES = ("held", "v1", "v2", "v3", "detp", "detn")
 
 
-def run(setting, name, schedule, temperature=None, step=STEP, states=False):
+# One finger of the pair, driven through ideal copies of the tank's gate, drain and source voltages so
+# that it loads nothing, gives the pair's threshold. The drawn pair is renumbered by the extraction.
+PROBE = """
+eprobe_g probe_g 0 outn 0 1
+eprobe_d probe_d 0 outp 0 1
+eprobe_s probe_s 0 xvco.xtank.cs 0 1
+xprobe probe_d probe_g probe_s probe_s sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
+"""
+PROBE_SAVE = "@m.xprobe.msky130_fd_pr__nfet_01v8[vth]"
+
+
+def run(setting, name, schedule, temperature=None, step=STEP, states=False, fast=None, probe=False):
     """Run a schedule's transient and return its waveform, with the amplitude control's slow nodes as
-    aac_NODE when states is set."""
+    aac_NODE when states is set and the pair's threshold as vth with probe."""
     saves = [f"v(xvco.xaac.{node})" for node in AAC_NODES] if states else []
-    ngspice.run(setting, name, deck(setting, name, schedule, temperature, step=step, saves=saves))
-    names = TRACES + ([f"aac_{node}" for node in AAC_NODES] if states else [])
+    saves += [PROBE_SAVE] if probe else []
+    ngspice.run(setting, name, deck(setting, name, schedule, temperature, step=step, saves=saves, fast=fast,
+                                    extra=PROBE if probe else ""))
+    names = TRACES + ([f"aac_{node}" for node in AAC_NODES] if states else []) + (["vth"] if probe else [])
     return measure.read_wrdata(setting["folder"] / f"{name}.txt", names)
 
 
 def points(setting, name, sweep, supplies=None, temperature=None, first=200e-9, settle=25e-9, window=8e-9,
-           retune=150e-9, step=STEP):
+           retune=150e-9, step=STEP, probe=False):
     """Frequency, swing, tail voltage and tail current of the oscillator at each (code, vctrl) point of the
     sweep, in one transient, with the frequency taken back through the step's warping. drift_ppm is the
-    change of frequency between the two halves of the window, which tells how well the point settled."""
+    change of frequency between the two halves of the window, which tells how well the point settled,
+    and swing_drift_pct that of the swing. With probe, vth is the pair's threshold over the window."""
     supplies = supplies or [setting["vdd"]] * len(sweep)
     schedule = Schedule(sweep, supplies, first, settle, window, retune)
-    return read_points(run(setting, name, schedule, temperature, step), schedule, step)
+    return read_points(run(setting, name, schedule, temperature, step, probe=probe), schedule, step)
 
 
 def read_points(wave, schedule, step=STEP):
@@ -159,10 +175,15 @@ def read_points(wave, schedule, step=STEP):
         late = measure.frequency(time, difference, 0.0, start=middle, stop=end)
         _, vtail = measure.window(time, wave["vtail"], begin, end)
         _, itank = measure.window(time, wave["itank"], begin, end)
-        found.append({"code": code, "vctrl": level, "supply": supply, "frequency": unwarped(raw, step),
-                      "swing": measure.peak_to_peak(time, wave["outp"], begin, end),
-                      "vtail": float(vtail.mean()), "tail": float(itank.mean()),
-                      "drift_ppm": (late - early) / raw * 1e6})
+        swing = measure.peak_to_peak(time, wave["outp"], begin, end)
+        halves = [measure.peak_to_peak(time, wave["outp"], begin, middle),
+                  measure.peak_to_peak(time, wave["outp"], middle, end)]
+        point = {"code": code, "vctrl": level, "supply": supply, "frequency": unwarped(raw, step),
+                 "swing": swing, "vtail": float(vtail.mean()), "tail": float(itank.mean()),
+                 "drift_ppm": (late - early) / raw * 1e6, "swing_drift_pct": (halves[1] - halves[0]) / swing * 100}
+        if "vth" in wave:
+            point["vth"] = float(measure.window(time, wave["vth"], begin, end)[1].mean())
+        found.append(point)
     return found
 
 

@@ -397,36 +397,69 @@ def cycle_average(wave, names, start, stop, count):
     return found
 
 
-def step_transfer(time, change, start, amplitude, offset=OFFSET, after=20e-9):
-    """(settled change, complex transfer at offset) of a response to a step of `amplitude` at start.
+def held_capacitance(time, change, start, current, early=10e-9):
+    """Capacitance of the AAC's held node from its response to a current step.
 
-    change is the difference from a run without the step, so it is zero before start. The last `after`
-    seconds give the settled value, and the rest of the response is transformed in time."""
+    The node obeys C dV/dt = I - G V, where G is the amplifier's output current per volt of held node
+    through the oscillator and the detectors. The response is fitted in its integral form,
+    V = V0 + (I / C) t - (G / C) integral of V, from `early` after the step, once the tank's amplitude
+    and the detectors have followed, so that the loop's share does not bias C. G is not taken from the
+    fit: within a short record the lock gear's integral is too small a part of the response. change is
+    the difference from a run without the step, so the free drift of the held node is gone from it."""
     time, change = np.asarray(time, dtype=float), np.asarray(change, dtype=float)
     measure.checked(time, change)
-    late = time >= start
-    if amplitude == 0 or late.sum() < 10 or time[-1] < start + 2 * after:
-        raise measure.MeasureError("the record does not hold the step with its settled window")
-    since, moved = time[late] - start, change[late]
-    settled = float(np.mean(moved[since >= since[-1] - after]))
-    omega = 2 * math.pi * offset
-    tail = np.sum((moved - settled) * np.exp(-1j * omega * since) * np.gradient(since))
-    return settled, (settled + 1j * omega * tail) / amplitude
+    if current <= 0:
+        raise measure.MeasureError("the held node's step needs a positive current")
+    late = time >= start + early
+    if late.sum() < 50:
+        raise measure.MeasureError("the held node's response holds too few points after the step")
+    since = time - start
+    area = np.concatenate([[0.0], np.cumsum(np.diff(since) * (change[1:] + change[:-1]) / 2)])
+    matrix = np.column_stack([np.ones(late.sum()), since[late], area[late]])
+    scale = np.max(np.abs(matrix), axis=0)
+    if np.any(scale == 0):
+        raise measure.MeasureError("the held node did not move after the step")
+    solution, *_ = np.linalg.lstsq(matrix / scale, change[late], rcond=None)
+    rate = solution[1] / scale[1]
+    if rate <= 0:
+        raise measure.MeasureError("the held node did not rise with a current into it")
+    return float(current / rate)
+
+
+def held_impedance(capacitance, conductance, offset=OFFSET):
+    """Closed-loop impedance of the held node at offset, 1 / (G + j w C)."""
+    return 1 / (conductance + 2j * math.pi * offset * capacitance)
+
+
+def slope_on(change, response, after):
+    """Slope of a response on the held node's change over the cycles selected by after: Hz per volt for
+    the frequency, volts per volt for the amplifier's inputs."""
+    change, response = np.asarray(change, dtype=float), np.asarray(response, dtype=float)
+    if change.shape != response.shape or after.sum() < 20:
+        raise measure.MeasureError("too few cycles to read a response to the held node")
+    if np.ptp(change[after]) <= 0:
+        raise measure.MeasureError("the held node did not move")
+    return float(np.polyfit(change[after], response[after], 1)[0])
 
 
 # OPERATING POINT
 # Runs at the tuning benches' 6.7 ps step with the AAC closed. The band run steps from code 48 to 32 (bit
-# 4 alone) at the middle preset. A settling run then holds the chosen band 0.1 V above the preset, and two
-# runs from its end state return to the preset, one of them with a small current step into the AAC's held
-# node. Their difference, cycle by cycle, is the closed loop's response to the AAC's own noise current,
-# which is only valid from a settled AAC: the AAC rings for about 200 ns after a change of band.
+# 4 alone) at the middle preset, and a settling run holds the chosen band 0.1 V above the preset, both in
+# the AAC's fast gear. Two runs from its end state return to the preset and release the fast gear at
+# once, as the controller does at CLOSE, one of them with a small current step into the AAC's held node.
+# Their difference, cycle by cycle, is the lock gear's response to the AAC's own noise current. The fast
+# gear rings for about 200 ns after a change of band, so the settling run waits that long.
 
 SEARCH_CODES = (48, 32)
 KVCO_STEP = 0.1
 SETTLING = 160e-9
-HELD_STEP = 100e-9          # small enough for a linear response: 0.7 mV on the held node at tt
+HELD_STEP = 100e-9          # small enough for a linear response: about 1 mV on the held node
+RELEASE = 5e-9              # fast gear released, from the settled state
 HELD_START = 15e-9
-HELD_WATCH = 100e-9
+HELD_WATCH = 70e-9
+TAIL_SETTLE = 30e-9         # tank amplitude following the held node
+LOCK_GEAR = "vfast fast 0 0"
+LOOP_FREQUENCY = 10e3       # the amplifier's transconductance is read here, under the lock gear's bandwidth
 AAC_STATE = ("held", "v1", "v2", "v3", "amp_out")   # AAC nodes set by .ic in the later runs
 STATE_SAVES = ["v(xvco.xtank.cs)"] + [f"v(xvco.xaac.{node})" for node in AAC_STATE]
 STATE_TRACES = oscillator.TRACES + ["cs", *AAC_STATE]
@@ -448,11 +481,11 @@ def final_state(wave, width=8e-9):
     return {node: float(np.mean(wave[node][last])) for node in AAC_STATE}
 
 
-def state_run(setting, name, code, vctrl, stop, state=None, extra=""):
+def state_run(setting, name, code, vctrl, stop, state=None, extra="", fast=None):
     vdd = setting["vdd"]
     schedule = oscillator.Schedule([(code, vctrl)], [vdd], stop, 0.0, 0.0, 0.0)
     body = oscillator.deck(setting, name, schedule, extra=extra, saves=STATE_SAVES,
-                           stop=clear_of_grid(stop, oscillator.STEP))
+                           stop=clear_of_grid(stop, oscillator.STEP), fast=fast)
     ngspice.run(setting, name, body + (preset(state) if state else ""))
     return measure.read_wrdata(Path(setting["folder"]) / f"{name}.txt", STATE_TRACES)
 
@@ -480,16 +513,18 @@ def band_search(setting, name):
     return {"code": code, "frequency": predicted, "points": found, "state": final_state(wave)}
 
 
-def cycles(wave, step):
-    """(cycle start times, frequency, mean held voltage) of each whole cycle of outp - outn."""
+def cycles(wave, step, names=("held",)):
+    """(cycle start times, frequency, {name: mean over each cycle}) of each whole cycle of outp - outn."""
     time = wave["time"]
     rises = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, "rise")
     if len(rises) < 3:
         raise measure.MeasureError("fewer than two whole cycles")
-    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave["held"][1:] + wave["held"][:-1]) / 2)])
-    held = np.diff(np.interp(rises, time, integral)) / np.diff(rises)
+    means = {}
+    for name in names:
+        integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[name][1:] + wave[name][:-1]) / 2)])
+        means[name] = np.diff(np.interp(rises, time, integral)) / np.diff(rises)
     frequency = np.array([oscillator.unwarped(value, step) for value in 1 / np.diff(rises)])
-    return rises[:-1], frequency, held
+    return rises[:-1], frequency, means
 
 
 def operating_point(setting, name):
@@ -501,43 +536,42 @@ def operating_point(setting, name):
     settling = state_run(setting, f"{name}_settle", code, vmid + KVCO_STEP, SETTLING, search["state"])
     stop = HELD_START + HELD_WATCH
     step = f"bheld_step 0 xvco.xaac.held i={{{HELD_STEP:.4g} * (1 + tanh((time - {HELD_START:.6e}) / 0.5n)) / 2}}"
-    reference = state_run(setting, f"{name}_held", code, vmid, stop, final_state(settling))
-    stepped = state_run(setting, f"{name}_held_step", code, vmid, stop, final_state(settling), step)
+    release = oscillator.steps_source("fast", "fast", [setting["vdd"], 0.0], [0.0, RELEASE])
+    reference = state_run(setting, f"{name}_held", code, vmid, stop, final_state(settling), fast=release)
+    stepped = state_run(setting, f"{name}_held_step", code, vmid, stop, final_state(settling), step, release)
     kvco = (late_frequency(settling) - late_frequency(reference)) / KVCO_STEP
     if kvco <= 0:
         raise measure.MeasureError(f"Kvco of {kvco:g} Hz/V at code {code}: the frequency must rise with vctrl")
 
     # RESPONSE TO THE HELD NODE'S CURRENT
-    (time, f_ref, held_ref), (_, f_step, held_step) = (cycles(wave, oscillator.STEP) for wave in (reference, stepped))
+    names = ("held", "v2", "v3")
+    (time, f_ref, ref), (_, f_step, stepped) = (cycles(wave, oscillator.STEP, names) for wave in (reference, stepped))
     count = min(len(time), len(f_step))
     if count < 100:
         raise measure.MeasureError("the held-node runs hold too few cycles")
-    time, held_moved = time[:count], held_step[:count] - held_ref[:count]
-    held_change, held_transfer = step_transfer(time, held_moved, HELD_START, HELD_STEP)
-    frequency_change, frequency_transfer = step_transfer(time, f_step[:count] - f_ref[:count], HELD_START,
-                                                         HELD_STEP)
-    if held_change <= 0:
-        raise measure.MeasureError("the held node did not rise with a current into it")
-    return {"code": code, "frequency": search["frequency"], "search": search["points"], "kvco": kvco,
-            "tail_gain": frequency_change / held_change, "aac_gain": abs(frequency_transfer),
-            "suppression": loop_suppression(time, held_moved, HELD_START, HELD_STEP, held_transfer),
-            "state": final_state(reference)}
+    time = time[:count]
+    moved = {name: stepped[name][:count] - ref[name][:count] for name in names}
+    late = time >= HELD_START + TAIL_SETTLE
+    capacitance = held_capacitance(time, moved["held"], HELD_START, HELD_STEP)
+    return {"code": code, "frequency": late_frequency(reference), "search": search["points"], "kvco": kvco,
+            "tail_gain": slope_on(moved["held"], f_step[:count] - f_ref[:count], late),
+            "detector_gain": slope_on(moved["held"], moved["v3"] - moved["v2"], late),
+            "held_capacitance": capacitance, "state": final_state(reference)}
 
 
-def loop_suppression(time, change, start, current, transfer, early=(1e-9, 6e-9), offset=OFFSET):
-    """|1 / (1 + loop gain)| of the AAC at offset, from the held node's response to a current step.
-
-    The held node alone would integrate the current on its capacitance, which the response's first
-    nanoseconds give before the loop acts, so 1 / (1 + loop gain) = j w C Z, with Z the closed-loop
-    transfer from current to held voltage. It scales the tail's slow noise at the AAC point."""
-    time, change = np.asarray(time, dtype=float), np.asarray(change, dtype=float)
-    chosen = (time >= start + early[0]) & (time <= start + early[1])
-    if chosen.sum() < 3:
-        raise measure.MeasureError("too few points at the start of the held node's response")
-    slope = np.polyfit(time[chosen], change[chosen], 1)[0]
-    if slope <= 0:
-        raise measure.MeasureError("the held node did not start to rise with a current into it")
-    return float(abs(2j * math.pi * offset * current / slope * transfer))
+def aac_loop(point, transconductance, offset=OFFSET):
+    """The lock gear's loop from the held node's capacitance, the detectors' gain from the held node to the
+    amplifier's inputs and the amplifier's transconductance, measured with the loop open: its conductance
+    G, unity-gain frequency G / (2 pi C), the transfer from a current into the held node to the frequency
+    at offset (Hz/A) and the share 1 / (1 + loop gain) of the tail's slow noise that remains there."""
+    capacitance, gain = point["held_capacitance"], point["detector_gain"]
+    if gain <= 0:
+        raise measure.MeasureError("the amplifier's inputs did not move with the held node: no negative feedback")
+    conductance = transconductance * gain
+    impedance = held_impedance(capacitance, conductance, offset)
+    return {"loop_conductance": conductance, "unity_gain": conductance / (2 * math.pi * capacitance),
+            "aac_gain": abs(point["tail_gain"] * impedance),
+            "suppression": float(abs(2j * math.pi * offset * capacitance * impedance))}
 
 
 # KICK RUNS
@@ -585,7 +619,7 @@ def closed_run(setting, name, code, frequency, state, counts):
     schedule = oscillator.Schedule([(code, oscillator.presets(vdd)[2])], [vdd], stop, 0.0, 0.0, 0.0)
     nodes = {"outp": "outp", "cs": "xvco.xtank.cs"}
     body = oscillator.deck(setting, name, schedule, extra=kick_extra(plan, nodes), saves=["v(xvco.xtank.cs)"],
-                           step=FINE_STEP, stop=stop)
+                           step=FINE_STEP, stop=stop, fast=LOCK_GEAR)
     ngspice.run(setting, name, body + preset(state))
     wave = measure.read_wrdata(Path(setting["folder"]) / f"{name}.txt", oscillator.TRACES + ["cs"])
     return wave, plan
@@ -654,6 +688,7 @@ hbank bank_out 0 vbank_p 1
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vhold hold 0 0
+vfast fast 0 0
 xbias en ib_aac ib_div2 ib_conv ib_buf iref_cp vvar vdd 0 bias_beta
 xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xload_conv ib_conv ib_conv 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
@@ -663,7 +698,7 @@ vaac_p aac_p 0 {vdd}
 vaac_n aac_n 0 {vdd}
 vaac_held aac_source 0 {held}
 vaac_sense aac_source aac_tail 0
-xaac aac_p aac_n aac_tail en hold ib_aac vdd 0 aac
+xaac aac_p aac_n aac_tail en hold fast ib_aac vdd 0 aac
 * A differential current into the detector nodes stands in for the swing. It is set by a bench loop
 * that holds the AAC's output current at zero, and filtered to 0.16 Hz so that it is open at the offset.
 baac_sense aac_loop 0 v={{-1e10 * i(vaac_sense)}}
@@ -672,6 +707,10 @@ caac_loop aac_filtered 0 1
 baac_p 0 xaac.{detp} i={{20u * (1 + tanh(v(aac_filtered)))}}
 baac_n xaac.{detn} 0 i={{20u * (1 + tanh(v(aac_filtered)))}}
 haac aac_out 0 vaac_sense 1
+* An AC current into the detectors gives the amplifier's transconductance from its inputs v3 and v2
+* to the output current, with the loop open below the bench loop's 0.16 Hz.
+iaac_ac_p 0 xaac.{detp} dc 0 ac 1n
+iaac_ac_n xaac.{detn} 0 dc 0 ac 1n
 vvar_p var_p 0 {vdd}
 vvar_n var_n 0 {vdd}
 vvar_ctrl var_ctrl 0 {vmid}
@@ -683,6 +722,11 @@ set filetype=ascii
 op
 let aac_current = i(vaac_sense)
 write {name}_op.raw
+ac lin 1 {loop_frequency} {loop_frequency}
+let aac_gm = i(vaac_sense) / (v(xaac.v3) - v(xaac.v2))
+let aac_gm_real = real(aac_gm)
+let aac_gm_imag = imag(aac_gm)
+print aac_gm_real aac_gm_imag
 noise v(coil_out) vin lin 2 {offset} {carrier} 1
 setplot noise1
 write {name}_coil.raw
@@ -786,18 +830,25 @@ def blocks_noise(setting, name, code, held, frequency):
     vdd = setting["vdd"]
     bits = "\n".join(f"vbank_b{bit} bank_b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6))
     body = BLOCKS_DECK.format(vdd=vdd, vmid=oscillator.presets(vdd)[2], held=f"{held:.5f}", bits=bits,
+                              loop_frequency=LOOP_FREQUENCY,
                               detp=DETECTORS[0], detn=DETECTORS[1], name=name, tuned=len(tuned),
                               gates=" + ".join(f"v(xvaractor.{gate})" for gate in gates),
                               offset=OFFSET, carrier=f"{frequency:.6e}")
-    ngspice.run(setting, name, body)
+    text = ngspice.run(setting, name, body)
     folder = Path(setting["folder"])
+    printed = ngspice.values(text)
+    if "aac_gm_real" not in printed or "aac_gm_imag" not in printed:
+        raise measure.MeasureError("the AAC's transconductance was not printed")
+    transconductance = complex(printed["aac_gm_real"], printed["aac_gm_imag"])
+    if transconductance.real <= 0:
+        raise measure.MeasureError(f"the AAC's transconductance of {transconductance:.3g} S is not positive")
     if abs(op_values(folder / f"{name}_op.raw").get("aac_current", math.inf)) > 10e-9:
         raise measure.MeasureError("the AAC's detectors could not be balanced in the noise deck")
     groups = {part: group_noise(read_raw(folder / f"{name}_{part}.raw")) for part in ("coil", "aac", "varactor")}
     quiet = [instance for _, _, parts in tank_lines(netlist).values() for instance, _, _, _ in parts]
     bank = without_devices(read_raw(folder / f"{name}_bank.raw"), "xtank", quiet)
     return {"coil": float(groups["coil"][0][1]), "bank": float(bank[1]),
-            "aac": (float(groups["aac"][0][0]), float(groups["aac"][1][0])),
+            "aac": (float(groups["aac"][0][0]), float(groups["aac"][1][0])), "aac_gm": abs(transconductance),
             "varactor": (float(groups["varactor"][0][0]), float(groups["varactor"][1][0]))}
 
 
@@ -857,6 +908,12 @@ def estimate(isf, devices, noise, coil, bank, tail_sensitivity, kvco, varactor, 
     return {source: tuple(values) for source, values in rates.items()}
 
 
+def aac_margin(sources):
+    """dB by which the AAC's share lies under the pair, tail and coil together, from summary's sources."""
+    own = sum(10 ** (sources[source] / 10) for source in ("pair", "tail", "coil"))
+    return 10 * math.log10(own) - sources["aac"]
+
+
 def summary(rates):
     """(phase noise in dBc/Hz, flicker corner in Hz, {source: dBc/Hz}) at OFFSET."""
     total = sum(rate for rate, _ in rates.values())
@@ -874,6 +931,7 @@ def closed_loop(setting, name, counts=(("outp", 24), ("cs", 12))):
     settled = settled_state(wave, plan)
     held = float(np.mean(settled["bias"]["vtail"]))
     noise = noise_run(setting, f"{name}_noise", [settled["bias"]], point["code"], held, settled["frequency"])
+    point.update(aac_loop(point, noise["aac_gm"]))
     tail = noise["sets"][0][tail_device(noise["devices"])]
     rates = estimate(isf, noise["devices"], noise["sets"][0], noise["coil"], noise["bank"],
                      point["tail_gain"] / float(np.mean(tail["gm"])) * point["suppression"], point["kvco"],
@@ -920,6 +978,7 @@ SWEEP_DECK = """
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vhold hold 0 0
+vfast fast 0 0
 {bands}
 vtune vctrl 0 {vmid}
 xbias en ib_aac ib_div2 ib_conv ib_buf iref_cp vvar vdd 0 bias_beta
@@ -930,7 +989,7 @@ vtank vdd tank 0
 xcoil outp outn tank 0 coil_pi
 xtank outp outn vtail b0 b1 b2 b3 b4 b5 vdd 0 vco_tank
 xvaractor outp outn vctrl vvar vdd 0 vco_varactor
-xaac outp outn aac_open en hold ib_aac vdd 0 aac
+xaac outp outn aac_open en hold fast ib_aac vdd 0 aac
 {tail}
 xdiv2 outp outn div2_p div2_n en ib_div2 vdd 0 div2_cml
 * converter and buffer inputs

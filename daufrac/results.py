@@ -19,6 +19,9 @@ CONFIGURATIONS = {
 # routed controller rather than from a transistor netlist.
 SOURCES = {"model": "model", "logic": "RTL and model", "flow": "routed controller"}
 
+# Figures that compare two runs, neither of which is the bench's transistor netlist alone.
+FIGURE_SOURCES = {"loop.model_error_pct": "model against the settling run (behavioural oscillator and dividers)"}
+
 MARKERS = {
     "readme": ("<!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->",
                "<!-- end of results -->"),
@@ -75,6 +78,8 @@ def source(row, bench, netlists, drawn, name):
         text = SOURCES[bench]
     elif not netlists:
         return "not run"
+    elif row["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[row["figure"]]
     elif name == "vco_tank":
         return "extracted layout"
     else:

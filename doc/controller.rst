@@ -50,6 +50,9 @@ Ports
    * - en_bias, en_vco, hold, en_div, rst_b, en_cp, en_buf
      - out
      - enables of the analog part, with the meaning of the datasheet's port table
+   * - aac_fast
+     - out
+     - fast-settle gear of the amplitude control, high in VCO_ON, BAND_SEARCH and GAIN_CAL
    * - en_pfd
      - out
      - detector enable, the one output that changes on the falling edge of ref_clk
@@ -81,19 +84,20 @@ Sequence
      - after 10 µs
    * - 1
      - VCO_ON
-     - oscillator and dividers on, band 32, preset ``p2``; ``rst_b`` low for the first 1 µs
+     - oscillator and dividers on, ``aac_fast``, band 32, preset ``p2``; ``rst_b`` low for the first
+       1 µs
      - after 20 µs, to the first calibration step not overridden
    * - 2
      - BAND_SEARCH
-     - preset ``p2``, band under test
+     - ``aac_fast``, preset ``p2``, band under test
      - at the end of the search; ``cal_fail`` if the kept count misses the window
    * - 3
      - GAIN_CAL
-     - searched band, presets ``p0`` to ``p4`` in turn
+     - ``aac_fast``, searched band, presets ``p0`` to ``p4`` in turn
      - when the pump code is set; ``cal_fail`` if the slope does not rise
    * - 4
      - CLOSE
-     - preset ``p2`` for 5.12 µs, then the release sequence below
+     - ``aac_fast`` low, preset ``p2`` for 5.12 µs, then the release sequence below
      - at lock; at the 100 µs timeout one retry, then ``cal_fail``
    * - 5
      - LOCKED
@@ -107,6 +111,12 @@ Sequence
      - FAILED
      - ``en_bias`` and ``cal_fail``
      - only on restart or reset
+
+The AAC runs in its fast gear while the oscillator starts and the calibrations count, and in its
+lock gear from CLOSE on. ``aac_fast`` falls with the first outputs of CLOSE, 5.12 µs before the
+preset is released, so the gear changes while the filter is still preset. It stays low through the
+neighbour retry, in standby and in every refresh. The recalibration after a slip sets it again, and
+so does VCO_ON after a restart.
 
 Band search
 ~~~~~~~~~~~
@@ -247,7 +257,12 @@ of 4000 cycles while every register is read in turn.
    * - target_sweep
      - the target moved over two band steps in twentieths; each point locks on the nearer band
    * - close_retry, locks and fails
-     - a band moved out of reach times CLOSE out; the retry locks on the neighbour, or fails
+     - a band moved out of reach times CLOSE out; the retry locks on the neighbour, or fails, with
+       ``aac_fast`` low from the first CLOSE to the end
+   * - aac_gear
+     - ``aac_fast`` against the state and phase through start-up, standby with a refresh, a
+       recalibration after a slip, a restart from LOCKED and a search that ends in ``cal_fail``; the
+       gear is high in VCO_ON, BAND_SEARCH and GAIN_CAL only
    * - loss_of_lock
      - a six-step tank change in lock sets the sticky flag; restart clears it and locks again
    * - standby
@@ -264,8 +279,9 @@ of 4000 cycles while every register is read in turn.
 
 Every closed-loop case also checks the sequence every cycle: the pump is on at least 0.2 µs before
 the detector leaves reset, the detector leaves reset only on the falling edge after ``rst_b``
-rises, no preset is applied with the pump on, nothing but the bias runs under ``hold``, and the
-output buffer follows ``locked``.
+rises, no preset is applied with the pump on, nothing but the bias runs under ``hold``, the AAC's
+fast gear is never on with the pump and changes only on the rising edge, and the output buffer
+follows ``locked``.
 
 Results of ``benches/logic.py`` (``signoff sim signoff/daufrac.toml logic``) with the parameter
 sets refitted on the extracted tank, at the commit that adds the flow:

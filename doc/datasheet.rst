@@ -143,6 +143,10 @@ Inner ports of the analog part
    * - hold
      - in
      - standby: the tail voltage is held and the oscillator is off
+   * - aac_fast
+     - in
+     - fast-settle gear of the amplitude control, high from VCO_ON to the end of gain calibration and
+       low in lock and standby
    * - rst_b
      - in
      - ÷15 reset, released on the ÷2 clock; the first fb edge comes 15 ÷2 periods and 0.12 to
@@ -383,7 +387,7 @@ fast corners.
      - 13.411
      - 6.589 % (ff)
      - met
-     - schematic (tank extracted)
+     - model against the settling run (behavioural oscillator and dividers)
      - ``daufrac: loop``
    * - power
      - ≤ 40 mW
@@ -510,9 +514,10 @@ Blocks
      - 
    * - AAC
      - ``aac``
-     - MIM-coupled NMOS upper and PMOS lvt lower peak detectors, PMOS lvt follower, symmetrical OTA,
-       5.5 pF hold capacitor and hold switches
-     - 21 µA
+     - MIM-coupled NMOS upper and PMOS lvt lower peak detectors, PMOS lvt follower, symmetrical OTA
+       with a 1/32 lock-gear mirror and a 4x fast-gear mirror, 11.3 pF hold capacitor, hold
+       switches, restart timer
+     - 43 µA
    * - PFD
      - ``pfd``
      - two dfrtp_1, reset with enable, outputs gated by the delayed reset; reset pulse 200 ps; ref
@@ -620,8 +625,9 @@ Standby and relock
 ------------------
 
 In standby the controller holds the band and pump codes, turns off the oscillator, the dividers,
-the pump and the detector, and holds the tail voltage on the AAC's 5.5 pF hold capacitor while the
-filter floats. Every 1 ms the loop is refreshed for 11 µs. On exit the release sequence above runs
+the pump and the detector, and holds the tail voltage on the AAC's 11.3 pF hold capacitor while the
+filter floats. At the exit the tail gate is charged from the hold capacitor, so the AAC runs its fast
+gear for about 0.3 µs after ``hold`` falls and then returns to the lock gear. Every 1 ms the loop is refreshed for 11 µs. On exit the release sequence above runs
 from the held state. The specification's relock row (at most 3 µs to within 20 ppm) is judged on
 the model, whose oscillator restart and 1 ms droops of vctrl and of the held tail voltage are
 simulated on transistors at each corner by the ``model`` bench. The performance table gives it.

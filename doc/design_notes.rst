@@ -21,7 +21,8 @@ Oscillator tank
 - The bank's Q was first read as about 100 because it included the fixed MIM. The switched part
   alone was 30, so the switch width went from 6 to 10 µm, for a Q of 43 at tt.
 - The ff corner reached only 2.940 GHz at code 63. The band ends move by −6.1% and +6.7% between ss
-  and ff at code 63, more than the ±4.5% of the plan. The unit MIM grew from 3.35 to 3.45 µm.
+  and ff at code 63, more than the ±4.5% corner spread that the bank's span was sized for. The unit
+  MIM grew from 3.35 to 3.45 µm.
 - The bank's 2^k units were written as 2^k instances, 63 switches in all, which made every oscillator
   run three times slower. The units of a bit are now one instance of each device. In the kit's models
   ``mult`` (switch) and ``MF`` (MIM) only scale the mismatch sigma. The instance's ``m``, which xschem
@@ -66,8 +67,8 @@ benches simulate its capacitance-only extraction, written by the same script.
      share of the fixed capacitance. The extracted tank now reaches 2.552 to 3.094 GHz at ss and
      2.855 to 3.341 GHz at ff (tank bench).
 
-  The plan's goal of 40 fF of wiring a side stays unmet. The figure that the extraction reports,
-  1390 fF, sums every net of the cell.
+  The project's goal of 40 fF of wiring a side (``signoff/vco_tank.toml``) stays unmet. The figure
+  that the extraction reports, 1390 fF, sums every net of the cell.
 - Magic lists every finger and every MIM unit of the drawing as its own device, 534 in all, and the
   oscillator runs took 3.7 times as long as on the schematic (tank bench at ss: 3.1 against
   0.85 CPU minutes). ``daufrac.netlist`` merges the parallel fingers into one transistor of nf
@@ -161,7 +162,84 @@ Amplitude control
   not matter, is the next step.
 - At the crossings the swing is 0.939 Vth at ff, 105 °C and 1.71 V, and 1.048 to 1.050 Vth at ss
   with −40 °C or low resistance, against 0.986 to 1.040 at the three corners. ff_hot_low is past the
-  plan's ±5%, and stands in ``signoff/pending``.
+  ±5% window, and stands in ``signoff/pending``.
+
+Amplitude control in two gears
+------------------------------
+
+The single-loop AAC above had a unity-gain frequency of about 3.4 MHz. On the extracted tank its
+loop suppression at 1 MHz was only −10.6 dB, and its own noise, integrated on the 5.4 pF hold
+capacitor, reached the carrier through the tail at 56.6 MHz/V: −116.6 dBc/Hz at tt, the largest
+source. ``aac_optimum`` missed at every corner (up to 6.83 dB at ff and 105 °C) and
+``aac_optimum_mismatch`` by up to 11.95 dB. The AAC now has a lock gear and a fast gear.
+
+- Both gears share the detectors, the amplifier's input stage and the whole hold capacitance. The
+  lock gear is a mirror of 1/32 of the input branches into the hold node (M49 to M52, about 60 nA)
+  and is always on. The fast gear adds the 4x mirror (M17 to M20) while ``aac_fast`` is high. The
+  gear switches only the mirrors' gates (M44 to M48), so no capacitance joins or leaves the hold
+  node.
+- The first lock gear kept the 5.4 pF hold capacitor. Its unity-gain frequency was 44 kHz at tt, but
+  the AAC's share was still −128.1 dBc/Hz, 7.1 dB under the pair, tail and coil together against
+  the 10 dB wanted. Half of it was the thermal noise of the tail switch M24 (2/0.35 µm, about
+  5 kΩ), whose noise voltage reaches the tail gate unfiltered, and a third the lock mirror's NMOS
+  half, which ran in weak inversion. M24 is now 32 µm wide (about 0.35 kΩ), the lock mirror's NMOS
+  devices are long and narrow and run in strong inversion, and the hold capacitor is 11.3 pF (six
+  30 µm MIM units), which halves the lock gear's noise voltage for its bandwidth.
+- A 0.42/20 µm NMOS in the lock mirror carried 80 µA at 0.36 V of gate drive in the mismatch
+  samples at ss and 105 °C, and the oscillator's operating point failed at ss and −40 °C. That bin
+  has a negative Pclm there (see "Filter and bias"). The devices are 0.55/20 µm.
+- Within the 70 ns that the phase-noise benches watch the hold node, the lock gear's NMOS half has
+  not answered (its mirror node has a time constant near 1 µs), so a fit of the hold node's response
+  read the unity-gain frequency from 1 to 17 kHz depending on the window. The benches now break the
+  loop instead: the amplifier's transconductance from v3 − v2 to its output current comes from an AC
+  run of the noise deck at 10 kHz, and the detectors' gain from the hold node to v3 − v2 and the
+  hold capacitance from the transient. The ``aac`` bench reads both gears directly, over 0.5 µs.
+- At 6x with 6/2 µm NMOS mirror devices, the fast gear balanced where its own mirrors' drain
+  voltages left it, and the lock gear then walked the hold node by 0.7 mV/µs towards its own
+  balance. The fast NMOS devices are now 1.5/2 µm, so their gate sits near the hold node's voltage
+  and both gears see the same drain voltages. The 6x gear also rang at 7 MHz, which left the swing
+  of ``vco_tune`` ±6% from code to code after 60 ns. At 4x it settles without ringing.
+- With the lock gear alone, a restart from standby lost 18 mV of the hold node at tt (12% of the
+  tail current) to the tail gate, which is charged from the hold node when the tail switch closes.
+  The lock gear would take about 10 µs to return it, and the relock would start about 300 ppm off.
+  A 7.5 µm MIM from the hold node to ``tail_on`` cancelled the step at the exit but moved 18.7 mV to
+  the entry. A replica of the tail gate across the switch only added capacitance once the switch
+  joined the nodes: 64 to 128 µm replicas made the exit step 23 to 27 mV. The charge has to come
+  from the supply, so the AAC runs its fast gear for about 0.3 µs after ``hold`` falls (timer C12
+  on 0.5 µA, gear logic M54 to M65). The hold node then ends within 0.6 mV (tt), 1.8 mV (ss) and
+  1.2 mV (ff) of its value before standby. The controller's ``aac_fast`` stays low in standby and
+  at every refresh.
+- With the AAC quiet, the sweep's best lay at 1.09 Vth at tt and both temperatures, while the AAC
+  held 1.01. The swing is the upper detector's gate-source voltage plus the lower detector's level
+  shift less the follower M12's, so M12's current sets it. Upper detectors of 4/0.3 µm, tried for
+  mismatch, no longer shared the pair's threshold and its temperature slope: the swing fell by 10%
+  from −40 to 105 °C, and a mismatch sample at 1.148 Vth read 18.09 dB. The upper detector is again
+  the pair's device, now four 2/0.15 µm fingers (4.5 mV of threshold mismatch against 11 mV for one
+  finger), and M12 has fingers of the lower detector's width.
+- The remaining miss is ``aac_optimum`` at ff and −40 °C. Over process the sweep's best moves the
+  other way from the AAC's swing: at −40 °C it lies at 1.033 Vth at ff and 1.134 Vth at ss, while the
+  AAC holds 1.071 and 1.054. Above the best the tail's slow noise grows fast through df/dI (−147 MHz/V
+  at ff and −40 °C), below it slowly. A swing that follows the best over process, for example a
+  setpoint trimmed by the band search's count, is the next step.
+
+Each attempt is an ``aac_sweep`` run at tt with the five mismatch samples at 105 °C and, where
+given, at ss and ff (penalty in dB at −40 and 105 °C, then the worst sample).
+
+=================================================================== ============ ============ ============ ========
+Attempt                                                             tt           ss           ff           samples
+=================================================================== ============ ============ ============ ========
+1: 11.3 pF, M24 16 µm, 4x fast gear with 4/2 µm NMOS                0.64, 0.48   —            —            2.52
+2: upper detectors 4/0.3 µm, M12 8 µm, M6 11 µA, 6x fast gear       0.88, 0.99   —            —            18.09
+3 (kept): four 2/0.15 µm detector fingers, M6 18 µA, 4x fast gear   −0.58, −0.11 0.66, −0.25  2.14, −0.22  0.40
+4: as 3, M6 21 µA, lower detector doubled                           0.06, 1.02   —, 1.27      −0.73, 1.30  2.18
+5: as 4, M6 19 µA                                                   −0.70, 0.33  2.37, 0.59   −0.18, 0.34  1.43
+=================================================================== ============ ============ ============ ========
+
+The first lock gear (5.4 pF, above) was judged on ``vco_noise`` alone. Attempt 4's run at ss and
+−40 °C stopped because its kicks left a third of the cycle unsampled. They were planned from the
+frequency that the band search predicts, not the one the oscillator runs at, so the kick runs now
+plan from the frequency measured at the end of the hold-node runs, and attempt 5 ran there. Attempt 3 is kept, because its only miss is at ff and
+−40 °C and its mismatch samples keep the most room. ``aac_optimum`` stays in ``signoff/pending``.
 
 Phase detector and pump
 -----------------------

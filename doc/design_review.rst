@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the
-plan, and again later by reading the plan against the specification. Each finding below is a
-failing case worked by hand. The table keeps the fix and the run that covers it. "Pending" names the
-part that will bring the cover, and every pending item also stands in ``signoff/pending``.
+The architecture as first written was reviewed before any design work, by reviewers who had only
+the specification and the architecture. It was reviewed again against the specification, after the
+changes for layout, standby and the model, and after the AAC's gears, the second output tap and the
+drawn ÷2 were added. Each finding below is a failing case worked by hand, with nothing simulated.
+The table keeps the fix and the run that covers it. "Pending" names the part that will bring the
+cover, and every pending item also stands in ``signoff/pending``.
 
 First review
 ------------
@@ -99,7 +101,7 @@ First review
      - moderate
      - Mismatch row at 105 °C.
      - ``aac_sweep`` with five fixed-seed samples at 105 °C (``aac_optimum_mismatch``), which is
-       not met (9.14 dB) and stands in ``signoff/pending``.
+       not met and stands in ``signoff/pending``.
 
 Second review
 -------------
@@ -137,7 +139,12 @@ Second review
      - serious
      - One drawn cell of bank and pair with its own analog configuration, and the tuning rows run
        on its extracted netlist.
-     - Pending with the layout.
+     - ``signoff/vco_tank.toml`` judges the drawn cell: DRC (Magic and the kit's KLayout deck), LVS
+       (netgen), and the row ``tank_high_edge`` on the ``tank`` bench, which holds the extracted
+       cell with the coil's pi model and the schematic varactor, AAC, bias and ÷2. The layout fault
+       ``an_jog_missing`` cuts every bank unit after the first of a row off its bit's an line and
+       must fail LVS. In ``signoff/daufrac.toml`` every bench that holds ``vco_tank`` simulates its
+       extraction.
    * - R2-4
      - After a long standby the floating filter and the held tail voltage leak, so relock misses
        3 µs although the 1 ms row passes.
@@ -182,8 +189,8 @@ Third review
        ss top edge.
      - moderate
      - The ÷2 schematic with its estimated tap wire loads every oscillator bench.
-     - ``vco_tune`` and ``vco_noise`` hold ``div2_cml``. The drawn tank's ``tank`` bench is pending
-       with the layout.
+     - ``vco_tune`` and ``vco_noise`` hold ``div2_cml``, and so does the drawn tank's ``tank`` bench
+       (``signoff/vco_tank.toml``).
    * - R3-3
      - Kvco with 1 MHz modulation at three points and two temperatures costs up to 42 CPU minutes
        a corner.
@@ -198,3 +205,89 @@ Third review
      - Measure the vctrl load at each corner and count it in the filter and the phase budget.
      - ``model`` prints ``vctrl_load_pf`` and uses it in the loop. The settling run's behavioural
        oscillator carries the measured load.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The AAC must be slow in lock, because on the extracted tank at tt its loop suppressed only
+       10.6 dB at 1 MHz and its share of phase noise was −116.6 dBc/Hz, and fast for start-up and
+       the benches. A gear that changes the amplifier's current moves its offset (a 4 to 8 µA change
+       lowered the swing by 3.7%), so the lock gear walks the swing back with a time constant of
+       about 1.6 µs after the benches have settled in the fast gear, which would cost 24 CPU minutes
+       a sweep run to wait out. A gear that switches hold capacitance shares charge (55 pF at 0.65 V
+       joined to 5.5 pF at 0.88 V gives 0.67 V), which sets the tail below its start current, and
+       the oscillator stops at CLOSE. The lock detector is not running at CLOSE and would pass a
+       488 ppm error anyway.
+     - serious
+     - Both gears share the amplifier's input stage and the whole hold capacitance, so they settle
+       at one swing. The fast gear (``aac_fast`` high) only adds a wider output mirror and settles
+       in about 0.3 µs, and the held node moves by 1 mV or less when it is released. Benches settle
+       in the fast gear, release it and measure at once. A standby exit charges the tail gate from
+       the hold node, which the lock gear would take about 10 µs to return, so the AAC runs its fast
+       gear for about 0.3 µs after ``hold`` falls, while ``aac_fast`` stays low.
+     - The ``aac`` bench prints the held node's step at the gear's release and the loop's unity-gain
+       frequency in each gear. ``vco_noise`` and ``aac_sweep`` measure in the lock gear after
+       settling in the fast gear. The controller's cocotb bench checks the gear in every state.
+   * - R4-2
+     - At ÷8 the tap needs up to 7 ns of its own clock to stop, but the SLEEP phase of standby drops
+       ``en_vco`` and ``en_div`` on the same edge. The tail discharges in a few ns and the tank decays
+       in about 1 ns, so in about half of the standby entries ``sclk`` freezes high for the whole
+       standby, and at the first refresh it finishes its count on the edges of the starting
+       oscillator. A restart or a reset leaves the tap no time at all to stop.
+     - serious
+     - The controller turns the tap off two reference cycles before ``en_vco`` and ``en_div`` fall,
+       in standby and at a restart. The tap is turned on again only in LOCKED, with the output
+       buffer, and stays off through the refresh relocks. After ``rst_n`` ``sclk`` may stop at either
+       level, which the datasheet states.
+     - Pending with the second output tap. The ``tap`` bench disables the tap at the worst ÷8 count
+       and stops the ÷2 20 ns later, and ``sclk`` must end low. A controller case checks the order in
+       standby and at a restart. ``review_r4_2_tap_stop`` and the ``tap_*`` rows stand in
+       ``signoff/pending``.
+   * - R4-3
+     - The run of commit 3ccc3c0 took 184.8 CPU minutes. A tap bench and a divider bench of
+       3 minutes a corner each would take it to 202.8, over the 200 CPU minutes that the whole run is
+       held to, before the divider's DRC, LVS and fault, the extracted ÷2 in every oscillator bench
+       and the tap in the loop's transistor cycles are added. ``loop`` and ``model`` already take 9 to
+       14 CPU minutes a corner, and the run took 41 minutes on 8 cores against the 30 minutes that CI
+       aims at.
+     - serious
+     - ``tap`` and ``div2_range`` simulate a few hundred nanoseconds without the oscillator, about
+       1 CPU minute a corner. The loop's ten transistor cycles hold the tap disabled, and
+       ``tap_fclk_shift`` covers it running. The CPU total and the wall time are restated from the
+       run of each landing.
+     - The CI time and the CPU minutes of each bench in the README.
+   * - R4-4
+     - The ÷2 schematic holds the tank-to-÷2 wire (5 fF a side) and its own output wires. Drawing
+       the ÷2 would remove them from every bench, so the tank's top edge would read about 2.2 MHz
+       high at ss, a quarter of its margin over the 3.085 GHz goal, and ``tank_high_edge`` and
+       ``vco_high_edge`` would split because the ``tank`` bench keeps the schematic ÷2.
+     - moderate
+     - Wire estimates between cells sit in the SPICE level above, the tank-to-÷2 wire in ``vco`` and
+       the ÷2's output wires to the buffer, the converter and the tap in ``pll_analog``. Drawing a
+       cell removes only its own wiring. The ``tank`` bench loads the tank with the ÷2's extraction
+       once it exists.
+     - Pending with the drawn ÷2. ``vco_tune`` and ``tank`` agree on the top edge at ss, and the
+       netlists keep the wires between cells. ``review_r4_4_wire_estimates`` and ``div2_cml_drawn``
+       stand in ``signoff/pending``.
+   * - R4-5
+     - Ratio and enable re-timed bit by bit into the 1.5 GHz domain can arrive a fabric period
+       apart. An enable written with ÷8 while the tap holds ÷2 starts it at ÷2 for 8 fabric periods,
+       four periods of 1.333 ns before the first of 5.33 ns, and a change from ÷4 to ÷8 can pass
+       through an unintended code for a whole cycle. Neither case breaks ``tap_glitch`` or
+       ``tap_count``.
+     - moderate
+     - Ratio and enable as one word with a strobe. The controller toggles the strobe a reference
+       cycle after it writes the word, and the tap re-times only the strobe and loads the word on it.
+     - Pending with the second output tap. The ``tap`` bench makes a write whose bits arrive a
+       fabric period apart and prints the shortest half period of each change against the faster
+       setting's. ``review_r4_5_tap_strobe`` stands in ``signoff/pending``.

@@ -15,6 +15,7 @@ module daufrac_ctrl (
   output logic        en_bias,
   output logic        en_vco,
   output logic        hold,
+  output logic        aac_fast,         // fast-settle gear of the amplitude control
   output logic        en_div,
   output logic        rst_b,
   output logic        en_pfd,
@@ -429,7 +430,8 @@ module daufrac_ctrl (
 
   // OUTPUT DECODE
   logic [4:0] preset_next;
-  logic       bias_next, vco_next, hold_next, div_next, rst_b_next, cp_next, pfd_next, buf_next;
+  logic       bias_next, vco_next, hold_next, fast_next, div_next, rst_b_next;
+  logic       cp_next, pfd_next, buf_next;
   logic [5:0] band_next;
   logic [3:0] icp_next;
   logic       pfd_request;
@@ -440,6 +442,7 @@ module daufrac_ctrl (
     bias_next   = 1'b1;
     vco_next    = 1'b1;
     hold_next   = 1'b0;
+    fast_next   = 1'b0;
     div_next    = 1'b1;
     rst_b_next  = 1'b1;
     cp_next     = 1'b0;
@@ -455,14 +458,19 @@ module daufrac_ctrl (
 
       VCO_ON: begin
         preset_next = 5'b00100;
+        fast_next   = 1'b1;
         rst_b_next  = phase == RUN;
       end
 
-      BAND_SEARCH:
+      BAND_SEARCH: begin
         preset_next = 5'b00100;
+        fast_next   = 1'b1;
+      end
 
-      GAIN_CAL:
+      GAIN_CAL: begin
         preset_next = 5'b00001 << gain_point;
+        fast_next   = 1'b1;
+      end
 
       CLOSE, STANDBY:
         case (phase)
@@ -511,6 +519,7 @@ module daufrac_ctrl (
       en_bias     <= 1'b0;
       en_vco      <= 1'b0;
       hold        <= 1'b0;
+      aac_fast    <= 1'b0;
       en_div      <= 1'b0;
       rst_b       <= 1'b0;
       en_cp       <= 1'b0;
@@ -526,6 +535,7 @@ module daufrac_ctrl (
       en_bias     <= bias_next;
       en_vco      <= vco_next;
       hold        <= hold_next;
+      aac_fast    <= fast_next;
       en_div      <= div_next;
       rst_b       <= rst_b_next;
       en_cp       <= cp_next;

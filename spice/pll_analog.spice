@@ -1,13 +1,13 @@
 * Analog part of the synthesizer: every block but the controller
 .subckt pll_analog ref fclk_p fclk_n fb vctrl
 + b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 p0 p1 p2 p3 p4
-+ en_bias en_vco hold en_div rst_b en_pfd en_cp en_buf vdd vss
++ en_bias en_vco hold aac_fast en_div rst_b en_pfd en_cp en_buf vdd vss
 
 * BIAS
 xbias en_bias ib_aac ib_div2 ib_conv ib_buf iref_cp vvar vdd vss bias_beta
 
 * OSCILLATOR
-xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold ib_aac vvar vdd vdd vss vco
+xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold aac_fast ib_aac vvar vdd vdd vss vco
 
 * DIVIDERS AND OUTPUT
 xdiv2 outp outn div2_p div2_n en_div ib_div2 vdd vss div2_cml

@@ -53,8 +53,8 @@ def test_bias_doublet_and_vctrl_load_cost_margin():
     assert loop.margins(found, 30e6, 9)[1] < loop.margins(plain, 30e6, 9)[1] - 3
 
 
-def test_nominal_loop_near_the_plan():
-    # 250 uA x 30 MHz/V: about 1.13 MHz; the plan's 67 degrees did not hold the bias doublet
+def test_nominal_loop_near_the_filter_design():
+    # 250 uA x 30 MHz/V gives about 1.13 MHz. The filter's 67 degrees left out the bias doublet.
     frequency, margin = loop.margins(parameters.load(NOMINAL), 30e6, 9)
     assert 1.0e6 < frequency < 1.3e6
     assert 55 < margin < 67

@@ -195,41 +195,77 @@ def test_summary_sums_sources_and_finds_the_corner():
     assert sources["coil"] == pytest.approx(pn.phase_dbc(white))
 
 
-# STEP RESPONSE
+# HELD NODE
 
-def test_first_order_step_gives_its_transfer():
-    time = np.linspace(0, 400e-9, 4001)
-    start, tau, gain, current = 20e-9, 30e-9, 8e3, 100e-9
-    change = np.where(time >= start, gain * current * (1 - np.exp(-(time - start) / tau)), 0.0)
-    settled, transfer = pn.step_transfer(time, change, start, current)
-    assert settled == pytest.approx(gain * current, rel=1e-4)
-    expected = gain / (1 + 2j * math.pi * 1e6 * tau)
-    assert abs(transfer) == pytest.approx(abs(expected), rel=0.01)
-    assert math.atan2(transfer.imag, transfer.real) == pytest.approx(math.atan2(expected.imag, expected.real),
-                                                                   abs=0.02)
-
-
-def test_loop_suppression_of_a_first_order_loop():
-    """Held node of C = 5.4 pF closed through a loop of g = 1e-4 S: Z = 1 / (j w C + g), so
-    1 / (1 + loop gain) = j w C / (j w C + g), 0.32 at 1 MHz."""
-    capacitance, conductance, current, start = 5.4e-12, 1e-4, 100e-9, 15e-9
-    time = np.linspace(0, 400e-9, 40001)
+def first_order(capacitance, conductance, current, start, stop, points):
+    time = np.linspace(0, stop, points)
     tau = capacitance / conductance
-    change = np.where(time >= start, current / conductance * (1 - np.exp(-(time - start) / tau)), 0.0)
-    _, transfer = pn.step_transfer(time, change, start, current)
-    omega = 2 * math.pi * 1e6
-    expected = abs(1j * omega * capacitance / (1j * omega * capacitance + conductance))
-    # The slope over the first 6 ns of a 54 ns response reads 5% low, which errs towards less suppression.
-    assert pn.loop_suppression(time, change, start, current, transfer) == pytest.approx(expected, rel=0.08)
-    assert pn.loop_suppression(time, change, start, current, transfer) > expected
-    with pytest.raises(measure.MeasureError):
-        pn.loop_suppression(time, -change, start, current, transfer)
+    return time, np.where(time >= start, current / conductance * (1 - np.exp(-(time - start) / tau)), 0.0)
 
 
-def test_short_step_record_fails():
-    time = np.linspace(0, 30e-9, 301)
+def test_held_capacitance_of_a_fast_first_order_loop():
+    """C = 5.4 pF closed through g = 1e-4 S, a 3 MHz loop that settles within the record."""
+    time, change = first_order(5.4e-12, 1e-4, 100e-9, 15e-9, 400e-9, 40001)
+    assert pn.held_capacitance(time, change, 15e-9, 100e-9) == pytest.approx(5.4e-12, rel=1e-3)
+
+
+def test_held_capacitance_of_a_slow_loop_before_it_settles():
+    """A 20 kHz loop on 11 pF seen for 100 ns: the loop's share must not bias C."""
+    capacitance = 11.2e-12
+    time, change = first_order(capacitance, 2 * math.pi * 20e3 * capacitance, 100e-9, 15e-9, 115e-9, 17000)
+    assert pn.held_capacitance(time, change, 15e-9, 100e-9) == pytest.approx(capacitance, rel=1e-3)
+    # twice the current reads the same capacitance, half the current's twice
+    assert pn.held_capacitance(time, 2 * change, 15e-9, 200e-9) == pytest.approx(capacitance, rel=1e-3)
+    assert pn.held_capacitance(time, change, 15e-9, 200e-9) == pytest.approx(2 * capacitance, rel=1e-3)
+
+
+def test_held_capacitance_of_a_falling_response_fails():
+    time, change = first_order(5.4e-12, 1e-4, 100e-9, 15e-9, 400e-9, 4001)
     with pytest.raises(measure.MeasureError):
-        pn.step_transfer(time, np.zeros_like(time), 20e-9, 100e-9)
+        pn.held_capacitance(time, -change, 15e-9, 100e-9)
+
+
+def test_held_capacitance_of_a_short_record_fails():
+    time = np.linspace(0, 30e-9, 31)
+    with pytest.raises(measure.MeasureError):
+        pn.held_capacitance(time, np.zeros_like(time), 20e-9, 100e-9)
+
+
+def test_aac_loop_of_a_20_khz_lock_gear():
+    """G = gm A: 0.5 uS times a detector gain of 2.8 on 11.2 pF is 19.9 kHz; at 1 MHz the held node is
+    its capacitance within 0.04%, and the tail keeps its slow noise."""
+    point = {"held_capacitance": 11.2e-12, "detector_gain": 2.8, "tail_gain": 70e6}
+    found = pn.aac_loop(point, 0.5e-6)
+    assert found["unity_gain"] == pytest.approx(0.5e-6 * 2.8 / (2 * math.pi * 11.2e-12))
+    assert found["aac_gain"] == pytest.approx(70e6 / (2 * math.pi * 1e6 * 11.2e-12), rel=1e-3)
+    assert found["suppression"] == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        pn.aac_loop({**point, "detector_gain": -2.8}, 0.5e-6)
+
+
+def test_held_impedance_above_the_loop_is_the_capacitance():
+    """At 1 MHz a 50 kHz loop leaves 1 / (j w C) within 0.13%; a 3 MHz loop cuts it by 3.3."""
+    assert abs(pn.held_impedance(5.4e-12, 2 * math.pi * 50e3 * 5.4e-12)) == pytest.approx(
+        1 / (2 * math.pi * 1e6 * 5.4e-12), rel=2e-3)
+    assert abs(pn.held_impedance(5.4e-12, 1e-4)) == pytest.approx(1 / abs(1e-4 + 2j * math.pi * 1e6 * 5.4e-12))
+
+
+def test_slope_on_the_held_node():
+    change = np.linspace(0, 4e-3, 200)
+    after = change > 1e-3
+    assert pn.slope_on(change, 56.6e6 * change + 2e3, after) == pytest.approx(56.6e6)
+    assert pn.slope_on(change, -30e6 * change, after) == pytest.approx(-30e6)
+    with pytest.raises(measure.MeasureError):
+        pn.slope_on(np.zeros(200), change, after)
+    with pytest.raises(measure.MeasureError):
+        pn.slope_on(change, change, change > 1.0)
+
+
+def test_aac_margin_against_the_sum_of_the_others():
+    # pair, tail and coil at -126 dBc/Hz each sum to -121.23
+    sources = {"pair": -126.0, "tail": -126.0, "coil": -126.0, "aac": -135.0, "bank": -100.0}
+    assert pn.aac_margin(sources) == pytest.approx(135.0 - 121.229, abs=0.01)
+    assert pn.aac_margin({**sources, "aac": -110.0}) < 0
 
 
 # SWEEP

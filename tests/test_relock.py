@@ -9,8 +9,8 @@ from daufrac import measure
 
 VDD = 1.8
 TRACE = {"period_ps": 10000,
-         "initial": {"band": 30, "icp": 13, "preset": 0, "en_bias": 1, "en_vco": 0, "hold": 1, "en_div": 0,
-                     "rst_b": 0, "en_pfd": 0, "en_cp": 0, "en_buf": 0},
+         "initial": {"band": 30, "icp": 13, "preset": 0, "en_bias": 1, "en_vco": 0, "hold": 1, "aac_fast": 0,
+                     "en_div": 0, "rst_b": 0, "en_pfd": 0, "en_cp": 0, "en_buf": 0},
          "changes": [[20000, "en_cp", 1], [20000, "en_div", 1], [20000, "en_vco", 1], [20000, "hold", 0],
                      [340000, "rst_b", 1], [345000, "en_pfd", 1]]}
 
@@ -44,6 +44,12 @@ def test_trace_outside_hold_fails(tmp_path):
     awake = {**TRACE, "initial": {**TRACE["initial"], "hold": 0, "en_vco": 1}}
     with pytest.raises(measure.MeasureError, match="HOLD"):
         relock.exit_trace(written(tmp_path, awake))
+
+
+def test_trace_in_the_fast_gear_fails(tmp_path):
+    fast = {**TRACE, "initial": {**TRACE["initial"], "aac_fast": 1}}
+    with pytest.raises(measure.MeasureError, match="HOLD"):
+        relock.exit_trace(written(tmp_path, fast))
 
 
 def test_trace_without_release_fails(tmp_path):

@@ -23,6 +23,17 @@ def test_worst_in_either_order(order):
     assert results.worst(HIGH, noise[::order])[1] == -112.0
 
 
+def test_source_names_the_compared_runs():
+    agreement = {"name": "model_agreement", "figure": "loop.model_error_pct", "max": 20}
+    lock = {"name": "lock", "figure": "loop.locked", "min": 1}
+    drawn = {"loop"}
+    assert results.source(agreement, "loop", {"schematic"}, drawn, "daufrac") == (
+        "model against the settling run (behavioural oscillator and dividers)")
+    assert results.source(lock, "loop", {"schematic"}, drawn, "daufrac") == "schematic (tank extracted)"
+    assert results.source(lock, "loop", set(), drawn, "daufrac") == "not run"
+    assert results.source(LOW, "model", {"schematic"}, drawn, "daufrac") == "model"
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results.values(tmp_path)

@@ -9,9 +9,10 @@ C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=vtail}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=en}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=hold}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=ib}
-C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=fast}
+C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=ib}
+C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vss}
 T {Upper detector M8 and M9 sit in deep n-well with their p-well on v1, as the pair does on its sources, so both thresholds carry no body effect.} 0 -200 0 0 0.3 0.3 {}
 T {Each pmos of the detector chain has its own n-well on its source.} 0 -160 0 0 0.3 0.3 {}
 T {BIAS} 280 -110 0 0 0.4 0.4 {}
@@ -36,7 +37,7 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
 T {20 uA at 0.65 V, which is also the detector bias} 340 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M1
 L=1
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +53,7 @@ C {devices/lab_pin.sym} 320 120 0 0 {name=l5 lab=v1}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l7 lab=ib}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l8 lab=vss}
-T {1/10 of M0: 2 uA upper detector sink} 340 130 0 0 0.2 0.2 {}
+T {2/5 of M0: 8 uA upper detector sink, 2 uA a finger of M8} 340 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2
 L=1
 W=4
@@ -131,7 +132,7 @@ C {devices/lab_pin.sym} 320 750 0 0 {name=l24 lab=vdd}
 T {2 uA lower detector source} 340 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=M6
 L=1
-W=4
+W=18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -147,7 +148,7 @@ C {devices/lab_pin.sym} 320 870 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l26 lab=v3}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l27 lab=pbias}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l28 lab=vdd}
-T {4 uA follower bias} 340 880 0 0 0.2 0.2 {}
+T {18 uA follower bias: M12 at 2.25 uA/um against M10's 1 uA/um puts the swing at 1.04 to 1.10 Vth over the corners, near the phase-noise best of a tail sweep} 340 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1050 0 0 {name=M7
 L=1
 W=4
@@ -190,7 +191,7 @@ T {COUPLING} 880 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l37 lab=detp}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l38 lab=outp}
-T {0.2 pF, bottom plate on the tank: detectors see 96% of the swing} 940 -20 0 0 0.2 0.2 {}
+T {0.2 pF, bottom plate on the tank, a few fF of detector gates behind it} 940 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 150 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 120 0 0 {name=l39 lab=detn}
 C {devices/lab_pin.sym} 900 180 0 0 {name=l40 lab=outn}
@@ -224,8 +225,8 @@ T {wire load estimate} 920 750 0 0 0.2 0.2 {}
 T {DETECTORS} 1480 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M8
 L=0.15
-W=2
-nf=1
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,11 +241,11 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l52 lab=v1}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l53 lab=detp}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l54 lab=v1}
-T {pair device at L=0.15, small W to keep the tank load low} 1540 -20 0 0 0.2 0.2 {}
+T {four 2/0.15 fingers, the pair's device at its current density: the detectors' mismatch sets the swing's spread, 4.5 mV rms against 11 mV for one finger. Wider fingers move the swing's temperature slope} 1540 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=M9
 L=0.15
-W=2
-nf=1
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,10 +261,10 @@ C {devices/lab_pin.sym} 1520 180 0 0 {name=l56 lab=v1}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l57 lab=detn}
 C {devices/lab_pin.sym} 1520 150 0 0 {name=l58 lab=v1}
 T {matched to M8} 1540 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l59 lab=v1}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l60 lab=vss}
-T {0.5 pF: 4 V/us droop, 1.3 mV ripple a cycle} 1540 280 0 0 0.2 0.2 {}
+T {2 pF: 4 V/us droop, 1.3 mV ripple a cycle} 1540 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 450 0 0 {name=M10
 L=0.35
 W=2
@@ -305,11 +306,11 @@ T {matched to M10} 1540 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 720 0 0 {name=l69 lab=v2}
 C {devices/lab_pin.sym} 1500 780 0 0 {name=l70 lab=vss}
-T {as C3} 1540 730 0 0 0.2 0.2 {}
+T {0.5 pF: 4 V/us, as C3} 1540 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 900 0 0 {name=M12
 L=0.35
-W=2
-nf=1
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -324,11 +325,11 @@ C {devices/lab_pin.sym} 1520 870 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l72 lab=v3}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l73 lab=v1}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l74 lab=v3}
-T {follower, same device as M10: v3 = v1 + |VthP|} 1540 880 0 0 0.2 0.2 {}
+T {follower, as M10: v3 = v1 + |VthP|. Four fingers of M10's width, off the tank, so its mismatch is cut freely} 1540 880 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} 2080 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M13
-L=2
-W=1
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -344,10 +345,10 @@ C {devices/lab_pin.sym} 2120 -30 0 0 {name=l75 lab=amp_left}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l76 lab=amp_tail}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l77 lab=v3}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l78 lab=vss}
-T {nmos input, as v2 and v3 reach 1.1 V at ss, -40 C. 2 uA each, loop of a few MHz} 2140 -20 0 0 0.2 0.2 {}
+T {nmos input, as v2 and v3 reach 1.1 V at ss, -40 C. 2 uA each. 8 um2 for mismatch and flicker} 2140 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 150 0 0 {name=M14
-L=2
-W=1
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,7 +405,7 @@ C {devices/lab_pin.sym} 2120 450 0 0 {name=l90 lab=vdd}
 T {matched to M15} 2140 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M17
 L=2
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -418,12 +419,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l92 lab=amp_mirror}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l93 lab=amp_left}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l93 lab=gate_left}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l94 lab=vdd}
-T {2x to the output: 8 uA into the hold} 2140 580 0 0 0.2 0.2 {}
+T {fast gear: 4x to the output, 16 uA into the hold, settles in about 0.3 us without ringing} 2140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=M18
 L=2
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,10 +440,10 @@ C {devices/lab_pin.sym} 2120 720 0 0 {name=l95 lab=amp_mirror}
 C {devices/lab_pin.sym} 2120 780 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 2080 750 0 0 {name=l97 lab=amp_mirror}
 C {devices/lab_pin.sym} 2120 750 0 0 {name=l98 lab=vss}
-T {output mirror} 2140 730 0 0 0.2 0.2 {}
+T {fast gear output mirror. At 8 uA in 1.5/2 um its gate sits near the held node, so M17 and M20, M18 and M19 see equal drain voltages and the fast gear settles where the lock gear does} 2140 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M19
 L=2
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -461,7 +462,7 @@ C {devices/lab_pin.sym} 2120 900 0 0 {name=l102 lab=vss}
 T {matched to M18} 2140 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1050 0 0 {name=M20
 L=2
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -475,13 +476,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 1020 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 2120 1080 0 0 {name=l104 lab=amp_out}
-C {devices/lab_pin.sym} 2080 1050 0 0 {name=l105 lab=amp_right}
+C {devices/lab_pin.sym} 2080 1050 0 0 {name=l105 lab=gate_right}
 C {devices/lab_pin.sym} 2120 1050 0 0 {name=l106 lab=vdd}
-T {as M17, pulls the tail gate high while no swing is seen} 2140 1030 0 0 0.2 0.2 {}
+T {fast gear, as M17; pulls the tail gate high while no swing is seen} 2140 1030 0 0 0.2 0.2 {}
 T {HOLD} 2680 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M21
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -497,7 +498,7 @@ C {devices/lab_pin.sym} 2720 -30 0 0 {name=l107 lab=amp_out}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l108 lab=held}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l109 lab=hold_b}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l110 lab=vss}
-T {minimum, standard Vt for low leakage} 2740 -20 0 0 0.2 0.2 {}
+T {standard Vt, off hard in standby. W=2: carries the fast gear's 16 uA while the held node slews at start-up, at ss and -40 C too} 2740 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=M22
 L=1
 W=0.42
@@ -538,8 +539,8 @@ C {devices/lab_pin.sym} 2720 300 0 0 {name=l118 lab=vss}
 T {L=0.5: less leakage to the grounded tail gate in standby} 2740 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 450 0 0 {name=M24
 L=0.35
-W=2
-nf=1
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -554,7 +555,7 @@ C {devices/lab_pin.sym} 2720 420 0 0 {name=l119 lab=vtail}
 C {devices/lab_pin.sym} 2720 480 0 0 {name=l120 lab=held}
 C {devices/lab_pin.sym} 2680 450 0 0 {name=l121 lab=tail_off}
 C {devices/lab_pin.sym} 2720 450 0 0 {name=l122 lab=vdd}
-T {lvt: pfet_01v8 is off near 0.9 V at ss, -40 C and the loop rings. Off hard in standby} 2740 430 0 0 0.2 0.2 {}
+T {lvt: pfet_01v8 is off near 0.9 V at ss, -40 C and the loop rings. Off hard in standby. W=32: its thermal noise reaches the tail gate unfiltered} 2740 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=M25
 L=0.15
 W=1
@@ -615,7 +616,7 @@ T {minimum: opens the preset in standby, so the held node keeps its voltage} 230
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 900 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 870 0 0 {name=l131 lab=held}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l132 lab=vss}
-T {3 x 30x30 um, 5.5 pF: sets the loop bandwidth, droop under 0.01 mV/us} 2740 880 0 0 0.2 0.2 {}
+T {6 x 30x30 um, 11 pF: the lock gear's noise current integrates on it, and droop stays under 0.01 mV/us} 2740 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1050 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1020 0 0 {name=l133 lab=held}
 C {devices/lab_pin.sym} 2700 1080 0 0 {name=l134 lab=vss}
@@ -872,3 +873,449 @@ C {devices/lab_pin.sym} 3320 1830 0 0 {name=l186 lab=v2}
 C {devices/lab_pin.sym} 3280 1800 0 0 {name=l187 lab=en}
 C {devices/lab_pin.sym} 3320 1800 0 0 {name=l188 lab=vdd}
 T {disable: lower detector reads no swing} 3340 1780 0 0 0.2 0.2 {}
+T {GEARS} 3880 -110 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=M42
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -30 0 0 {name=l204 lab=gear}
+C {devices/lab_pin.sym} 3920 30 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l206 lab=gear_b}
+C {devices/lab_pin.sym} 3920 0 0 0 {name=l207 lab=vss}
+T {gear select} 3940 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 150 0 0 {name=M43
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 120 0 0 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 3920 180 0 0 {name=l209 lab=gear}
+C {devices/lab_pin.sym} 3880 150 0 0 {name=l210 lab=gear_b}
+C {devices/lab_pin.sym} 3920 150 0 0 {name=l211 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 300 0 0 {name=M44
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 270 0 0 {name=l212 lab=amp_left}
+C {devices/lab_pin.sym} 3920 330 0 0 {name=l213 lab=gate_left}
+C {devices/lab_pin.sym} 3880 300 0 0 {name=l214 lab=gear_b}
+C {devices/lab_pin.sym} 3920 300 0 0 {name=l215 lab=vdd}
+T {fast gear: M17 on M15's gate, no current through it} 3940 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 450 0 0 {name=M45
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 420 0 0 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 3920 480 0 0 {name=l217 lab=gate_left}
+C {devices/lab_pin.sym} 3880 450 0 0 {name=l218 lab=gear}
+C {devices/lab_pin.sym} 3920 450 0 0 {name=l219 lab=vdd}
+T {lock gear: M17 off} 3940 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 600 0 0 {name=M46
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 570 0 0 {name=l220 lab=amp_right}
+C {devices/lab_pin.sym} 3920 630 0 0 {name=l221 lab=gate_right}
+C {devices/lab_pin.sym} 3880 600 0 0 {name=l222 lab=gear_b}
+C {devices/lab_pin.sym} 3920 600 0 0 {name=l223 lab=vdd}
+T {fast gear: M20 on M16's gate} 3940 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 750 0 0 {name=M47
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 720 0 0 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 3920 780 0 0 {name=l225 lab=gate_right}
+C {devices/lab_pin.sym} 3880 750 0 0 {name=l226 lab=gear}
+C {devices/lab_pin.sym} 3920 750 0 0 {name=l227 lab=vdd}
+T {lock gear: M20 off} 3940 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 900 0 0 {name=M48
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 870 0 0 {name=l228 lab=amp_mirror}
+C {devices/lab_pin.sym} 3920 930 0 0 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 3880 900 0 0 {name=l230 lab=gear_b}
+C {devices/lab_pin.sym} 3920 900 0 0 {name=l231 lab=vss}
+T {lock gear: M18 and M19 gates pulled down, so M19 stops with M20 rather than decaying through M18} 3940 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 1050 0 0 {name=M49
+L=16
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 1020 0 0 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} 3920 1080 0 0 {name=l233 lab=lock_mirror}
+C {devices/lab_pin.sym} 3880 1050 0 0 {name=l234 lab=amp_left}
+C {devices/lab_pin.sym} 3920 1050 0 0 {name=l235 lab=vdd}
+T {lock gear: 1/32 of M15, about 60 nA} 3940 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 1200 0 0 {name=M50
+L=20
+W=0.55
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 1170 0 0 {name=l236 lab=lock_mirror}
+C {devices/lab_pin.sym} 3920 1230 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 3880 1200 0 0 {name=l238 lab=lock_mirror}
+C {devices/lab_pin.sym} 3920 1200 0 0 {name=l239 lab=vss}
+T {lock gear output mirror: long and narrow, so its 60 nA runs at a large overdrive and less noise. Not 0.42/20, whose bin has a negative Pclm at ss and 105 C} 3940 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 1350 0 0 {name=M51
+L=20
+W=0.55
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 1320 0 0 {name=l240 lab=amp_out}
+C {devices/lab_pin.sym} 3920 1380 0 0 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 3880 1350 0 0 {name=l242 lab=lock_mirror}
+C {devices/lab_pin.sym} 3920 1350 0 0 {name=l243 lab=vss}
+T {matched to M50} 3940 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 1500 0 0 {name=M52
+L=16
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 1470 0 0 {name=l244 lab=vdd}
+C {devices/lab_pin.sym} 3920 1530 0 0 {name=l245 lab=amp_out}
+C {devices/lab_pin.sym} 3880 1500 0 0 {name=l246 lab=amp_right}
+C {devices/lab_pin.sym} 3920 1500 0 0 {name=l247 lab=vdd}
+T {1/32 of M16: the lock gear's output} 3940 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1350 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1320 0 0 {name=l248 lab=held}
+C {devices/lab_pin.sym} 2700 1380 0 0 {name=l249 lab=vss}
+T {part of the tail hold} 2740 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1500 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1470 0 0 {name=l250 lab=held}
+C {devices/lab_pin.sym} 2700 1530 0 0 {name=l251 lab=vss}
+T {part of the tail hold} 2740 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1650 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1620 0 0 {name=l252 lab=held}
+C {devices/lab_pin.sym} 2700 1680 0 0 {name=l253 lab=vss}
+T {part of the tail hold} 2740 1630 0 0 0.2 0.2 {}
+T {RESTART GEAR} 4480 -110 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 0 0 0 {name=M54
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 -30 0 0 {name=l254 lab=vdd}
+C {devices/lab_pin.sym} 4520 30 0 0 {name=l255 lab=restart_timer}
+C {devices/lab_pin.sym} 4480 0 0 0 {name=l256 lab=hold_b}
+C {devices/lab_pin.sym} 4520 0 0 0 {name=l257 lab=vdd}
+T {timer preset while held} 4540 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 150 0 0 {name=M55
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 120 0 0 {name=l258 lab=restart_timer}
+C {devices/lab_pin.sym} 4520 180 0 0 {name=l259 lab=vss}
+C {devices/lab_pin.sym} 4480 150 0 0 {name=l260 lab=ib}
+C {devices/lab_pin.sym} 4520 150 0 0 {name=l261 lab=vss}
+T {0.5 uA from M0: about 0.3 us on C12 to the inverter's threshold} 4540 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 300 0 0 {name=C12 model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 270 0 0 {name=l262 lab=restart_timer}
+C {devices/lab_pin.sym} 4500 330 0 0 {name=l263 lab=vss}
+T {0.15 pF restart timer} 4540 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 450 0 0 {name=M56
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 420 0 0 {name=l264 lab=timer_b}
+C {devices/lab_pin.sym} 4520 480 0 0 {name=l265 lab=vss}
+C {devices/lab_pin.sym} 4480 450 0 0 {name=l266 lab=restart_timer}
+C {devices/lab_pin.sym} 4520 450 0 0 {name=l267 lab=vss}
+T {L=1: the timer falls slowly, so its inverter's through current stays small} 4540 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 600 0 0 {name=M57
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 570 0 0 {name=l268 lab=vdd}
+C {devices/lab_pin.sym} 4520 630 0 0 {name=l269 lab=timer_b}
+C {devices/lab_pin.sym} 4480 600 0 0 {name=l270 lab=restart_timer}
+C {devices/lab_pin.sym} 4520 600 0 0 {name=l271 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 750 0 0 {name=M58
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 720 0 0 {name=l272 lab=timer_high}
+C {devices/lab_pin.sym} 4520 780 0 0 {name=l273 lab=vss}
+C {devices/lab_pin.sym} 4480 750 0 0 {name=l274 lab=timer_b}
+C {devices/lab_pin.sym} 4520 750 0 0 {name=l275 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 900 0 0 {name=M59
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 870 0 0 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 4520 930 0 0 {name=l277 lab=timer_high}
+C {devices/lab_pin.sym} 4480 900 0 0 {name=l278 lab=timer_b}
+C {devices/lab_pin.sym} 4520 900 0 0 {name=l279 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 1050 0 0 {name=M60
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 1020 0 0 {name=l280 lab=gear_b}
+C {devices/lab_pin.sym} 4520 1080 0 0 {name=l281 lab=vss}
+C {devices/lab_pin.sym} 4480 1050 0 0 {name=l282 lab=fast}
+C {devices/lab_pin.sym} 4520 1050 0 0 {name=l283 lab=vss}
+T {gear = fast or (timer running after hold): the tail gate takes its charge from held at restart, which the lock gear would take tens of us to return} 4540 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 1200 0 0 {name=M61
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 1170 0 0 {name=l284 lab=gear_b}
+C {devices/lab_pin.sym} 4520 1230 0 0 {name=l285 lab=gear_mid_n}
+C {devices/lab_pin.sym} 4480 1200 0 0 {name=l286 lab=hold_b}
+C {devices/lab_pin.sym} 4520 1200 0 0 {name=l287 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 1350 0 0 {name=M62
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 1320 0 0 {name=l288 lab=gear_mid_n}
+C {devices/lab_pin.sym} 4520 1380 0 0 {name=l289 lab=vss}
+C {devices/lab_pin.sym} 4480 1350 0 0 {name=l290 lab=timer_high}
+C {devices/lab_pin.sym} 4520 1350 0 0 {name=l291 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1500 0 0 {name=M63
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 1470 0 0 {name=l292 lab=vdd}
+C {devices/lab_pin.sym} 4520 1530 0 0 {name=l293 lab=gear_mid_p}
+C {devices/lab_pin.sym} 4480 1500 0 0 {name=l294 lab=fast}
+C {devices/lab_pin.sym} 4520 1500 0 0 {name=l295 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1650 0 0 {name=M64
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 1620 0 0 {name=l296 lab=gear_mid_p}
+C {devices/lab_pin.sym} 4520 1680 0 0 {name=l297 lab=gear_b}
+C {devices/lab_pin.sym} 4480 1650 0 0 {name=l298 lab=hold_b}
+C {devices/lab_pin.sym} 4520 1650 0 0 {name=l299 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1800 0 0 {name=M65
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 1770 0 0 {name=l300 lab=gear_mid_p}
+C {devices/lab_pin.sym} 4520 1830 0 0 {name=l301 lab=gear_b}
+C {devices/lab_pin.sym} 4480 1800 0 0 {name=l302 lab=timer_high}
+C {devices/lab_pin.sym} 4520 1800 0 0 {name=l303 lab=vdd}

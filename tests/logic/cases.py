@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import calibration, loop as model_loop, parameters, plant  # noqa: E402
 
 from loop import (BAND_OVERRIDE, BAND_OVERRIDE_ENABLE, CONTROL, ICP_OVERRIDE,  # noqa: E402
-                  ICP_OVERRIDE_ENABLE, PERIOD_PS, RESTART, STANDBY, ClosedLoop)
+                  ICP_OVERRIDE_ENABLE, PERIOD_PS, RESTART, STANDBY, STATUS, ClosedLoop)
 
 CORNERS = sorted(ROOT.glob("tests/cases/model_*.json"))
 NOMINAL = ROOT / "tests/cases/model_nominal.json"
@@ -33,7 +33,8 @@ PUMP_LEAD_CYCLES = 20           # the pump's 0.2 µs start before the PFD leaves
 # exit write, compared with the committed copy so that the copy can't go stale.
 EXIT_TRACE = ROOT / "tests/cases/standby_exit.json"
 EXIT_TRACE_CYCLES = 40          # past the detector's release, 34.5 cycles after the write
-TRACED = ("band", "icp", "preset", "en_bias", "en_vco", "hold", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
+TRACED = ("band", "icp", "preset", "en_bias", "en_vco", "hold", "aac_fast", "en_div", "rst_b", "en_pfd", "en_cp",
+          "en_buf")
 
 # Target sweep: offsets of the tank capacitance in twentieths of a bank step, over two steps. A band
 # search and close cost about 4 CPU seconds a point, so the sweep runs every tenth twentieth and the
@@ -115,12 +116,16 @@ class SequenceCheck:
                     self.fault(loop, "PFD released on a falling edge that does not follow the rst_b release")
             if rise["en_pfd"] and not self.previous["en_pfd"]:
                 self.fault(loop, "PFD released on a rising edge")
+        if fall and "aac_fast" in fall:
+            self.fault(loop, "AAC gear changed on a falling edge")
         for controls in (rise, after):
             if controls["preset"] is not None and controls["en_cp"]:
                 self.fault(loop, "preset applied with the pump on")
-            if controls["hold"] and (controls["en_vco"] or controls["en_div"] or controls["en_cp"]
-                                     or controls["en_pfd"] or controls["en_buf"]):
+            if controls["hold"] and (controls["en_vco"] or controls["aac_fast"] or controls["en_div"]
+                                     or controls["en_cp"] or controls["en_pfd"] or controls["en_buf"]):
                 self.fault(loop, "hold with a block of the loop still on")
+            if controls["aac_fast"] and controls["en_cp"]:
+                self.fault(loop, "AAC fast gear with the pump on")
             if controls["en_buf"] != loop.locked_pin:
                 self.fault(loop, "output buffer not following lock")
         self.previous = after
@@ -131,6 +136,57 @@ class SequenceCheck:
 
     def verify(self):
         assert not self.faults, "; ".join(self.faults)
+
+
+# AAC GEAR
+
+FAST_STATES = ("VCO_ON", "BAND_SEARCH", "GAIN_CAL")
+
+
+def sequence_step(state, controls):
+    """The state and, in CLOSE and STANDBY, the phase that the controls show. RELEASE counts as TRACK."""
+    if state not in ("CLOSE", "STANDBY"):
+        return state
+    if controls["preset"] is not None:
+        phase = "PRESET"
+    elif controls["hold"]:
+        phase = "HOLD"
+    elif controls["en_cp"] and not controls["rst_b"]:
+        phase = "WAKE"
+    elif controls["en_pfd"]:
+        phase = "TRACK"
+    elif controls["en_cp"]:
+        phase = "SLEEP"
+    else:
+        phase = "PARK"
+    return f"{state} {phase}"
+
+
+class GearLog:
+    """aac_fast levels by step of the sequence.
+
+    The status word shows the state that the outputs of the step before were decoded from, so each
+    status is paired with the controls one step back. Steps whose status word is stale, just after
+    a register access, are skipped.
+    """
+
+    def __init__(self):
+        self.previous = None
+        self.levels = {}
+
+    def __call__(self, loop):
+        if self.previous is not None and loop.address == STATUS and loop.status_age >= 2:
+            step = sequence_step(loop.status.state, self.previous)
+            self.levels.setdefault(step, set()).add(self.previous["aac_fast"])
+        self.previous = {**loop.rise, **loop.fall} if loop.fall else loop.rise
+
+    def verify(self, steps, what):
+        """Each of steps seen since the last verify, and aac_fast high in the calibration states only."""
+        missing = [step for step in steps if step not in self.levels]
+        wrong = {step: sorted(levels) for step, levels in self.levels.items() if levels != {step in FAST_STATES}}
+        self.levels = {}
+        assert not missing, f"{what}: {', '.join(missing)} not reached"
+        assert not wrong, f"{what}: aac_fast levels {wrong}"
 
 
 async def closed_loop(dut, values, offset_f=0.0):
@@ -335,6 +391,8 @@ async def close_retry(dut, outcome):
     tank = values.tank()
     _, icp = model_codes(values)
     loop, check = await closed_loop(dut, values)
+    gear = GearLog()
+    loop.watchers.append(gear)
     await loop.write(ICP_OVERRIDE, icp)
     await loop.write(CONTROL, ICP_OVERRIDE_ENABLE)
     await loop.run_until(lambda loop: loop.status.state in ("CLOSE", "FAILED"), SEARCH_LIMIT, "CLOSE")
@@ -353,6 +411,9 @@ async def close_retry(dut, outcome):
         assert in_lock(loop) and not loop.status.cal_fail, f"{loop.status}"
     else:
         assert loop.status.state == "FAILED" and loop.status.cal_fail, f"{loop.status}"
+    await loop.run(4)
+    gear.verify(("BAND_SEARCH", "CLOSE PRESET", "CLOSE WAKE", "CLOSE TRACK",
+                 "LOCKED" if outcome == "locks" else "FAILED"), "retry")
     check.verify()
 
 
@@ -442,6 +503,68 @@ async def standby(dut):
 
 
 @cocotb.test()
+async def aac_gear(dut):
+    """The AAC's fast gear is selected from VCO_ON to the end of gain calibration and released in every
+    other state: start-up, standby with a refresh, a recalibration after a slip, a restart and cal_fail."""
+    values = parameters.load(NOMINAL)
+    band, icp = model_codes(values)
+    loop, check = await closed_loop(dut, values)
+    gear = GearLog()
+    loop.watchers.append(gear)
+
+    # start-up through both calibrations
+    await loop.run_until(settled, START_LIMIT, "lock")
+    await loop.run(600)
+    assert in_lock(loop), f"{loop.status}"
+    gear.verify(("BIAS", "VCO_ON", "BAND_SEARCH", "GAIN_CAL", "CLOSE PRESET", "CLOSE WAKE", "CLOSE TRACK",
+                 "LOCKED"), "start-up")
+
+    # standby, one refresh and the exit from the hold
+    await loop.write(CONTROL, STANDBY)
+    await loop.run_until(lambda loop: loop.rise["hold"], 20, "hold")
+    await loop.run_until(lambda loop: not loop.rise["hold"], REFRESH_CYCLES + 100, "refresh")
+    await loop.run_until(lambda loop: loop.rise["hold"], 3000, "end of the refresh")
+    await loop.run(1000)
+    await loop.write(CONTROL, 0)
+    await loop.run_until(in_lock, CLOSE_LIMIT, "relock after standby")
+    await loop.run(600)
+    assert in_lock(loop) and not loop.status.loss_of_lock, f"{loop.status}"
+    gear.verify(("LOCKED", "STANDBY SLEEP", "STANDBY PARK", "STANDBY HOLD", "STANDBY WAKE", "STANDBY TRACK",
+                 "CLOSE WAKE", "CLOSE TRACK"), "standby")
+
+    # A six-step tank change slips and reruns the band search. The pump code is forced to the one
+    # calibrated, so that gain calibration is skipped.
+    await loop.write(ICP_OVERRIDE, loop.status.icp)
+    await loop.write(CONTROL, ICP_OVERRIDE_ENABLE)
+    loop.plant.capacitance_offset_f = 6 * values.tank().unit_f
+    await loop.run_until(lambda loop: loop.status.state == "BAND_SEARCH", 2000, "recalibration")
+    await loop.run_until(settled, SEARCH_LIMIT, "lock after the recalibration")
+    assert in_lock(loop), f"{loop.status}"
+    gear.verify(("LOCKED", "BAND_SEARCH", "CLOSE PRESET", "CLOSE WAKE", "CLOSE TRACK"), "recalibration")
+
+    # restart from LOCKED with both codes forced
+    await loop.write(BAND_OVERRIDE, band)
+    await loop.write(ICP_OVERRIDE, icp)
+    await loop.write(CONTROL, RESTART | BAND_OVERRIDE_ENABLE | ICP_OVERRIDE_ENABLE)
+    loop.plant.capacitance_offset_f = 0.0
+    await loop.run_until(lambda loop: loop.status.state == "BIAS", 10, "restart")
+    await loop.run_until(settled, START_LIMIT, "lock after the restart")
+    assert in_lock(loop), f"{loop.status}"
+    gear.verify(("LOCKED", "BIAS", "VCO_ON", "CLOSE PRESET", "CLOSE WAKE", "CLOSE TRACK"), "restart")
+    check.verify()
+
+    # a tank that no band reaches
+    loop, check = await closed_loop(dut, values, 0.4e-12)
+    gear = GearLog()
+    loop.watchers.append(gear)
+    await loop.run_until(settled, SEARCH_LIMIT, "end of calibration")
+    await loop.run(200)
+    assert loop.status.state == "FAILED" and loop.cal_fail_pin, f"{loop.status}"
+    gear.verify(("BIAS", "VCO_ON", "BAND_SEARCH", "FAILED"), "cal_fail")
+    check.verify()
+
+
+@cocotb.test()
 async def overrides(dut):
     """Band and pump overrides skip their calibration steps and reach the outputs."""
     values = parameters.load(NOMINAL)
@@ -476,8 +599,8 @@ async def reset_in_sequence(dut):
     await loop.step()
     await loop.step()
     rise = loop.rise
-    assert not any(rise[name] for name in ("en_bias", "en_vco", "hold", "en_div", "rst_b", "en_pfd", "en_cp",
-                                           "en_buf")), f"outputs in reset: {rise}"
+    assert not any(rise[name] for name in ("en_bias", "en_vco", "hold", "aac_fast", "en_div", "rst_b", "en_pfd",
+                                           "en_cp", "en_buf")), f"outputs in reset: {rise}"
     dut.rst_n.value = 1
     await loop.run(8)
     assert loop.status.state == "BIAS" and loop.rise["en_bias"], f"{loop.status}"

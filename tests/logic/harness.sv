@@ -6,7 +6,7 @@ module harness (
   input  logic [15:0] reg_write_data,
   input  logic        reg_write,
   input  logic [95:0] fb_toggles,   // six slots of {used, level, 14-bit time in ps after ref rises}
-  output logic [63:0] observed      // {read data, locked, cal_fail, fall controls, rise controls}
+  output logic [65:0] observed      // {read data, locked, cal_fail, fall controls, rise controls}
 );
 
   localparam int HALF_PERIOD = 5000;
@@ -18,7 +18,7 @@ module harness (
   logic [5:0]  band;
   logic [3:0]  icp;
   logic [4:0]  preset;
-  logic        en_bias, en_vco, hold, en_div, rst_b, en_pfd, en_cp, en_buf, locked, cal_fail;
+  logic        en_bias, en_vco, hold, aac_fast, en_div, rst_b, en_pfd, en_cp, en_buf, locked, cal_fail;
 
   daufrac_ctrl dut (.*);
 
@@ -26,14 +26,15 @@ module harness (
 
   // SNAPSHOTS
   // Taken 1 ps after each reference edge, once the controller's registers have moved.
-  logic [22:0] controls;
-  logic [22:0] rise_controls = '0;
-  logic [22:0] fall_controls = '0;
+  logic [23:0] controls;
+  logic [23:0] rise_controls = '0;
+  logic [23:0] fall_controls = '0;
   logic [15:0] rise_read_data = '0;
   logic [1:0]  rise_status = '0;
   logic        moved = 1'b0;        // toggles whenever a snapshot differs from the one before
 
-  assign controls = {en_buf, en_cp, en_pfd, rst_b, en_div, hold, en_vco, en_bias, preset, icp, band};
+  assign controls = {en_buf, en_cp, en_pfd, rst_b, en_div, aac_fast, hold, en_vco, en_bias, preset, icp,
+                     band};
   assign observed = {rise_read_data, rise_status, fall_controls, rise_controls};
 
   always @(posedge ref_clk) begin

@@ -13,8 +13,13 @@ SEARCH_COUNT, GAIN_COUNT = 4, 12
 STANDBY, BAND_OVERRIDE_ENABLE, ICP_OVERRIDE_ENABLE, RESTART = 1, 2, 4, 8
 
 STATES = ("BIAS", "VCO_ON", "BAND_SEARCH", "GAIN_CAL", "CLOSE", "LOCKED", "STANDBY", "FAILED")
-SWITCHES = ("en_bias", "en_vco", "hold", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
-CONTROL_MASK = (1 << 23) - 1
+SWITCHES = ("en_bias", "en_vco", "hold", "aac_fast", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
+UNMODELLED = ("aac_fast",)  # outputs that the plant does not take
+CONTROL_BITS = 24
+CONTROL_MASK = (1 << CONTROL_BITS) - 1
+CAL_FAIL_BIT = 2 * CONTROL_BITS
+LOCKED_BIT = CAL_FAIL_BIT + 1
+READ_SHIFT = CAL_FAIL_BIT + 2
 
 
 class BenchError(Exception):
@@ -22,7 +27,7 @@ class BenchError(Exception):
 
 
 def controls_of(bits):
-    """Plant controls from the harness's 23-bit snapshot {switches, preset, icp, band}."""
+    """Controls from the harness's 24-bit snapshot {switches, preset, icp, band}."""
     taps = (bits >> 10) & 31
     if taps & (taps - 1):
         raise BenchError(f"preset {taps:05b} drives more than one tap")
@@ -30,6 +35,14 @@ def controls_of(bits):
     for index, name in enumerate(SWITCHES):
         controls[name] = bool((bits >> (15 + index)) & 1)
     return controls
+
+
+def plant_controls(controls):
+    """controls without the outputs the plant does not take; None when nothing else is left."""
+    if controls is None:
+        return None
+    taken = {name: value for name, value in controls.items() if name not in UNMODELLED}
+    return taken or None
 
 
 class Status:
@@ -104,25 +117,28 @@ class ClosedLoop:
         await self.edge
         word = self.observed()
         rise_bits = word & CONTROL_MASK
-        fall_bits = word >> 23 & CONTROL_MASK
-        rise = self.decoded.get(rise_bits)
-        if rise is None:
-            rise = self.decoded[rise_bits] = controls_of(rise_bits)
-        fall = None
+        fall_bits = word >> CONTROL_BITS & CONTROL_MASK
+        decoded = self.decoded.get(rise_bits)
+        if decoded is None:
+            rise = controls_of(rise_bits)
+            decoded = self.decoded[rise_bits] = (rise, plant_controls(rise))
+        rise, plant_rise = decoded
+        fall = plant_fall = None
         if fall_bits != rise_bits:
-            fall = self.changes.get((rise_bits, fall_bits))
-            if fall is None:
+            change = self.changes.get((rise_bits, fall_bits))
+            if change is None:
                 after = controls_of(fall_bits)
-                fall = self.changes[(rise_bits, fall_bits)] = {
-                    name: value for name, value in after.items() if rise[name] != value}
-        self.edges = self.plant.cycle(rise, fall)
+                fall = {name: value for name, value in after.items() if rise[name] != value}
+                change = self.changes[(rise_bits, fall_bits)] = (fall, plant_controls(fall))
+            fall, plant_fall = change
+        self.edges = self.plant.cycle(plant_rise, plant_fall)
         self.rise, self.fall = rise, fall
         self.rise_bits, self.fall_bits = rise_bits, fall_bits
-        self.cal_fail_pin = bool(word >> 46 & 1)
-        self.locked_pin = bool(word >> 47 & 1)
+        self.cal_fail_pin = bool(word >> CAL_FAIL_BIT & 1)
+        self.locked_pin = bool(word >> LOCKED_BIT & 1)
         self.status_age += 1
-        if self.address == STATUS and self.status_age >= 2 and word >> 48 != self.status.word:
-            self.status = Status(word >> 48)
+        if self.address == STATUS and self.status_age >= 2 and word >> READ_SHIFT != self.status.word:
+            self.status = Status(word >> READ_SHIFT)
         self.cycles += 1
         self.replay(self.edges)
         for watcher in self.watchers:
@@ -195,8 +211,8 @@ class ClosedLoop:
             self.plant.idle(held)
             self.cycles += held
         word = self.observed()
-        if self.address == STATUS and self.status_age >= 2 and word >> 48 != self.status.word:
-            self.status = Status(word >> 48)
+        if self.address == STATUS and self.status_age >= 2 and word >> READ_SHIFT != self.status.word:
+            self.status = Status(word >> READ_SHIFT)
         await self.step()
 
     @staticmethod
@@ -222,7 +238,7 @@ class ClosedLoop:
         self.point(address)
         await self.step()
         await self.step()
-        value = self.observed() >> 48
+        value = self.observed() >> READ_SHIFT
         self.point(STATUS)
         return value
 

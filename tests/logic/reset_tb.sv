@@ -16,7 +16,7 @@ module reset_tb;
   logic [5:0]  band;
   logic [3:0]  icp;
   logic [4:0]  preset;
-  logic        en_bias, en_vco, hold, en_div, rst_b, en_pfd, en_cp, en_buf, locked, cal_fail;
+  logic        en_bias, en_vco, hold, aac_fast, en_div, rst_b, en_pfd, en_cp, en_buf, locked, cal_fail;
 
   daufrac_ctrl dut (.*);
 
@@ -30,8 +30,8 @@ module reset_tb;
   logic [65:0] unknown;
   int          checks = 0;
 
-  assign outputs = {reg_read_data, band, icp, preset, en_bias, en_vco, hold, en_div, rst_b, en_pfd,
-                    en_cp, en_buf, locked, cal_fail, 22'd0};
+  assign outputs = {reg_read_data, band, icp, preset, en_bias, en_vco, hold, aac_fast, en_div, rst_b,
+                    en_pfd, en_cp, en_buf, locked, cal_fail, 22'd0};
 
   task automatic check();
     for (int i = 0; i < 66; i++)

@@ -5,7 +5,9 @@ SKY130 at 1.8 V ±5% from −40 to 105 °C. A 100 MHz reference is multiplied by
 oscillator, and a CML divide-by-2 drives the 1.5 GHz differential fabric clock. The oscillator's
 tail current is set by a threshold-referenced amplitude control (AAC), which holds the tank's
 single-ended peak-to-peak swing at one NMOS threshold, the largest swing before the cross-coupled
-pair enters triode.
+pair enters triode. The AAC settles in a fast gear during start-up and calibration and holds the
+swing in lock through a quiet gear whose loop crosses unity at tens of kHz, so that its own noise
+stays well under the oscillator's at 1 MHz.
 
 ```
  ref_clk ─┬─────────────────────────► PFD ──► CP ──► LPF ──► vctrl ──┐
@@ -31,7 +33,9 @@ signoff/daufrac.toml` (the clean-clone CI run of commit 3ccc3c0 on 2026-12-23). 
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
-loop model fitted to those simulations at the corner, "RTL and model" from the controller's
+loop model fitted to those simulations at the corner, "model against the settling run" from the
+loop model's phase-step response compared with the loop bench's settling run, whose oscillator and
+dividers are behavioural and fitted at the corner, "RTL and model" from the controller's
 testbench, and "routed controller" from the controller after the OpenROAD flow, whose rows run
 once and give the worst of its slow and fast corners. Phase noise and jitter are estimates. The
 datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
@@ -54,7 +58,7 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 | reference_spur_stretch (stretch) | ≤ -45 dBc | -82.47 | -82.83 | -82.83 | met | schematic (tank extracted) | `pfd_cp` |
 | lock_typical | ≥ 1 | 1 | — | — | met | schematic (tank extracted) | `loop` |
 | lock | ≥ 1 | 1 | 1 | 1 | met | schematic (tank extracted) | `loop` |
-| model_agreement | ≤ 20 % | 10.33 | 5.637 | 13.411 | met | schematic (tank extracted) | `loop` |
+| model_agreement | ≤ 20 % | 10.33 | 5.637 | 13.411 | met | model against the settling run (behavioural oscillator and dividers) | `loop` |
 | power | ≤ 40 mW | 19.169 | — | — | met | schematic (tank extracted) | `loop` |
 | logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
 | logic_cases | ≥ 6 | 15 | — | — | met | RTL and model | `logic` |
