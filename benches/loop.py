@@ -87,7 +87,11 @@ def main():
             table.write(f"{cycle},{a * 1e12:.3f},{b * 1e12:.3f}\n")
 
     # TEN REFERENCE CYCLES ON TRANSISTORS ALONE, STARTED IN LOCK
-    wave, enable = loopbench.transistor_run(setting, "transistors", band, code, vctrl_lock, tuned["aac"])
+    # The amplitude control starts as the fast gear leaves it at the lock voltage, released as at CLOSE,
+    # and the first fb edge lies 0.5 ns behind the reference as the PFD sees it, after its ref delay.
+    state = loopbench.lock_state(setting, "lock_state", band, vctrl_lock)
+    wave, enable = loopbench.transistor_run(setting, "transistors", band, code, vctrl_lock, state,
+                                            pfd_delay=ref_delay)
     time = wave["time"]
     tank = wave["outp"] - wave["outn"]
     fb = measure.crossings(time, wave["fb"], vdd / 2, start=enable)

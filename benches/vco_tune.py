@@ -8,7 +8,7 @@ from daufrac import measure, ngspice, oscillator
 # Both codes of every carry, ordered so that bits 4 and 5 change as seldom as possible.
 HIGH_SWEEP = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 63, 32]
 TARGET = 3.0e9
-SETTLE = 45e-9
+SETTLE = 30e-9
 
 
 def main():
@@ -21,7 +21,7 @@ def main():
     supplies = [vdd] * len(sweep)
     sweep += [(32, vmid)] * 3 + [(32, low), (63, low)]
     supplies += [vdd, vdd * 1.05, vdd * 0.95, vdd, vdd]
-    # The AAC's fast gear needs about 45 ns to settle the swing after a code change.
+    # The AAC's fast gear needs about 30 ns to settle the swing after a code change.
     found = oscillator.points(setting, "tune", sweep, supplies, settle=SETTLE, probe=True)
     highs = found[:len(HIGH_SWEEP)]
     pushed = found[len(HIGH_SWEEP):len(HIGH_SWEEP) + 3]

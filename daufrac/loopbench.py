@@ -65,6 +65,18 @@ def tune(setting, name, band, temperature=None, dynamic=True):
     return result
 
 
+def lock_state(setting, name, band, level, settle=150e-9, release=RELEASE_LEAD):
+    """The amplitude control's slow nodes at band and vctrl level, settled in the AAC's fast gear, which is released for the run's last `release`
+    seconds, as the controller does at CLOSE. The lock gear holds the tail where the fast gear left it,
+    so a run that starts in lock must start from this state, not from one settled at another control
+    voltage."""
+    schedule = oscillator.Schedule([(band, level)], [setting["vdd"]], first=settle, settle=0.0, window=8e-9,
+                                   retune=0.0)
+    fast = oscillator.steps_source("fast", "fast", [setting["vdd"], 0.0], [0.0, settle - release])
+    wave = oscillator.run(setting, name, schedule, states=True, fast=fast)
+    return {node: float(wave[f"aac_{node}"][-1]) for node in oscillator.AAC_NODES}
+
+
 def step_response(wave, start, stop, volts):
     """Static and dynamic gain from a vctrl step: the frequency of each cycle after the step follows
     f_end - (f_end - f_start) (1 - r) exp(-t / tau), where r is the share of the step that passes the
@@ -708,16 +720,17 @@ DIVIDER_LATENCY = 15 * 2 + 1   # oscillator cycles from the release edge to the 
 
 
 def transistor_run(setting, name, band, code, vlock, aac, error=0.5e-9, start=60e-9, cycles=10,
-                   step=2 * oscillator.STEP):
+                   step=2 * oscillator.STEP, pfd_delay=0.0):
     """Every block on transistors, started with the filter at the lock voltage and the amplitude
     control at its state in aac, for a number of reference cycles after the first feedback edge, which
-    is placed error seconds after a reference edge. The run shows counts and the sign of the correction,
+    is placed error seconds after a reference edge as the PFD sees it, pfd_delay behind the pin (so that
+    the PFD's own ref delay does not cancel the error). The run shows counts and the sign of the correction,
     which 25 steps a cycle resolve, at half the cost of the 50 that frequency readings need."""
     vdd = setting["vdd"]
     ref_delay = 3e-9
     first_ref = ref_delay + 10e-9 * math.ceil((start + 10e-9 - ref_delay) / 10e-9)
-    release = first_ref + error - DIVIDER_LATENCY / F_TARGET
-    enable = first_ref + error - 5e-9
+    release = first_ref + pfd_delay + error - DIVIDER_LATENCY / F_TARGET
+    enable = first_ref + pfd_delay + error - 5e-9
     stop = first_ref + (cycles + 0.5) * 10e-9
     body = TRANSISTORS.format(
         vdd=vdd, name=name, stop=stop, step=step, vlock=f"{vlock:.5f}",

@@ -137,7 +137,7 @@ cycles starts 5.12 µs after its preset. The segment is the first ``j`` with
 N\ :sub:`j` ≤ 16384 ≤ N\ :sub:`j+1`; where none brackets the target it is 0 below N\ :sub:`0` and 3
 otherwise. From the slope dN = N\ :sub:`j+1` − N\ :sub:`j` the pump code is
 
-    m = floor((1081 + dN) / (2 dN)), clamped to 1 .. 16,  icp = m − 1
+    m = floor((1105 + dN) / (2 dN)), clamped to 1 .. 16,  icp = m − 1
 
 found by repeated addition in up to 16 cycles, after one cycle that registers the slope. A slope
 dN ≤ 0 fails. Calibration takes about

@@ -222,6 +222,18 @@ source. ``aac_optimum`` missed at every corner (up to 6.83 dB at ff and 105 °C)
   at ff and −40 °C), below it slowly. A swing that follows the best over process, for example a
   setpoint trimmed by the band search's count, is the next step.
 
+- ``vco_tune`` now reads the pair's threshold with a probe device. Settled 45 ns a point, the swing
+  over the codes it reads at tt was 1.036 to 1.098 Vth (CI run of 19b464c); settled 30 ns, it is 1.033
+  to 1.102 Vth, ±3.3% about its middle, each point within 0.89% between the two halves of its window,
+  and the bench takes a tenth less time. It settles 30 ns.
+- At the crossings (``aac`` bench, lock gear after the release) the swing is 0.997 Vth at ff_hot_low,
+  1.033 at ff_rc_high and 1.113 at ss_rc_low, against 1.063 to 1.097 at the three corners. At
+  ss_cold the oscillator starts only 0.6 µs after ``en``: the hold node slews from its preset at about
+  0.3 mV/ns, because the hold switch M22 (0.42/1 µm) and M21 carry little current there, so the fast
+  gear has not settled by the bench's reading at 0.8 µs (0.83 Vth) and the lock gear reads 1.238 Vth
+  after a release from that unsettled state. ``crossing_aac_swing`` stays in ``signoff/pending``
+  with these figures. A wider M22 would slew faster and leak more in standby, and was not tried.
+
 Each attempt is an ``aac_sweep`` run at tt with the five mismatch samples at 105 °C and, where
 given, at ss and ff (penalty in dB at −40 and 105 °C, then the worst sample).
 
@@ -438,6 +450,16 @@ simulations, as CI does.
   divider's release, and use 25 steps a cycle, which resolve counts and the sign of the correction.
 - The pump's charge measurement first ran 232 ns behind a 200 ns wait (110 s); the operating point
   already settles the bias, so three cycles suffice.
+- In the CI run of 19b464c the ten transistor cycles at tt judged the wrong sign: the mean phase
+  error was −35 ps while the pump had charged up and vctrl had risen 43 mV. The first fb edge was
+  placed 0.5 ns behind the reference pin, but the PFD delays ref by 0.92 ns, so it saw fb 0.42 ns
+  early; at 25 steps a cycle the simulated oscillator runs 0.5% slow, fb then drifts about 55 ps a
+  cycle late, and over ten cycles the mean error crossed zero. At ss and ff the start lay far enough
+  off for a clear sign. The first fb edge is now placed 0.5 ns behind the reference as the PFD sees
+  it, after its measured ref delay. The transistor cycles also start from the amplitude control
+  settled at the lock voltage in its fast gear and released 20 ns before the end of that run
+  (``lock_state``), as at CLOSE, not from the tuning run's state at another control voltage, which
+  the lock gear would hold.
 
 Loop model against the transistors
 ----------------------------------
@@ -643,3 +665,9 @@ Loop calibration
   sees the local slope there. Through the first varactor's five presets the two differed by up to
   26% at tt. The model judges bandwidth and margin with the local slope of the fitted curve and
   prints its ratio to the calibrated slope, which the flatter varactor keeps within 0.92 to 1.09.
+- With the AAC in its lock gear the loop sees the oscillator's gain without the amplitude control's
+  answer to a vctrl step, and the model's dynamic Kvco is read there. The slowest case at ss
+  (2.925 GHz, calibrated at 105 °C, run at −40 °C, pump code 8) then read 0.797 MHz against the
+  row's 0.8 MHz in the CI run of 19b464c. The gain constant is now 1105, for 9200 A·Hz/V, which puts
+  that case on code 9 for every count rounding. At Kvco 20 MHz/V the pump's 16 units give 0.87 of
+  the target, inside the unit test's 15%.

@@ -241,16 +241,16 @@ Fourth review
    * - R4-2
      - At ÷8 the tap needs up to 7 ns of its own clock to stop, but the SLEEP phase of standby drops
        ``en_vco`` and ``en_div`` on the same edge. The tail discharges in a few ns and the tank decays
-       in about 1 ns, so in about half of the standby entries ``sclk`` freezes high for the whole
+       in about 1 ns, so in about half of the standby entries the tap output freezes high for the whole
        standby, and at the first refresh it finishes its count on the edges of the starting
        oscillator. A restart or a reset leaves the tap no time at all to stop.
      - serious
      - The controller turns the tap off two reference cycles before ``en_vco`` and ``en_div`` fall,
        in standby and at a restart. The tap is turned on again only in LOCKED, with the output
-       buffer, and stays off through the refresh relocks. After ``rst_n`` ``sclk`` may stop at either
+       buffer, and stays off through the refresh relocks. After ``rst_n`` the tap output may stop at either
        level, which the datasheet states.
      - Pending with the second output tap. The ``tap`` bench disables the tap at the worst ÷8 count
-       and stops the ÷2 20 ns later, and ``sclk`` must end low. A controller case checks the order in
+       and stops the ÷2 20 ns later, and the tap output must end low. A controller case checks the order in
        standby and at a restart. ``review_r4_2_tap_stop`` and the ``tap_*`` rows stand in
        ``signoff/pending``.
    * - R4-3

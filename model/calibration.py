@@ -3,7 +3,7 @@ import numbers
 SEARCH_CYCLES = 4096        # reference cycles a band-search count
 GAIN_CYCLES = 16384         # reference cycles a gain count
 SEARCH_WINDOW = 16          # counts from the target that the kept band may miss by
-PUMP_GAIN_CONSTANT = 1081   # 2 x 9000 A Hz/V x 16384 x 0.275 V / (25 uA x 30 x 100 MHz), rounded
+PUMP_GAIN_CONSTANT = 1105   # 2 x 9200 A Hz/V x 16384 x 0.275 V / (25 uA x 30 x 100 MHz), rounded
 BAND_BITS = 6
 PRESETS = 5
 

@@ -14,7 +14,7 @@ module gain_calibration (
 );
 
   localparam logic [15:0] TARGET        = 16'd16384;
-  localparam logic [21:0] GAIN_CONSTANT = 22'd1081;
+  localparam logic [21:0] GAIN_CONSTANT = 22'd1105;
 
   typedef enum logic [2:0] {IDLE, COUNT, SLOPE, SETUP, DIVIDE} phase_t;
 

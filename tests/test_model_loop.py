@@ -105,8 +105,8 @@ def test_evaluate_nominal():
 
 
 def test_count_rounding_gives_both_pump_codes():
-    codes = loop.calibrate(parameters.load(NOMINAL), 2.995e9)
-    assert {icp for _, icp, _ in codes} == {6, 7}
+    codes = loop.calibrate(parameters.load(NOMINAL), 3.0e9)
+    assert {icp for _, icp, _ in codes} == {13, 14}
     assert {band for band, _, _ in codes} == {30}
 
 
