@@ -225,7 +225,7 @@ row's unit. The source says where a figure comes from:
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
 has no periodic noise analysis and its devices are silent in transient. The table is written by
-``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 3ccc3c0 on
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit c5e7b7b on
 2026-12-23, in which both configurations ended in SIGNOFF OPEN with every failing item in
 ``signoff/pending``. The flow rows run once and give the worst of the routed controller's slow and
 fast corners.
@@ -247,118 +247,118 @@ fast corners.
      - Bench
    * - vco_low_edge
      - ≤ 2.925 GHz
-     - 2.69638
-     - 2.55173
-     - 2.85517
-     - 0.06983 GHz (ff)
+     - 2.69534
+     - 2.55163
+     - 2.85375
+     - 0.07125 GHz (ff)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - vco_high_edge
      - ≥ 3.075 GHz
-     - 3.21131
-     - 3.09368
-     - 3.34092
-     - 0.01868 GHz (ss)
+     - 3.20855
+     - 3.09144
+     - 3.33527
+     - 0.01644 GHz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - band_overlap
      - ≥ 30 %
-     - 234.74
-     - 189.49
-     - 294.1
-     - 159.5 % (ss)
+     - 240.24
+     - 169.24
+     - 288.41
+     - 139.2 % (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - vco_phase_noise
      - ≤ -110 dBc/Hz
-     - -115.12 (coil_q=10)
-     - -115.4 (coil_q=10)
-     - -119.86 (coil_q=10)
-     - 5.12 dBc/Hz (tt)
+     - -120.89 (coil_q=10)
+     - -119.32 (coil_q=10)
+     - -120.52 (coil_q=10)
+     - 9.32 dBc/Hz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_noise``
    * - aac_optimum
      - ≤ 1.5 dB
-     - 4.83 (temp=-40)
-     - 3.75 (temp=105)
-     - 6.83 (temp=105)
-     - -5.33 dB (ff)
+     - -0.12 (temp=105)
+     - 0.93 (temp=-40)
+     - 2.13 (temp=-40)
+     - -0.63 dB (ff)
      - missed
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
    * - aac_optimum_mismatch
      - ≤ 1.5 dB
-     - 11.95 (temp=105 sample 1)
+     - 0.4 (temp=105 sample 1)
      - —
      - —
-     - -10.45 dB (tt)
-     - missed
+     - 1.1 dB (tt)
+     - met
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
    * - loop_bandwidth
      - 0.8 to 1.6 MHz
-     - 1.0393
-     - 0.8035
-     - 1.0271
-     - 0.0035 MHz (ss)
+     - 0.9966
+     - 0.8556
+     - 1.0203
+     - 0.0556 MHz (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - phase_margin
      - ≥ 50 deg
-     - 63.071
-     - 64.702
-     - 64.773
-     - 13.07 deg (tt)
+     - 63.137
+     - 63.614
+     - 64.154
+     - 13.14 deg (tt)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - jitter
      - ≤ 1.5 ps
      - —
-     - 1.1487
+     - 1.1268
      - —
-     - 0.3513 ps (ss)
+     - 0.3732 ps (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - jitter_stretch (stretch)
      - ≤ 1 ps
      - —
-     - 1.1487
+     - 1.1268
      - —
-     - -0.1487 ps (ss)
+     - -0.1268 ps (ss)
      - missed
      - model (tank extracted)
      - ``daufrac: model``
    * - relock
      - ≤ 3 us
-     - 1.63
-     - 2.59
-     - 2.07
-     - 0.41 us (ss)
+     - 1.75
+     - 2.57
+     - 2.14
+     - 0.43 us (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - reference_spur
      - ≤ -40 dBc
-     - -82.47
-     - -82.83
-     - -82.83
-     - 42.47 dBc (tt)
+     - -82.29
+     - -83.55
+     - -82.3
+     - 42.29 dBc (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
    * - reference_spur_stretch (stretch)
      - ≤ -45 dBc
-     - -82.47
-     - -82.83
-     - -82.83
-     - 37.47 dBc (tt)
+     - -82.29
+     - -83.55
+     - -82.3
+     - 37.29 dBc (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
@@ -382,19 +382,19 @@ fast corners.
      - ``daufrac: loop``
    * - model_agreement
      - ≤ 20 %
-     - 10.33
-     - 5.637
-     - 13.411
-     - 6.589 % (ff)
+     - 9.9
+     - 10.492
+     - 9.958
+     - 9.508 % (ss)
      - met
      - model against the settling run (behavioural oscillator and dividers)
      - ``daufrac: loop``
    * - power
      - ≤ 40 mW
-     - 19.169
+     - 19.878
      - —
      - —
-     - 20.83 mW (tt)
+     - 20.12 mW (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: loop``
@@ -409,10 +409,10 @@ fast corners.
      - ``daufrac: logic``
    * - logic_cases
      - ≥ 6
-     - 15
+     - 16
      - —
      - —
-     - 9 (tt)
+     - 10 (tt)
      - met
      - RTL and model
      - ``daufrac: logic``
@@ -427,19 +427,19 @@ fast corners.
      - ``daufrac: logic``
    * - flow_setup_slack
      - ≥ 0 ns
-     - 0.296
+     - 0.3043
      - —
      - —
-     - 0.296 ns (tt)
+     - 0.3043 ns (tt)
      - met
      - routed controller
      - ``daufrac: flow``
    * - flow_hold_slack
      - ≥ 0 ns
-     - 0.2436
+     - 0.2438
      - —
      - —
-     - 0.2436 ns (tt)
+     - 0.2438 ns (tt)
      - met
      - routed controller
      - ``daufrac: flow``
@@ -452,12 +452,66 @@ fast corners.
      - met
      - routed controller
      - ``daufrac: flow``
+   * - tap_count
+     - ≤ 0
+     - —
+     - —
+     - —
+     - —
+     - not run
+     - not run
+     - ``daufrac: tap``
+   * - tap_duty_low
+     - ≥ 45 %
+     - —
+     - —
+     - —
+     - —
+     - not run
+     - not run
+     - ``daufrac: tap``
+   * - tap_duty_high
+     - ≤ 55 %
+     - —
+     - —
+     - —
+     - —
+     - not run
+     - not run
+     - ``daufrac: tap``
+   * - tap_glitch
+     - ≥ 600 ps
+     - —
+     - —
+     - —
+     - —
+     - not run
+     - not run
+     - ``daufrac: tap``
+   * - tap_fclk_shift
+     - ≤ 5 ps
+     - —
+     - —
+     - —
+     - —
+     - not run
+     - not run
+     - ``daufrac: tap``
+   * - tap_power
+     - ≤ 3 mW
+     - —
+     - —
+     - —
+     - —
+     - not run
+     - not run
+     - ``daufrac: tap``
    * - standby_relock_hot
      - ≤ 3 us
      - —
-     - 2.59
+     - 2.57
      - —
-     - 0.41 us (ss)
+     - 0.43 us (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
@@ -472,10 +526,10 @@ fast corners.
      - ``daufrac: varactor_ac``
    * - tank_high_edge
      - ≥ 3.075 GHz
-     - 3.21131
-     - 3.09368
-     - 3.34092
-     - 0.01868 GHz (ss)
+     - 3.20855
+     - 3.09144
+     - 3.33527
+     - 0.01644 GHz (ss)
      - met
      - extracted layout
      - ``vco_tank: tank``
@@ -574,8 +628,9 @@ LVS merges them. The drawing adds about 250 fF a side to outp and outn, most of 
 source node, across the fixed MIM's edge and to the units' own bottom plates. The fixed MIM and the
 unit MIM were sized on the extracted tank (20.06 µm and 3.70 µm).
 
-Band edges (``vco_tune``, varactor at its ends; extracted: clean-clone CI run of 3ccc3c0; schematic
-of the same sizes without wiring: ``make plots`` runs at 4f06ec7):
+Band edges (``vco_tune``, varactor at its ends; extracted: clean-clone CI run of c5e7b7b; schematic
+of the same sizes without wiring: ``make plots`` runs at c5e7b7b for tt, and at 4f06ec7, before the
+two-gear AAC, for ss and ff):
 
 .. list-table::
    :header-rows: 1
@@ -587,21 +642,21 @@ of the same sizes without wiring: ``make plots`` runs at 4f06ec7):
      - Schematic low edge (GHz)
      - Schematic high edge (GHz)
    * - tt
-     - 2.696
-     - 3.211
-     - 235
-     - 2.792
-     - 3.532
+     - 2.695
+     - 3.209
+     - 240
+     - 2.791
+     - 3.529
    * - ss
      - 2.552
-     - 3.094
-     - 189
+     - 3.091
+     - 169
      - 2.632
      - 3.384
    * - ff
-     - 2.855
-     - 3.341
-     - 294
+     - 2.854
+     - 3.335
+     - 288
      - 2.970
      - 3.697
 
@@ -609,6 +664,101 @@ The tank bench of ``signoff/vco_tank.toml`` holds the extracted high edge to 3.0
 corner, and the project's goal to 3.085 GHz at ss.
 
 The tuning curves and the layout are in the plots below.
+
+Amplitude control
+-----------------
+
+The AAC holds the tank's single-ended peak-to-peak swing at one threshold of the pair: an NMOS peak
+detector of the pair's own device and a PMOS lvt level shift compare the swing's top and bottom, and
+a symmetrical OTA drives the held tail node on an 11.3 pF MIM capacitor. The OTA's output current
+reaches the node through two mirrors. The lock gear, always on, mirrors 1/32 of the input branches
+and gives a loop that crosses unity at tens of kHz, so that the AAC's own noise stays under the
+oscillator's at 1 MHz. The fast gear adds a 4x mirror while ``aac_fast`` is high (start-up, band
+search, gain calibration) and for about 0.3 µs after ``hold`` falls (restart timer). Only mirror
+gates switch, so the hold node keeps its capacitance in both gears.
+
+Closed-loop figures with the AAC in its lock gear (clean-clone CI run of c5e7b7b, schematic, tank
+extracted; ``vco_noise`` with a coil Q of 10 at each corner's temperature, ``aac_sweep`` at −40 and
+105 °C): the AAC's share of phase noise at 1 MHz against the pair, tail and coil together, and the
+lock gear's unity-gain frequency with the loop broken at the amplifier's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Phase noise at 1 MHz (dBc/Hz, ``vco_noise``)
+     - −120.89
+     - −119.32
+     - −120.52
+   * - AAC's share (dBc/Hz), margin (dB)
+     - −151.0, 29.3
+     - −166.2, 45.9
+     - −131.2, 9.9
+   * - Lock gear's unity gain (kHz)
+     - 25.8
+     - 13.1
+     - 49.6
+   * - Swing over the pair's threshold
+     - 1.068
+     - 1.092
+     - 1.070
+   * - ``aac_sweep``: penalty (dB) at −40, 105 °C
+     - −0.67, −0.12
+     - 0.93, −0.23
+     - 2.13, −0.21
+   * - ``aac_sweep``: AAC margin (dB) at −40, 105 °C
+     - 18.5, 22.8
+     - 12.5, 45.7
+     - 7.4, 23.0
+
+The five mismatch samples at tt and 105 °C hold the swing at 1.015 to 1.093 Vth, with penalties of
+−0.14 to 0.40 dB and AAC margins of 13.6 to 24.5 dB. The penalty at ff and −40 °C and the AAC margin
+at ff stand in ``signoff/pending``.
+
+The ``aac`` bench (``make bench BENCH=aac CORNER=...``, schematic, tank extracted, runs at
+c5e7b7b) steps the held node's current in each gear, releases the fast gear at
+1.2 µs and holds and restarts the oscillator:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - AAC supply current (µA)
+     - 42.6
+     - 41.3
+     - 42.7
+   * - Fast gear: settling from ``en`` (µs), unity gain (MHz)
+     - 0.43, 5.8
+     - 0.52, —
+     - 0.38, 7.3
+   * - Held node's step at the fast gear's release (mV)
+     - 0.20
+     - 0.27
+     - 0.14
+   * - Lock gear: unity gain (kHz), walk after the release (mV/µs)
+     - 45, 0.47
+     - —, 2.3
+     - 47, 0.05
+   * - Hold: step at entry (mV), droop over 0.5 µs (mV)
+     - 1.25, 0.0
+     - 1.68, 0.0
+     - 1.04, 0.0
+   * - Restart: step (mV), resettled within 3 mV after (µs)
+     - 13.6, 0.23
+     - 4.3, 0.21
+     - 14.2, 0.23
+
+At ss the lock gear still walks the held node by 2.3 mV/µs after the release, which the bench's
+slope readings take for the steps' answer: they read 1.7 MHz and 178 kHz, and they are left out.
+The broken-loop figure of ``vco_noise`` above (13.1 kHz) stands for the lock gear there.
 
 Start-up and lock
 -----------------
@@ -719,18 +869,18 @@ Plots
 .. figure:: plots/tuning_tt.png
 
    Each band at both ends of vctrl at tt (``vco_tune``), extracted tank and schematic of the same
-   sizes (``make plots`` at 3ccc3c0).
+   sizes (``make plots`` at c5e7b7b).
 
 .. figure:: plots/phase_noise_tt.png
 
    Estimated phase noise by source at tt with a coil Q of 10, AAC closed (``vco_noise``, tank
-   extracted, ``make plots`` at 3ccc3c0).
+   extracted, ``make plots`` at c5e7b7b).
 
 .. figure:: plots/lock_tt.png
 
    Settling run of the ``loop`` bench at tt: PFD, pump and filter on transistors, the oscillator
    and dividers fitted to the extracted tank's runs, with the reference's 100 ps phase step at
-   2.6 µs (``make loop`` at 3ccc3c0).
+   2.6 µs (``make loop`` at c5e7b7b).
 
 .. figure:: plots/layout.png
 

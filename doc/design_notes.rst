@@ -222,6 +222,14 @@ source. ``aac_optimum`` missed at every corner (up to 6.83 dB at ff and 105 °C)
   at ff and −40 °C), below it slowly. A swing that follows the best over process, for example a
   setpoint trimmed by the band search's count, is the next step.
 
+- In the CI run of c5e7b7b the AAC's share of phase noise at 1 MHz lies 29.3, 45.9 and 9.9 dB under
+  the pair, tail and coil together at tt, ss and ff (``vco_noise``, coil Q 10), and 12.5 to 45.7 dB
+  in ``aac_sweep`` except at ff and −40 °C, 7.4 dB (−128.0 dBc/Hz). The lock gear's unity gain is
+  13 to 37 kHz elsewhere and 50 to 54 kHz at ff and −40 °C, where the mirror's NMOS half and the
+  detectors run fastest, and the share grows with it. It stands in ``signoff/pending``
+  (``aac_noise_margin``) after the three lock-gear designs recorded above (5.4 pF: 7.1 dB at tt; 11.3
+  pF with M24 at 16 µm; the kept one). A lock-gear mirror biased from a current that falls at ff and
+  cold, or a larger hold capacitor, is the next step.
 - ``vco_tune`` now reads the pair's threshold with a probe device. Settled 45 ns a point, the swing
   over the codes it reads at tt was 1.036 to 1.098 Vth (CI run of 19b464c); settled 30 ns, it is 1.033
   to 1.102 Vth, ±3.3% about its middle, each point within 0.89% between the two halves of its window,
@@ -414,6 +422,31 @@ Benches
   cut from 1.6 to 1.2 µs and ``loop``'s settling run from 3.8 to 3.4 µs with the phase step at
   2.6 µs instead of 3.0 µs, which saves about 6 CPU minutes at those run times. Run alone at tt,
   the shorter runs read a spur of −82.5 dBc and a model error of 10.2%, against −83.0 dBc and 8.5%.
+- The CI run of 19b464c took 246.9 CPU minutes against the 200 that the project allows: the two-gear
+  AAC (65 transistors against about 30) made every oscillator run about a fifth dearer. Attempts:
+
+  1. ``vco_tune`` settles each point 30 ns instead of 45 ns; its swing still reads within 0.89%
+     between the halves of each window. Kept: 22.5 to 15.7 CPU minutes.
+  2. A tail sweep of four points (0.75 to 1.3 of the AAC's current) instead of six in
+     ``aac_sweep``, which would save about a third of the sweep (29 CPU minutes over its 11 runs).
+     At tt and 105 °C the penalty read −0.11 dB against −0.12, but at ff and −40 °C 2.66 dB
+     against 2.13: each sweep point is read 6 ns after the tail's step while the detectors' coupled
+     nodes still carry the earlier points' history, so moving the first point moved the others by
+     up to 0.3 dB and the interpolated best by 0.5 dB. Not kept.
+  3. The loop bench's settling run (27 CPU minutes over the corners), run three at a time at tt: with
+     gear integration it took 550 CPU seconds against 386 for trapezoidal, and with a 0.2 ns largest
+     step 425. Not kept.
+  4. ngspice here is built with OpenMP, but signoff already runs every command bench with one thread
+     (``OMP_NUM_THREADS=1`` and its own ``.spiceinit``). A ``.spiceinit`` of the project's own in the
+     run folder hid signoff's, whose compatibility and model-check settings the kit's models need:
+     the swing read 9% lower and the pump's deck failed the model check. Not kept.
+  5. Aiming the pump's standby fault at a short drift bench would save the 12 CPU minutes of the
+     model bench that it reruns, but the specification wants one circuit fault to move a row of the
+     model. Not kept.
+
+  The CI run of c5e7b7b took 236.7 CPU minutes (51 minutes on 8 cores), and ``ci_cpu_minutes``
+  stands in ``signoff/pending``. The same settling run took 386 CPU seconds three at a time and 550 in
+  that CI run, beside up to eight others, so the CPU minutes depend on how crowded the machine is.
 - After the PFD began to delay ref, the in-lock run of ``pfd_cp`` still started with fb aligned to
   ref at the PFD's inputs, 0.92 ns early at its flip-flops, and spent its 1.6 µs acquiring. It read
   a spur of −69.8 dBc off a loop that was not in lock. The settling run now places fb against the

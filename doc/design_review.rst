@@ -100,8 +100,8 @@ First review
        105 °C.
      - moderate
      - Mismatch row at 105 °C.
-     - ``aac_sweep`` with five fixed-seed samples at 105 °C (``aac_optimum_mismatch``), which is
-       not met and stands in ``signoff/pending``.
+     - ``aac_sweep`` with five fixed-seed samples at 105 °C (``aac_optimum_mismatch``), met in the
+       CI run of c5e7b7b (worst sample 0.40 dB).
 
 Second review
 -------------
@@ -237,7 +237,9 @@ Fourth review
        gear for about 0.3 µs after ``hold`` falls, while ``aac_fast`` stays low.
      - The ``aac`` bench prints the held node's step at the gear's release and the loop's unity-gain
        frequency in each gear. ``vco_noise`` and ``aac_sweep`` measure in the lock gear after
-       settling in the fast gear. The controller's cocotb bench checks the gear in every state.
+       settling in the fast gear. The controller's cocotb bench checks the gear in every state. The
+       AAC's share lies 29.3, 45.9 and 9.9 dB under the pair, tail and coil at tt, ss and ff
+       (``vco_noise``); the ff figure stands in ``signoff/pending`` (``aac_noise_margin``).
    * - R4-2
      - At ÷8 the tap needs up to 7 ns of its own clock to stop, but the SLEEP phase of standby drops
        ``en_vco`` and ``en_div`` on the same edge. The tail discharges in a few ns and the tank decays
@@ -265,7 +267,9 @@ Fourth review
        1 CPU minute a corner. The loop's ten transistor cycles hold the tap disabled, and
        ``tap_fclk_shift`` covers it running. The CPU total and the wall time are restated from the
        run of each landing.
-     - The CI time and the CPU minutes of each bench in the README.
+     - The CI time and the CPU minutes of each bench in the README. The run of c5e7b7b, with the
+       two-gear AAC and before the tap, took 236.7 CPU minutes, over the 200, and stands in
+       ``signoff/pending`` (``ci_cpu_minutes``).
    * - R4-4
      - The ÷2 schematic holds the tank-to-÷2 wire (5 fF a side) and its own output wires. Drawing
        the ÷2 would remove them from every bench, so the tank's top edge would read about 2.2 MHz
