@@ -66,10 +66,10 @@ def tune(setting, name, band, temperature=None, dynamic=True):
 
 
 def lock_state(setting, name, band, level, settle=150e-9, release=RELEASE_LEAD):
-    """The amplitude control's slow nodes at band and vctrl level, settled in the AAC's fast gear, which is released for the run's last `release`
-    seconds, as the controller does at CLOSE. The lock gear holds the tail where the fast gear left it,
-    so a run that starts in lock must start from this state, not from one settled at another control
-    voltage."""
+    """The amplitude control's slow nodes at band and vctrl level, settled in the AAC's fast gear, which
+    is released for the run's last `release` seconds, as the controller does at CLOSE. The lock gear
+    holds the tail where the fast gear left it, so a run that starts in lock must start from this
+    state, not from one settled at another control voltage."""
     schedule = oscillator.Schedule([(band, level)], [setting["vdd"]], first=settle, settle=0.0, window=8e-9,
                                    retune=0.0)
     fast = oscillator.steps_source("fast", "fast", [setting["vdd"], 0.0], [0.0, settle - release])
@@ -723,9 +723,10 @@ def transistor_run(setting, name, band, code, vlock, aac, error=0.5e-9, start=60
                    step=2 * oscillator.STEP, pfd_delay=0.0):
     """Every block on transistors, started with the filter at the lock voltage and the amplitude
     control at its state in aac, for a number of reference cycles after the first feedback edge, which
-    is placed error seconds after a reference edge as the PFD sees it, pfd_delay behind the pin (so that
-    the PFD's own ref delay does not cancel the error). The run shows counts and the sign of the correction,
-    which 25 steps a cycle resolve, at half the cost of the 50 that frequency readings need."""
+    is placed error seconds after a reference edge as the PFD sees it, pfd_delay behind the pin, so
+    that the PFD's own ref delay does not cancel the error. The run shows counts and the sign of the
+    correction, which 25 steps a cycle resolve, at half the cost of the 50 that frequency readings
+    need."""
     vdd = setting["vdd"]
     ref_delay = 3e-9
     first_ref = ref_delay + 10e-9 * math.ceil((start + 10e-9 - ref_delay) / 10e-9)
