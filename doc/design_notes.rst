@@ -227,9 +227,14 @@ source. ``aac_optimum`` missed at every corner (up to 6.83 dB at ff and 105 °C)
   in ``aac_sweep`` except at ff and −40 °C, 7.4 dB (−128.0 dBc/Hz). The lock gear's unity gain is
   13 to 37 kHz elsewhere and 50 to 54 kHz at ff and −40 °C, where the mirror's NMOS half and the
   detectors run fastest, and the share grows with it. It stands in ``signoff/pending``
-  (``aac_noise_margin``). Two lock-gear designs were judged on this margin, the first (5.4 pF, 7.1 dB
-  at tt) and the kept one; no third was tried. A lock-gear mirror biased from a current that falls
-  at ff and cold, or a larger hold capacitor, is the next step.
+  (``aac_noise_margin``). Three lock-gear designs were judged on this margin: the first (5.4 pF,
+  7.1 dB at tt), the kept one, and a probe with the lock mirror's PMOS devices M49 and M52 doubled in
+  length by a second 0.5/16 µm device in series (the kit's lvt model has no 32 µm bin), which
+  halves the lock gear's current. That probe, on an edited netlist at ff only, read a margin of
+  12.3 dB in ``vco_noise`` (lock gear 24.1 kHz) and 9.7 dB in ``aac_sweep`` at −40 °C (26.1 kHz),
+  where the penalty fell from 2.13 to 1.83 dB. It was not kept: its other corners, its restart and a
+  CI run were not run. A lock mirror of half the current, drawn in the schematic and run at every
+  corner, or one biased from a current that falls at ff and cold, is the next step.
 - ``vco_tune`` now reads the pair's threshold with a probe device. Settled 45 ns a point, the swing
   over the codes it reads at tt was 1.036 to 1.098 Vth (CI run of 19b464c); settled 30 ns, it is 1.033
   to 1.102 Vth, ±3.3% about its middle, each point within 0.89% between the two halves of its window,
