@@ -19,11 +19,15 @@ ibdiv vdd ibdiv 20u
 ibconv vdd ibconv 20u
 
 * DIVIDER, BUFFER LOAD, CONVERTER, TSPC LOAD
+* The loads carry the wire estimates of the levels above: 5 fF from the tank, 8 fF on each divider
+* output and 5 fF on the converter's output.
+cwclkp clkp 0 5f
+cwclkn clkn 0 5f
 x1 clkp clkn outp outn en ibdiv vdd_div 0 div2_cml
-cbufp outp 0 40f
-cbufn outn 0 40f
+cbufp outp 0 48f
+cbufn outn 0 48f
 x2 outp outn out en ibconv vdd_conv 0 cml2cmos
-ctspc out 0 10f
+ctspc out 0 15f
 
 * A perfectly symmetric netlist can sit on its balanced point, so the start is 10 mV off it.
 .ic v(outp)=1.61 v(outn)=1.60

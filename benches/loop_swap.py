@@ -32,6 +32,7 @@ def main():
     for name, (cell, model) in BLOCKS.items():
         text = text.replace(f"BLOCK_{name.upper()}", cell if name in chosen else model)
     text = text.replace("BIAS_SECTION", BIAS["bias" in chosen])
+    text = text.replace("WIRES_SECTION", ngspice.wires("pll_analog"))
     body = [line for line in text.splitlines()[1:] if not line.startswith(".include") and line.strip() != ".end"]
     body = [f'.include "{here / "behavioural.spice"}"', *body]
     ngspice.run(setting, "loop_swap", "\n".join(body))

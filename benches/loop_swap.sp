@@ -43,10 +43,12 @@ BIAS_SECTION
 xvco outp outn vctrl b0 b1 b2 b3 b4 b5 en_vco hold fast ib_aac vvar vdd vdd 0 BLOCK_VCO
 
 * DIVIDERS
-xdiv2 outp outn d2p d2n en ib_div2 vdd 0 BLOCK_DIV2
-xconv d2p d2n clk15 en ib_conv vdd 0 BLOCK_CONV
-cbuf_p d2p 0 40f
-cbuf_n d2n 0 40f
+xdiv2 outp outn div2_p div2_n en ib_div2 vdd 0 BLOCK_DIV2
+xconv div2_p div2_n clk15 en ib_conv vdd 0 BLOCK_CONV
+* buffer and tap inputs
+cbuf_p div2_p 0 40f
+cbuf_n div2_n 0 40f
+WIRES_SECTION
 xdiv15 clk15 rst_b fb vdd 0 BLOCK_DIV15
 
 * PHASE DETECTOR, PUMP AND FILTER

@@ -87,10 +87,13 @@ vdd vdd 0 {vdd}
 {pump}
 {controls}
 {reference}
-xpll ref fclk_p fclk_n fb vctrl b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 p0 p1 p2 p3 p4
-+ en_bias en_vco hold aac_fast en_div rst_b en_pfd en_cp en_buf vdd 0 pll_analog
+* The second tap stays off through a standby exit.
+vtap_off tap_off 0 0
+xpll ref fclk_p fclk_n fb sclk vctrl b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 p0 p1 p2 p3 p4
++ en_bias en_vco hold aac_fast en_div rst_b en_pfd en_cp en_buf tap_off tap_off tap_off tap_off vdd 0 pll_analog
 cfclk_p fclk_p 0 150f
 cfclk_n fclk_n 0 150f
+csclk sclk 0 200f
 * A noiseless tank never starts, so a 50 ps current pulse just after hold's release leaves about
 * 30 uV on it, near its thermal noise.
 ikick xpll.outn xpll.outp pulse(0 2u {kick:.4e} 10p 10p 50p 1)

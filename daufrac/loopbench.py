@@ -387,7 +387,6 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xbias en ib_aac ib_div2 ib_conv ib_buf iref_cp vvar vdd 0 bias_beta
 xload_aac ib_aac ib_aac 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
-xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 xload_cp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
 * the tank's swing, 0.36 V each side about vdd, through the coil's loss
 btank_p tank_p 0 v={{{vdd} + 0.36 * sin(2 * pi * 3e9 * (time - 0.2e-9))}}
@@ -396,8 +395,13 @@ rtank_p tank_p outp 100
 rtank_n tank_n outn 100
 xdiv2 outp outn div2_p div2_n en ib_div2 vdd 0 div2_cml
 xconv div2_p div2_n clk15 en ib_conv vdd 0 cml2cmos
-cbuf_p div2_p 0 45f
-cbuf_n div2_n 0 45f
+xbuf div2_p div2_n fclk_p fclk_n en ib_buf vdd 0 outbuf_cml
+cfclk_p fclk_p 0 150f
+cfclk_n fclk_n 0 150f
+vtap_off tap_off 0 0
+xtap div2_p div2_n en tap_off tap_off tap_off tap_off sclk vdd 0 tap
+csclk sclk 0 200f
+{wires}
 xdiv15 clk15 rst_b fb vdd 0 div15_tspc
 brst rst_b 0 v={{{vdd} * (1 + tanh((time - {release:.4e}) / 25e-12)) / 2}}
 cfb fb 0 15f
@@ -415,7 +419,7 @@ def divider_timing(setting, name):
     rst_b high. Both at 3 GHz, and at fb, before the PFD's delay of ref, which the caller takes off."""
     vdd = setting["vdd"]
     release, stop = 6.0e-9, 36e-9
-    ngspice.run(setting, name, DIVIDERS.format(vdd=vdd, release=release, stop=stop, name=name), levels=())
+    ngspice.run(setting, name, DIVIDERS.format(vdd=vdd, release=release, stop=stop, name=name, wires=ngspice.wires("vco", "pll_analog")), levels=())
     wave = measure.read_wrdata(setting["folder"] / f"{name}.txt", ["outp", "outn", "clk_p", "clk_n", "rst_b", "fb"])
     time = wave["time"]
     tank = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, start=1e-9)
@@ -699,10 +703,13 @@ vp3 p3 0 0
 vp4 p4 0 0
 {controls}
 {reference}
-xpll ref fclk_p fclk_n fb vctrl b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 p0 p1 p2 p3 p4
-+ en en_vco hold fast en rst_b en_loop en en vdd 0 pll_analog
+* The second tap is held off, and its own bench covers it running.
+vtap_off tap_off 0 0
+xpll ref fclk_p fclk_n fb sclk vctrl b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 p0 p1 p2 p3 p4
++ en en_vco hold fast en rst_b en_loop en en tap_off tap_off tap_off tap_off vdd 0 pll_analog
 cfclk_p fclk_p 0 150f
 cfclk_n fclk_n 0 150f
+csclk sclk 0 200f
 * Filter at the lock voltage, the amplitude control as the tuning run left it and 10 mV across the coil,
 * so the oscillator runs from the start and settles within a few tens of ns.
 .ic v(vctrl)={vlock} v(xpll.pump)={vlock} v(xpll.xlpf.nc1)={vlock} {aac}

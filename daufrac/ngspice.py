@@ -67,6 +67,20 @@ def schematic_cells(setting, cells):
     return paths + [kit]
 
 
+def wires(*levels):
+    """The wire estimates of the named SPICE levels (their capacitors named cw_*), with vss on ground,
+    so that a bench that builds part of a level loads it as the level does."""
+    lines = []
+    for level in levels:
+        text = (ROOT / "spice" / f"{level}.spice").read_text()
+        found = [line.split() for line in text.splitlines() if line.lower().startswith("cw_")]
+        if not found:
+            raise SimulationError(f"spice/{level}.spice holds no wire estimate")
+        lines += [" ".join([name, *("0" if node == "vss" else node for node in nodes), value])
+                  for name, *nodes, value in found]
+    return "\n".join(lines)
+
+
 def run(setting, name, body, levels=("vco",)):
     """Write and run one deck in the corner's folder; return the log's text."""
     folder = setting["folder"]

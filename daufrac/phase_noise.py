@@ -991,8 +991,10 @@ xtank outp outn vtail b0 b1 b2 b3 b4 b5 vdd 0 vco_tank
 xvaractor outp outn vctrl vvar vdd 0 vco_varactor
 xaac outp outn aac_open en hold fast ib_aac vdd 0 aac
 {tail}
+{wires}
 xdiv2 outp outn div2_p div2_n en ib_div2 vdd 0 div2_cml
-* converter and buffer inputs
+* Buffer, converter and tap inputs with the wires to them come to about 45 fF a side (about 28 fF of
+* it the buffer's); the oscillator benches keep 90 fF.
 cbuf_p div2_p 0 90f
 cbuf_n div2_n 0 90f
 {kicks}
@@ -1021,7 +1023,7 @@ def sweep_deck(setting, name, code, levels, starts, step, stop, kicks=""):
         temperature="", vdd=vdd, vmid=oscillator.presets(vdd)[2], name=name, step=step, stop=stop,
         bands="\n".join(oscillator.bit_sources("b", [code], [0.0], vdd, 6)),
         tail=oscillator.steps_source("tail", "vtail", list(levels), [0.0] + list(starts[1:])),
-        kicks=kicks, tank_p=vdd + 0.01, tank_n=vdd - 0.01)
+        kicks=kicks, tank_p=vdd + 0.01, tank_n=vdd - 0.01, wires=ngspice.wires("vco"))
 
 
 def sweep_preview(setting, name, code, levels):

@@ -1,12 +1,12 @@
 Controller
 ==========
 
-The controller is synthesisable SystemVerilog in ``rtl/``, with ``daufrac_ctrl`` as its top. It
-runs on the 100 MHz reference and brings the synthesizer from reset to lock: it turns on the bias
-and the oscillator, searches the band, calibrates the pump code against the oscillator's gain,
-closes the loop and watches it. It also holds the loop in standby and refreshes it every
-millisecond. The reset ``rst_n`` is asserted asynchronously and released on the reference clock
-through two flip-flops.
+The controller is synthesisable SystemVerilog in ``rtl/``, with ``daufrac_ctrl`` as its top. It runs
+on the 100 MHz reference and brings the synthesizer from reset to lock: it turns on the bias and the
+oscillator, searches the band, calibrates the pump code against the oscillator's gain, closes the
+loop and watches it. It also holds the loop in standby, refreshes it every millisecond, and starts
+and stops the second output tap. The reset ``rst_n`` is asserted asynchronously and released on the
+reference clock through two flip-flops.
 
 The oscillator is counted through the feedback clock ``fb`` (÷30, 100 MHz in lock). A 16-bit
 counter in the fb domain counts in Gray code, and its word crosses into the reference domain
@@ -62,6 +62,12 @@ Ports
    * - cal_fail
      - out
      - calibration failed, until a restart or a reset
+   * - tap_en, tap_ratio[1:0]
+     - out
+     - tap word: enable, and ratio 0 for ÷2, 1 for ÷4, 2 for ÷8 (3 runs ÷8); see Second tap
+   * - tap_stb
+     - out
+     - toggles a cycle after each new tap word; the tap loads the word on either edge
 
 Every output except ``en_pfd`` comes from a flip-flop on the rising edge of ref_clk. Every output is
 low in reset, except ``band`` (32) and ``icp`` (7), which have no effect while the oscillator and the
@@ -80,7 +86,8 @@ Sequence
      - Leaves
    * - 0
      - BIAS
-     - ``en_bias``
+     - ``en_bias``; after a restart the oscillator and dividers stay as they were until the tap has
+       stopped
      - after 10 µs
    * - 1
      - VCO_ON
@@ -101,7 +108,7 @@ Sequence
      - at lock; at the 100 µs timeout one retry, then ``cal_fail``
    * - 5
      - LOCKED
-     - pump, detector and output buffer on, ``locked`` high
+     - pump, detector and output buffer on, ``locked`` high, the tap on if enabled
      - on standby, or on a slip, which sets loss of lock and recalibrates
    * - 6
      - STANDBY
@@ -178,18 +185,92 @@ judged one cycle later.
 Standby
 ~~~~~~~
 
-Standby is entered from LOCKED only. The detector is put in reset and the buffer turned off, then
-the pump, and one cycle later ``hold`` rises with ``en_vco``, ``en_div`` and ``rst_b`` low. Band,
-pump code and the tail voltage are held and the filter floats. Every 100,000 cycles (1 ms) the loop
-is refreshed: the release sequence runs with the buffer off, the loop stays closed for 1100 cycles,
-and the hold is entered again. A slip during a refresh sets loss of lock. When standby is released
-during the hold, the release sequence starts at once; during a refresh, the refresh carries on as
-the exit. Either way the controller waits in CLOSE for lock.
+Standby is entered from LOCKED only. The detector is put in reset and the buffer and the tap are
+turned off, then the pump, and two cycles later ``hold`` rises with ``en_vco``, ``en_div`` and
+``rst_b`` low. That is two cycles after the strobe that stops the tap (see Second tap). Band, pump
+code and the tail voltage are held and the filter floats. Every 100,000 cycles (1 ms) the loop is
+refreshed: the release sequence runs with the buffer and the tap off, the loop stays closed for 1100
+cycles, and the hold is entered again in the same order as on entry. A slip during a refresh sets
+loss of lock. When standby is released during the hold, the release sequence starts at once; during
+a refresh, the refresh carries on as the exit. Either way the controller waits in CLOSE for lock.
+
+Second tap
+~~~~~~~~~~
+
+The tap divides the fabric clock by 2, 4 or 8 on its own 1.5 GHz clock. It takes enable and ratio
+as one word and re-times only ``tap_stb``, loading the whole word on each strobe edge, so the word
+must be settled before the strobe and steady while the tap samples it.
+
+* The word follows the TAP register with its enable gated by the state: the tap runs in LOCKED
+  only, with ``en_buf``, and is off in every other state, through the refresh relocks too. The
+  register keeps what was written, so the tap comes on again in LOCKED after standby or a slip.
+  The ratio goes out as written even while the tap is off.
+* The word moves only at a rising edge, and ``tap_stb`` toggles exactly one cycle later. The word
+  then holds for at least 3 cycles. A change asked for in that time is held, not queued: it goes out
+  at the first cycle allowed, and only the latest one is sent. Three writes on consecutive cycles
+  therefore send the first and the third, 4 cycles apart.
+* Because of that hold, a tap write within 3 cycles of leaving LOCKED lets the tap run up to
+  3 cycles longer than the buffer.
+* Standby entry and restart send the word with enable low and wait until ``en_vco`` and ``en_div``
+  fall at least 2 cycles after its strobe, because the tap needs up to 7 ns of its clock to stop
+  at ÷8 and the ÷2 must still run. The wait is taken even when the tap is already off, so the
+  sequence has one timing (below).
+* ``rst_n`` stops everything at once, and the tap output may then stop at either level. After the
+  reset the controller sends the word with enable low once more, so a tap that kept its word
+  through the reset stops within a few fabric cycles of the ÷2 starting again.
+
+Cycles from the rising edge that takes the standby or restart write, with no tap write in the
+3 cycles before:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - Standby
+     - Restart
+   * - ``en_buf`` and ``locked`` low, tap word off
+     - 2
+     - 2
+   * - ``en_pfd`` low (falling edge)
+     - 2.5
+     - 2.5
+   * - ``en_cp`` low
+     - 3
+     - 2
+   * - ``tap_stb`` toggles, if the tap was on
+     - 3
+     - 3
+   * - ``en_vco`` and ``en_div`` low
+     - 5
+     - 5
+   * - ``hold`` high
+     - 5
+     - –
+
+A restart also drops ``aac_fast``, ``rst_b`` and the preset at 2, and keeps ``en_vco`` and
+``en_div`` low if they already were. A refresh ends in the standby order, and its hold is shortened
+to match, so a refresh still comes every 100,000 cycles. A tap write in the 3 cycles before moves
+the off word and everything after it by up to 3 cycles. The standby exit has no tap step, since the
+tap stays off until LOCKED.
 
 Registers
 ---------
 
-The register map is in the datasheet, section Registers.
+The register map is in the datasheet, section Registers. The tap has its own register:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 64
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+   * - 17
+     - TAP
+     - read, write
+     - 0 enable, 2:1 ratio (0 for ÷2, 1 for ÷4, 2 for ÷8, 3 reserved and run as ÷8); 0 after reset
 
 Timing notes for implementation
 -------------------------------
@@ -199,6 +280,9 @@ Timing notes for implementation
   The fb domain has its own two-flop reset synchroniser.
 * ``en_pfd`` is launched on the falling edge of ``ref_clk`` from a rising-edge flip-flop, a
   half-period path by design.
+* Only ``tap_stb`` crosses into the tap's clock domain. ``tap_en`` and ``tap_ratio`` hold for
+  3 reference cycles after each strobe, so the tap samples them as static levels, and they are
+  constrained like the other analog outputs.
 * The slope of gain calibration and the lock detector's window error are registered, so that no
   subtraction feeds a decision in the same cycle. Each had missed setup at the slow corner by up
   to 1.6 ns after routing.
@@ -221,18 +305,21 @@ by 30 with margin.
      - Slow
      - Fast
    * - Setup slack (ns)
-     - 0.296
-     - 1.870
+     - 0.211
+     - 1.864
    * - Hold slack (ns)
-     - 0.409
-     - 0.244
+     - 0.553
+     - 0.214
    * - Routing, DRC, antenna, slew and capacitance violations
      - 0
      - 0
 
-The routed block has 3985 cells (without fill, tap and decap) in a core of 91,663 µm² at 38%
-utilisation. Figures from ``signoff sim signoff/daufrac.toml flow`` at the commit that adds the
-flow, which took 6.8 minutes and 11.5 CPU minutes on an 8-core machine. Each CI run remakes them.
+The routed block has 4230 cells (without fill, tap and decap) in a core of 93,330 µm² at 38%
+utilisation. Figures from ``signoff sim signoff/daufrac.toml flow`` with the second tap's controller
+side, which took 7.7 minutes and 13.8 CPU minutes on an 8-core machine. Each CI run remakes them.
+The final DRC check can find markers that detailed routing did not report: a first form of the tap
+logic routed with one li1 marker (NS Metal) at a repair buffer's output, so we read the final count,
+not the router's.
 
 Verification
 ------------
@@ -276,15 +363,26 @@ of 4000 cycles while every register is read in turn.
    * - search_arithmetic, gain_arithmetic
      - ``band_search`` and ``gain_calibration`` alone against ``model.calibration`` over 400
        random count sets each, with ties, clamps and failing slopes
+   * - tap
+     - every ratio written with the enable before it, after it and in the same write; three writes
+       on consecutive cycles; the tap off before lock, in standby, through a refresh and after a
+       slip, and on again in LOCKED after each; the stop order at standby entry with the tap on and
+       just after a tap write, and at a restart with the tap on and off, cycle by cycle against the
+       table of Second tap
 
 Every closed-loop case also checks the sequence every cycle: the pump is on at least 0.2 µs before
 the detector leaves reset, the detector leaves reset only on the falling edge after ``rst_b``
 rises, no preset is applied with the pump on, nothing but the bias runs under ``hold``, the AAC's
-fast gear is never on with the pump and changes only on the rising edge, and the output buffer
-follows ``locked``.
+fast gear is never on with the pump and changes only on the rising edge, the output buffer
+follows ``locked``, and ``en_vco`` and ``en_div`` fall only when the harness's tap model has run
+with enable low for 2 cycles. The model loads the word 2 ns after each strobe edge, as the tap does
+after re-timing it. In the ``tap`` case each cycle is also checked against the register: the word
+moves only at a rising edge and to the gated register word, as soon as the hold allows; the strobe
+follows one cycle after; the word holds 3 cycles after it; and the model runs the word of every
+strobe.
 
 Results of ``benches/logic.py`` (``signoff sim signoff/daufrac.toml logic``) with the parameter
-sets refitted on the extracted tank, at the commit that adds the flow:
+sets refitted on the extracted tank, with the second tap's controller side:
 
 .. list-table::
    :header-rows: 1
@@ -294,10 +392,10 @@ sets refitted on the extracted tank, at the commit that adds the flow:
      - Value
      - Run
    * - Reset to LOCKED
-     - 1.25 ms at every set (tt: band 22, pump code 8; ss: 8, 9; ff: 42, 9; nominal: 30, 13)
+     - 1.25 ms at every set (tt: band 22, pump code 9; ss: 8, 9; ff: 42, 9; nominal: 30, 13)
      - cocotb, start_up
    * - Relock to 20 ppm after 0.97 ms of standby (nominal set)
-     - 1.41 µs (model's worst 2.81 µs)
+     - 1.34 µs (model's worst 2.81 µs)
      - cocotb, standby
    * - Sweep points on the nearer band
      - 8 of 9, and at 26/20, where the two bands lie 0.06 count apart, the other one
@@ -306,5 +404,5 @@ sets refitted on the extracted tank, at the commit that adds the flow:
      - 0
      - Icarus reset test
    * - Cases, failing cases
-     - 15, 0
-     - all, about 1.8 CPU minutes
+     - 17, 0
+     - all, about 2.5 CPU minutes

@@ -100,6 +100,10 @@ input of the analog part but ``ref``, ``vdd`` and ``vss``, and its fb input is t
    * - fclk_p, fclk_n
      - out
      - 1.5 GHz CML fabric clock, on while ``locked``
+   * - sclk
+     - out
+     - second output tap, CMOS clock at 750, 375 or 187.5 MHz into 200 fF, on while ``locked`` if
+       enabled in the TAP register, low otherwise
    * - fb, vctrl
      - out
      - feedback clock and control voltage, test points
@@ -155,6 +159,18 @@ Inner ports of the analog part
      - in
      - detector enable (held low, both flip-flops are in reset) and pump enable; the pump needs
        about 0.2 µs to start, so it is enabled first
+   * - sclk
+     - out
+     - second output tap, rail-to-rail CMOS into 200 fF, low while the tap is off or ``en_div`` is
+       low
+   * - tap_en, tap_r0, tap_r1
+     - in
+     - tap word: enable, and ratio (tap_r1, tap_r0) 0 for ÷2, 1 for ÷4, 2 for ÷8 of the fabric
+       clock (3 gives ÷8); loaded on a ``tap_stb`` edge
+   * - tap_stb
+     - in
+     - each edge loads the tap word; the word must be steady from 10 ns before the edge to 30 ns
+       after it
    * - vdd, vss
      - supply
      - 1.8 V ±5%
@@ -201,6 +217,18 @@ after ``rst_n`` rises is lost, because the reset synchroniser still holds the re
      - GAIN_COUNT0 .. 4
      - read
      - counts of the last gain calibration at ``p0`` .. ``p4``
+   * - 17
+     - TAP
+     - read, write
+     - 0 enable of ``sclk``, 2:1 ratio (0 for ÷2, 1 for ÷4, 2 for ÷8 of the fabric clock, 3 runs
+       ÷8); 0 after reset
+
+The tap runs only in LOCKED, with the output buffer, and is off in every other state, the refresh
+relocks included. It comes on again in LOCKED after standby or a slip, because the register keeps
+what was written. A new tap word goes to the tap at most once every 4 cycles, and a write in between
+is sent when that time is up (only the latest one). Standby entry and restart stop the tap two cycles
+before ``en_vco`` and ``en_div`` fall, which delays both by 1 to 3 cycles against a synthesizer
+without the tap (``doc/controller.rst``, section Second tap).
 
 An override drives its output at once. At the next calibration the band override skips the band
 search and the pump override skips gain calibration, so with both set the controller goes from
@@ -602,6 +630,12 @@ Blocks
      - ``outbuf_cml``
      - one CML stage, res_high_po loads
      - 2.85 mA
+   * - Second tap
+     - ``tap``
+     - own converter, three TSPC ÷2 stages in a ripple chain, pass-gate selector, retiming
+       flip-flop, strobe synchroniser and static word latches, NAND and inverter driver; 111
+       transistors
+     - 0.48 mA at ÷2 into 200 fF, 0.14 mA off
    * - Bias
      - ``bias_beta``
      - beta multiplier with a current-comparing start-up, 20 µA outputs, pump reference vmid/R with
@@ -610,7 +644,7 @@ Blocks
      - 0.21 mA
 
 The block currents are from each block's own bench at tt (schematic): ``aac``, ``pfd``, ``cp``,
-``lpf``, ``div2``, ``div15``, ``outbuf`` and ``bias``.
+``lpf``, ``div2``, ``div15``, ``outbuf`` and ``bias``, and the tap's from the ``tap`` bench.
 
 Drawn tank
 ----------
@@ -854,6 +888,103 @@ these runs, because a transient of 25 steps a cycle shows the oscillator 0.53% s
 correction is therefore judged on the charge of the filter's integrating capacitor against the
 mean phase error and the pump's net charge. The relock bench costs about 8 CPU minutes a corner and
 is not part of the CI run, whose budget it would exceed at three corners.
+
+Second output tap
+-----------------
+
+The tap gives ``sclk``, a rail-to-rail CMOS clock at the fabric clock divided by 2, 4 or 8
+(750, 375 or 187.5 MHz), for a slower fabric domain. It sits on the CML ÷2's outputs beside the
+output buffer and the converter of the feedback path, and it has its own converter, which runs
+whenever the ÷2 runs. The ÷2 therefore carries the same load whether the tap runs or not, and the
+fabric and feedback clocks do not move when it starts or changes ratio.
+
+* The converter is a single-ended copy of the feedback path's converter, with the same input
+  stage on the other ÷2 output as a load. Only its rising edges time the tap, so its duty cycle
+  does not reach ``sclk``.
+* Three TSPC ÷2 stages count in a ripple chain. At one clock edge of every eight all three stage
+  outputs go low together (the all-low point).
+* A selector of pass gates picks the stage, and a retiming flip-flop on the 1.5 GHz clock drives
+  the output NAND and a 9/4 µm inverter into 200 fF. Every ``sclk`` edge therefore follows a clock
+  edge, and every high and low time is a whole number of fabric periods.
+* The controller sends enable and ratio as one word and toggles ``tap_stb`` one reference cycle
+  later. The tap re-times only the strobe. A flip-flop on the falling edge of the last stage
+  samples it in the middle of the count and has half a ÷8 period to settle, and the word is loaded
+  into static latches in the first half of the next count. The new word takes effect at the next
+  all-low point, so the old ratio ends with a whole high time and the new one starts with a whole
+  low time.
+* The tap stops within 8.5 ns of the strobe at the worst ÷8 count, inside the two reference cycles
+  that the controller leaves before ``en_div`` falls. ``en_div`` low holds ``sclk`` low statically.
+  After ``rst_n`` the ÷2 stops at once, so the last ``sclk`` pulse may be cut short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (``tap`` bench)
+     - tt
+     - ss
+     - ff
+   * - Period errors over every ratio and change
+     - 0
+     - 0
+     - 0
+   * - Duty cycle at vdd/2 into 200 fF (%)
+     - 48.60 to 49.74
+     - 49.13 to 50.02
+     - 47.97 to 49.55
+   * - Shortest high or low time (ps)
+     - 648.0
+     - 655.1
+     - 639.6
+   * - Move of the fabric and feedback clock edges (ps)
+     - 0.14
+     - 0.16
+     - 0.07
+   * - Tap power at ÷2, tap off, ``en_div`` low
+     - 0.87 mW, 0.25 mW, 0.2 µW
+     - 0.78 mW, 0.22 mW, 2.4 µW
+     - 0.96 mW, 0.28 mW, 0.02 µW
+   * - Stop after the strobe at the worst ÷8 count (ns)
+     - 8.54
+     - 8.53
+     - 8.53
+
+Shortest half period through each change of ratio (ps), against the faster setting's half
+period:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Change
+     - tt
+     - ss
+     - ff
+   * - ÷8 to ÷2, ÷2 to ÷4, ÷4 to ÷2, ÷2 to ÷8 (against 666.7)
+     - 648.0 to 648.3
+     - 655.2 to 655.3
+     - 639.7
+   * - ÷4 to ÷8, ÷8 to ÷4 (against 1333.3)
+     - 1319.1
+     - 1331.9
+     - 1309.2 to 1309.3
+   * - off to ÷8, ÷8 to off (against 2666.7)
+     - 2652.6
+     - 2665.6
+     - 2642.6
+
+The half periods sit up to 27 ps under the nominal ones because the retiming flip-flop's rising and
+falling delays differ. The ``tap`` bench drives the ÷2 from a 3.000 GHz source through 100 Ω a
+side, with the tank's single-ended swing set to 1.08 times the pair's threshold at the corner,
+and loads it with the output buffer, the feedback converter, the tap and the wire estimates of
+``spice/pll_analog.spice``. It enables the tap with a write whose bits arrive a fabric period
+apart, runs at least 16 tap periods at each ratio (17 at ÷8, 22 at ÷4 and 42 at ÷2 in the steady
+windows), passes through every change of ratio, and
+disables the tap at the worst ÷8 count with the ÷2 stopped 20 ns later. Its supplies are ideal,
+so the edge move comes through the ÷2's outputs alone. The loop bench's transistor cycles hold
+the tap off, so the ``power`` row includes the tap's converter and counter but not its output.
+Figures from the ``tap`` bench at tt, ss and ff (schematic) on the circuits of the commit that adds
+the tap, about 1 CPU minute a corner.
 
 Controller implementation
 -------------------------

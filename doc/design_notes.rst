@@ -371,6 +371,39 @@ Divide-by-2 and converter
 - With en low the cross-coupled pair sat at its balanced point and drew 12 µA. Its NMOS sources
   moved onto the switched foot node, which cuts this to under 1 nA.
 
+Second output tap
+-----------------
+
+- The wire estimates between cells moved out of the cells: 5 fF a side from the tank to the
+  divide-by-2 into the ``vco`` level, and 8 fF on each divide-by-2 output (to the buffer, the
+  converter and the tap) and 5 fF on the converter's output into ``pll_analog``. Benches that build
+  part of a level read its ``cw_*`` lines, so they load the blocks as the level does. The oscillator
+  benches keep 90 fF a side on the divide-by-2's outputs, against about 45 fF that the buffer, the
+  converters, the tap and the wires present.
+- A synchronous counter needs an XOR and an AND-XOR between 1.5 GHz flip-flops, which leaves little
+  of a 667 ps period at ss. The tap counts in a ripple chain instead and retimes the selected stage
+  on the clock, so that every ``sclk`` edge follows a clock edge. The ripple chain costs margin at
+  ss: the last stage rises 420 ps after its clock edge, and the new word settles about 130 ps before
+  the first stage falls. Extraction will use part of that, so the tap should be drawn with the
+  divide-by-2.
+- The strobe is sampled by one flip-flop on the last stage's falling edge, in the middle of the
+  count, and is used half a ÷8 period (2.7 ns) later. That settling time serves as the second
+  synchroniser stage, and it keeps the cell at 111 transistors, since the loop's transistor cycles
+  simulate it. The longest stop therefore comes from a strobe just after that sample, not just
+  after the all-low point, and the bench's disable is placed there. The stop takes 8.5 ns, more
+  than the 7 ns that the controller's lead was sized for and well inside its 20 ns.
+- The output NAND's series NMOS are 3 µm against its 2 µm PMOS, so that ``sclk`` rises about as fast
+  as it falls. The duty cycle is 48 to 50% over the corners.
+- Because every pulse is retimed to whole clock periods, a fault in the tap's word loading cannot
+  shorten a pulse below 667 ps, so ``tap_glitch`` cannot catch it. The fault
+  ``tap_load_unqualified`` loads the word at every all-low point without waiting for the strobe.
+  At tt it gives 29 count errors and duty cycles of 19.5 to 66.3%, so ``tap_count`` and both duty
+  rows catch it, while the shortest pulse stays at 648 ps.
+- The bench's supplies are ideal, so the move of the fabric and feedback clocks (0.07 to 0.16 ps)
+  comes through the divide-by-2's outputs alone. Supply coupling is not covered.
+- The first tap logic in the controller routed with one li1 fault that the router did not report.
+  The same behaviour written as one 2-bit counter routes clean (``doc/controller.rst``).
+
 Divide-by-15
 ------------
 

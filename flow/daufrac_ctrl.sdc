@@ -13,7 +13,8 @@ set_timing_derate -late 1.05 -net_delay
 
 # PORTS
 set register_inputs [get_ports {reg_address[*] reg_write_data[*] reg_write}]
-set analog_outputs [get_ports {band[*] icp[*] preset[*] en_bias en_vco hold aac_fast en_div rst_b en_pfd en_cp en_buf locked cal_fail}]
+set analog_outputs [get_ports {band[*] icp[*] preset[*] en_bias en_vco hold aac_fast en_div rst_b en_pfd en_cp en_buf locked cal_fail
+                             tap_en tap_ratio[*] tap_stb}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 

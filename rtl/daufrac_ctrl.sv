@@ -22,7 +22,11 @@ module daufrac_ctrl (
   output logic        en_cp,
   output logic        en_buf,
   output logic        locked,
-  output logic        cal_fail
+  output logic        cal_fail,
+
+  output logic        tap_en,
+  output logic [1:0]  tap_ratio,        // 0 for /2, 1 for /4, 2 and 3 for /8
+  output logic        tap_stb           // toggles once for each new tap word
 );
 
   // TIMING IN REFERENCE CYCLES
@@ -36,7 +40,9 @@ module daufrac_ctrl (
   localparam int WAKE_CYCLES      = 32;     // pump ready after 0.2 us, oscillator after 0.3 us
   localparam int CLOSE_TIMEOUT    = 10000;
   localparam int REFRESH_CYCLES   = 1100;   // three lock detector windows after its first
-  localparam int HOLD_CYCLES      = 100000 - REFRESH_CYCLES - WAKE_CYCLES - 3;
+  localparam int STOP_CYCLES      = 2;      // tap stopped before the oscillator and dividers
+  localparam int HOLD_CYCLES      = 100000 - REFRESH_CYCLES - WAKE_CYCLES - STOP_CYCLES - 2;
+  localparam int TAP_STEADY       = 3;      // tap word held after each strobe
 
   // REGISTER ADDRESSES
   localparam logic [4:0] CONTROL       = 5'd0;
@@ -45,6 +51,7 @@ module daufrac_ctrl (
   localparam logic [4:0] STATUS        = 5'd3;
   localparam logic [4:0] SEARCH_COUNT  = 5'd4;   // 4..11, in the order counted
   localparam logic [4:0] GAIN_COUNT    = 5'd12;  // 12..16, presets p0..p4
+  localparam logic [4:0] TAP           = 5'd17;
 
   typedef enum logic [2:0] {
     BIAS, VCO_ON, BAND_SEARCH, GAIN_CAL, CLOSE, LOCKED, STANDBY, FAILED
@@ -71,6 +78,8 @@ module daufrac_ctrl (
   logic       restart;                // pulse
   logic [5:0] band_override;
   logic [3:0] icp_override;
+  logic       tap_enable;
+  logic [1:0] tap_select;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
@@ -80,6 +89,8 @@ module daufrac_ctrl (
       restart              <= 1'b0;
       band_override        <= 6'd32;
       icp_override         <= 4'd7;
+      tap_enable           <= 1'b0;
+      tap_select           <= 2'd0;
     end else begin
       restart <= reg_write && reg_address == CONTROL && reg_write_data[3];
       if (reg_write)
@@ -91,6 +102,10 @@ module daufrac_ctrl (
           end
           BAND_OVERRIDE: band_override <= reg_write_data[5:0];
           ICP_OVERRIDE:  icp_override  <= reg_write_data[3:0];
+          TAP: begin
+            tap_enable <= reg_write_data[0];
+            tap_select <= reg_write_data[2:1];
+          end
           default: ;
         endcase
     end
@@ -119,6 +134,7 @@ module daufrac_ctrl (
   logic        failed;
   logic        search_start;
   logic        gain_start;
+  logic        tap_stopped;           // the last word sent to the tap had enable low
 
   // BAND SEARCH AND GAIN CALIBRATION
   logic             measure_done;
@@ -272,8 +288,7 @@ module daufrac_ctrl (
       gain_start      <= 1'b0;
     end else if (restart) begin
       state           <= BIAS;
-      phase           <= RUN;
-      timer           <= 17'(BIAS_CYCLES - 1);
+      phase           <= SLEEP;
       band_code       <= 6'd32;
       band_searched   <= 1'b0;
       retry_used      <= 1'b0;
@@ -288,7 +303,15 @@ module daufrac_ctrl (
 
       case (state)
         BIAS:
-          if (timer == '0) begin
+          if (phase == SLEEP) begin
+            phase <= PARK;
+            timer <= 17'(STOP_CYCLES - 1);
+          end else if (phase == PARK) begin
+            if (timer == '0 && tap_stopped) begin
+              phase <= RUN;
+              timer <= 17'(BIAS_CYCLES - 1);
+            end
+          end else if (timer == '0) begin
             state <= VCO_ON;
             phase <= WAKE;
             timer <= 17'(VCO_RESET_CYCLES - 1);
@@ -372,13 +395,16 @@ module daufrac_ctrl (
                 end
               end
 
-            SLEEP:
+            SLEEP: begin
               phase <= PARK;
-
-            PARK: begin
-              phase <= HOLD;
-              timer <= 17'(HOLD_CYCLES - 1);
+              timer <= 17'(STOP_CYCLES - 1);
             end
+
+            PARK:
+              if (timer == '0 && tap_stopped) begin
+                phase <= HOLD;
+                timer <= 17'(HOLD_CYCLES - 1);
+              end
 
             HOLD:
               if (timer == '0) begin
@@ -435,7 +461,10 @@ module daufrac_ctrl (
   logic [5:0] band_next;
   logic [3:0] icp_next;
   logic       pfd_request;
+  logic       stopping;
   state_t     state_shown;            // state as the outputs show it, for the status register
+
+  assign stopping = state == BIAS && (phase == SLEEP || phase == PARK);
 
   always_comb begin
     preset_next = 5'b00000;
@@ -450,9 +479,11 @@ module daufrac_ctrl (
     buf_next    = 1'b0;
 
     case (state)
+      // A restart leaves the oscillator and dividers as they were until the tap has stopped, since
+      // the tap runs on the divide-by-2.
       BIAS, FAILED: begin
-        vco_next   = 1'b0;
-        div_next   = 1'b0;
+        vco_next   = stopping && en_vco;
+        div_next   = stopping && en_div;
         rst_b_next = 1'b0;
       end
 
@@ -552,6 +583,31 @@ module daufrac_ctrl (
     if (!reset_n) en_pfd <= 1'b0;
     else          en_pfd <= pfd_request;
 
+  // TAP WORD
+  // The tap re-times only the strobe and loads the whole word on each strobe edge. The word is set a
+  // cycle before its strobe and held for TAP_STEADY cycles after it; a change asked for meanwhile
+  // waits, and only the latest is sent.
+  logic [2:0] tap_word;                 // {enable, ratio} the tap should run
+  logic [1:0] tap_busy;                 // TAP_STEADY with the strobe due, then down through the hold
+
+  assign tap_word    = {tap_enable && buf_next, tap_select};
+  assign tap_stopped = !tap_en && tap_busy != 2'(TAP_STEADY);
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      // The off word goes out once more after reset, for a tap that kept its word through it.
+      tap_en    <= 1'b0;
+      tap_ratio <= 2'd0;
+      tap_stb   <= 1'b0;
+      tap_busy  <= 2'(TAP_STEADY);
+    end else if (tap_busy != '0) begin
+      if (tap_busy == 2'(TAP_STEADY)) tap_stb <= !tap_stb;
+      tap_busy <= tap_busy - 2'd1;
+    end else if (tap_word != {tap_en, tap_ratio}) begin
+      {tap_en, tap_ratio} <= tap_word;
+      tap_busy            <= 2'(TAP_STEADY);
+    end
+
   // COUNT TRACE
   logic [7:0][15:0] search_counts;
 
@@ -579,6 +635,7 @@ module daufrac_ctrl (
                                            standby_request};
           BAND_OVERRIDE: reg_read_data <= {10'd0, band_override};
           ICP_OVERRIDE:  reg_read_data <= {12'd0, icp_override};
+          TAP:           reg_read_data <= {13'd0, tap_select, tap_enable};
           STATUS:        reg_read_data <= {icp, band, cal_fail, loss_of_lock, locked, state_shown};
           default:       reg_read_data <= '0;
         endcase

@@ -530,7 +530,3 @@ C {devices/lab_pin.sym} 2220 690 0 0 {name=l115 lab=out}
 C {devices/lab_pin.sym} 2220 750 0 0 {name=l116 lab=vss}
 C {devices/lab_pin.sym} 2180 720 0 0 {name=l117 lab=out_b}
 C {devices/lab_pin.sym} 2220 720 0 0 {name=l118 lab=vss}
-C {devices/capa.sym} 2200 900 0 0 {name=Cw1 value=5f}
-C {devices/lab_pin.sym} 2200 870 0 0 {name=l119 lab=out}
-C {devices/lab_pin.sym} 2200 930 0 0 {name=l120 lab=vss}
-T {wire load estimate} 2240 880 0 0 0.2 0.2 {}

@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} -20 750 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l23 lab=clkp}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l24 lab=clock_gate_p}
-T {300 fF in series with the clock gates, the tank sees 44 fF per side with the wire} 40 880 0 0 0.2 0.2 {}
+T {300 fF in series with the clock gates, the tank sees 39 fF per side} 40 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1050 0 0 {name=C2 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1020 0 0 {name=l25 lab=clkn}
 C {devices/lab_pin.sym} 0 1080 0 0 {name=l26 lab=clock_gate_n}
@@ -364,19 +364,3 @@ C {devices/lab_pin.sym} 1720 420 0 0 {name=l83 lab=slave_hold}
 C {devices/lab_pin.sym} 1720 480 0 0 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 1680 450 0 0 {name=l85 lab=clock_gate_p}
 C {devices/lab_pin.sym} 1720 450 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 600 700 0 0 {name=Cw1 value=5f}
-C {devices/lab_pin.sym} 600 670 0 0 {name=l87 lab=outp}
-C {devices/lab_pin.sym} 600 730 0 0 {name=l88 lab=vss}
-T {wire load estimate} 640 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 700 0 0 {name=Cw2 value=5f}
-C {devices/lab_pin.sym} 900 670 0 0 {name=l89 lab=outn}
-C {devices/lab_pin.sym} 900 730 0 0 {name=l90 lab=vss}
-T {wire load estimate} 940 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 700 0 0 {name=Cw3 value=5f}
-C {devices/lab_pin.sym} 1200 670 0 0 {name=l91 lab=clkp}
-C {devices/lab_pin.sym} 1200 730 0 0 {name=l92 lab=vss}
-T {wire load estimate} 1240 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 700 0 0 {name=Cw4 value=5f}
-C {devices/lab_pin.sym} 1500 670 0 0 {name=l93 lab=clkn}
-C {devices/lab_pin.sym} 1500 730 0 0 {name=l94 lab=vss}
-T {wire load estimate} 1540 680 0 0 0.2 0.2 {}

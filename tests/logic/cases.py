@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import calibration, loop as model_loop, parameters, plant  # noqa: E402
 
 from loop import (BAND_OVERRIDE, BAND_OVERRIDE_ENABLE, CONTROL, ICP_OVERRIDE,  # noqa: E402
-                  ICP_OVERRIDE_ENABLE, PERIOD_PS, RESTART, STANDBY, STATUS, ClosedLoop)
+                  ICP_OVERRIDE_ENABLE, PERIOD_PS, RESTART, STANDBY, STATUS, TAP, ClosedLoop)
 
 CORNERS = sorted(ROOT.glob("tests/cases/model_*.json"))
 NOMINAL = ROOT / "tests/cases/model_nominal.json"
@@ -28,6 +28,8 @@ RELOCK_PPM = 20                 # relock ends when the cycle frequency stays thi
 RELOCK_HOLD = 300               # for this many cycles, as model.loop.relock counts it
 RELOCK_ALLOWANCE_S = 0.05e-6    # the controller releases the divider a cycle after the model's exit
 PUMP_LEAD_CYCLES = 20           # the pump's 0.2 µs start before the PFD leaves reset
+TAP_STEADY = 3                  # cycles the tap word holds after its strobe
+TAP_LEAD = 2                    # cycles from the strobe that stops the tap to the oscillator's stop
 
 # Standby exit trace for the relock bench: every output change from the rising edge that takes the
 # exit write, compared with the committed copy so that the copy can't go stale.
@@ -101,6 +103,7 @@ class SequenceCheck:
     def __init__(self):
         self.pump_on = 0
         self.previous = None
+        self.tap_running = False
         self.faults = []
 
     def __call__(self, loop):
@@ -116,6 +119,12 @@ class SequenceCheck:
                     self.fault(loop, "PFD released on a falling edge that does not follow the rst_b release")
             if rise["en_pfd"] and not self.previous["en_pfd"]:
                 self.fault(loop, "PFD released on a rising edge")
+            # The tap model runs the word of the strobes up to two cycles back, and a strobe in the last
+            # two cycles carries the word as it stood then.
+            for name in ("en_vco", "en_div"):
+                if self.previous[name] and not rise[name] and (self.tap_running or self.previous["tap_en"]
+                                                               or rise["tap_en"]):
+                    self.fault(loop, f"{name} fell less than {TAP_LEAD} cycles after the tap's stop")
         if fall and "aac_fast" in fall:
             self.fault(loop, "AAC gear changed on a falling edge")
         for controls in (rise, after):
@@ -129,6 +138,7 @@ class SequenceCheck:
             if controls["en_buf"] != loop.locked_pin:
                 self.fault(loop, "output buffer not following lock")
         self.previous = after
+        self.tap_running = loop.tap.enable
 
     def fault(self, loop, text):
         if len(self.faults) < 10:
@@ -187,6 +197,112 @@ class GearLog:
         self.levels = {}
         assert not missing, f"{what}: {', '.join(missing)} not reached"
         assert not wrong, f"{what}: aac_fast levels {wrong}"
+
+
+# SECOND TAP
+
+TAP_OUTPUTS = ("tap_en", "tap_ratio", "tap_stb")
+# edges from the one that takes a standby or restart write
+ENTRY = {"buffer": 2, "off": 2, "strobe": 3, "vco": 3 + TAP_LEAD, "divider": 3 + TAP_LEAD}
+WATCHED = ("en_buf", "en_cp", "en_vco", "en_div")
+
+
+class TapCheck:
+    """The tap word and strobe against the TAP register, every cycle.
+
+    The word moves only at a rising edge, to the register's word with the enable gated by en_buf, and
+    as soon as the last strobe allows. Its strobe toggles exactly one cycle later, and the word then
+    holds for TAP_STEADY cycles. The harness's tap model must run the word of every strobe from the
+    cycle after it. Writes take effect two steps after the write's own, since each step reads the
+    snapshot of the edge before and the word is loaded at the edge after the write.
+    """
+
+    def __init__(self):
+        self.register = (False, 0)
+        self.writes = []
+        self.word = self.strobe = None
+        self.sent = None
+        self.changed_at = self.toggled_at = None
+        self.unstrobed = False
+        self.changes = []
+        self.toggles = []
+        self.edges = {name: [] for name in WATCHED}
+        self.levels = None
+        self.faults = []
+
+    def __call__(self, loop):
+        rise, fall, cycle = loop.rise, loop.fall, loop.cycles
+        while self.writes and self.writes[0][0] <= cycle:
+            self.register = self.writes.pop(0)[1]
+        word = (rise["tap_en"], rise["tap_ratio"])
+        strobe = rise["tap_stb"]
+        levels = {name: rise[name] for name in WATCHED}
+        if fall and any(name in fall for name in TAP_OUTPUTS):
+            self.fault(cycle, "tap output moved on a falling edge")
+        if self.word is None:
+            self.word, self.strobe, self.levels = word, strobe, levels
+            self.sent = (loop.tap.enable, loop.tap.ratio)
+            return
+
+        for name, level in levels.items():
+            if level != self.levels[name]:
+                self.edges[name].append((cycle, level))
+        if (loop.tap.enable, loop.tap.ratio) != self.sent:
+            self.fault(cycle, f"tap model runs {loop.tap}, last strobe sent {self.sent}")
+
+        wanted = (self.register[0] and rise["en_buf"], self.register[1])
+        changed, toggled = word != self.word, strobe != self.strobe
+        if toggled:
+            if self.changed_at != cycle - 1 or not self.unstrobed:
+                self.fault(cycle, "strobe toggled without a word the cycle before")
+            self.toggled_at, self.sent, self.unstrobed = cycle, word, False
+            self.toggles.append((cycle, word))
+        elif self.unstrobed:
+            self.fault(cycle, "no strobe a cycle after the word changed")
+        if changed:
+            if toggled or self.unstrobed:
+                self.fault(cycle, "word changed before its strobe")
+            if self.toggled_at is not None and cycle - self.toggled_at < TAP_STEADY:
+                self.fault(cycle, f"word held {cycle - self.toggled_at} cycles after its strobe")
+            if word != wanted:
+                self.fault(cycle, f"word {word}, the register gives {wanted}")
+            self.changed_at, self.unstrobed = cycle, True
+            self.changes.append((cycle, word))
+        elif word != wanted and not toggled and (self.toggled_at is None
+                                                 or cycle - self.toggled_at >= TAP_STEADY):
+            self.fault(cycle, f"word {word} kept against {wanted} with no strobe in the way")
+        self.word, self.strobe, self.levels = word, strobe, levels
+
+    def fault(self, cycle, text):
+        if len(self.faults) < 10:
+            self.faults.append(f"cycle {cycle}: {text}")
+
+    def falls(self, name, since):
+        return [cycle for cycle, level in self.edges[name] if cycle > since and not level]
+
+    def rises(self, name, since):
+        return [cycle for cycle, level in self.edges[name] if cycle > since and level]
+
+    def stop(self, written):
+        """Edges from the one that took the write of step written to the buffer's fall, the off word,
+        its strobe, and the fall of the pump, the oscillator and the dividers. A step sees the edge
+        before its own."""
+        def first(cycles):
+            return cycles[0] - written - 1 if cycles else None
+
+        return {"buffer": first(self.falls("en_buf", written)),
+                "off": first([cycle for cycle, word in self.changes if cycle > written and not word[0]]),
+                "strobe": first([cycle for cycle, word in self.toggles if cycle > written and not word[0]]),
+                "pump": first(self.falls("en_cp", written)), "vco": first(self.falls("en_vco", written)),
+                "divider": first(self.falls("en_div", written))}
+
+    def verify(self):
+        assert not self.faults, "; ".join(self.faults)
+
+
+async def tap_write(loop, tap, enable, ratio):
+    await loop.write(TAP, int(enable) | ratio << 1)
+    tap.writes.append((loop.cycles + 2, (bool(enable), ratio)))
 
 
 async def closed_loop(dut, values, offset_f=0.0):
@@ -615,4 +731,158 @@ async def reset_in_sequence(dut):
     counts = await loop.gain_counts()
     _, _, icp, ok = calibration.gain_calibration(counts)
     assert ok and icp == status.icp, f"model icp {icp}, controller {status.icp}"
+    check.verify()
+
+
+@cocotb.test()
+async def tap(dut):
+    """The second tap's word and strobe: every ratio written with the enable in both orders and in one
+    write, writes closer than the strobe allows, the enable gated off outside LOCKED, through a refresh
+    and after a slip, and the tap stopped two cycles before the oscillator in standby and in restart."""
+    values = parameters.load(NOMINAL)
+    band, icp = model_codes(values)
+    forced = BAND_OVERRIDE_ENABLE | ICP_OVERRIDE_ENABLE
+    loop, check = await closed_loop(dut, values)
+    await force_codes(loop, band, icp)
+    await loop.run(4)
+    tap_check = TapCheck()
+    loop.watchers.append(tap_check)
+
+    def runs(enable, ratio):
+        return (loop.tap.enable, loop.tap.ratio) == (enable, ratio)
+
+    # enable written before lock
+    await loop.run_until(lambda loop: loop.status.state == "VCO_ON", 1100, "VCO_ON")
+    await tap_write(loop, tap_check, 1, 2)
+    assert await loop.read(TAP) == 0b101, "TAP register does not read back"
+    await loop.run(6)
+    assert runs(False, 2), f"tap runs {loop.tap} in {loop.status.state}"
+    await loop.run_until(in_lock, START_LIMIT, "lock")
+    await loop.run(4)
+    assert runs(True, 2), f"tap runs {loop.tap} in lock"
+    assert [cycle for cycle, sent in tap_check.changes if sent[0]][-1] == tap_check.rises("en_buf", 0)[-1], \
+        "tap enabled apart from the output buffer"
+
+    # every ratio, with the enable written before, after and with it
+    for ratio in range(4):
+        other = (ratio + 2) % 4
+        await tap_write(loop, tap_check, 0, other)
+        await loop.run(6)
+        await tap_write(loop, tap_check, 1, other)
+        await loop.run(6)
+        assert runs(True, other), f"enable, then ratio {ratio}: {loop.tap} after the enable"
+        await tap_write(loop, tap_check, 1, ratio)
+        await loop.run(6)
+        assert runs(True, ratio), f"enable, then ratio {ratio}: {loop.tap}"
+
+        await tap_write(loop, tap_check, 0, other)
+        await loop.run(6)
+        await tap_write(loop, tap_check, 0, ratio)
+        await loop.run(6)
+        assert runs(False, ratio), f"ratio {ratio}, then enable: {loop.tap} after the ratio"
+        await tap_write(loop, tap_check, 1, ratio)
+        await loop.run(6)
+        assert runs(True, ratio), f"ratio {ratio}, then enable: {loop.tap}"
+
+        await tap_write(loop, tap_check, 0, other)
+        await loop.run(6)
+        await tap_write(loop, tap_check, 1, ratio)
+        await loop.run(6)
+        assert runs(True, ratio), f"ratio {ratio} with the enable: {loop.tap}"
+        assert await loop.read(TAP) == 1 | ratio << 1, f"TAP register after ratio {ratio}"
+
+    # Three writes on consecutive cycles: the first goes out, the other two wait for the word's hold
+    # and only the last is sent.
+    first = len(tap_check.changes)
+    for ratio in (1, 2, 3):
+        await tap_write(loop, tap_check, 1, ratio)
+    await loop.run(12)
+    sent = tap_check.changes[first:]
+    assert [value for _, value in sent] == [(True, 1), (True, 3)], f"close writes sent {sent}"
+    assert sent[1][0] - sent[0][0] == TAP_STEADY + 1, f"close writes sent at {sent}"
+    assert runs(True, 3), f"tap runs {loop.tap} after the close writes"
+    await tap_write(loop, tap_check, 1, 2)
+    await loop.run(6)
+    assert in_lock(loop), f"{loop.status}"
+
+    # standby: the off word goes with the buffer, the oscillator stops two cycles after its strobe
+    await loop.write(CONTROL, forced | STANDBY)
+    written = loop.cycles
+    await loop.run_until(lambda loop: loop.rise["hold"], 20, "hold")
+    stop = tap_check.stop(written)
+    dut._log.info(f"standby entry, edges after the write: {stop}")
+    assert stop == {**ENTRY, "pump": 3}, f"standby entry {stop}"
+    assert runs(False, 2), f"tap runs {loop.tap} in standby"
+
+    # a refresh keeps it off, and a ratio written meanwhile goes out with the enable low
+    await loop.run_until(lambda loop: not loop.rise["hold"], REFRESH_CYCLES + 100, "refresh")
+    since = loop.cycles
+    awake = 0
+    while not loop.rise["hold"]:
+        assert not loop.tap.enable and not loop.rise["tap_en"], f"tap on in the refresh, cycle {awake}"
+        if awake == 500:
+            await tap_write(loop, tap_check, 1, 1)
+        else:
+            await loop.advance()
+        awake += 1
+        assert awake < 3000, "refresh does not end"
+    assert runs(False, 1), f"tap runs {loop.tap} after the refresh"
+    refreshed = tap_check.falls("en_vco", since)[0] - tap_check.falls("en_cp", since)[0]
+    assert refreshed == stop["vco"] - stop["pump"], f"oscillator off {refreshed} cycles after the pump, refresh"
+
+    # on again in lock after the exit
+    await loop.run(1000)
+    await loop.write(CONTROL, forced)
+    await loop.run_until(in_lock, CLOSE_LIMIT, "relock after standby")
+    await loop.run(4)
+    assert runs(True, 1), f"tap runs {loop.tap} after standby"
+
+    # a standby write right after a tap write waits for the word's hold before the off word
+    await loop.run(20)
+    await tap_write(loop, tap_check, 1, 0)
+    await loop.write(CONTROL, forced | STANDBY)
+    written = loop.cycles
+    await loop.run_until(lambda loop: loop.rise["hold"], 20, "hold")
+    stop = tap_check.stop(written)
+    dut._log.info(f"standby entry a cycle after a tap write, edges after the standby write: {stop}")
+    assert stop["off"] == stop["buffer"] + TAP_STEADY - 1 and stop["strobe"] == stop["off"] + 1, \
+        f"standby entry after a write {stop}"
+    assert stop["vco"] == stop["divider"] == stop["strobe"] + TAP_LEAD, f"standby entry after a write {stop}"
+    assert runs(False, 0), f"tap runs {loop.tap} in standby"
+    await loop.run(100)
+    await loop.write(CONTROL, forced)
+    await loop.run_until(in_lock, CLOSE_LIMIT, "relock after standby")
+    await loop.run(4)
+    assert runs(True, 0), f"tap runs {loop.tap} after standby"
+
+    # a slip turns it off with the buffer while the loop closes again
+    loop.plant.capacitance_offset_f = 6 * values.tank().unit_f
+    await loop.run_until(lambda loop: not loop.locked_pin, 2000, "slip")
+    loop.plant.capacitance_offset_f = 0.0
+    await loop.run(4)
+    assert runs(False, 0) and loop.status.loss_of_lock, f"tap runs {loop.tap} after a slip, {loop.status}"
+    await loop.run_until(in_lock, CLOSE_LIMIT, "relock after the slip")
+    await loop.run(4)
+    assert runs(True, 0), f"tap runs {loop.tap} after the relock"
+
+    # restart, with the tap on and with it off
+    for enable in (True, False):
+        await tap_write(loop, tap_check, enable, 2)
+        await loop.run(6)
+        await loop.write(CONTROL, forced | RESTART)
+        written = loop.cycles
+        await loop.run_until(lambda loop: not loop.rise["en_vco"], 10, "restart")
+        stop = tap_check.stop(written)
+        dut._log.info(f"restart with the tap {'on' if enable else 'off'}, edges after the write: {stop}")
+        expected = {**ENTRY, "pump": 2} if enable else {**ENTRY, "pump": 2, "off": None, "strobe": None}
+        assert stop == expected, f"restart with the tap {'on' if enable else 'off'}: {stop}"
+        assert loop.status.state == "BIAS", f"restart: {loop.status}"
+        await loop.run_until(in_lock, START_LIMIT, "lock after the restart")
+        await loop.run(4)
+        assert runs(enable, 2), f"tap runs {loop.tap} after the restart"
+
+    await tap_write(loop, tap_check, 0, 0)
+    await loop.run(6)
+    assert runs(False, 0), f"tap runs {loop.tap} at the end"
+    tap_check.verify()
     check.verify()

@@ -9,17 +9,19 @@ IDLE_CYCLES = 5000          # longest single wait of the standby fast path
 
 # REGISTERS
 CONTROL, BAND_OVERRIDE, ICP_OVERRIDE, STATUS = 0, 1, 2, 3
-SEARCH_COUNT, GAIN_COUNT = 4, 12
+SEARCH_COUNT, GAIN_COUNT, TAP = 4, 12, 17
 STANDBY, BAND_OVERRIDE_ENABLE, ICP_OVERRIDE_ENABLE, RESTART = 1, 2, 4, 8
 
 STATES = ("BIAS", "VCO_ON", "BAND_SEARCH", "GAIN_CAL", "CLOSE", "LOCKED", "STANDBY", "FAILED")
 SWITCHES = ("en_bias", "en_vco", "hold", "aac_fast", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
-UNMODELLED = ("aac_fast",)  # outputs that the plant does not take
-CONTROL_BITS = 24
+UNMODELLED = ("aac_fast", "tap_en", "tap_ratio", "tap_stb")  # outputs that the plant does not take
+CONTROL_BITS = 28
 CONTROL_MASK = (1 << CONTROL_BITS) - 1
 CAL_FAIL_BIT = 2 * CONTROL_BITS
 LOCKED_BIT = CAL_FAIL_BIT + 1
 READ_SHIFT = CAL_FAIL_BIT + 2
+READ_MASK = 0xFFFF
+TAP_SHIFT = READ_SHIFT + 16
 
 
 class BenchError(Exception):
@@ -27,13 +29,16 @@ class BenchError(Exception):
 
 
 def controls_of(bits):
-    """Controls from the harness's 24-bit snapshot {switches, preset, icp, band}."""
+    """Controls from the harness's 28-bit snapshot {tap word and strobe, switches, preset, icp, band}."""
     taps = (bits >> 10) & 31
     if taps & (taps - 1):
         raise BenchError(f"preset {taps:05b} drives more than one tap")
     controls = {"band": bits & 63, "icp": (bits >> 6) & 15, "preset": taps.bit_length() - 1 if taps else None}
     for index, name in enumerate(SWITCHES):
         controls[name] = bool((bits >> (15 + index)) & 1)
+    controls["tap_en"] = bool(bits >> 24 & 1)
+    controls["tap_ratio"] = bits >> 25 & 3
+    controls["tap_stb"] = bool(bits >> 27 & 1)
     return controls
 
 
@@ -43,6 +48,20 @@ def plant_controls(controls):
         return None
     taken = {name: value for name, value in controls.items() if name not in UNMODELLED}
     return taken or None
+
+
+class TapWord:
+    """The word that the harness's tap model runs."""
+
+    def __init__(self, word):
+        self.ratio = word & 3
+        self.enable = bool(word >> 2 & 1)
+
+    def __repr__(self):
+        return f"TapWord(enable={self.enable:d}, ratio={self.ratio})"
+
+
+TAP_WORDS = [TapWord(word) for word in range(8)]
 
 
 class Status:
@@ -90,6 +109,7 @@ class ClosedLoop:
         self.address = STATUS
         self.status_age = 0         # steps since the address was set
         self.locked_pin = self.cal_fail_pin = False
+        self.tap = TAP_WORDS[0]
         self.watchers = []
 
     # CYCLES
@@ -136,9 +156,11 @@ class ClosedLoop:
         self.rise_bits, self.fall_bits = rise_bits, fall_bits
         self.cal_fail_pin = bool(word >> CAL_FAIL_BIT & 1)
         self.locked_pin = bool(word >> LOCKED_BIT & 1)
+        self.tap = TAP_WORDS[word >> TAP_SHIFT & 7]
         self.status_age += 1
-        if self.address == STATUS and self.status_age >= 2 and word >> READ_SHIFT != self.status.word:
-            self.status = Status(word >> READ_SHIFT)
+        read = word >> READ_SHIFT & READ_MASK
+        if self.address == STATUS and self.status_age >= 2 and read != self.status.word:
+            self.status = Status(read)
         self.cycles += 1
         self.replay(self.edges)
         for watcher in self.watchers:
@@ -210,9 +232,9 @@ class ClosedLoop:
         if held > 0:
             self.plant.idle(held)
             self.cycles += held
-        word = self.observed()
-        if self.address == STATUS and self.status_age >= 2 and word >> READ_SHIFT != self.status.word:
-            self.status = Status(word >> READ_SHIFT)
+        read = self.observed() >> READ_SHIFT & READ_MASK
+        if self.address == STATUS and self.status_age >= 2 and read != self.status.word:
+            self.status = Status(read)
         await self.step()
 
     @staticmethod
@@ -238,7 +260,7 @@ class ClosedLoop:
         self.point(address)
         await self.step()
         await self.step()
-        value = self.observed() >> READ_SHIFT
+        value = self.observed() >> READ_SHIFT & READ_MASK
         self.point(STATUS)
         return value
 

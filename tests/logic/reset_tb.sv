@@ -17,6 +17,8 @@ module reset_tb;
   logic [3:0]  icp;
   logic [4:0]  preset;
   logic        en_bias, en_vco, hold, aac_fast, en_div, rst_b, en_pfd, en_cp, en_buf, locked, cal_fail;
+  logic        tap_en, tap_stb;
+  logic [1:0]  tap_ratio;
 
   daufrac_ctrl dut (.*);
 
@@ -26,15 +28,15 @@ module reset_tb;
   always #5.1 fb_clk  = ~fb_clk;
 
   // CHECK
-  logic [65:0] outputs;
-  logic [65:0] unknown;
+  logic [69:0] outputs;
+  logic [69:0] unknown;
   int          checks = 0;
 
   assign outputs = {reg_read_data, band, icp, preset, en_bias, en_vco, hold, aac_fast, en_div, rst_b,
-                    en_pfd, en_cp, en_buf, locked, cal_fail, 22'd0};
+                    en_pfd, en_cp, en_buf, locked, cal_fail, tap_en, tap_ratio, tap_stb, 22'd0};
 
   task automatic check();
-    for (int i = 0; i < 66; i++)
+    for (int i = 0; i < 70; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     checks++;
   endtask
@@ -56,7 +58,7 @@ module reset_tb;
       @(negedge ref_clk) #1 check();
     end
 
-    for (int i = 0; i < 66; i++)
+    for (int i = 0; i < 70; i++)
       if (unknown[i]) $display("unknown output bit %0d", i);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", $countones(unknown));

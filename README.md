@@ -13,7 +13,8 @@ stays well under the oscillator's at 1 MHz.
  ref_clk ─┬─────────────────────────► PFD ──► CP ──► LPF ──► vctrl ──┐
           │                            ▲ fb                           ▼
           │   TSPC ÷15 ◄── CML→CMOS ◄──┬── CML ÷2 ◄──── LC VCO (pair, bank, varactor, coil) ◄── AAC
-          │                            └──► CML buffer ──► fclk_p/n 1.5 GHz
+          │                            ├──► CML buffer ──► fclk_p/n 1.5 GHz
+          │                            └──► tap: CML→CMOS, ÷2 ÷2 ÷2, selector ──► sclk 750/375/187.5 MHz
           └──► controller (band, pump code, presets, lock detect, standby) ──► every block's controls
    bias (beta multiplier, vmid/R pump reference, varactor bias, preset ladder) ──► every analog block
 ```
@@ -23,8 +24,11 @@ simulates its extraction; the other blocks are schematics with estimated wire lo
 oscillator gain, detects lock and runs standby with a refresh relock every 1 ms. A sampled loop model
 in Python, fitted to the blocks' simulations at each corner, judges bandwidth, phase margin, jitter and
 relock. The controller goes through the kit's stock OpenROAD flow and is timed routed at the slow
-and fast corners. A transistor run replays the controller's own standby exit. The second output tap
-for a slower fabric domain is later work, and `signoff/pending` lists it with every unmet figure.
+and fast corners. A transistor run replays the controller's own standby exit. A second output tap gives a
+slower fabric domain `sclk` at the fabric clock divided by 2, 4 or 8, chosen by a register. It has
+its own converter on the divide-by-2, so the fabric and feedback clocks see the same load whether it
+runs or not, and it changes ratio or stops only where its counter is all low. `signoff/pending`
+lists every unmet figure.
 
 ## Results
 
