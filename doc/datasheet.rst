@@ -253,7 +253,7 @@ row's unit. The source says where a figure comes from:
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
 has no periodic noise analysis and its devices are silent in transient. The table is written by
-``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit c5e7b7b on
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 03ade79 on
 2026-12-23, in which both configurations ended in SIGNOFF OPEN with every failing item in
 ``signoff/pending``. The flow rows run once and give the worst of the routed controller's slow and
 fast corners.
@@ -277,25 +277,25 @@ fast corners.
      - ≤ 2.925 GHz
      - 2.69534
      - 2.55163
-     - 2.85375
-     - 0.07125 GHz (ff)
+     - 2.85374
+     - 0.07126 GHz (ff)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - vco_high_edge
      - ≥ 3.075 GHz
      - 3.20855
-     - 3.09144
+     - 3.09145
      - 3.33527
-     - 0.01644 GHz (ss)
+     - 0.01645 GHz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - band_overlap
      - ≥ 30 %
      - 240.24
-     - 169.24
-     - 288.41
+     - 169.23
+     - 288.46
      - 139.2 % (ss)
      - met
      - schematic (tank extracted)
@@ -304,17 +304,17 @@ fast corners.
      - ≤ -110 dBc/Hz
      - -120.89 (coil_q=10)
      - -119.32 (coil_q=10)
-     - -120.52 (coil_q=10)
+     - -120.51 (coil_q=10)
      - 9.32 dBc/Hz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_noise``
    * - aac_optimum
      - ≤ 1.5 dB
-     - -0.12 (temp=105)
+     - -0.11 (temp=105)
      - 0.93 (temp=-40)
-     - 2.13 (temp=-40)
-     - -0.63 dB (ff)
+     - 2.1 (temp=-40)
+     - -0.6 dB (ff)
      - missed
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
@@ -331,7 +331,7 @@ fast corners.
      - 0.8 to 1.6 MHz
      - 0.9966
      - 0.8556
-     - 1.0203
+     - 1.0204
      - 0.0556 MHz (ss)
      - met
      - model (tank extracted)
@@ -339,8 +339,8 @@ fast corners.
    * - phase_margin
      - ≥ 50 deg
      - 63.137
-     - 63.614
-     - 64.154
+     - 63.615
+     - 64.158
      - 13.14 deg (tt)
      - met
      - model (tank extracted)
@@ -365,7 +365,7 @@ fast corners.
      - ``daufrac: model``
    * - relock
      - ≤ 3 us
-     - 1.75
+     - 1.74
      - 2.57
      - 2.14
      - 0.43 us (ss)
@@ -374,19 +374,19 @@ fast corners.
      - ``daufrac: model``
    * - reference_spur
      - ≤ -40 dBc
-     - -82.29
-     - -83.55
-     - -82.3
-     - 42.29 dBc (tt)
+     - -82.45
+     - -83.59
+     - -82.45
+     - 42.45 dBc (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
    * - reference_spur_stretch (stretch)
      - ≤ -45 dBc
-     - -82.29
-     - -83.55
-     - -82.3
-     - 37.29 dBc (tt)
+     - -82.45
+     - -83.59
+     - -82.45
+     - 37.45 dBc (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
@@ -410,19 +410,19 @@ fast corners.
      - ``daufrac: loop``
    * - model_agreement
      - ≤ 20 %
-     - 9.9
-     - 10.492
-     - 9.958
-     - 9.508 % (ss)
+     - 10.174
+     - 8.763
+     - 11.197
+     - 8.803 % (ff)
      - met
      - model against the settling run (behavioural oscillator and dividers)
      - ``daufrac: loop``
    * - power
      - ≤ 40 mW
-     - 19.878
+     - 20.117
      - —
      - —
-     - 20.12 mW (tt)
+     - 19.88 mW (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: loop``
@@ -437,10 +437,10 @@ fast corners.
      - ``daufrac: logic``
    * - logic_cases
      - ≥ 6
-     - 16
+     - 17
      - —
      - —
-     - 10 (tt)
+     - 11 (tt)
      - met
      - RTL and model
      - ``daufrac: logic``
@@ -455,19 +455,19 @@ fast corners.
      - ``daufrac: logic``
    * - flow_setup_slack
      - ≥ 0 ns
-     - 0.3043
+     - 0.2114
      - —
      - —
-     - 0.3043 ns (tt)
+     - 0.2114 ns (tt)
      - met
      - routed controller
      - ``daufrac: flow``
    * - flow_hold_slack
      - ≥ 0 ns
-     - 0.2438
+     - 0.2142
      - —
      - —
-     - 0.2438 ns (tt)
+     - 0.2142 ns (tt)
      - met
      - routed controller
      - ``daufrac: flow``
@@ -482,57 +482,57 @@ fast corners.
      - ``daufrac: flow``
    * - tap_count
      - ≤ 0
-     - —
-     - —
-     - —
-     - —
-     - not run
-     - not run
+     - 0
+     - 0
+     - 0
+     - 0 (tt)
+     - met
+     - schematic
      - ``daufrac: tap``
    * - tap_duty_low
      - ≥ 45 %
-     - —
-     - —
-     - —
-     - —
-     - not run
-     - not run
+     - 48.6
+     - 49.13
+     - 47.97
+     - 2.97 % (ff)
+     - met
+     - schematic
      - ``daufrac: tap``
    * - tap_duty_high
      - ≤ 55 %
-     - —
-     - —
-     - —
-     - —
-     - not run
-     - not run
+     - 49.74
+     - 50.02
+     - 49.55
+     - 4.98 % (ss)
+     - met
+     - schematic
      - ``daufrac: tap``
    * - tap_glitch
      - ≥ 600 ps
-     - —
-     - —
-     - —
-     - —
-     - not run
-     - not run
+     - 648
+     - 655.2
+     - 639.6
+     - 39.6 ps (ff)
+     - met
+     - schematic
      - ``daufrac: tap``
    * - tap_fclk_shift
      - ≤ 5 ps
-     - —
-     - —
-     - —
-     - —
-     - not run
-     - not run
+     - 0.126
+     - 0.164
+     - 0.069
+     - 4.836 ps (ss)
+     - met
+     - schematic
      - ``daufrac: tap``
    * - tap_power
      - ≤ 3 mW
+     - 0.865
      - —
      - —
-     - —
-     - —
-     - not run
-     - not run
+     - 2.135 mW (tt)
+     - met
+     - schematic
      - ``daufrac: tap``
    * - standby_relock_hot
      - ≤ 3 us
@@ -555,9 +555,9 @@ fast corners.
    * - tank_high_edge
      - ≥ 3.075 GHz
      - 3.20855
-     - 3.09144
+     - 3.09145
      - 3.33527
-     - 0.01644 GHz (ss)
+     - 0.01645 GHz (ss)
      - met
      - extracted layout
      - ``vco_tank: tank``
@@ -934,10 +934,10 @@ fabric and feedback clocks do not move when it starts or changes ratio.
      - 47.97 to 49.55
    * - Shortest high or low time (ps)
      - 648.0
-     - 655.1
+     - 655.2
      - 639.6
    * - Move of the fabric and feedback clock edges (ps)
-     - 0.14
+     - 0.13
      - 0.16
      - 0.07
    * - Tap power at ÷2, tap off, ``en_div`` low
@@ -961,17 +961,17 @@ period:
      - ss
      - ff
    * - ÷8 to ÷2, ÷2 to ÷4, ÷4 to ÷2, ÷2 to ÷8 (against 666.7)
-     - 648.0 to 648.3
+     - 648.1 to 648.3
      - 655.2 to 655.3
      - 639.7
    * - ÷4 to ÷8, ÷8 to ÷4 (against 1333.3)
-     - 1319.1
-     - 1331.9
+     - 1319.1 to 1319.2
+     - 1331.9 to 1332.0
      - 1309.2 to 1309.3
    * - off to ÷8, ÷8 to off (against 2666.7)
      - 2652.6
-     - 2665.6
-     - 2642.6
+     - 2665.6 to 2665.9
+     - 2642.3 to 2642.6
 
 The half periods sit up to 27 ps under the nominal ones because the retiming flip-flop's rising and
 falling delays differ. The ``tap`` bench drives the ÷2 from a 3.000 GHz source through 100 Ω a
@@ -983,8 +983,8 @@ windows), passes through every change of ratio, and
 disables the tap at the worst ÷8 count with the ÷2 stopped 20 ns later. Its supplies are ideal,
 so the edge move comes through the ÷2's outputs alone. The loop bench's transistor cycles hold
 the tap off, so the ``power`` row includes the tap's converter and counter but not its output.
-Figures from the ``tap`` bench at tt, ss and ff (schematic) on the circuits of the commit that adds
-the tap, about 1 CPU minute a corner.
+Figures from the ``tap`` bench at tt, ss and ff (schematic) in the clean-clone CI run of 03ade79,
+0.9 to 1.3 CPU minutes a corner.
 
 Controller implementation
 -------------------------

@@ -485,6 +485,10 @@ Benches
   The CI run of c5e7b7b took 236.7 CPU minutes (51 minutes on 8 cores), and ``ci_cpu_minutes``
   stands in ``signoff/pending``. The same settling run took 386 CPU seconds three at a time and 550 in
   that CI run, beside up to eight others, so the CPU minutes depend on how crowded the machine is.
+  The CI run of 03ade79, which adds the second tap, took 263.3 CPU minutes (54 minutes on 8 cores).
+  The tap bench took 3.2 and its fault 3.7, and the oscillator benches about 45% more than at
+  c5e7b7b. ``vco_noise`` at tt took 2.38 CPU minutes alone at 03ade79 and 2.41 at the commit before
+  it, against 2.97 in that CI run, so the rise comes from the machine and not from the circuits.
 - After the PFD began to delay ref, the in-lock run of ``pfd_cp`` still started with fb aligned to
   ref at the PFD's inputs, 0.92 ns early at its flip-flops, and spent its 1.6 µs acquiring. It read
   a spur of −69.8 dBc off a loop that was not in lock. The settling run now places fb against the

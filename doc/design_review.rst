@@ -251,10 +251,11 @@ Fourth review
        in standby and at a restart. The tap is turned on again only in LOCKED, with the output
        buffer, and stays off through the refresh relocks. After ``rst_n`` the tap output may stop at either
        level, which the datasheet states.
-     - Pending with the second output tap. The ``tap`` bench disables the tap at the worst ÷8 count
-       and stops the ÷2 20 ns later, and the tap output must end low. A controller case checks the order in
-       standby and at a restart. ``review_r4_2_tap_stop`` and the ``tap_*`` rows stand in
-       ``signoff/pending``.
+     - The ``tap`` bench disables the tap at the worst ÷8 count and stops the ÷2 20 ns later. In the
+       CI run of 03ade79 the tap stops 8.5 ns after the strobe and the output ends low at tt, ss and
+       ff, and an output left high would count in ``tap_count``. The controller's cocotb case
+       ``tap`` checks that the off word's strobe comes at least two cycles before ``en_vco`` and
+       ``en_div`` fall in standby and at a restart, and every closed-loop case checks the same.
    * - R4-3
      - The run of commit 3ccc3c0 took 184.8 CPU minutes. A tap bench and a divider bench of
        3 minutes a corner each would take it to 202.8, over the 200 CPU minutes that the whole run is
@@ -267,9 +268,10 @@ Fourth review
        1 CPU minute a corner. The loop's ten transistor cycles hold the tap disabled, and
        ``tap_fclk_shift`` covers it running. The CPU total and the wall time are restated from the
        run of each landing.
-     - The CI time and the CPU minutes of each bench in the README. The run of c5e7b7b, with the
-       two-gear AAC and before the tap, took 236.7 CPU minutes, over the 200, and stands in
-       ``signoff/pending`` (``ci_cpu_minutes``).
+     - The CI time and the CPU minutes of each bench in the README. The ``tap`` bench took 0.9 to
+       1.3 CPU minutes a corner in the run of 03ade79, and the loop's transistor cycles hold the tap
+       off. That run took 263.3 CPU minutes, over the 200, and stands in ``signoff/pending``
+       (``ci_cpu_minutes``).
    * - R4-4
      - The ÷2 schematic holds the tank-to-÷2 wire (5 fF a side) and its own output wires. Drawing
        the ÷2 would remove them from every bench, so the tank's top edge would read about 2.2 MHz
@@ -280,9 +282,11 @@ Fourth review
        the ÷2's output wires to the buffer, the converter and the tap in ``pll_analog``. Drawing a
        cell removes only its own wiring. The ``tank`` bench loads the tank with the ÷2's extraction
        once it exists.
-     - Pending with the drawn ÷2. ``vco_tune`` and ``tank`` agree on the top edge at ss, and the
-       netlists keep the wires between cells. ``review_r4_4_wire_estimates`` and ``div2_cml_drawn``
-       stand in ``signoff/pending``.
+     - The wires between cells are in ``spice/vco.spice`` and ``spice/pll_analog.spice``, and the
+       benches that build part of a level read them from it. ``vco_tune`` and ``tank`` agree on the
+       top edge at ss (3.09145 GHz each in the run of 03ade79). The ÷2 is not drawn yet, so the
+       ``tank`` bench still loads the tank with its schematic, which ``div2_cml_drawn`` in
+       ``signoff/pending`` carries.
    * - R4-5
      - Ratio and enable re-timed bit by bit into the 1.5 GHz domain can arrive a fabric period
        apart. An enable written with ÷8 while the tap holds ÷2 starts it at ÷2 for 8 fabric periods,
@@ -292,6 +296,7 @@ Fourth review
      - moderate
      - Ratio and enable as one word with a strobe. The controller toggles the strobe a reference
        cycle after it writes the word, and the tap re-times only the strobe and loads the word on it.
-     - Pending with the second output tap. The ``tap`` bench makes a write whose bits arrive a
-       fabric period apart and prints the shortest half period of each change against the faster
-       setting's. ``review_r4_5_tap_strobe`` stands in ``signoff/pending``.
+     - The ``tap`` bench enables the tap with a write whose bits arrive a fabric period apart, and
+       prints the shortest half period of each change against the faster setting's (within 27 ps of
+       it at every change and corner in the run of 03ade79). The fault ``tap_load_unqualified``,
+       which loads the word without waiting for the strobe, is caught by ``tap_count``.

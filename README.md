@@ -33,7 +33,7 @@ lists every unmet figure.
 ## Results
 
 The table is written by `python3 -m daufrac.results readme` from the last `signoff run
-signoff/daufrac.toml` (the clean-clone CI run of commit c5e7b7b on 2026-12-23). Each figure is the
+signoff/daufrac.toml` (the clean-clone CI run of commit 03ade79 on 2026-12-23). Each figure is the
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
@@ -47,35 +47,35 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 <!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | ≤ 2.925 GHz | 2.69534 | 2.55163 | 2.85375 | met | schematic (tank extracted) | `vco_tune` |
-| vco_high_edge | ≥ 3.075 GHz | 3.20855 | 3.09144 | 3.33527 | met | schematic (tank extracted) | `vco_tune` |
-| band_overlap | ≥ 30 % | 240.24 | 169.24 | 288.41 | met | schematic (tank extracted) | `vco_tune` |
-| vco_phase_noise | ≤ -110 dBc/Hz | -120.89 (coil_q=10) | -119.32 (coil_q=10) | -120.52 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
-| aac_optimum | ≤ 1.5 dB | -0.12 (temp=105) | 0.93 (temp=-40) | 2.13 (temp=-40) | missed | schematic (tank extracted) | `aac_sweep` |
+| vco_low_edge | ≤ 2.925 GHz | 2.69534 | 2.55163 | 2.85374 | met | schematic (tank extracted) | `vco_tune` |
+| vco_high_edge | ≥ 3.075 GHz | 3.20855 | 3.09145 | 3.33527 | met | schematic (tank extracted) | `vco_tune` |
+| band_overlap | ≥ 30 % | 240.24 | 169.23 | 288.46 | met | schematic (tank extracted) | `vco_tune` |
+| vco_phase_noise | ≤ -110 dBc/Hz | -120.89 (coil_q=10) | -119.32 (coil_q=10) | -120.51 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
+| aac_optimum | ≤ 1.5 dB | -0.11 (temp=105) | 0.93 (temp=-40) | 2.1 (temp=-40) | missed | schematic (tank extracted) | `aac_sweep` |
 | aac_optimum_mismatch | ≤ 1.5 dB | 0.4 (temp=105 sample 1) | — | — | met | schematic (tank extracted) | `aac_sweep` |
-| loop_bandwidth | 0.8 to 1.6 MHz | 0.9966 | 0.8556 | 1.0203 | met | model (tank extracted) | `model` |
-| phase_margin | ≥ 50 deg | 63.137 | 63.614 | 64.154 | met | model (tank extracted) | `model` |
+| loop_bandwidth | 0.8 to 1.6 MHz | 0.9966 | 0.8556 | 1.0204 | met | model (tank extracted) | `model` |
+| phase_margin | ≥ 50 deg | 63.137 | 63.615 | 64.158 | met | model (tank extracted) | `model` |
 | jitter | ≤ 1.5 ps | — | 1.1268 | — | met | model (tank extracted) | `model` |
 | jitter_stretch (stretch) | ≤ 1 ps | — | 1.1268 | — | missed | model (tank extracted) | `model` |
-| relock | ≤ 3 us | 1.75 | 2.57 | 2.14 | met | model (tank extracted) | `model` |
-| reference_spur | ≤ -40 dBc | -82.29 | -83.55 | -82.3 | met | schematic (tank extracted) | `pfd_cp` |
-| reference_spur_stretch (stretch) | ≤ -45 dBc | -82.29 | -83.55 | -82.3 | met | schematic (tank extracted) | `pfd_cp` |
+| relock | ≤ 3 us | 1.74 | 2.57 | 2.14 | met | model (tank extracted) | `model` |
+| reference_spur | ≤ -40 dBc | -82.45 | -83.59 | -82.45 | met | schematic (tank extracted) | `pfd_cp` |
+| reference_spur_stretch (stretch) | ≤ -45 dBc | -82.45 | -83.59 | -82.45 | met | schematic (tank extracted) | `pfd_cp` |
 | lock_typical | ≥ 1 | 1 | — | — | met | schematic (tank extracted) | `loop` |
 | lock | ≥ 1 | 1 | 1 | 1 | met | schematic (tank extracted) | `loop` |
-| model_agreement | ≤ 20 % | 9.9 | 10.492 | 9.958 | met | model against the settling run (behavioural oscillator and dividers) | `loop` |
-| power | ≤ 40 mW | 19.878 | — | — | met | schematic (tank extracted) | `loop` |
+| model_agreement | ≤ 20 % | 10.174 | 8.763 | 11.197 | met | model against the settling run (behavioural oscillator and dividers) | `loop` |
+| power | ≤ 40 mW | 20.117 | — | — | met | schematic (tank extracted) | `loop` |
 | logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
-| logic_cases | ≥ 6 | 16 | — | — | met | RTL and model | `logic` |
+| logic_cases | ≥ 6 | 17 | — | — | met | RTL and model | `logic` |
 | logic_reset | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
-| flow_setup_slack | ≥ 0 ns | 0.3043 | — | — | met | routed controller | `flow` |
-| flow_hold_slack | ≥ 0 ns | 0.2438 | — | — | met | routed controller | `flow` |
+| flow_setup_slack | ≥ 0 ns | 0.2114 | — | — | met | routed controller | `flow` |
+| flow_hold_slack | ≥ 0 ns | 0.2142 | — | — | met | routed controller | `flow` |
 | flow_violations | ≤ 0 | 0 | — | — | met | routed controller | `flow` |
-| tap_count | ≤ 0 | — | — | — | not run | not run | `tap` |
-| tap_duty_low | ≥ 45 % | — | — | — | not run | not run | `tap` |
-| tap_duty_high | ≤ 55 % | — | — | — | not run | not run | `tap` |
-| tap_glitch | ≥ 600 ps | — | — | — | not run | not run | `tap` |
-| tap_fclk_shift | ≤ 5 ps | — | — | — | not run | not run | `tap` |
-| tap_power | ≤ 3 mW | — | — | — | not run | not run | `tap` |
+| tap_count | ≤ 0 | 0 | 0 | 0 | met | schematic | `tap` |
+| tap_duty_low | ≥ 45 % | 48.6 | 49.13 | 47.97 | met | schematic | `tap` |
+| tap_duty_high | ≤ 55 % | 49.74 | 50.02 | 49.55 | met | schematic | `tap` |
+| tap_glitch | ≥ 600 ps | 648 | 655.2 | 639.6 | met | schematic | `tap` |
+| tap_fclk_shift | ≤ 5 ps | 0.126 | 0.164 | 0.069 | met | schematic | `tap` |
+| tap_power | ≤ 3 mW | 0.865 | — | — | met | schematic | `tap` |
 | standby_relock_hot | ≤ 3 us | — | 2.57 | — | met | model (tank extracted) | `model` |
 | varactor_bias_pole | ≥ 0.95 | 0.99954 | 0.999401 | 0.999687 | met | schematic | `varactor_ac` |
 
@@ -84,12 +84,13 @@ than one):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `aac_sweep` | 29.3 (7) | 8.1 (2) | 8.2 (2) |
-| `loop` | 20.4 | 20.4 | 20.9 |
-| `model` | 13.2 | 12.8 | 11.6 |
-| `pfd_cp` | 8.3 | 8.2 | 9.4 |
-| `vco_noise` | 2.1 | 2.0 | 2.1 |
-| `vco_tune` | 5.2 | 5.1 | 5.4 |
+| `aac_sweep` | 41.3 (7) | 12.1 (2) | 12.1 (2) |
+| `loop` | 17.1 | 16.6 | 18.0 |
+| `model` | 14.6 | 14.3 | 12.0 |
+| `pfd_cp` | 8.4 | 8.1 | 8.7 |
+| `tap` | 1.0 | 0.9 | 1.3 |
+| `vco_noise` | 3.0 | 3.0 | 3.3 |
+| `vco_tune` | 7.8 | 7.3 | 7.9 |
 <!-- end of results -->
 
 The drawn tank has its own configuration, `signoff/vco_tank.toml`. In the same run it ended in
@@ -99,11 +100,13 @@ goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of
 (the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
 cell's area is 16953 µm².
 
-The run of commit c5e7b7b took 51 minutes on an 8-core machine and 236.7 CPU minutes, of which the
-ngspice runs of `signoff/daufrac.toml` took 192.5 for the rows and 12.0 for its three faults, and the
-controller's flow, the builds and the tests the rest. That is over the 200 CPU minutes that the
-project allows a run: the two-gear AAC made every oscillator run about a fifth dearer, and the
-row `ci_cpu_minutes` in `signoff/pending` carries it with the attempts to cut it. Both
+The run of commit 03ade79 took 54 minutes on an 8-core machine and 263.3 CPU minutes, of which the
+ngspice runs of `signoff/daufrac.toml` took 218.5 for the rows and 17.1 for its four faults, and the
+controller's flow, the builds and the tests the rest. The `tap` bench took 3.2 and its fault 3.7.
+That is over the 200 CPU minutes that the project allows a run, and the row `ci_cpu_minutes` in
+`signoff/pending` carries it with the attempts to cut it. The oscillator benches cost about 45% more
+than in the run of c5e7b7b, while `vco_noise` at tt took 2.38 CPU minutes alone at 03ade79 and
+2.41 at the commit before it, so the rise is the machine's and not the circuits'. Both
 configurations ended in SIGNOFF OPEN, with every failing item in `signoff/pending`.
 
 The plots are made by `make plots` and `make loop` at c5e7b7b and `make layout-plot`. Tuning at tt
