@@ -419,7 +419,8 @@ def divider_timing(setting, name):
     rst_b high. Both at 3 GHz, and at fb, before the PFD's delay of ref, which the caller takes off."""
     vdd = setting["vdd"]
     release, stop = 6.0e-9, 36e-9
-    ngspice.run(setting, name, DIVIDERS.format(vdd=vdd, release=release, stop=stop, name=name, wires=ngspice.wires("vco", "pll_analog")), levels=())
+    body = DIVIDERS.format(vdd=vdd, release=release, stop=stop, name=name, wires=ngspice.wires("vco", "pll_analog"))
+    ngspice.run(setting, name, body, levels=())
     wave = measure.read_wrdata(setting["folder"] / f"{name}.txt", ["outp", "outn", "clk_p", "clk_n", "rst_b", "fb"])
     time = wave["time"]
     tank = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, start=1e-9)

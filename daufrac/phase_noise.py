@@ -993,8 +993,8 @@ xaac outp outn aac_open en hold fast ib_aac vdd 0 aac
 {tail}
 {wires}
 xdiv2 outp outn div2_p div2_n en ib_div2 vdd 0 div2_cml
-* Buffer, converter and tap inputs with the wires to them come to about 45 fF a side (about 28 fF of
-* it the buffer's); the oscillator benches keep 90 fF.
+* An AC reading at tt gives 28 fF for the buffer's input and under 1 fF for each converter's coupled
+* input, about 37 fF a side with the 8 fF wire; the oscillator benches keep 90 fF.
 cbuf_p div2_p 0 90f
 cbuf_n div2_n 0 90f
 {kicks}

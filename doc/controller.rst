@@ -212,12 +212,12 @@ must be settled before the strobe and steady while the tap samples it.
 * Because of that hold, a tap write within 3 cycles of leaving LOCKED lets the tap run up to
   3 cycles longer than the buffer.
 * Standby entry and restart send the word with enable low and wait until ``en_vco`` and ``en_div``
-  fall at least 2 cycles after its strobe, because the tap needs up to 7 ns of its clock to stop
-  at ÷8 and the ÷2 must still run. The wait is taken even when the tap is already off, so the
+  fall at least 2 cycles after its strobe, because the tap needs up to 8.5 ns of its clock to
+  stop at ÷8 and the ÷2 must still run. The wait is taken even when the tap is already off, so the
   sequence has one timing (below).
 * ``rst_n`` stops everything at once, and the tap output may then stop at either level. After the
   reset the controller sends the word with enable low once more, so a tap that kept its word
-  through the reset stops within a few fabric cycles of the ÷2 starting again.
+  through the reset stops within 9 ns of the ÷2 starting again.
 
 Cycles from the rising edge that takes the standby or restart write, with no tap write in the
 3 cycles before:
@@ -375,11 +375,11 @@ the detector leaves reset, the detector leaves reset only on the falling edge af
 rises, no preset is applied with the pump on, nothing but the bias runs under ``hold``, the AAC's
 fast gear is never on with the pump and changes only on the rising edge, the output buffer
 follows ``locked``, and ``en_vco`` and ``en_div`` fall only when the harness's tap model has run
-with enable low for 2 cycles. The model loads the word 2 ns after each strobe edge, as the tap does
-after re-timing it. In the ``tap`` case each cycle is also checked against the register: the word
-moves only at a rising edge and to the gated register word, as soon as the hold allows; the strobe
-follows one cycle after; the word holds 3 cycles after it; and the model runs the word of every
-strobe.
+with enable low for 2 cycles. The model loads the word 9 ns after each strobe edge, which is the
+tap cell's longest load (8.5 ns at the worst ÷8 count on the ``tap`` bench). In the ``tap`` case
+each cycle is also checked against the register: the word moves only at a rising edge and to the
+gated register word, as soon as the hold allows; the strobe follows one cycle after; the word holds
+3 cycles after it; and the model runs the word of every strobe.
 
 Results of ``benches/logic.py`` (``signoff sim signoff/daufrac.toml logic``) with the parameter
 sets refitted on the extracted tank, with the second tap's controller side:

@@ -378,8 +378,8 @@ Second output tap
   divide-by-2 into the ``vco`` level, and 8 fF on each divide-by-2 output (to the buffer, the
   converter and the tap) and 5 fF on the converter's output into ``pll_analog``. Benches that build
   part of a level read its ``cw_*`` lines, so they load the blocks as the level does. The oscillator
-  benches keep 90 fF a side on the divide-by-2's outputs, against about 45 fF that the buffer, the
-  converters, the tap and the wires present.
+  benches keep 90 fF a side on the divide-by-2's outputs. An AC reading at tt gives 28 fF for the
+  buffer's input and under 1 fF for each converter's coupled input, about 37 fF with the wire.
 - A synchronous counter needs an XOR and an AND-XOR between 1.5 GHz flip-flops, which leaves little
   of a 667 ps period at ss. The tap counts in a ripple chain instead and retimes the selected stage
   on the clock, so that every ``sclk`` edge follows a clock edge. The ripple chain costs margin at

@@ -10,7 +10,7 @@ module harness (
 );
 
   localparam int HALF_PERIOD = 5000;
-  localparam int TAP_RETIME  = 2000;  // strobe through the tap's synchroniser, three fabric periods
+  localparam int TAP_RETIME  = 9000;  // longest load after a strobe edge, 8.5 ns at the tap bench's worst count
 
   logic ref_clk = 1'b0;
   logic fb_clk  = 1'b0;
