@@ -132,8 +132,11 @@ def main():
         jitter, sources = loop.jitter(model, relocked["band"], relocked["icp"])
         print(f"oscillator_pn_estimate_dbc = {oscillator_noise['pn_1mhz_dbc']:.2f}")
         print(f"jitter_ps = {jitter * 1e12:.4f}")
+        at_offset, floor = loop.floors(model, relocked["band"], relocked["icp"])
         for name, value in sources.items():
             print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+            print(f"pn_100khz_{name}_dbc = {at_offset[name]:.2f}")
+        print(f"inband_floor_dbc = {floor:.2f}")
 
 
 if __name__ == "__main__":

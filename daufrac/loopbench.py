@@ -773,16 +773,18 @@ FULL = TRANSISTORS.replace("vp2 p2 0 0\n", "").replace(
     "* Filter at the lock voltage, the amplitude", "* Filter preset to the middle tap, the amplitude")
 
 
-def full_run(setting, name, band, code, aac, error=1e-9, close=0.3e-6, length=5e-6):
+def full_run(setting, name, band, code, aac, error=1e-9, close=0.3e-6, length=3.5e-6, step=2 * oscillator.STEP):
     """Every block on transistors from the middle preset, with the first feedback edge error seconds
-    after a reference edge, timed as in the settling run."""
+    after a reference edge, timed as in the settling run. It runs at 25 steps a cycle, as the ten
+    transistor cycles do, and its 3.5 us leave 1 us of hold after the 1.4 to 1.9 us that the settling
+    run takes to lock."""
     vdd = setting["vdd"]
     ref_delay = 3e-9
     first_ref = ref_delay + 10e-9 * math.ceil((close + 20e-9 - ref_delay) / 10e-9)
     release = first_ref + error - DIVIDER_LATENCY / F_TARGET
     enable = first_ref + error - 5e-9
     body = FULL.format(
-        vdd=vdd, name=name, stop=close + length, step=oscillator.STEP, vlock="",
+        vdd=vdd, name=name, stop=close + length, step=step, vlock="",
         aac=" ".join(f"v(xpll.xvco.xaac.{node})={value:.5f}" for node, value in aac.items()),
         reference=reference(vdd, ref_delay),
         controls="\n".join([edge("p2", "p2", vdd, close, rising=False), edge("rst", "rst_b", vdd, release),

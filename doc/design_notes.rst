@@ -346,6 +346,46 @@ Phase detector and pump
   four crossings. It was met at all four (−1.48, +0.81, −0.68 and +0.34%), beside
   ``cp_standby_leakage``.
 
+In-band floor of the pump
+-------------------------
+
+- The model bench now prints the in-band floor of the reference, PFD and pump: the flat L(f) that,
+  shaped by the closed loop as the reference is, gives their phase variance from 10 kHz to 50 MHz.
+  With the parameters of the CI run of 03ade79 it reads −99.0 dBc/Hz at ss, against the −104 dBc/Hz
+  of the noise budget, and the pump gave 1.11 of the 1.13 ps of jitter.
+- A ``.noise`` of the pump at code 9, ss and 105 °C, out at 1.0 V, with the share of each device,
+  showed three groups of about equal weight. The ten gate switches (1/0.15 µm) gave 38% at 100 kHz
+  and 51% at 1 MHz: their channel resistance sits in series with the gates of the sources, so its
+  thermal noise moves every source. The replica gave 29% at 100 kHz (Mnrep 23%, mostly flicker,
+  copied into the up sources at 2.5 times its current at code 9). The output sources' own flicker
+  gave about 26%.
+- The gate switches are now 8/0.15 µm. The pump's noise at ss fell by 1.5 dB at 100 kHz and 3.6 dB
+  at 1 MHz, and with the same parameters the floor reads −101.6 dBc/Hz and the jitter 0.85 ps. The
+  currents, the mismatch and the charge per pulse did not move (137.9 against 137.5 µA at ss), and
+  the pump now settles to 1% in 268 ns after en at ss, against 381 ns.
+- Three attempts at the remaining 2.4 dB were probed on netlists at ss and not kept:
+
+  1. A replica of 10 or 16 units: −103.8 and −104.5 dBc/Hz. The replica loop then overshot at
+     start-up (525 µA for 207 µA) and took 0.8 to over 1.5 µs to settle to 1%, even with Crep four
+     times larger, where the model's relock counts 0.2 µs for the pump.
+  2. Longer sources (L = 1.5 and 2 µm at the same W/L, with the replica and the references): −104.1
+     to −106.1 dBc/Hz, but the charge per pulse fell by 6 to 12% at every corner, with more
+     capacitance on sp and sn, and the start was as slow as in 1.
+  3. Twice the unit current with the filter scaled (R1 15 kΩ, C1 72 pF, C2 1.2 pF, R3 2.5 kΩ, C3
+     0.87 pF, the preset ladder and its switches doubled): about −105.3 dBc/Hz, with a 284 ns start.
+     With the PFD's drivers unchanged and twice the switch gate to drive, the charge per pulse against
+     the static current moved from 0.76, 0.66 and 0.79 to 0.60, 0.82 and 0.97 at tt, ss and ff, which
+     spreads the bandwidth over the corners past 0.9 to 1.4 MHz. Doubled final drivers made the
+     charge rise three times faster within 50 ps of zero error than beyond it. With the output
+     switches kept at 64 µm the ratios came back to 0.64 to 0.74, but the code 9 mismatch at ss_cold
+     went from −0.65 to −1.3% and the floor to about −104.0 dBc/Hz.
+
+  A scaled pump needs its switches and the PFD's output stage reworked together, so the floor stays
+  in ``signoff/pending``.
+- The charge per pulse is not linear in the phase error. At tt, code 9, its slope is 244 µA from 0
+  to 50 ps of fb delay and 96 µA from 150 to 200 ps, against a static 254 µA. The model takes the
+  slope from 0 to 100 ps, which is the range that the loop holds in lock.
+
 Output buffer
 -------------
 
@@ -746,3 +786,11 @@ Loop calibration
   row's 0.8 MHz in the CI run of 19b464c. The gain constant is now 1105, for 9200 A·Hz/V, which puts
   that case on code 9 for every count rounding. At Kvco 20 MHz/V the pump's 16 units give 0.87 of
   the target, inside the unit test's 15%.
+- The model's cases spanned 0.856 MHz (ss, 3.000 GHz, calibrated at 105 °C and run at −40 °C,
+  code 8) to 1.252 MHz (ff) in the CI run of 03ade79, so the slow end sat 7% inside the row. Raising
+  the gain constant again would take the pump past its 16 units at Kvco 20 MHz/V, so we raised R1
+  instead, which scales the loop gain at every corner and code. The spread over all cases (1.47 to
+  1) fits the 0.9 to 1.4 MHz goal (1.56 to 1) with about 2.5% to spare at each end. R1 is now
+  33.5 kΩ, the same 1.41 µm high-po resistor as Rref, 144.25 µm long. Probed with 32.5 kΩ first,
+  the model bench read 0.896 to 1.118 MHz at ss, 1.046 to 1.238 MHz at tt and 1.079 to 1.322 MHz
+  at ff, margin 61.8° or more.

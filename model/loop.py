@@ -5,7 +5,7 @@ import numpy as np
 
 from model import calibration
 from model.network import margins, open_loop
-from model.noise import jitter
+from model.noise import floors, jitter
 from model.parameters import Parameters
 from model.plant import PUMP_START_S, Plant
 
@@ -16,7 +16,7 @@ TEMPERATURE_ENDS = (-40.0, 105.0)
 RELOCK_TOLERANCE_PPM = 20
 STANDBY_S = 1e-3                             # refresh interval, so the longest standby drift
 
-__all__ = ["open_loop", "margins", "jitter", "calibrate", "evaluate", "phase_step", "relock", "model_error",
+__all__ = ["open_loop", "margins", "jitter", "floors", "calibrate", "evaluate", "phase_step", "relock", "model_error",
            "worst_bandwidth"]
 
 

@@ -6,6 +6,7 @@ from model.network import bias_response, checked_gain, impedance, open_loop, res
 from model.parameters import Parameters
 
 BAND_HZ = (1e4, 50e6)
+INBAND_OFFSET_HZ = 100e3                # a tenth of the loop bandwidth
 BOLTZMANN = 1.380649e-23
 
 
@@ -58,8 +59,9 @@ def table_density(pairs, frequency):
 
 # LOOP NOISE
 
-def jitter(parameters, band, icp, temperature=None, points=2000):
-    """(seconds rms from 10 kHz to 50 MHz, {source: seconds rms}) at the lock point of band.
+def densities(parameters, band, icp, frequency, temperature=None):
+    """({source: output phase density in rad^2/Hz}, closed-loop tracking |G/(1+G)|^2) at frequency, at the
+    lock point of band.
 
     Every source is taken as an output phase density S(f) = 2 L(f) and shaped by the loop: the
     oscillator high-passed, the reference (times N^2) low-passed, and the pump and filter resistors
@@ -76,7 +78,6 @@ def jitter(parameters, band, icp, temperature=None, points=2000):
         raise ValueError(f"band {band} can't reach {target / 1e9:.4f} GHz")
     kvco = tank.kvco(band, level)
     _, current = checked_gain(parameters, kvco, icp)
-    frequency = np.geomspace(BAND_HZ[0], BAND_HZ[1], points)
     s = 2j * math.pi * frequency
     loop = open_loop(parameters, kvco, icp, frequency)
     rejection = np.abs(1 / (1 + loop)) ** 2
@@ -105,9 +106,32 @@ def jitter(parameters, band, icp, temperature=None, points=2000):
     # reference floor, multiplied up by N
     reference = 2 * 10 ** (parameters.reference_dbc / 10) * parameters.divide ** 2 * tracking
 
-    contributions = {}
-    for name, density in (("oscillator", oscillator), ("pump", pump), ("filter", resistors),
-                          ("reference", reference)):
-        contributions[name] = math.sqrt(integrate(frequency, density)) / (2 * math.pi * target)
+    return {"oscillator": oscillator, "pump": pump, "filter": resistors, "reference": reference}, tracking
+
+
+def jitter(parameters, band, icp, temperature=None, points=2000):
+    """(seconds rms from 10 kHz to 50 MHz, {source: seconds rms}) at the lock point of band."""
+    frequency = np.geomspace(BAND_HZ[0], BAND_HZ[1], points)
+    found, _ = densities(parameters, band, icp, frequency, temperature)
+    target = parameters.divide * parameters.reference_hz
+    contributions = {name: math.sqrt(integrate(frequency, density)) / (2 * math.pi * target)
+                     for name, density in found.items()}
     total = math.sqrt(sum(value ** 2 for value in contributions.values()))
     return total, contributions
+
+
+def floors(parameters, band, icp, temperature=None, offset_hz=INBAND_OFFSET_HZ, points=2000):
+    """({source: L in dBc/Hz at offset_hz}, in-band floor in dBc/Hz) at the lock point of band.
+
+    The in-band floor is the flat L(f) that, shaped by the closed loop as the reference is, integrates to
+    the same phase variance from 10 kHz to 50 MHz as the reference, the PFD and the pump together: the
+    figure that the noise budget gives for them.
+    """
+    frequency = np.geomspace(BAND_HZ[0], BAND_HZ[1], points)
+    found, tracking = densities(parameters, band, icp, frequency, temperature)
+    at_offset = {name: 10 * math.log10(float(np.exp(np.interp(math.log(offset_hz), np.log(frequency),
+                                                              np.log(density)))) / 2)
+                 for name, density in found.items()}
+    variance = integrate(frequency, found["pump"]) + integrate(frequency, found["reference"])
+    floor = 10 * math.log10(variance / (2 * integrate(frequency, tracking)))
+    return at_offset, floor

@@ -87,6 +87,28 @@ def test_doubling_a_source(change, source):
     assert doubled_total ** 2 == pytest.approx(total ** 2 + parts[source] ** 2, rel=1e-9)
 
 
+def test_floor_of_a_flat_pump_is_its_inband_level():
+    # with the reference far below it, the floor is L = (2 pi N / Icp)^2 S (reset + offset) / T / 2
+    found = nominal(noise={"pump_a2_per_hz": [[1e3, 1e-20], [1e9, 1e-20]], "reference_dbc": -250.0})
+    at_offset, floor = noise.floors(found, 30, 11)
+    tank = found.tank()
+    kvco = tank.kvco(30, tank.vctrl_for(30, CARRIER))
+    current = found.pump_current_a[11]
+    offset = abs(found.pump_mismatch * current * found.pfd_reset_s + found.pump_leakage_a / found.reference_hz) / current
+    density = 1e-20 * (found.pfd_reset_s + offset) * found.reference_hz
+    expected = 10 * math.log10((2 * math.pi * found.divide / current) ** 2 * density / 2)
+    assert kvco > 0
+    assert floor == pytest.approx(expected, abs=0.01)
+    assert at_offset["pump"] == pytest.approx(expected, abs=0.5)   # the closed loop peaks a little in band
+    assert set(at_offset) == {"oscillator", "pump", "filter", "reference"}
+
+
+def test_floor_follows_the_pump():
+    _, floor = noise.floors(parameters.load(NOMINAL), 30, 11)
+    _, doubled = noise.floors(nominal(noise={"pump_a2_per_hz": [[1e3, 2 * 1.071e-20], [1e9, 2 * 1.071e-20]]}), 30, 11)
+    assert floor < doubled < floor + 10 * math.log10(2) + 1e-9
+
+
 def test_resistor_noise_follows_temperature():
     data = json.loads(NOMINAL.read_text())
     found = Parameters.from_dict(data)

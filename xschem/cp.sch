@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 320 900 0 0 {name=l26 lab=vss}
 T {unit: 12/1 gives vdsat near 0.15 V at 25 uA, so the sinks hold down to out = 0.35 V} 350 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1050 0 0 {name=Mnon0
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 620 1020 0 0 {name=l27 lab=iref}
 C {devices/lab_pin.sym} 580 1050 0 0 {name=l28 lab=en}
 C {devices/lab_pin.sym} 620 1080 0 0 {name=l29 lab=gn0}
 C {devices/lab_pin.sym} 620 1050 0 0 {name=l30 lab=vss}
-T {gate switch, 1/0.15: only charges gates} 650 1030 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 650 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1150 0 0 {name=Mnoff0
 L=0.15
 W=0.42
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 620 1300 0 0 {name=l38 lab=vss}
 T {base unit, on with en} 650 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=Mnon1
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 920 1020 0 0 {name=l39 lab=iref}
 C {devices/lab_pin.sym} 880 1050 0 0 {name=l40 lab=b1}
 C {devices/lab_pin.sym} 920 1080 0 0 {name=l41 lab=gn1}
 C {devices/lab_pin.sym} 920 1050 0 0 {name=l42 lab=vss}
-T {gate switch, 1/0.15: only charges gates} 950 1030 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 950 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1150 0 0 {name=Mnoff1
 L=0.15
 W=0.42
@@ -196,8 +196,8 @@ C {devices/lab_pin.sym} 920 1300 0 0 {name=l50 lab=vss}
 T {bit 0: 1 unit} 950 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1050 0 0 {name=Mnon2
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 1220 1020 0 0 {name=l51 lab=iref}
 C {devices/lab_pin.sym} 1180 1050 0 0 {name=l52 lab=b2}
 C {devices/lab_pin.sym} 1220 1080 0 0 {name=l53 lab=gn2}
 C {devices/lab_pin.sym} 1220 1050 0 0 {name=l54 lab=vss}
-T {gate switch, 1/0.15: only charges gates} 1250 1030 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 1250 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1150 0 0 {name=Mnoff2
 L=0.15
 W=0.42
@@ -253,8 +253,8 @@ C {devices/lab_pin.sym} 1220 1300 0 0 {name=l62 lab=vss}
 T {bit 1: 2 units} 1250 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1050 0 0 {name=Mnon3
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1520 1020 0 0 {name=l63 lab=iref}
 C {devices/lab_pin.sym} 1480 1050 0 0 {name=l64 lab=b3}
 C {devices/lab_pin.sym} 1520 1080 0 0 {name=l65 lab=gn3}
 C {devices/lab_pin.sym} 1520 1050 0 0 {name=l66 lab=vss}
-T {gate switch, 1/0.15: only charges gates} 1550 1030 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 1550 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1150 0 0 {name=Mnoff3
 L=0.15
 W=0.42
@@ -310,8 +310,8 @@ C {devices/lab_pin.sym} 1520 1300 0 0 {name=l74 lab=vss}
 T {bit 2: 4 units} 1550 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1050 0 0 {name=Mnon4
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 1820 1020 0 0 {name=l75 lab=iref}
 C {devices/lab_pin.sym} 1780 1050 0 0 {name=l76 lab=b4}
 C {devices/lab_pin.sym} 1820 1080 0 0 {name=l77 lab=gn4}
 C {devices/lab_pin.sym} 1820 1050 0 0 {name=l78 lab=vss}
-T {gate switch, 1/0.15: only charges gates} 1850 1030 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 1850 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1150 0 0 {name=Mnoff4
 L=0.15
 W=0.42
@@ -500,8 +500,8 @@ C {devices/lab_pin.sym} 320 1600 0 0 {name=l114 lab=vdd}
 T {unit: lvt 24/1 keeps vdsat near 0.15 V for 0.35 V of headroom at out = 1.45 V} 350 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1750 0 0 {name=Mpon0
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -516,7 +516,7 @@ C {devices/lab_pin.sym} 620 1780 0 0 {name=l115 lab=gp0}
 C {devices/lab_pin.sym} 580 1750 0 0 {name=l116 lab=bn0}
 C {devices/lab_pin.sym} 620 1720 0 0 {name=l117 lab=pbias}
 C {devices/lab_pin.sym} 620 1750 0 0 {name=l118 lab=vdd}
-T {gate switch, 1/0.15: only charges gates} 650 1730 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 650 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1850 0 0 {name=Mpoff0
 L=0.15
 W=0.42
@@ -557,8 +557,8 @@ C {devices/lab_pin.sym} 620 2000 0 0 {name=l126 lab=vdd}
 T {base unit, on with en} 650 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1750 0 0 {name=Mpon1
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -573,7 +573,7 @@ C {devices/lab_pin.sym} 920 1780 0 0 {name=l127 lab=gp1}
 C {devices/lab_pin.sym} 880 1750 0 0 {name=l128 lab=bn1}
 C {devices/lab_pin.sym} 920 1720 0 0 {name=l129 lab=pbias}
 C {devices/lab_pin.sym} 920 1750 0 0 {name=l130 lab=vdd}
-T {gate switch, 1/0.15: only charges gates} 950 1730 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 950 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1850 0 0 {name=Mpoff1
 L=0.15
 W=0.42
@@ -614,8 +614,8 @@ C {devices/lab_pin.sym} 920 2000 0 0 {name=l138 lab=vdd}
 T {bit 0: 1 unit} 950 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1750 0 0 {name=Mpon2
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -630,7 +630,7 @@ C {devices/lab_pin.sym} 1220 1780 0 0 {name=l139 lab=gp2}
 C {devices/lab_pin.sym} 1180 1750 0 0 {name=l140 lab=bn2}
 C {devices/lab_pin.sym} 1220 1720 0 0 {name=l141 lab=pbias}
 C {devices/lab_pin.sym} 1220 1750 0 0 {name=l142 lab=vdd}
-T {gate switch, 1/0.15: only charges gates} 1250 1730 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 1250 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1850 0 0 {name=Mpoff2
 L=0.15
 W=0.42
@@ -671,8 +671,8 @@ C {devices/lab_pin.sym} 1220 2000 0 0 {name=l150 lab=vdd}
 T {bit 1: 2 units} 1250 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=Mpon3
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -687,7 +687,7 @@ C {devices/lab_pin.sym} 1520 1780 0 0 {name=l151 lab=gp3}
 C {devices/lab_pin.sym} 1480 1750 0 0 {name=l152 lab=bn3}
 C {devices/lab_pin.sym} 1520 1720 0 0 {name=l153 lab=pbias}
 C {devices/lab_pin.sym} 1520 1750 0 0 {name=l154 lab=vdd}
-T {gate switch, 1/0.15: only charges gates} 1550 1730 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 1550 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1850 0 0 {name=Mpoff3
 L=0.15
 W=0.42
@@ -728,8 +728,8 @@ C {devices/lab_pin.sym} 1520 2000 0 0 {name=l162 lab=vdd}
 T {bit 2: 4 units} 1550 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1750 0 0 {name=Mpon4
 L=0.15
-W=1
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -744,7 +744,7 @@ C {devices/lab_pin.sym} 1820 1780 0 0 {name=l163 lab=gp4}
 C {devices/lab_pin.sym} 1780 1750 0 0 {name=l164 lab=bn4}
 C {devices/lab_pin.sym} 1820 1720 0 0 {name=l165 lab=pbias}
 C {devices/lab_pin.sym} 1820 1750 0 0 {name=l166 lab=vdd}
-T {gate switch, 1/0.15: only charges gates} 1850 1730 0 0 0.2 0.2 {}
+T {gate switch, 8/0.15: its channel noise sits on the source gate, and at 1/0.15 it was a third of the pump noise} 1850 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1850 0 0 {name=Mpoff4
 L=0.15
 W=0.42
