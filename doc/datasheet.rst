@@ -612,7 +612,7 @@ Blocks
      - 
    * - Filter
      - ``lpf``
-     - R1 33.5 kΩ, C1 36 pF, C2 0.6 pF, R3 5 kΩ, C3 0.3 pF, preset ladder with transmission gates
+     - R1 34 kΩ, C1 36 pF, C2 0.6 pF, R3 5 kΩ, C3 0.3 pF, preset ladder with transmission gates
      - 10 µA (35 µA during a preset)
    * - ÷2
      - ``div2_cml``

@@ -790,7 +790,9 @@ Loop calibration
   code 8) to 1.252 MHz (ff) in the CI run of 03ade79, so the slow end sat 7% inside the row. Raising
   the gain constant again would take the pump past its 16 units at Kvco 20 MHz/V, so we raised R1
   instead, which scales the loop gain at every corner and code. The spread over all cases (1.47 to
-  1) fits the 0.9 to 1.4 MHz goal (1.56 to 1) with about 2.5% to spare at each end. R1 is now
-  33.5 kΩ, the same 1.41 µm high-po resistor as Rref, 144.25 µm long. Probed with 32.5 kΩ first,
-  the model bench read 0.896 to 1.118 MHz at ss, 1.046 to 1.238 MHz at tt and 1.079 to 1.322 MHz
-  at ff, margin 61.8° or more.
+  1) fits the 0.9 to 1.4 MHz goal (1.56 to 1) with about 2% to spare at each end. R1 is now 34 kΩ,
+  the same 1.41 µm high-po resistor as Rref, 146.4 µm long. The model bench read 0.896 to 1.118 MHz
+  at ss, 1.046 to 1.238 MHz at tt and 1.079 to 1.322 MHz at ff with 32.5 kΩ, and 0.910 to 1.133 MHz
+  at ss and 1.099 to 1.346 MHz at ff with 33.5 kΩ, margin 61.5° or more. A larger R1 takes a little
+  of the pump's charge per pulse at ss (134.2 µA at 32.5 kΩ, 132.9 µA at 33.5 kΩ), so the slow end
+  moves less than R1.

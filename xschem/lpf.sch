@@ -15,14 +15,14 @@ C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vss}
 T {LOOP FILTER} 200 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 240 0 0 0 {name=R1
-L=144.25
+L=146.4
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l2 lab=nc1}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l3 lab=vss}
-T {33.5 k, which centres the bandwidth over the corners and lock points at 0.9 to 1.4 MHz. Same 1.41 um width as Rref in bias_beta, so Icp*R1 holds over the res corners} 270 -10 0 0 0.2 0.2 {}
+T {34 k, which centres the bandwidth over the corners and lock points at 0.9 to 1.4 MHz. Same 1.41 um width as Rref in bias_beta, so Icp*R1 holds over the res corners} 270 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 200 0 0 {name=C1_1 model=cap_mim_m3_1 W=30 L=29.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l4 lab=nc1}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l5 lab=vss}
