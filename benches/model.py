@@ -96,12 +96,13 @@ def main():
 
     # OSCILLATOR NOISE, at the slow corner, where the specification holds the jitter
     oscillator_noise = None
+    parameters["noise"] = {"oscillator_dbc_1mhz": None, "oscillator_flicker_corner_hz": None,
+                           "pump_a2_per_hz": pump_noise, "reference_dbc": -150.0}
     if setting["process"] == "ss":
         from daufrac import phase_noise
         oscillator_noise = phase_noise.oscillator_noise(setting, "oscillator_noise")
-        parameters["noise"] = {"oscillator_dbc_1mhz": oscillator_noise["pn_1mhz_dbc"],
-                               "oscillator_flicker_corner_hz": oscillator_noise["flicker_corner_hz"],
-                               "pump_a2_per_hz": pump_noise, "reference_dbc": -150.0}
+        parameters["noise"].update(oscillator_dbc_1mhz=oscillator_noise["pn_1mhz_dbc"],
+                                   oscillator_flicker_corner_hz=oscillator_noise["flicker_corner_hz"])
     (setting["folder"] / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     model = Parameters.from_dict(parameters)
 
@@ -128,15 +129,16 @@ def main():
     relocked = loop.relock(model)
     print(f"relock_us = {relocked['relock_s'] * 1e6:.4f}")
     print(f"relock_first_error_ps = {relocked['first_error_s'] * 1e12:.2f}")
+    # NOISE: the whole jitter where the oscillator's noise was measured, the loop's own sources everywhere
+    jitter, sources = loop.jitter(model, relocked["band"], relocked["icp"])
     if oscillator_noise is not None:
-        jitter, sources = loop.jitter(model, relocked["band"], relocked["icp"])
         print(f"oscillator_pn_estimate_dbc = {oscillator_noise['pn_1mhz_dbc']:.2f}")
         print(f"jitter_ps = {jitter * 1e12:.4f}")
-        at_offset, floor = loop.floors(model, relocked["band"], relocked["icp"])
-        for name, value in sources.items():
-            print(f"jitter_{name}_ps = {value * 1e12:.4f}")
-            print(f"pn_100khz_{name}_dbc = {at_offset[name]:.2f}")
-        print(f"inband_floor_dbc = {floor:.2f}")
+    at_offset, floor = loop.floors(model, relocked["band"], relocked["icp"])
+    for name, value in sources.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+        print(f"pn_100khz_{name}_dbc = {at_offset[name]:.2f}")
+    print(f"inband_floor_dbc = {floor:.2f}")
 
 
 if __name__ == "__main__":

@@ -61,7 +61,7 @@ def table_density(pairs, frequency):
 
 def densities(parameters, band, icp, frequency, temperature=None):
     """({source: output phase density in rad^2/Hz}, closed-loop tracking |G/(1+G)|^2) at frequency, at the
-    lock point of band.
+    lock point of band. A set without the oscillator's noise leaves the oscillator out.
 
     Every source is taken as an output phase density S(f) = 2 L(f) and shaped by the loop: the
     oscillator high-passed, the reference (times N^2) low-passed, and the pump and filter resistors
@@ -85,9 +85,11 @@ def densities(parameters, band, icp, frequency, temperature=None):
     oscillator_gain = np.abs(2 * math.pi * kvco * bias_response(parameters, s) / s) ** 2 * rejection
 
     # oscillator: 1/f^2 from its 1 MHz figure, 1/f^3 below the flicker corner
-    ssb = 10 ** (parameters.oscillator_dbc_1mhz / 10) * (1e6 / frequency) ** 2 \
-        * (1 + parameters.flicker_corner_hz / frequency)
-    oscillator = 2 * ssb * rejection
+    found = {}
+    if parameters.oscillator_dbc_1mhz is not None:
+        ssb = 10 ** (parameters.oscillator_dbc_1mhz / 10) * (1e6 / frequency) ** 2 \
+            * (1 + parameters.flicker_corner_hz / frequency)
+        found["oscillator"] = 2 * ssb * rejection
 
     # pump, while a pulse is on
     period = 1 / parameters.reference_hz
@@ -106,11 +108,13 @@ def densities(parameters, band, icp, frequency, temperature=None):
     # reference floor, multiplied up by N
     reference = 2 * 10 ** (parameters.reference_dbc / 10) * parameters.divide ** 2 * tracking
 
-    return {"oscillator": oscillator, "pump": pump, "filter": resistors, "reference": reference}, tracking
+    found.update(pump=pump, filter=resistors, reference=reference)
+    return found, tracking
 
 
 def jitter(parameters, band, icp, temperature=None, points=2000):
-    """(seconds rms from 10 kHz to 50 MHz, {source: seconds rms}) at the lock point of band."""
+    """(seconds rms from 10 kHz to 50 MHz, {source: seconds rms}) at the lock point of band. The total
+    covers the sources of the set, so it is the loop's jitter only where the oscillator's noise is in it."""
     frequency = np.geomspace(BAND_HZ[0], BAND_HZ[1], points)
     found, _ = densities(parameters, band, icp, frequency, temperature)
     target = parameters.divide * parameters.reference_hz

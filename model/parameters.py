@@ -235,9 +235,16 @@ class Parameters:
         if "noise" in data:
             noise = section(data["noise"], "noise", ("oscillator_dbc_1mhz", "oscillator_flicker_corner_hz",
                                                      "pump_a2_per_hz", "reference_dbc"))
-            self.oscillator_dbc_1mhz = number(noise["oscillator_dbc_1mhz"], "noise.oscillator_dbc_1mhz")
-            self.flicker_corner_hz = nonnegative(noise["oscillator_flicker_corner_hz"],
-                                                 "noise.oscillator_flicker_corner_hz")
+            # the oscillator's noise is measured at the slow corner alone, so elsewhere both are null
+            measured = [noise[key] is not None for key in ("oscillator_dbc_1mhz", "oscillator_flicker_corner_hz")]
+            if measured[0] != measured[1]:
+                raise ParameterError("noise: the oscillator's 1 MHz figure and flicker corner must both be given or "
+                                     "both be null")
+            self.oscillator_dbc_1mhz = self.flicker_corner_hz = None
+            if measured[0]:
+                self.oscillator_dbc_1mhz = number(noise["oscillator_dbc_1mhz"], "noise.oscillator_dbc_1mhz")
+                self.flicker_corner_hz = nonnegative(noise["oscillator_flicker_corner_hz"],
+                                                     "noise.oscillator_flicker_corner_hz")
             table = noise["pump_a2_per_hz"]
             if not isinstance(table, list) or not table:
                 raise ParameterError("noise.pump_a2_per_hz: expected a list of [Hz, A^2/Hz] pairs")

@@ -103,6 +103,22 @@ def test_floor_of_a_flat_pump_is_its_inband_level():
     assert set(at_offset) == {"oscillator", "pump", "filter", "reference"}
 
 
+def test_without_the_oscillator_the_loop_sources_remain():
+    whole, parts = noise.jitter(parameters.load(NOMINAL), 30, 11)
+    found = nominal(noise={"oscillator_dbc_1mhz": None, "oscillator_flicker_corner_hz": None})
+    total, loop_parts = noise.jitter(found, 30, 11)
+    assert set(loop_parts) == {"pump", "filter", "reference"}
+    for name, value in loop_parts.items():
+        assert value == pytest.approx(parts[name], rel=1e-12)
+    assert total ** 2 == pytest.approx(whole ** 2 - parts["oscillator"] ** 2, rel=1e-9)
+    assert noise.floors(found, 30, 11)[1] == pytest.approx(noise.floors(parameters.load(NOMINAL), 30, 11)[1])
+
+
+def test_half_an_oscillator_entry_is_refused():
+    with pytest.raises(parameters.ParameterError):
+        nominal(noise={"oscillator_dbc_1mhz": None})
+
+
 def test_floor_follows_the_pump():
     _, floor = noise.floors(parameters.load(NOMINAL), 30, 11)
     _, doubled = noise.floors(nominal(noise={"pump_a2_per_hz": [[1e3, 2 * 1.071e-20], [1e9, 2 * 1.071e-20]]}), 30, 11)
