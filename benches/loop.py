@@ -10,8 +10,8 @@ from daufrac import loopbench, measure, ngspice, oscillator
 from model import loop
 from model.parameters import Parameters
 
-COMPARED_CYCLES = 80
-STEP_AT = 2.6e-6
+SETTLING_LENGTH = 2.5e-6
+RUN_STEP = 2 * oscillator.STEP     # 25 steps a cycle
 
 
 def loop_parameters(setting, tuned, searched, load, code, vlock, reset, ref_delay):
@@ -59,10 +59,11 @@ def main():
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
 
     # SETTLING RUN: OSCILLATOR AND DIVIDERS FITTED, THE REST ON TRANSISTORS
-    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=3.4e-6, step_at=STEP_AT,
+    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=SETTLING_LENGTH,
                                          pfd_delay=ref_delay)
-    lock = loopbench.lock_figures(wave, vdd, after=timing["close"], until=timing["step_time"], hold=0.5e-6)
-    _, vctrl_end = measure.window(wave["time"], wave["vctrl"], timing["step_time"] - 0.3e-6, timing["step_time"])
+    end = timing["close"] + SETTLING_LENGTH
+    lock = loopbench.lock_figures(wave, vdd, after=timing["close"], until=end, hold=0.5e-6)
+    _, vctrl_end = measure.window(wave["time"], wave["vctrl"], end - 0.3e-6, end)
     vctrl_lock = float(vctrl_end.mean())
     print(f"settling_locked = {int(lock['locked'])}")
     print(f"lock_time_us = {lock['lock_time'] * 1e6:.4f}")
@@ -71,44 +72,68 @@ def main():
     print(f"phase_error_ps = {(lock['final_error'] - ref_delay) * 1e12:.2f}")
     print(f"vctrl_lock_v = {vctrl_lock:.5f}")
 
-    # MODEL AGAINST THE SETTLING RUN, ON THE REFERENCE'S PHASE STEP
-    transistors = loopbench.step_record(wave, vdd, timing, COMPARED_CYCLES)
+    # TRANSISTOR OSCILLATOR'S OWN LOCK, AT THE RUN'S STEP
+    # The amplitude control starts as the fast gear leaves it at the lock voltage, released as at CLOSE.
+    state = loopbench.lock_state(setting, "lock_state", band, vctrl_lock)
+    searched_lock = loopbench.lock_search(setting, "lock_search", band, code, vctrl_lock, state,
+                                          calibrated["kvco_chord"], pfd_delay=ref_delay, step=RUN_STEP)
+    for index, (level, frequency) in enumerate(searched_lock["probed"]):
+        print(f"lock_search_{index}_v = {level:.5f}")
+        print(f"lock_search_{index}_ppm = {(frequency / searched_lock['target'] - 1) * 1e6:.1f}")
+    print(f"lock_search_released_ppm = {(searched_lock['released'] / searched_lock['target'] - 1) * 1e6:.1f}")
+    print(f"transistor_vctrl_v = {searched_lock['level']:.5f}")
+
+    # PHASE STEP ON TRANSISTORS ALONE, STARTED IN LOCK
+    # The first fb edge comes with ref as the PFD sees it, after its ref delay.
+    wave, run = loopbench.transistor_run(setting, "transistors", band, code, searched_lock, state, step=RUN_STEP)
+    record = loopbench.step_correction(wave, vdd, run)
+    time = wave["time"]
+    tank = wave["outp"] - wave["outn"]
+    fb, counts, transistors = record["fb"], record["counts"], record["response"]
+
+    def corrected(start, stop):
+        return oscillator.unwarped(measure.frequency(time, tank, 0.0, start=start, stop=stop), RUN_STEP)
+
+    # from the clamp's release to the first compared reference edge, with the loop still open
+    start_ppm = (corrected(run["clamp"] + 2e-9, run["first_ref"]) / loopbench.F_TARGET - 1) * 1e6
+    closed_ppm = (corrected(fb[0], fb[run["before"]]) / loopbench.F_TARGET - 1) * 1e6
+    first_error = record["errors"][0] - ref_delay
+    print(f"transistor_start_ppm = {start_ppm:.1f}")
+    print(f"transistor_before_step_ppm = {closed_ppm:.1f}")
+    print(f"transistor_first_error_ps = {first_error * 1e12:.2f}")
+    if abs(start_ppm) > 100 or abs(first_error) > 50e-12:
+        raise measure.MeasureError(f"the transistor run starts {start_ppm:.0f} ppm off its lock, with a first "
+                                   f"error of {first_error * 1e12:.0f} ps")
+
+    # MODEL AGAINST THE TRANSISTORS, ON THE REFERENCE'S PHASE STEP
     parameters = loop_parameters(setting, tuned, searched, load, code, vctrl_lock, reset, ref_delay)
-    # both responses are taken from the error that each holds in lock
+    # both responses are taken from the error that each holds before the step
     held = loop.static_error(parameters, band, code)
-    predicted = loop.phase_step(parameters, band, code, held - timing["step"], COMPARED_CYCLES) - held
+    predicted = loop.phase_step(parameters, band, code, held - run["step"], len(transistors)) - held
     print(f"model_static_error_ps = {held * 1e12:.2f}")
     (setting["folder"] / "parameters.json").write_text(json.dumps(parameters.as_dict(), indent=1) + "\n")
     print(f"step_first_error_ps = {transistors[0] * 1e12:.2f}")
+    print(f"step_last_error_ps = {transistors[-1] * 1e12:.2f}")
     print(f"model_error_pct = {loop.model_error(predicted, transistors):.3f}")
     with open(setting["folder"] / "step.csv", "w") as table:
         table.write("cycle,transistors_ps,model_ps\n")
         for cycle, (a, b) in enumerate(zip(transistors, predicted)):
             table.write(f"{cycle},{a * 1e12:.3f},{b * 1e12:.3f}\n")
 
-    # TEN REFERENCE CYCLES ON TRANSISTORS ALONE, STARTED IN LOCK
-    # The amplitude control starts as the fast gear leaves it at the lock voltage, released as at CLOSE,
-    # and the first fb edge lies 0.5 ns behind the reference as the PFD sees it, after its ref delay.
-    state = loopbench.lock_state(setting, "lock_state", band, vctrl_lock)
-    wave, enable = loopbench.transistor_run(setting, "transistors", band, code, vctrl_lock, state,
-                                            pfd_delay=ref_delay)
-    time = wave["time"]
-    tank = wave["outp"] - wave["outn"]
-    fb = measure.crossings(time, wave["fb"], vdd / 2, start=enable)
-    counts, errors, pumped, moved = loopbench.correction_record(wave, vdd, fb, enable, enable)
-    sign = float(np.mean(errors)) - ref_delay
-    right_sign = sign != 0 and np.sign(sign) == np.sign(pumped) == np.sign(moved)
+    # COUNTS, CORRECTION AND POWER
+    response = float(np.mean(transistors))
+    right_sign = response < 0 and record["pumped"] < 0 and record["moved"] < 0
     right_count = len(counts) >= 9 and all(count == loopbench.DIVIDE for count in counts)
     _, idd = measure.window(time, wave["idd"], fb[0], fb[-1])
     power = -float(idd.mean()) * vdd
-    frequency = oscillator.unwarped(measure.frequency(time, tank, 0.0, start=fb[0], stop=fb[-1]), 2 * oscillator.STEP)
     print(f"transistor_cycles = {len(counts)}")
     print(f"transistor_count_min = {min(counts)}")
     print(f"transistor_count_max = {max(counts)}")
-    print(f"transistor_error_ps = {sign * 1e12:.2f}")
-    print(f"transistor_vctrl_move_mv = {moved * 1e3:.3f}")
+    print(f"transistor_response_ps = {response * 1e12:.2f}")
+    print(f"transistor_pumped_ps = {record['pumped'] * 1e12:.2f}")
+    print(f"transistor_vctrl_move_mv = {record['moved'] * 1e3:.3f}")
     print(f"transistor_right_sign = {int(right_sign)}")
-    print(f"transistor_frequency_ghz = {frequency / 1e9:.6f}")
+    print(f"transistor_frequency_ghz = {corrected(fb[0], fb[-1]) / 1e9:.6f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"locked = {int(lock['locked'] and right_count and right_sign)}")
 

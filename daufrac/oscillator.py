@@ -31,6 +31,14 @@ def unwarped(frequency, step=STEP):
     return math.tan(math.pi * frequency * step) / (math.pi * step)
 
 
+def warped(frequency, step=STEP):
+    """Frequency at which a trapezoidal transient of a fixed step shows an LC oscillator of frequency, the
+    inverse of unwarped."""
+    if not 0 < frequency * step < 0.5:
+        raise measure.MeasureError(f"{frequency:g} Hz is not resolved by a {step:g} s step")
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
 # STIMULI
 
 def steps_source(name, node, values, times, edge=25e-12):

@@ -20,7 +20,7 @@ CONFIGURATIONS = {
 SOURCES = {"model": "model", "logic": "RTL and model", "flow": "routed controller"}
 
 # Figures that compare two runs, neither of which is the bench's transistor netlist alone.
-FIGURE_SOURCES = {"loop.model_error_pct": "model against the settling run (behavioural oscillator and dividers)"}
+FIGURE_SOURCES = {"loop.model_error_pct": "model against the transistors (every block, tank extracted)"}
 
 MARKERS = {
     "readme": ("<!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->",

@@ -28,7 +28,7 @@ def test_source_names_the_compared_runs():
     lock = {"name": "lock", "figure": "loop.locked", "min": 1}
     drawn = {"loop"}
     assert results.source(agreement, "loop", {"schematic"}, drawn, "daufrac") == (
-        "model against the settling run (behavioural oscillator and dividers)")
+        "model against the transistors (every block, tank extracted)")
     assert results.source(lock, "loop", {"schematic"}, drawn, "daufrac") == "schematic (tank extracted)"
     assert results.source(lock, "loop", set(), drawn, "daufrac") == "not run"
     assert results.source(LOW, "model", {"schematic"}, drawn, "daufrac") == "model"

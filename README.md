@@ -37,9 +37,9 @@ signoff/daufrac.toml` (the clean-clone CI run of commit 03ade79 on 2026-12-23). 
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
-loop model fitted to those simulations at the corner, "model against the settling run" from the
-loop model's phase-step response compared with the loop bench's settling run, whose oscillator and
-dividers are behavioural and fitted at the corner, "RTL and model" from the controller's
+loop model fitted to those simulations at the corner, "model against the transistors" from the
+loop model's phase-step response compared with that of the loop bench's run with every block on
+transistors, started in lock at the corner, "RTL and model" from the controller's
 testbench, and "routed controller" from the controller after the OpenROAD flow, whose rows run
 once and give the worst of its slow and fast corners. Phase noise and jitter are estimates. The
 datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
