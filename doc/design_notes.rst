@@ -536,6 +536,13 @@ simulations, as CI does.
   (``lock_state``), as at CLOSE, not from the tuning run's state at another control voltage, which
   the lock gear would hold.
 
+- The settling run no longer carries the phase step and ends at 2.6 µs, where its lock window ended
+  before (305 CPU seconds at tt and 286 at ss, against 377 at tt in the CI run of 03ade79). The two
+  lock probes (125 to 151 s together) and the transistor run with its step (151 to 154 s, against
+  118) take about what that saves. The whole bench took 1042 CPU seconds at tt and 1033 at ss at
+  commit 891e346, against 889 at tt in that CI run, but its band search and tuning runs, which did
+  not change, took 17% longer than there, so the machine was busier.
+
 Loop model against the transistors
 ----------------------------------
 
@@ -551,6 +558,80 @@ Loop model against the transistors
 - On a 500 ps first error the transistors corrected about a third more slowly than the model: a pulse
   that long moves the pump node by 85 mV and loses more charge. The comparison uses a 100 ps step,
   where the pump is linear.
+- The model was compared with the settling run, whose oscillator and dividers are behavioural, and
+  the ten cycles with every block on transistors gave only counts and the sign of the correction.
+  Those cycles started at the lock voltage of the behavioural oscillator. At 25 steps a cycle the
+  trapezoidal rule runs the transistor tank 0.53% slow, so they started about 5000 ppm off their
+  own lock in simulated time (2.9851 GHz read raw at tt in the CI run of 03ade79), and vctrl rose
+  335 mV within the ten cycles. ``model_error_pct`` now compares the model with the run on
+  transistors, started in lock:
+
+  * The reference of that run is 30 times slower than the warped tank frequency, tan⁻¹(π f h)/(π h)
+    at f = 3 GHz, so the loop locks where the tank's corrected frequency is 3 GHz, the lock point
+    at which the model's parameters are measured. Locked at 100 MHz instead, the loop would hold
+    vctrl about 0.4 V higher.
+  * Two probes find the lock voltage on the run's own deck and step, with the detector in reset and
+    vctrl clamped. The first runs at the settling run's lock voltage, the second at the level that
+    the calibrated chord slope gives. The second releases the clamp as the run does and runs on to
+    the first fb edge. Where it still reads more than 20 ppm off after the clamp's release, the level
+    is moved along the slope between the two probes.
+  * The run starts as the second probe did, and the reference is placed so that the PFD sees that
+    fb edge on time. Its phase moves 100 ps later in the low half cycle after the second compared
+    edge, and nine cycles follow. Each response is taken from the error that it held before the
+    step, the transistors' from the mean of the two edges before it.
+  * ``transistor_start_ppm`` is the tank's corrected frequency from the clamp's release to the first
+    compared edge, with the loop still open. The bench fails if it lies more than 100 ppm from
+    3 GHz or if the first edge lies more than 50 ps from its place. The sign check now asks for the
+    direction of the step: a negative response, a net down charge after the step and a falling
+    vctrl.
+  * Attempts not kept, in development runs at tt and ss (``build/sim/dev1-tt`` to ``dev3-ss``):
+
+    1. The first fb edge taken from the first probe, moved by the tank's phase gain at the new
+       level (19 ps at tt). The divider saw rst_b one 1.5 GHz clock earlier than in the probe, and
+       fb came 650 ps early, which a prediction can't follow. The second probe now runs at the
+       run's level up to that edge.
+    2. A clamp of 20 mS. It held down vctrl's ripple at the tank's frequency, and at its release the
+       mean of vctrl rose 2.4 mV (ss) to 5 mV (tt) and fell back through R1 over about 30 ns, so the
+       oscillator drifted by up to 86 ppm through the compared cycles. The clamp is now 1 mS, which
+       holds the start's well current (about 0.3 µA) within 0.3 mV and leaves the ripple alone.
+    3. The first fb edge at the settling run's static error (77 ps at ss) instead of on time. The
+       pump after its start holds a smaller offset than after microseconds in lock, and the first
+       cycles put a net +95 ps of pulse into the filter, so vctrl rose 17 mV before the step.
+  * With fb on time the pump's offset at its start still pulls vctrl down about 3 mV in the first
+    cycle at tt, and the oscillator runs 53 ppm slow over the two cycles before the step
+    (``transistor_before_step_ppm``). The error then ramps by about 1 ps a cycle, which is of the size
+    of the difference from the model at tt (8.6 ps at the last cycle). The drift is 18 ppm at ss and
+    65 ppm at ff, where the difference reaches 12.5 ps. A run without the step would give the
+    transistors' own baseline, at about 150 CPU seconds a corner more, and was left out.
+
+  Figures of the ``loop`` bench at commit 891e346 (schematic, tank extracted). The reference
+  moves 100 ps, so ``model_error_pct`` is the largest difference in ps.
+
+  ============================== ========== ========== ==========
+  Figure                         tt         ss         ff
+  ============================== ========== ========== ==========
+  transistor_vctrl_v             0.77783    1.05046    0.84623
+  lock_search_0_ppm              273.5      −443.9     293.6
+  transistor_start_ppm           0.6        −0.0       −14.7
+  transistor_before_step_ppm     −52.8      −18.4      −64.8
+  step_last_error_ps             −58.59     −70.25     −51.07
+  model_error_pct                8.726      3.890      12.765
+  ============================== ========== ========== ==========
+
+  Runs: ``build/sim/step-tt``, ``step-ss`` and ``step-ff``.
+
+- In an earlier pair of runs the figure at ss moved from 6.0 to 28.6% with the extracted tank's
+  devices merely listed in another order. Two checks at ss, commit 891e346, of the new figure:
+
+  ========================================== ================ ============ ========================
+  Run                                        model_error_pct  start (ppm)  folder
+  ========================================== ================ ============ ========================
+  as committed, 25 steps a cycle             3.890            −0.0         ``step-ss``
+  tank's 200 device lines in reverse order   3.902            −0.2         ``step-ss-reordered``
+  step halved, 50 steps a cycle              HALF_MODEL       HALF_START   ``step-ss-halfstep``
+  ========================================== ================ ============ ========================
+
+  The reversed extraction was made by hand in the run's clone and restored after the run.
 
 Relock
 ------
