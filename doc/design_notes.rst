@@ -601,8 +601,11 @@ Loop model against the transistors
     cycle at tt, and the oscillator runs 53 ppm slow over the two cycles before the step
     (``transistor_before_step_ppm``). The error then ramps by about 1 ps a cycle, which is of the size
     of the difference from the model at tt (8.6 ps at the last cycle). The drift is 18 ppm at ss and
-    65 ppm at ff, where the difference reaches 12.5 ps. A run without the step would give the
-    transistors' own baseline, at about 150 CPU seconds a corner more, and was left out.
+    65 ppm at ff, where the difference reaches 12.5 ps. A second run at tt without the step, from
+    the same probes (``build/sim/dev-baseline-tt``), drifted from −0.2 to 9.5 ps over the eleven
+    compared edges. With that run's errors taken off edge by edge instead of the mean of the two
+    edges before the step, the transistors lie within 0.70 ps of the model (0.70%). Such a run costs
+    about 150 CPU seconds a corner more, and the bench does not make it.
 
   Figures of the ``loop`` bench at commit 891e346 (schematic, tank extracted). The reference
   moves 100 ps, so ``model_error_pct`` is the largest difference in ps.
@@ -628,10 +631,14 @@ Loop model against the transistors
   ========================================== ================ ============ ========================
   as committed, 25 steps a cycle             3.890            −0.0         ``step-ss``
   tank's 200 device lines in reverse order   3.902            −0.2         ``step-ss-reordered``
-  step halved, 50 steps a cycle              HALF_MODEL       HALF_START   ``step-ss-halfstep``
+  step halved, 50 steps a cycle              3.369            0.0          ``step-ss-halfstep``
   ========================================== ================ ============ ========================
 
-  The reversed extraction was made by hand in the run's clone and restored after the run.
+  The reversed extraction was made by hand in the run's clone and restored after the run, and the
+  halved step was set in ``benches/loop.py`` for that run alone. Both moves stay well within 3
+  points. At the halved step the lock lies at 1.03338 V instead of 1.05046 V: the tank's corrected
+  frequency still depends on the step by about 220 ppm, which the lock search takes up. That run
+  took 1143 CPU seconds, the probes and the transistor run 475 of them.
 
 Relock
 ------
