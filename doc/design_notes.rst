@@ -562,8 +562,8 @@ Loop model against the transistors
   the ten cycles with every block on transistors gave only counts and the sign of the correction.
   Those cycles started at the lock voltage of the behavioural oscillator. At 25 steps a cycle the
   trapezoidal rule runs the transistor tank 0.53% slow, so they started about 5000 ppm off their
-  own lock in simulated time (2.9851 GHz read raw at tt in the CI run of 03ade79), and vctrl rose
-  335 mV within the ten cycles. ``model_error_pct`` now compares the model with the run on
+  own lock in simulated time (2.9851 GHz read raw at tt before the loop closed, in a run of
+  03ade79 that read 3.0127 GHz corrected over the cycles), and vctrl rose 335 mV within them. ``model_error_pct`` now compares the model with the run on
   transistors, started in lock:
 
   * The reference of that run is 30 times slower than the warped tank frequency, tan⁻¹(π f h)/(π h)
@@ -608,7 +608,7 @@ Loop model against the transistors
     about 150 CPU seconds a corner more, and the bench does not make it.
 
   Figures of the ``loop`` bench at commit 891e346 (schematic, tank extracted). The reference
-  moves 100 ps, so ``model_error_pct`` is the largest difference in ps.
+  moves 100 ps, so ``model_error_pct`` is about the largest difference in ps.
 
   ============================== ========== ========== ==========
   Figure                         tt         ss         ff
