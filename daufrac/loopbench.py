@@ -894,16 +894,19 @@ def full_run(setting, name, band, code, aac, error=1e-9, close=0.3e-6, length=3.
     """Every block on transistors from the middle preset, with the first feedback edge error seconds
     after a reference edge, timed as in the settling run. It runs at 25 steps a cycle, as the ten
     transistor cycles do, and its 3.5 us leave 1 us of hold after the 1.4 to 1.9 us that the settling
-    run takes to lock."""
+    run takes to lock. The step shows the tank slow, so the reference runs at the slowed target over 30
+    and the loop locks where the corrected frequency is 3.000 GHz, as in the ten transistor cycles."""
     vdd = setting["vdd"]
     ref_delay = 3e-9
-    first_ref = ref_delay + 10e-9 * math.ceil((close + 20e-9 - ref_delay) / 10e-9)
-    release = first_ref + error - DIVIDER_LATENCY / F_TARGET
+    tank = oscillator.warped(F_TARGET, step)
+    period = DIVIDE / tank
+    first_ref = ref_delay + period * math.ceil((close + 20e-9 - ref_delay) / period)
+    release = first_ref + error - DIVIDER_LATENCY / tank
     enable = first_ref + error - 5e-9
     body = FULL.format(
         vdd=vdd, name=name, stop=close + length, step=step, vlock="", clamp="",
         aac=" ".join(f"v(xpll.xvco.xaac.{node})={value:.5f}" for node, value in aac.items()),
-        reference=reference(vdd, ref_delay),
+        reference=reference(vdd, ref_delay, 1 / period),
         controls="\n".join([edge("p2", "p2", vdd, close, rising=False), edge("rst", "rst_b", vdd, release),
                             edge("enloop", "en_loop", vdd, enable)]),
         tank_p=f"{vdd + 0.01:.5f}", tank_n=f"{vdd - 0.01:.5f}",
