@@ -1,5 +1,7 @@
 import json
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -11,8 +13,10 @@ from model.parameters import Parameters
 TEMPERATURE_ENDS = (-40.0, 105.0)
 
 
-def measure_blocks(setting, cross_temperature=True):
-    """Every block that the loop model needs, measured at the corner, as the model's parameter set."""
+def measure_blocks(setting, cross_temperature=True, side=None):
+    """Every block that the loop model needs, measured at the corner, as the model's parameter set. The
+    tunes at the other temperatures need only the band, so they go to the side executor when one is
+    given and run beside the rest."""
     vdd = setting["vdd"]
     levels = oscillator.presets(vdd)
     figures = {}
@@ -22,6 +26,12 @@ def measure_blocks(setting, cross_temperature=True):
     if not searched["ok"]:
         raise loopbench.measure.MeasureError(f"band search fails at the target (band {searched['band']})")
     band = searched["band"]
+    others = {}
+    if cross_temperature:
+        for end in TEMPERATURE_ENDS:
+            if end != setting["temperature"]:
+                arguments = (setting, f"tune_{end:g}", band, end, False)
+                others[end] = side.submit(loopbench.tune, *arguments) if side else loopbench.tune(*arguments)
     tuned = loopbench.tune(setting, "tune", band)
     calibrated = loopbench.gain(tuned)
     vlock = loopbench.lock_voltage(tuned)
@@ -32,11 +42,6 @@ def measure_blocks(setting, cross_temperature=True):
                    kvco_static_mhz_per_v=tuned["kvco_static"] / 1e6,
                    kvco_dynamic_mhz_per_v=tuned["kvco_dynamic"] / 1e6,
                    bias_pole_mhz=tuned["pole_hz"] / 1e6, bias_zero_mhz=tuned["zero_hz"] / 1e6)
-    if cross_temperature:
-        for end in TEMPERATURE_ENDS:
-            if end != setting["temperature"]:
-                other = loopbench.tune(setting, f"tune_{end:g}", band, temperature=end, dynamic=False)
-                tanks.append(loopbench.tank_entry(setting, other, unit, temperature=end))
 
     # LOAD, PUMP, DETECTOR, FILTER AND DIVIDERS
     load = loopbench.vctrl_load(setting, "load", vlock)
@@ -60,6 +65,9 @@ def measure_blocks(setting, cross_temperature=True):
                    c2_pf=filter_values["c2_f"] * 1e12, r3_kohm=filter_values["r3_ohm"] / 1e3,
                    c3_pf=filter_values["c3_f"] * 1e12, divider_delay_ps=dividers["delay_s"] * 1e12,
                    divider_release_ps=dividers["release_s"] * 1e12)
+    for end, other in others.items():
+        other = other.result() if side else other
+        tanks.append(loopbench.tank_entry(setting, other, unit, temperature=end))
 
     parameters = {
         "generated_by": f"benches/model.py at corner {setting['name']} (schematic); make model-cases copies it",
@@ -89,16 +97,21 @@ def standby(setting, parameters, band, vlock, held):
 
 def main():
     setting = ngspice.corner()
-    parameters, figures, tuned, pump_noise = measure_blocks(setting)
-    figures.update(standby(setting, parameters, figures["band"], figures["lock_vctrl_v"], tuned["aac"]["held"]))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
     # OSCILLATOR NOISE, at the slow corner, where the specification holds the jitter
-    oscillator_noise = None
-    if setting["process"] == "ss":
-        from daufrac import phase_noise
-        oscillator_noise = phase_noise.oscillator_noise(setting, "oscillator_noise")
+    # It needs nothing from the other blocks, so it runs beside them, as do the tunes at the other
+    # temperatures. The side executor runs one simulation at a time.
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as side:
+        noise = None
+        if setting["process"] == "ss":
+            from daufrac import phase_noise
+            noise = side.submit(phase_noise.oscillator_noise, setting, "oscillator_noise")
+        parameters, figures, tuned, pump_noise = measure_blocks(setting, side=side)
+        figures.update(standby(setting, parameters, figures["band"], figures["lock_vctrl_v"], tuned["aac"]["held"]))
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        oscillator_noise = noise.result() if noise else None
+    if oscillator_noise is not None:
         parameters["noise"] = {"oscillator_dbc_1mhz": oscillator_noise["pn_1mhz_dbc"],
                                "oscillator_flicker_corner_hz": oscillator_noise["flicker_corner_hz"],
                                "pump_a2_per_hz": pump_noise, "reference_dbc": -150.0}

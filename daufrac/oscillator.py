@@ -59,6 +59,7 @@ def bit_sources(prefix, codes, times, vdd, width):
 # OSCILLATOR POINTS
 
 DECK = """
+.options klu
 {temperature}
 {supply}
 ven en 0 {vdd}

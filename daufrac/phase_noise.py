@@ -974,6 +974,7 @@ SWEEP_COUNTS = (("outp", 10), ("cs", 8))
 PREVIEW_STEP = 10e-12
 
 SWEEP_DECK = """
+.options klu
 {temperature}
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

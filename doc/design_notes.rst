@@ -489,6 +489,50 @@ Benches
   The tap bench took 3.2 and its fault 3.7, and the oscillator benches about 45% more than at
   c5e7b7b. ``vco_noise`` at tt took 2.38 CPU minutes alone at 03ade79 and 2.41 at the commit before
   it, against 2.97 in that CI run, so the rise comes from the machine and not from the circuits.
+- At 03ade79 the pump's standby fault reran the model bench at ss for 13.6 minutes after every row
+  had finished, and the search and tune of ``model``, ``loop`` and ``pfd_cp`` took about 45 CPU
+  minutes over the corners. Kept:
+
+  1. The oscillator decks (every run of ``daufrac.oscillator`` and the tail sweep of ``aac_sweep``)
+     use KLU instead of Sparse 1.3. Side by side at tt, ``vco_tune`` took 333 CPU seconds with KLU and
+     367 without, and printed the same figures. Elsewhere the frequencies moved by under 0.01 ppm.
+     The noise decks keep ``.options sparse``.
+  2. The model bench runs the oscillator's noise (ss only) and the tunes at the other temperatures
+     in a second process beside the rest, one simulation at a time, since they need only the band.
+     Alone, the bench took 7.5 minutes at ss (741.7 CPU seconds, 855.5 in CI), 8.0 at tt and 8.4 at
+     ff, and printed the same loop figures.
+
+  Some figures move with any change in the last digits of what they are built from:
+
+  - The standby droops that the relock reads come from ``meas`` values printed to seven digits, and
+    at tt a droop of 2 µV over the 20 µs run is two steps of the last digit. KLU moved the lock
+    voltage by 0.05 µV, a droop read one step more, and the relock at tt read 1.76 µs against 1.74.
+  - The settling runs of ``pfd_cp`` and ``loop`` follow the bias network's fit to its fifth digit
+    (rb and cm). With KLU in the oscillator decks alone, the spur at tt read −82.71 dBc against
+    −82.45 and the model error 11.85% against 10.17 (ss 11.44 against 8.76, ff 12.90 against 11.20).
+    Without KLU and with the fitted pole moved by 10 ppm, the model error at tt read 11.05% and the
+    lock time 1.683 µs against 1.733, so these figures carry about that much numerical noise.
+
+  Not kept:
+
+  1. 100 steps a cycle instead of 200 in the tail sweep of ``aac_sweep``, whose run then took 76 CPU
+     seconds alone against 196 in CI. The AAC point read the same, but at ff and −40 °C the penalty
+     read 2.51 dB against 2.10, and at tt and 105 °C −0.05 against −0.11 (schematic).
+  2. Shorter settles of the oscillator points. The CI waveforms of 03ade79 show the points still
+     settling in their windows. After any start, bank change or vctrl move the AAC's fast gear pulls
+     the swing back with a time constant of about 50 ns, and the frequency follows it. In the
+     model's tune at ff, a retune of 120 ns instead of 150 ns would read up to 16 ppm off, where
+     those points drift by under 5 ppm in their windows, and the search's first point at ss still
+     moves 11 ppm in its last 10 ns. A step record of 150 ns instead of 200 ns moved the bias
+     network's fitted pole by 0.6 to 1.1%.
+  3. Oscillator runs started with the AAC's slow nodes at settled values and the coil's current at
+     the settled swing. At ss the first search point still took 190 ns to come within 1 ppm: the
+     held node settles at 0.915 V for code 16 and 0.900 V for band 8, so no one start fits.
+  4. Shorter restart and in-lock runs. The restart's final frequency still drifts by tens of ppm,
+     and 450 ns instead of 500 ns read a start time of 0.304 µs at tt against 0.250. The ripple of
+     ``pfd_cp``'s in-lock run over its last 0.5 µs moved by 1.4% for a run 0.1 µs shorter.
+  5. Fewer tune points in ``pfd_cp``. The three middle presets bracket the lock point, but the
+     bench would no longer give the controller's gain calibration all five counts.
 - After the PFD began to delay ref, the in-lock run of ``pfd_cp`` still started with fb aligned to
   ref at the PFD's inputs, 0.92 ns early at its flip-flops, and spent its 1.6 µs acquiring. It read
   a spur of −69.8 dBc off a loop that was not in lock. The settling run now places fb against the

@@ -1,0 +1,86 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from benches import model as model_bench
+from daufrac import loopbench, oscillator, phase_noise
+
+SETTING = {"vdd": 1.8, "temperature": 27.0, "process": "tt", "name": "tt", "folder": Path(".")}
+
+
+# SOLVER
+
+def test_oscillator_decks_use_klu():
+    schedule = oscillator.Schedule([(21, 0.9)], [1.8], 200e-9, 25e-9, 8e-9, 150e-9)
+    assert ".options klu" in oscillator.deck(SETTING, "tune", schedule)
+
+
+def test_noise_decks_keep_sparse():
+    for deck in (phase_noise.COPIES_DECK, phase_noise.BLOCKS_DECK):
+        assert ".options sparse" in deck
+        assert "klu" not in deck.lower()
+
+
+# MODEL BENCH
+
+def fake_tune(setting, name, band, temperature=None, dynamic=True):
+    offset = 0.0 if temperature is None else temperature * 1e5
+    frequencies = [2.99e9 + offset + index * 5e6 for index in range(5)]
+    tuned = {"band": band, "presets": oscillator.presets(setting["vdd"]), "frequencies": frequencies,
+             "aac": {"held": 0.88}, "name": name}
+    if dynamic:
+        tuned.update(kvco_static=40e6, kvco_dynamic=32e6, pole_hz=37e6, zero_hz=47e6)
+    return tuned
+
+
+@pytest.fixture
+def blocks(monkeypatch):
+    monkeypatch.setattr(loopbench, "search", lambda setting, name: {"band": 21, "ok": True,
+                                                                     "inverse_square": (1.1e-19, 2e-22)})
+    monkeypatch.setattr(loopbench, "tune", fake_tune)
+    monkeypatch.setattr(loopbench, "gain", lambda tuned: {"icp": 9, "kvco_chord": 39e6})
+    monkeypatch.setattr(loopbench, "lock_voltage", lambda tuned: 0.9)
+    monkeypatch.setattr(loopbench, "vctrl_load", lambda setting, name, level: 0.25e-12)
+    monkeypatch.setattr(loopbench, "pump_currents", lambda setting, name, level: [(150e-6, 150e-6)] * 16)
+    monkeypatch.setattr(loopbench, "reset_pulse", lambda setting, name: (270e-12, 820e-12))
+    monkeypatch.setattr(loopbench, "pump_charge", lambda *args: {"current": 130e-6, "offset_charge": -4e-15})
+    monkeypatch.setattr(loopbench, "pump_leakage", lambda *args: -4e-11)
+    monkeypatch.setattr(loopbench, "pump_noise", lambda *args: [[1e3, 1e-24]])
+    monkeypatch.setattr(loopbench, "filter_values", lambda setting, name: {
+        "r1_ohm": 35e3, "c1_f": 40e-12, "c2_f": 0.7e-12, "r3_ohm": 5.9e3, "c3_f": 0.35e-12})
+    monkeypatch.setattr(loopbench, "divider_timing", lambda setting, name: {"delay_s": 5e-12, "release_s": 1e-9,
+                                                                           "period_s": 10e-9})
+
+
+def test_tunes_beside_the_rest_give_the_same_parameters(blocks):
+    inline = model_bench.measure_blocks(SETTING)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        beside = model_bench.measure_blocks(SETTING, side=side)
+    assert beside[0] == inline[0]
+    assert beside[1] == inline[1]
+    assert [tank["temperature"] for tank in inline[0]["tank"]] == [27.0, -40.0, 105.0]
+
+
+def test_tunes_beside_the_rest_go_to_the_side(blocks):
+    submitted = []
+
+    class Side(ThreadPoolExecutor):
+        def submit(self, function, *arguments):
+            submitted.append(arguments[1])
+            return super().submit(function, *arguments)
+
+    with Side(max_workers=1) as side:
+        model_bench.measure_blocks({**SETTING, "temperature": 105.0}, side=side)
+    assert submitted == ["tune_-40"]
+
+
+def test_a_failed_tune_beside_the_rest_fails_the_bench(blocks, monkeypatch):
+    def failing(setting, name, band, temperature=None, dynamic=True):
+        if temperature is not None:
+            raise oscillator.measure.MeasureError("the band misses the target")
+        return fake_tune(setting, name, band, temperature, dynamic)
+
+    monkeypatch.setattr(loopbench, "tune", failing)
+    with ThreadPoolExecutor(max_workers=1) as side, pytest.raises(oscillator.measure.MeasureError):
+        model_bench.measure_blocks(SETTING, side=side)
