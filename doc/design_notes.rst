@@ -496,7 +496,9 @@ Benches
   1. The oscillator decks (every run of ``daufrac.oscillator`` and the tail sweep of ``aac_sweep``)
      use KLU instead of Sparse 1.3. Side by side at tt, ``vco_tune`` took 333 CPU seconds with KLU and
      367 without, and printed the same figures. Elsewhere the frequencies moved by under 0.01 ppm.
-     The noise decks keep ``.options sparse``.
+     ``vco_tune`` at ss and ff, ``aac_sweep`` at ff and −40 °C and ``vco_noise`` at tt and ss printed the
+     same rows (``vco_noise``'s held-node gains moved by under 1%). The noise decks keep
+     ``.options sparse``.
   2. The model bench runs the oscillator's noise (ss only) and the tunes at the other temperatures
      in a second process beside the rest, one simulation at a time, since they need only the band.
      Alone, the bench took 7.5 minutes at ss (741.7 CPU seconds, 855.5 in CI), 8.0 at tt and 8.4 at
@@ -509,7 +511,7 @@ Benches
     voltage by 0.05 µV, a droop read one step more, and the relock at tt read 1.76 µs against 1.74.
   - The settling runs of ``pfd_cp`` and ``loop`` follow the bias network's fit to its fifth digit
     (rb and cm). With KLU in the oscillator decks alone, the spur at tt read −82.71 dBc against
-    −82.45 and the model error 11.85% against 10.17 (ss 11.44 against 8.76, ff 12.90 against 11.20).
+    −82.45 (ss −83.53 against −83.59, ff unchanged) and the model error 11.85% against 10.17 (ss 11.44 against 8.76, ff 12.90 against 11.20).
     Without KLU and with the fitted pole moved by 10 ppm, the model error at tt read 11.05% and the
     lock time 1.683 µs against 1.733, so these figures carry about that much numerical noise.
 
