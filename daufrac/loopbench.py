@@ -685,14 +685,6 @@ def step_record(times, errors, step_time, cycles, before=5):
     return after - float(np.mean(held[-before:]))
 
 
-def acquisition_record(wave, vdd, timing, cycles):
-    """Phase error at each reference edge from the first compared one, for the model's comparison."""
-    times, errors = phase_record(wave, vdd, timing["first_ref"] - 1e-9)
-    if len(errors) < cycles:
-        raise measure.MeasureError(f"the settling run holds {len(errors)} compared edges, fewer than {cycles}")
-    return errors[:cycles]
-
-
 # CYCLES ON TRANSISTORS
 # Trapezoidal integration at 25 steps a cycle runs the tank 0.53% slow, which the loop would take up
 # with about 0.4 V of vctrl, far from the lock point where the model's parameters are measured. The

@@ -253,8 +253,8 @@ row's unit. The source says where a figure comes from:
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
 has no periodic noise analysis and its devices are silent in transient. The table is written by
-``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 03ade79 on
-2026-12-23, in which both configurations ended in SIGNOFF OPEN with every failing item in
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit d93f32e on
+2026-12-24, in which both configurations ended in SIGNOFF OPEN with every failing item in
 ``signoff/pending``. The flow rows run once and give the worst of the routed controller's slow and
 fast corners.
 
@@ -312,7 +312,7 @@ fast corners.
    * - aac_optimum
      - ≤ 1.5 dB
      - -0.11 (temp=105)
-     - 0.93 (temp=-40)
+     - 0.92 (temp=-40)
      - 2.1 (temp=-40)
      - -0.6 dB (ff)
      - missed
@@ -329,64 +329,64 @@ fast corners.
      - ``daufrac: aac_sweep``
    * - loop_bandwidth
      - 0.8 to 1.6 MHz
-     - 0.9966
-     - 0.8556
-     - 1.0204
-     - 0.0556 MHz (ss)
+     - 1.0718
+     - 0.9169
+     - 1.3579
+     - 0.1169 MHz (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - phase_margin
      - ≥ 50 deg
-     - 63.137
-     - 63.615
-     - 64.158
-     - 13.14 deg (tt)
+     - 60.933
+     - 61.137
+     - 62.664
+     - 10.93 deg (tt)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - jitter
      - ≤ 1.5 ps
      - —
-     - 1.1268
+     - 0.8886
      - —
-     - 0.3732 ps (ss)
+     - 0.6114 ps (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - jitter_stretch (stretch)
      - ≤ 1 ps
      - —
-     - 1.1268
+     - 0.8886
      - —
-     - -0.1268 ps (ss)
-     - missed
+     - 0.1114 ps (ss)
+     - met
      - model (tank extracted)
      - ``daufrac: model``
    * - relock
      - ≤ 3 us
-     - 1.74
-     - 2.57
-     - 2.14
-     - 0.43 us (ss)
+     - 1.48
+     - 2.29
+     - 2.01
+     - 0.71 us (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - reference_spur
      - ≤ -40 dBc
-     - -82.45
-     - -83.59
-     - -82.45
-     - 42.45 dBc (tt)
+     - -82.65
+     - -83.44
+     - -82.54
+     - 42.54 dBc (ff)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
    * - reference_spur_stretch (stretch)
      - ≤ -45 dBc
-     - -82.45
-     - -83.59
-     - -82.45
-     - 37.45 dBc (tt)
+     - -82.65
+     - -83.44
+     - -82.54
+     - 37.54 dBc (ff)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
@@ -410,19 +410,19 @@ fast corners.
      - ``daufrac: loop``
    * - model_agreement
      - ≤ 20 %
-     - 10.174
-     - 8.763
-     - 11.197
-     - 8.803 % (ff)
+     - 10.085
+     - 4.876
+     - 13.932
+     - 6.068 % (ff)
      - met
-     - model against the settling run (behavioural oscillator and dividers)
+     - model against the transistors (every block, tank extracted)
      - ``daufrac: loop``
    * - power
      - ≤ 40 mW
-     - 20.117
+     - 20.056
      - —
      - —
-     - 19.88 mW (tt)
+     - 19.94 mW (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: loop``
@@ -537,9 +537,9 @@ fast corners.
    * - standby_relock_hot
      - ≤ 3 us
      - —
-     - 2.57
+     - 2.29
      - —
-     - 0.43 us (ss)
+     - 0.71 us (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
@@ -552,6 +552,24 @@ fast corners.
      - met
      - schematic
      - ``daufrac: varactor_ac``
+   * - bandwidth_cases_low (stretch)
+     - ≥ 0.9 MHz
+     - 1.0718
+     - 0.9169
+     - 1.1087
+     - 0.0169 MHz (ss)
+     - met
+     - model (tank extracted)
+     - ``daufrac: model``
+   * - bandwidth_cases_high (stretch)
+     - ≤ 1.4 MHz
+     - 1.267
+     - 1.1412
+     - 1.3579
+     - 0.0421 MHz (ff)
+     - met
+     - model (tank extracted)
+     - ``daufrac: model``
    * - tank_high_edge
      - ≥ 3.075 GHz
      - 3.20855
@@ -563,6 +581,76 @@ fast corners.
      - ``vco_tank: tank``
 
 .. end of results
+
+Loop noise and bandwidth by corner
+----------------------------------
+
+The model bench prints, at every corner, the jitter of each of the loop's own sources from 10 kHz
+to 50 MHz and the in-band floor of the reference, PFD and pump. The floor is the flat L(f) that,
+shaped by the closed loop as the reference is, gives the same phase variance as those three
+sources. The oscillator's noise is measured at ss alone, where the specification holds the
+jitter, so the whole jitter is given there. The bandwidth range covers every case that the model
+evaluates (three lock points, calibration at one temperature end and run at the other, every count
+rounding), and the project's goal keeps it within 0.9 to 1.4 MHz. The last rows come from the
+``loop`` bench, whose run with every block on transistors starts at its own lock and takes a 100 ps
+step of the reference's phase. Figures are from the CI run of d93f32e (model, and schematic with
+the tank extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - In-band floor (dBc/Hz)
+     - −104.2
+     - −101.4
+     - −106.5
+   * - Pump's L at 100 kHz (dBc/Hz)
+     - −99.5
+     - −97.4
+     - −101.3
+   * - Jitter from the pump (ps)
+     - 0.675
+     - 0.870
+     - 0.549
+   * - Jitter from the filter's resistors (ps)
+     - 0.062
+     - 0.087
+     - 0.044
+   * - Jitter from the reference (ps)
+     - 0.105
+     - 0.098
+     - 0.113
+   * - Jitter from the oscillator (ps)
+     - —
+     - 0.123
+     - —
+   * - Jitter, all sources (ps)
+     - —
+     - 0.889
+     - —
+   * - Bandwidth over the cases (MHz)
+     - 1.072 to 1.267
+     - 0.917 to 1.141
+     - 1.109 to 1.358
+   * - Phase margin, least (deg)
+     - 60.9
+     - 61.1
+     - 62.7
+   * - Transistor run's start against its lock (ppm)
+     - 0.4
+     - −0.1
+     - −14.5
+   * - Model against the transistors (%)
+     - 10.1
+     - 4.9
+     - 13.9
+
+The noise budget holds the in-band floor at −104 dBc/Hz, which ss misses by 2.6 dB. It stands in
+``signoff/pending``.
 
 
 Blocks

@@ -362,7 +362,9 @@ In-band floor of the pump
 - The gate switches are now 8/0.15 µm. The pump's noise at ss fell by 1.5 dB at 100 kHz and 3.6 dB
   at 1 MHz, and with the same parameters the floor reads −101.6 dBc/Hz and the jitter 0.85 ps. The
   currents, the mismatch and the charge per pulse did not move (137.9 against 137.5 µA at ss), and
-  the pump now settles to 1% in 268 ns after en at ss, against 381 ns.
+  the pump now settles to 1% in 268 ns after en at ss, against 381 ns. In the CI run of d93f32e,
+  with R1 at 34 kΩ (see "Loop calibration"), the floor reads −104.2, −101.4 and −106.5 dBc/Hz at
+  tt, ss and ff, and the jitter at ss 0.889 ps, of which the pump gives 0.870.
 - Three attempts at the remaining 2.4 dB were probed on netlists at ss and not kept:
 
   1. A replica of 10 or 16 units: −103.8 and −104.5 dBc/Hz. The replica loop then overshot at
@@ -629,6 +631,15 @@ simulations, as CI does.
   commit 891e346, against 889 at tt in that CI run, but its band search and tuning runs, which did
   not change, took 17% longer than there, so the machine was busier.
 
+- The CI run of d93f32e took 44 minutes and 223.9 CPU minutes, against 54 and 263.3 at 03ade79.
+  The rows took 36 minutes and the faults 7, against 39 and 14. In its timeline the oscillator
+  sweeps hold the workers for the first 8 to 15 minutes, the model benches run from 8 to 21, the
+  pump benches from 11 to 22 and the loop benches from 14 to 36 (ff starts last, at 18), and the
+  pump's standby fault then reruns the model bench at ss from 36 to 43. The chain is the loop bench
+  at ff followed by that fault. Per bench, in CPU minutes: ``aac_sweep`` 52.7, ``loop`` 47.3,
+  ``model`` 35.4, ``pfd_cp`` 20.7, ``vco_tune`` 18.1, ``vco_noise`` 7.0 and ``tap`` 3.2, and the
+  faults 14.7. The 200 CPU minutes are still missed, and the row stays in ``signoff/pending``.
+
 Loop model against the transistors
 ----------------------------------
 
@@ -725,6 +736,17 @@ Loop model against the transistors
   points. At the halved step the lock lies at 1.03338 V instead of 1.05046 V: the tank's corrected
   frequency still depends on the step by about 220 ppm, which the lock search takes up. That run
   took 1143 CPU seconds, the probes and the transistor run 475 of them.
+
+- ``make loop-full`` at tt, commit 403dd78 (pump and filter as in the CI run of d93f32e; schematic
+  with the tank extracted): every block on transistors from the middle preset, first fb edge 1 ns
+  late, 3.5 µs at 25 steps a cycle with the reference at the slowed tank frequency over 30. Band 21,
+  pump code 9. The loop locked, held within 10 ps for 1 µs, 2.196 µs after the close, where the
+  settling run of the CI run reads 1.633 µs from 0.5 ns. The errors at the pins are 1128.9 ps at the
+  first edge and 929.3 ps at the end, which hold the PFD's ref delay of 919.8 ps at tt, so the loop
+  ends 9.5 ps from alignment at the flip-flops. Power 20.27 mW. The run took 49.0 CPU minutes and
+  the whole bench 53.1. A first start at 5 µs and 50 steps a cycle, at 7741631, had used 45 CPU
+  minutes in 62 minutes of wall time and would have passed the bench's 240 minutes, so it was
+  stopped.
 
 Relock
 ------

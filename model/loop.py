@@ -179,16 +179,7 @@ def phase_step(parameters, band, icp, error_s, cycles, temperature=None):
     edges = [time for time in plant.cycle({**controls, "en_pfd": False}, fall=controls)]
     for k in range(1, cycles + 2):
         edges += [k * period + time for time in plant.cycle(controls)]
-    edges = np.array(edges)
-    errors = []
-    for k in range(1, cycles + 1):
-        if len(edges) == 0:
-            raise ValueError("the plant gave no fb edges")
-        nearest = edges[np.argmin(np.abs(edges - k * period))] - k * period
-        if abs(nearest) > period / 2:
-            raise ValueError(f"no fb edge within half a period of reference edge {k - 1}")
-        errors.append(nearest)
-    return np.array(errors)
+    return paired_errors(np.array(edges), period, cycles)
 
 
 def static_error(parameters, band, icp, cycles=3000, temperature=None):
@@ -199,23 +190,6 @@ def static_error(parameters, band, icp, cycles=3000, temperature=None):
     if np.ptp(settled) > 1e-13:
         raise ValueError("the loop had not settled to its static error")
     return float(np.mean(settled))
-
-
-def acquisition(parameters, band, icp, start_v, error_s, cycles, temperature=None):
-    """Phase error at each reference edge (s, fb late positive) after the filter is released from
-    start_v with the first fb edge error_s after its reference edge, the detector released half a
-    period before: the settling run of the loop bench, in the model."""
-    checked_parameters(parameters)
-    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
-        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
-    plant = Plant(parameters, temperature)
-    controls = plant.lock(band, icp, error_s)
-    plant.nodes = [start_v] * len(plant.nodes)
-    period = plant.period
-    edges = list(plant.cycle({**controls, "en_pfd": False}, fall=controls))
-    for k in range(1, cycles + 2):
-        edges += [k * period + time for time in plant.cycle(controls)]
-    return paired_errors(np.array(edges), period, cycles)
 
 
 def paired_errors(edges, period, cycles):

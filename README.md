@@ -33,7 +33,7 @@ lists every unmet figure.
 ## Results
 
 The table is written by `python3 -m daufrac.results readme` from the last `signoff run
-signoff/daufrac.toml` (the clean-clone CI run of commit 03ade79 on 2026-12-23). Each figure is the
+signoff/daufrac.toml` (the clean-clone CI run of commit d93f32e on 2026-12-24). Each figure is the
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
@@ -51,19 +51,19 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 | vco_high_edge | ≥ 3.075 GHz | 3.20855 | 3.09145 | 3.33527 | met | schematic (tank extracted) | `vco_tune` |
 | band_overlap | ≥ 30 % | 240.24 | 169.23 | 288.46 | met | schematic (tank extracted) | `vco_tune` |
 | vco_phase_noise | ≤ -110 dBc/Hz | -120.89 (coil_q=10) | -119.32 (coil_q=10) | -120.51 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
-| aac_optimum | ≤ 1.5 dB | -0.11 (temp=105) | 0.93 (temp=-40) | 2.1 (temp=-40) | missed | schematic (tank extracted) | `aac_sweep` |
+| aac_optimum | ≤ 1.5 dB | -0.11 (temp=105) | 0.92 (temp=-40) | 2.1 (temp=-40) | missed | schematic (tank extracted) | `aac_sweep` |
 | aac_optimum_mismatch | ≤ 1.5 dB | 0.4 (temp=105 sample 1) | — | — | met | schematic (tank extracted) | `aac_sweep` |
-| loop_bandwidth | 0.8 to 1.6 MHz | 0.9966 | 0.8556 | 1.0204 | met | model (tank extracted) | `model` |
-| phase_margin | ≥ 50 deg | 63.137 | 63.615 | 64.158 | met | model (tank extracted) | `model` |
-| jitter | ≤ 1.5 ps | — | 1.1268 | — | met | model (tank extracted) | `model` |
-| jitter_stretch (stretch) | ≤ 1 ps | — | 1.1268 | — | missed | model (tank extracted) | `model` |
-| relock | ≤ 3 us | 1.74 | 2.57 | 2.14 | met | model (tank extracted) | `model` |
-| reference_spur | ≤ -40 dBc | -82.45 | -83.59 | -82.45 | met | schematic (tank extracted) | `pfd_cp` |
-| reference_spur_stretch (stretch) | ≤ -45 dBc | -82.45 | -83.59 | -82.45 | met | schematic (tank extracted) | `pfd_cp` |
+| loop_bandwidth | 0.8 to 1.6 MHz | 1.0718 | 0.9169 | 1.3579 | met | model (tank extracted) | `model` |
+| phase_margin | ≥ 50 deg | 60.933 | 61.137 | 62.664 | met | model (tank extracted) | `model` |
+| jitter | ≤ 1.5 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
+| jitter_stretch (stretch) | ≤ 1 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
+| relock | ≤ 3 us | 1.48 | 2.29 | 2.01 | met | model (tank extracted) | `model` |
+| reference_spur | ≤ -40 dBc | -82.65 | -83.44 | -82.54 | met | schematic (tank extracted) | `pfd_cp` |
+| reference_spur_stretch (stretch) | ≤ -45 dBc | -82.65 | -83.44 | -82.54 | met | schematic (tank extracted) | `pfd_cp` |
 | lock_typical | ≥ 1 | 1 | — | — | met | schematic (tank extracted) | `loop` |
 | lock | ≥ 1 | 1 | 1 | 1 | met | schematic (tank extracted) | `loop` |
-| model_agreement | ≤ 20 % | 10.174 | 8.763 | 11.197 | met | model against the settling run (behavioural oscillator and dividers) | `loop` |
-| power | ≤ 40 mW | 20.117 | — | — | met | schematic (tank extracted) | `loop` |
+| model_agreement | ≤ 20 % | 10.085 | 4.876 | 13.932 | met | model against the transistors (every block, tank extracted) | `loop` |
+| power | ≤ 40 mW | 20.056 | — | — | met | schematic (tank extracted) | `loop` |
 | logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
 | logic_cases | ≥ 6 | 17 | — | — | met | RTL and model | `logic` |
 | logic_reset | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
@@ -76,21 +76,23 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 | tap_glitch | ≥ 600 ps | 648 | 655.2 | 639.6 | met | schematic | `tap` |
 | tap_fclk_shift | ≤ 5 ps | 0.126 | 0.164 | 0.069 | met | schematic | `tap` |
 | tap_power | ≤ 3 mW | 0.865 | — | — | met | schematic | `tap` |
-| standby_relock_hot | ≤ 3 us | — | 2.57 | — | met | model (tank extracted) | `model` |
+| standby_relock_hot | ≤ 3 us | — | 2.29 | — | met | model (tank extracted) | `model` |
 | varactor_bias_pole | ≥ 0.95 | 0.99954 | 0.999401 | 0.999687 | met | schematic | `varactor_ac` |
+| bandwidth_cases_low (stretch) | ≥ 0.9 MHz | 1.0718 | 0.9169 | 1.1087 | met | model (tank extracted) | `model` |
+| bandwidth_cases_high (stretch) | ≤ 1.4 MHz | 1.267 | 1.1412 | 1.3579 | met | model (tank extracted) | `model` |
 
 CPU minutes of each command bench's ngspice runs at each corner (number of runs where more
 than one):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `aac_sweep` | 41.3 (7) | 12.1 (2) | 12.1 (2) |
-| `loop` | 17.1 | 16.6 | 18.0 |
-| `model` | 14.6 | 14.3 | 12.0 |
-| `pfd_cp` | 8.4 | 8.1 | 8.7 |
+| `aac_sweep` | 33.7 (7) | 9.5 (2) | 9.5 (2) |
+| `loop` | 15.1 | 14.6 | 17.5 |
+| `model` | 12.5 | 12.5 | 10.3 |
+| `pfd_cp` | 6.9 | 6.5 | 7.3 |
 | `tap` | 1.0 | 0.9 | 1.3 |
-| `vco_noise` | 3.0 | 3.0 | 3.3 |
-| `vco_tune` | 7.8 | 7.3 | 7.9 |
+| `vco_noise` | 2.3 | 2.3 | 2.4 |
+| `vco_tune` | 6.0 | 6.0 | 6.2 |
 <!-- end of results -->
 
 The drawn tank has its own configuration, `signoff/vco_tank.toml`. In the same run it ended in
@@ -100,14 +102,16 @@ goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of
 (the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
 cell's area is 16953 µm².
 
-The run of commit 03ade79 took 54 minutes on an 8-core machine and 263.3 CPU minutes, of which the
-ngspice runs of `signoff/daufrac.toml` took 218.5 for the rows and 17.1 for its four faults, and the
-controller's flow, the builds and the tests the rest. The `tap` bench took 3.2 and its fault 3.7.
-That is over the 200 CPU minutes that the project allows a run, and the row `ci_cpu_minutes` in
-`signoff/pending` carries it with the attempts to cut it. The oscillator benches cost about 45% more
-than in the run of c5e7b7b, while `vco_noise` at tt took 2.38 CPU minutes alone at 03ade79 and
-2.41 at the commit before it, so the rise is the machine's and not the circuits'. Both
-configurations ended in SIGNOFF OPEN, with every failing item in `signoff/pending`.
+The run of commit d93f32e took 44 minutes on an 8-core machine and 223.9 CPU minutes, of which the
+ngspice runs of `signoff/daufrac.toml` took 184.3 for the rows and 14.7 for its four faults, and the
+controller's flow, the builds and the tests the rest. The rows took 36 minutes and the faults 7, where
+the run of 03ade79 took 39 and 14: the oscillator decks run on KLU, the model bench runs the
+oscillator's noise and the other temperature's tune in a second process, and the pump's standby
+fault, which reruns the model bench at ss after every row, follows it. The longest chain is now the
+`loop` bench at ff, which starts once the oscillator sweeps and the model and pump benches have
+taken the workers. 223.9 is still over the 200 CPU minutes that the project allows a run, and the row
+`ci_cpu_minutes` in `signoff/pending` carries it with the attempts to cut it. Both configurations
+ended in SIGNOFF OPEN, with every failing item in `signoff/pending`.
 
 The plots are made by `make plots` and `make loop` at c5e7b7b and `make layout-plot`. Tuning at tt
 comes from the extracted tank and the schematic, the phase-noise estimate and the lock transient
@@ -140,7 +144,8 @@ of `tests/cases/` at tt, ss and ff, `make tune-check` compares the tuning runs' 
 with 200 steps a cycle, `make crossings` runs the block benches at the crossings of the ranges, and
 `make bank-sweep` simulates every band against the fitted bank. These are too long for CI, and
 their results are recorded in `doc/design_notes.rst`. `make loop-full` runs the whole loop on
-transistors from the preset to lock; it takes hours and has not been run on the present circuits. `python3 -m daufrac.results readme` and
+transistors from the preset to lock; at 403dd78 it locked at tt 2.20 µs after the close, in 49 CPU minutes
+for the run itself. `python3 -m daufrac.results readme` and
 `python3 -m daufrac.results datasheet` rewrite the results tables from the last sign-off run. `bash .ci/run` is what CI runs: it calls `make test`,
 which builds `build/venv` from `requirements.txt` itself, and prints the CI time, its CPU minutes and
 `signoff/pending`.
