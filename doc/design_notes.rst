@@ -736,6 +736,19 @@ Loop model against the transistors
   points. At the halved step the lock lies at 1.03338 V instead of 1.05046 V: the tank's corrected
   frequency still depends on the step by about 220 ppm, which the lock search takes up. That run
   took 1143 CPU seconds, the probes and the transistor run 475 of them.
+- The same checks on the pump and filter of the CI run of d93f32e (gate switches 8/0.15 µm, R1
+  34 kΩ, oscillator decks on KLU), at ss, each in its own clone of that commit:
+
+  ========================================== ================ ============ ===========================
+  Run                                        model_error_pct  start (ppm)  folder
+  ========================================== ================ ============ ===========================
+  CI run of d93f32e, 25 steps a cycle        4.876            −0.1         CI, ``spec/loop/ss``
+  tank's 200 device lines in reverse order   4.882            −0.1         ``build/sim/loop-ss-r1``
+  step halved, 50 steps a cycle              4.444            −0.0         ``build/sim/loop-ss-r2``
+  ========================================== ================ ============ ===========================
+
+  The figure moves by 0.006 and 0.43 points. The lock lies at 1.05048 V in the reordered run and at
+  1.03341 V at the halved step.
 
 - ``make loop-full`` at tt, commit 403dd78 (pump and filter as in the CI run of d93f32e; schematic
   with the tank extracted): every block on transistors from the middle preset, first fb edge 1 ns
