@@ -253,7 +253,7 @@ row's unit. The source says where a figure comes from:
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
 has no periodic noise analysis and its devices are silent in transient. The table is written by
-``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit d93f32e on
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit f9c7861 on
 2026-12-24, in which both configurations ended in SIGNOFF OPEN with every failing item in
 ``signoff/pending``. The flow rows run once and give the worst of the routed controller's slow and
 fast corners.
@@ -593,8 +593,8 @@ jitter, so the whole jitter is given there. The bandwidth range covers every cas
 evaluates (three lock points, calibration at one temperature end and run at the other, every count
 rounding), and the project's goal keeps it within 0.9 to 1.4 MHz. The last rows come from the
 ``loop`` bench, whose run with every block on transistors starts at its own lock and takes a 100 ps
-step of the reference's phase. Figures are from the CI run of d93f32e (model, and schematic with
-the tank extracted).
+step of the reference's phase. Figures are from the CI runs of d93f32e and f9c7861, which read the
+same (model, and schematic with the tank extracted).
 
 .. list-table::
    :header-rows: 1

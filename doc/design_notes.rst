@@ -638,7 +638,9 @@ simulations, as CI does.
   pump's standby fault then reruns the model bench at ss from 36 to 43. The chain is the loop bench
   at ff followed by that fault. Per bench, in CPU minutes: ``aac_sweep`` 52.7, ``loop`` 47.3,
   ``model`` 35.4, ``pfd_cp`` 20.7, ``vco_tune`` 18.1, ``vco_noise`` 7.0 and ``tap`` 3.2, and the
-  faults 14.7. The 200 CPU minutes are still missed, and the row stays in ``signoff/pending``.
+  faults 14.7. The CI run of f9c7861, with the same benches and figures, took 45 minutes and 236.2
+  CPU minutes (rows 193.3, faults 16.3), so the total moves by about 5% with the machine's load. The
+  200 CPU minutes are still missed, and the row stays in ``signoff/pending``.
 
 Loop model against the transistors
 ----------------------------------

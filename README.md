@@ -33,7 +33,7 @@ lists every unmet figure.
 ## Results
 
 The table is written by `python3 -m daufrac.results readme` from the last `signoff run
-signoff/daufrac.toml` (the clean-clone CI run of commit d93f32e on 2026-12-24). Each figure is the
+signoff/daufrac.toml` (the clean-clone CI run of commit f9c7861 on 2026-12-24). Each figure is the
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
@@ -86,13 +86,13 @@ than one):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `aac_sweep` | 33.7 (7) | 9.5 (2) | 9.5 (2) |
-| `loop` | 15.1 | 14.6 | 17.5 |
-| `model` | 12.5 | 12.5 | 10.3 |
-| `pfd_cp` | 6.9 | 6.5 | 7.3 |
-| `tap` | 1.0 | 0.9 | 1.3 |
-| `vco_noise` | 2.3 | 2.3 | 2.4 |
-| `vco_tune` | 6.0 | 6.0 | 6.2 |
+| `aac_sweep` | 32.8 (7) | 9.3 (2) | 9.4 (2) |
+| `loop` | 16.2 | 16.2 | 18.9 |
+| `model` | 13.2 | 13.1 | 11.5 |
+| `pfd_cp` | 7.7 | 7.4 | 8.4 |
+| `tap` | 1.1 | 1.0 | 1.4 |
+| `vco_noise` | 2.4 | 2.4 | 2.6 |
+| `vco_tune` | 6.1 | 6.1 | 6.3 |
 <!-- end of results -->
 
 The drawn tank has its own configuration, `signoff/vco_tank.toml`. In the same run it ended in
@@ -102,16 +102,18 @@ goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of
 (the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
 cell's area is 16953 µm².
 
-The run of commit d93f32e took 44 minutes on an 8-core machine and 223.9 CPU minutes, of which the
-ngspice runs of `signoff/daufrac.toml` took 184.3 for the rows and 14.7 for its four faults, and the
-controller's flow, the builds and the tests the rest. The rows took 36 minutes and the faults 7, where
+The run of commit f9c7861 took 45 minutes on an 8-core machine and 236.2 CPU minutes, of which the
+ngspice runs of `signoff/daufrac.toml` took 193.3 for the rows and 16.3 for its four faults, and the
+controller's flow, the builds and the tests the rest. The rows took 36 minutes and the faults 8, where
 the run of 03ade79 took 39 and 14: the oscillator decks run on KLU, the model bench runs the
 oscillator's noise and the other temperature's tune in a second process, and the pump's standby
-fault, which reruns the model bench at ss after every row, follows it. The longest chain is now the
-`loop` bench at ff, which starts once the oscillator sweeps and the model and pump benches have
-taken the workers. 223.9 is still over the 200 CPU minutes that the project allows a run, and the row
-`ci_cpu_minutes` in `signoff/pending` carries it with the attempts to cut it. Both configurations
-ended in SIGNOFF OPEN, with every failing item in `signoff/pending`.
+fault, which reruns the model bench at ss after every row, follows it. The longest chain is the
+`loop` bench at ff, which starts at 17 minutes, once the oscillator sweeps and the model and pump
+benches have taken the workers, and ends at 36. The same commits read 223.9 CPU minutes in the run of
+d93f32e an hour earlier, with the same figures, so the total moves with the machine's load. It is
+still over the 200 CPU minutes that the project allows a run, and the row `ci_cpu_minutes` in
+`signoff/pending` carries it with the attempts to cut it. Both configurations ended in SIGNOFF OPEN,
+with every failing item in `signoff/pending`.
 
 The plots are made by `make plots` and `make loop` at c5e7b7b and `make layout-plot`. Tuning at tt
 comes from the extracted tank and the schematic, the phase-noise estimate and the lock transient
