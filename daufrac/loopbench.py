@@ -884,21 +884,17 @@ FULL = TRANSISTORS.replace("vp2 p2 0 0\n", "").replace(
 
 def full_run(setting, name, band, code, aac, error=1e-9, close=0.3e-6, length=3.5e-6, step=2 * oscillator.STEP):
     """Every block on transistors from the middle preset, with the first feedback edge error seconds
-    after a reference edge, timed as in the settling run. It runs at 25 steps a cycle, as the ten
-    transistor cycles do, and its 3.5 us leave 1 us of hold after the 1.4 to 1.9 us that the settling
-    run takes to lock. The step shows the tank slow, so the reference runs at the slowed target over 30
-    and the loop locks where the corrected frequency is 3.000 GHz, as in the ten transistor cycles."""
+    after a reference edge, timed as in the settling run. It runs at the ten transistor cycles' step
+    and reference (run_timing), and its 3.5 us leave 1 us of hold after the 1.4 to 1.9 us that the
+    settling run takes to lock."""
     vdd = setting["vdd"]
-    ref_delay = 3e-9
-    tank = oscillator.warped(F_TARGET, step)
-    period = DIVIDE / tank
-    first_ref = ref_delay + period * math.ceil((close + 20e-9 - ref_delay) / period)
-    release = first_ref + error - DIVIDER_LATENCY / tank
+    timing = run_timing(close + 10e-9, error, 0.0, step)
+    first_ref, release = timing["first_ref"], timing["release"]
     enable = first_ref + error - 5e-9
     body = FULL.format(
         vdd=vdd, name=name, stop=close + length, step=step, vlock="", clamp="",
         aac=" ".join(f"v(xpll.xvco.xaac.{node})={value:.5f}" for node, value in aac.items()),
-        reference=reference(vdd, ref_delay, 1 / period),
+        reference=reference(vdd, REF_DELAY, timing["frequency"]),
         controls="\n".join([edge("p2", "p2", vdd, close, rising=False), edge("rst", "rst_b", vdd, release),
                             edge("enloop", "en_loop", vdd, enable)]),
         tank_p=f"{vdd + 0.01:.5f}", tank_n=f"{vdd - 0.01:.5f}",

@@ -128,8 +128,7 @@ def floors(parameters, band, icp, temperature=None, offset_hz=INBAND_OFFSET_HZ, 
     """({source: L in dBc/Hz at offset_hz}, in-band floor in dBc/Hz) at the lock point of band.
 
     The in-band floor is the flat L(f) that, shaped by the closed loop as the reference is, integrates to
-    the same phase variance from 10 kHz to 50 MHz as the reference, the PFD and the pump together: the
-    figure that the noise budget gives for them.
+    the same phase variance from 10 kHz to 50 MHz as the reference, the PFD and the pump together.
     """
     frequency = np.geomspace(BAND_HZ[0], BAND_HZ[1], points)
     found, tracking = densities(parameters, band, icp, frequency, temperature)

@@ -109,8 +109,8 @@ the run of 03ade79 took 39 and 14: the oscillator decks run on KLU, the model be
 oscillator's noise and the other temperature's tune in a second process, and the pump's standby
 fault, which reruns the model bench at ss after every row, follows it. The longest chain is the
 `loop` bench at ff, which starts at 17 minutes, once the oscillator sweeps and the model and pump
-benches have taken the workers, and ends at 36. The same commits read 223.9 CPU minutes in the run of
-d93f32e an hour earlier, with the same figures, so the total moves with the machine's load. It is
+benches have taken the workers, and ends at 36. The run of d93f32e an hour earlier, with the same
+benches and figures, read 223.9 CPU minutes, so the total moves with the machine's load. It is
 still over the 200 CPU minutes that the project allows a run, and the row `ci_cpu_minutes` in
 `signoff/pending` carries it with the attempts to cut it. Both configurations ended in SIGNOFF OPEN,
 with every failing item in `signoff/pending`.
