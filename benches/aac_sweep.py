@@ -7,12 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import ngspice, phase_noise  # noqa: E402
+from daufrac import ngspice, phase_noise, tail_sweep  # noqa: E402
 
 
 def main():
     setting = ngspice.corner()
-    found = phase_noise.aac_sweep(setting, "sweep")
+    found = tail_sweep.aac_sweep(setting, "sweep")
     aac, points = found["aac"], found["points"]
     level, _, sources = phase_noise.summary(aac["rates"])
     levels = [phase_noise.summary(point["rates"])[0] for point in points]

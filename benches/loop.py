@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import loopbench, measure, ngspice, oscillator
+from daufrac import block_runs, measure, ngspice, oscillator, settling, transistor_loop, tuning
 from model import loop
 from model.parameters import Parameters
 
@@ -18,24 +18,24 @@ def loop_parameters(setting, tuned, searched, load, code, vlock, reset, ref_dela
     """The model's parameter set for the loop's response, measured at the corner. Standby and noise are
     left out: the response does not use them."""
     vdd = setting["vdd"]
-    currents = loopbench.pump_currents(setting, "pump_mid", oscillator.presets(vdd)[2])
-    source, sink = loopbench.pump_currents(setting, "pump_lock", vlock)[code]
-    dynamic = loopbench.pump_charge(setting, "pump_charge", code, vlock, load, ref_delay)
-    dividers = loopbench.divider_timing(setting, "dividers")
+    currents = block_runs.pump_currents(setting, "pump_mid", oscillator.presets(vdd)[2])
+    source, sink = block_runs.pump_currents(setting, "pump_lock", vlock)[code]
+    dynamic = block_runs.pump_charge(setting, "pump_charge", code, vlock, load, ref_delay)
+    dividers = block_runs.divider_timing(setting, "dividers")
     # the loop sees the pump's charge per pulse, not its static current
     scale = dynamic["current"] / ((source + sink) / 2)
     return Parameters.from_dict({
         "generated_by": f"benches/loop.py at corner {setting['name']} (schematic)",
         "corner": setting["name"], "vdd": vdd, "temperature": setting["temperature"],
-        "reference_hz": loopbench.F_REF, "divide": loopbench.DIVIDE, "presets_v": tuned["presets"],
-        "tank": [loopbench.tank_entry(setting, tuned, loopbench.unit_capacitance(searched))],
+        "reference_hz": tuning.F_REF, "divide": tuning.DIVIDE, "presets_v": tuned["presets"],
+        "tank": [tuning.tank_entry(setting, tuned, tuning.unit_capacitance(searched))],
         "varactor_bias": {"pole_hz": tuned["pole_hz"], "zero_hz": tuned["zero_hz"]},
         "vctrl_load_f": load,
         "pump": {"current_a": [(a + b) / 2 * scale for a, b in currents],
                  "mismatch": dynamic["offset_charge"] / (dynamic["current"] * reset),
-                 "leakage_a": loopbench.pump_leakage(setting, "pump_idle", vlock, code)},
+                 "leakage_a": block_runs.pump_leakage(setting, "pump_idle", vlock, code)},
         "pfd": {"reset_s": reset},
-        "filter": loopbench.filter_values(setting, "filter"),
+        "filter": block_runs.filter_values(setting, "filter"),
         "divider": {"delay_s": dividers["delay_s"], "release_s": dividers["release_s"] - ref_delay},
     })
 
@@ -45,24 +45,24 @@ def main():
     vdd = setting["vdd"]
 
     # BAND AND PUMP CODE, AS THE CONTROLLER SETS THEM
-    searched = loopbench.search(setting, "search")
+    searched = tuning.search(setting, "search")
     band = searched["band"]
-    tuned = loopbench.tune(setting, "tune", band)
-    calibrated = loopbench.gain(tuned)
-    code, vlock = calibrated["icp"], loopbench.lock_voltage(tuned)
-    load = loopbench.vctrl_load(setting, "load", vlock)
+    tuned = tuning.tune(setting, "tune", band)
+    calibrated = tuning.gain(tuned)
+    code, vlock = calibrated["icp"], tuning.lock_voltage(tuned)
+    load = block_runs.vctrl_load(setting, "load", vlock)
     # the PFD compares fb with ref delayed by ref_delay, so phase errors are given at its flip-flops
-    reset, ref_delay = loopbench.reset_pulse(setting, "pfd")
+    reset, ref_delay = block_runs.reset_pulse(setting, "pfd")
     print(f"band = {band}")
     print(f"icp_code = {code}")
     print(f"kvco_chord_mhz_per_v = {calibrated['kvco_chord'] / 1e6:.3f}")
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
 
     # SETTLING RUN: OSCILLATOR AND DIVIDERS FITTED, THE REST ON TRANSISTORS
-    wave, timing = loopbench.settling_run(setting, "settling", tuned, code, load, length=SETTLING_LENGTH,
+    wave, timing = settling.settling_run(setting, "settling", tuned, code, load, length=SETTLING_LENGTH,
                                          pfd_delay=ref_delay)
     end = timing["close"] + SETTLING_LENGTH
-    lock = loopbench.lock_figures(wave, vdd, after=timing["close"], until=end, hold=0.5e-6)
+    lock = settling.lock_figures(wave, vdd, after=timing["close"], until=end, hold=0.5e-6)
     _, vctrl_end = measure.window(wave["time"], wave["vctrl"], end - 0.3e-6, end)
     vctrl_lock = float(vctrl_end.mean())
     print(f"settling_locked = {int(lock['locked'])}")
@@ -74,8 +74,8 @@ def main():
 
     # TRANSISTOR OSCILLATOR'S OWN LOCK, AT THE RUN'S STEP
     # The amplitude control starts as the fast gear leaves it at the lock voltage, released as at CLOSE.
-    state = loopbench.lock_state(setting, "lock_state", band, vctrl_lock)
-    searched_lock = loopbench.lock_search(setting, "lock_search", band, code, vctrl_lock, state,
+    state = tuning.lock_state(setting, "lock_state", band, vctrl_lock)
+    searched_lock = transistor_loop.lock_search(setting, "lock_search", band, code, vctrl_lock, state,
                                           calibrated["kvco_chord"], pfd_delay=ref_delay, step=RUN_STEP)
     for index, (level, frequency) in enumerate(searched_lock["probed"]):
         print(f"lock_search_{index}_v = {level:.5f}")
@@ -85,8 +85,8 @@ def main():
 
     # PHASE STEP ON TRANSISTORS ALONE, STARTED IN LOCK
     # The first fb edge comes with ref as the PFD sees it, after its ref delay.
-    wave, run = loopbench.transistor_run(setting, "transistors", band, code, searched_lock, state, step=RUN_STEP)
-    record = loopbench.step_correction(wave, vdd, run)
+    wave, run = transistor_loop.transistor_run(setting, "transistors", band, code, searched_lock, state, step=RUN_STEP)
+    record = transistor_loop.step_correction(wave, vdd, run)
     time = wave["time"]
     tank = wave["outp"] - wave["outn"]
     fb, counts, transistors = record["fb"], record["counts"], record["response"]
@@ -95,8 +95,8 @@ def main():
         return oscillator.unwarped(measure.frequency(time, tank, 0.0, start=start, stop=stop), RUN_STEP)
 
     # from the clamp's release to the first compared reference edge, with the loop still open
-    start_ppm = (corrected(run["clamp"] + 2e-9, run["first_ref"]) / loopbench.F_TARGET - 1) * 1e6
-    closed_ppm = (corrected(fb[0], fb[run["before"]]) / loopbench.F_TARGET - 1) * 1e6
+    start_ppm = (corrected(run["clamp"] + 2e-9, run["first_ref"]) / tuning.F_TARGET - 1) * 1e6
+    closed_ppm = (corrected(fb[0], fb[run["before"]]) / tuning.F_TARGET - 1) * 1e6
     first_error = record["errors"][0] - ref_delay
     print(f"transistor_start_ppm = {start_ppm:.1f}")
     print(f"transistor_before_step_ppm = {closed_ppm:.1f}")
@@ -123,7 +123,7 @@ def main():
     # COUNTS, CORRECTION AND POWER
     response = float(np.mean(transistors))
     right_sign = response < 0 and record["pumped"] < 0 and record["moved"] < 0
-    right_count = len(counts) >= 9 and all(count == loopbench.DIVIDE for count in counts)
+    right_count = len(counts) >= 9 and all(count == tuning.DIVIDE for count in counts)
     _, idd = measure.window(time, wave["idd"], fb[0], fb[-1])
     power = -float(idd.mean()) * vdd
     print(f"transistor_cycles = {len(counts)}")

@@ -4,24 +4,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import loopbench, measure, ngspice
+from daufrac import measure, ngspice, settling, transistor_loop, tuning
 
 
 def main():
     setting = ngspice.corner()
     vdd = setting["vdd"]
-    searched = loopbench.search(setting, "search")
-    tuned = loopbench.tune(setting, "tune", searched["band"], dynamic=False)
-    code = loopbench.gain(tuned)["icp"]
+    searched = tuning.search(setting, "search")
+    tuned = tuning.tune(setting, "tune", searched["band"], dynamic=False)
+    code = tuning.gain(tuned)["icp"]
     print(f"band = {searched['band']}")
     print(f"icp_code = {code}")
 
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    wave, close = loopbench.full_run(setting, "full", searched["band"], code, tuned["aac"])
+    wave, close = transistor_loop.full_run(setting, "full", searched["band"], code, tuned["aac"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"full_run_cpu_minutes = {used / 60:.2f}")
 
-    lock = loopbench.lock_figures(wave, vdd, after=close, until=wave["time"][-1])
+    lock = settling.lock_figures(wave, vdd, after=close, until=wave["time"][-1])
     end = wave["time"][-1]
     _, idd = measure.window(wave["time"], wave["idd"], end - 1e-6, end)
     print(f"lock_time_us = {lock['lock_time'] * 1e6:.4f}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import loopbench, ngspice, oscillator
+from daufrac import block_runs, measure, ngspice, oscillator, tuning
 from model import loop
 from model.parameters import Parameters
 
@@ -22,21 +22,21 @@ def measure_blocks(setting, cross_temperature=True, side=None):
     figures = {}
 
     # OSCILLATOR: BAND, PRESETS AND A VCTRL STEP
-    searched = loopbench.search(setting, "search")
+    searched = tuning.search(setting, "search")
     if not searched["ok"]:
-        raise loopbench.measure.MeasureError(f"band search fails at the target (band {searched['band']})")
+        raise measure.MeasureError(f"band search fails at the target (band {searched['band']})")
     band = searched["band"]
     others = {}
     if cross_temperature:
         for end in TEMPERATURE_ENDS:
             if end != setting["temperature"]:
                 arguments = (setting, f"tune_{end:g}", band, end, False)
-                others[end] = side.submit(loopbench.tune, *arguments) if side else loopbench.tune(*arguments)
-    tuned = loopbench.tune(setting, "tune", band)
-    calibrated = loopbench.gain(tuned)
-    vlock = loopbench.lock_voltage(tuned)
-    unit = loopbench.unit_capacitance(searched)
-    tanks = [loopbench.tank_entry(setting, tuned, unit)]
+                others[end] = side.submit(tuning.tune, *arguments) if side else tuning.tune(*arguments)
+    tuned = tuning.tune(setting, "tune", band)
+    calibrated = tuning.gain(tuned)
+    vlock = tuning.lock_voltage(tuned)
+    unit = tuning.unit_capacitance(searched)
+    tanks = [tuning.tank_entry(setting, tuned, unit)]
     figures.update(band=band, icp_code=calibrated["icp"], lock_vctrl_v=vlock,
                    kvco_chord_mhz_per_v=calibrated["kvco_chord"] / 1e6,
                    kvco_static_mhz_per_v=tuned["kvco_static"] / 1e6,
@@ -44,19 +44,19 @@ def measure_blocks(setting, cross_temperature=True, side=None):
                    bias_pole_mhz=tuned["pole_hz"] / 1e6, bias_zero_mhz=tuned["zero_hz"] / 1e6)
 
     # LOAD, PUMP, DETECTOR, FILTER AND DIVIDERS
-    load = loopbench.vctrl_load(setting, "load", vlock)
-    currents = loopbench.pump_currents(setting, "pump_mid", levels[2])
-    at_lock = loopbench.pump_currents(setting, "pump_lock", vlock)[calibrated["icp"]]
+    load = block_runs.vctrl_load(setting, "load", vlock)
+    currents = block_runs.pump_currents(setting, "pump_mid", levels[2])
+    at_lock = block_runs.pump_currents(setting, "pump_lock", vlock)[calibrated["icp"]]
     static_mismatch = (at_lock[0] - at_lock[1]) / ((at_lock[0] + at_lock[1]) / 2)
-    reset, ref_delay = loopbench.reset_pulse(setting, "pfd")
-    dynamic = loopbench.pump_charge(setting, "pump_charge", calibrated["icp"], vlock, load, ref_delay)
-    leakage = loopbench.pump_leakage(setting, "pump_idle", vlock, calibrated["icp"])
-    noise = loopbench.pump_noise(setting, "pump_noise", vlock, calibrated["icp"])
+    reset, ref_delay = block_runs.reset_pulse(setting, "pfd")
+    dynamic = block_runs.pump_charge(setting, "pump_charge", calibrated["icp"], vlock, load, ref_delay)
+    leakage = block_runs.pump_leakage(setting, "pump_idle", vlock, calibrated["icp"])
+    noise = block_runs.pump_noise(setting, "pump_noise", vlock, calibrated["icp"])
     # the loop sees the pump's charge per pulse, not its static current
     scale = dynamic["current"] / ((at_lock[0] + at_lock[1]) / 2)
     mismatch = dynamic["offset_charge"] / (dynamic["current"] * reset)
-    filter_values = loopbench.filter_values(setting, "filter")
-    dividers = loopbench.divider_timing(setting, "dividers")
+    filter_values = block_runs.filter_values(setting, "filter")
+    dividers = block_runs.divider_timing(setting, "dividers")
     figures.update(vctrl_load_pf=load * 1e12, icp_ua=(at_lock[0] + at_lock[1]) / 2 * 1e6,
                    icp_dynamic_ua=dynamic["current"] * 1e6, pump_offset_fc=dynamic["offset_charge"] * 1e15,
                    pump_mismatch_pct=static_mismatch * 100, pump_idle_na=leakage * 1e9, pfd_reset_ps=reset * 1e12,
@@ -67,12 +67,12 @@ def measure_blocks(setting, cross_temperature=True, side=None):
                    divider_release_ps=dividers["release_s"] * 1e12)
     for end, other in others.items():
         other = other.result() if side else other
-        tanks.append(loopbench.tank_entry(setting, other, unit, temperature=end))
+        tanks.append(tuning.tank_entry(setting, other, unit, temperature=end))
 
     parameters = {
         "generated_by": f"benches/model.py at corner {setting['name']} (schematic); make model-cases copies it",
         "corner": setting["name"], "vdd": vdd, "temperature": setting["temperature"],
-        "reference_hz": loopbench.F_REF, "divide": loopbench.DIVIDE, "presets_v": levels, "tank": tanks,
+        "reference_hz": tuning.F_REF, "divide": tuning.DIVIDE, "presets_v": levels, "tank": tanks,
         "varactor_bias": {"pole_hz": tuned["pole_hz"], "zero_hz": tuned["zero_hz"]},
         "vctrl_load_f": load,
         "pump": {"current_a": [(source + sink) / 2 * scale for source, sink in currents], "mismatch": mismatch,
@@ -87,8 +87,8 @@ def measure_blocks(setting, cross_temperature=True, side=None):
 def standby(setting, parameters, band, vlock, held):
     """Restart time and the drifts of 1 ms of standby. The restart starts from the held node after 1 ms
     of its drift, so the start time holds the tail's settling, and the model adds no tail offset."""
-    drift = loopbench.standby_leakage(setting, "standby", vlock, held)
-    start = loopbench.restart(setting, "restart", band, vlock, held + drift["tail_leak_v_per_s"] * 1e-3)
+    drift = block_runs.standby_leakage(setting, "standby", vlock, held)
+    start = block_runs.restart(setting, "restart", band, vlock, held + drift["tail_leak_v_per_s"] * 1e-3)
     parameters["oscillator_start_s"] = start
     parameters["standby"] = {**drift, "frequency_per_tail_v": 0.0}
     return {"restart_us": start * 1e6, "vctrl_droop_mv_per_ms": drift["vctrl_leak_v_per_s"],
@@ -104,8 +104,8 @@ def main():
     with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as side:
         noise = None
         if setting["process"] == "ss":
-            from daufrac import phase_noise
-            noise = side.submit(phase_noise.oscillator_noise, setting, "oscillator_noise")
+            from daufrac import oscillator_noise
+            noise = side.submit(oscillator_noise.oscillator_noise, setting, "oscillator_noise")
         parameters, figures, tuned, pump_noise = measure_blocks(setting, side=side)
         figures.update(standby(setting, parameters, figures["band"], figures["lock_vctrl_v"], tuned["aac"]["held"]))
         for name, value in figures.items():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import loopbench, measure, ngspice, oscillator
+from daufrac import block_runs, measure, ngspice, oscillator, settling, tuning
 
 
 def main():
@@ -15,7 +15,7 @@ def main():
     # PUMP CURRENT PER CODE at vmid, and the mismatch over the control range
     worst = 0.0
     for level in (levels[0], levels[2], levels[-1]):
-        currents = loopbench.pump_currents(setting, f"pump_{int(level * 1000)}", level)
+        currents = block_runs.pump_currents(setting, f"pump_{int(level * 1000)}", level)
         for code, (source, sink) in enumerate(currents):
             worst = max(worst, abs(source - sink) / ((source + sink) / 2) * 100)
             if level == levels[2]:
@@ -23,21 +23,21 @@ def main():
     print(f"icp_mismatch_pct = {worst:.3f}")
 
     # IN LOCK, WITH THE OSCILLATOR'S GAIN MEASURED AT THIS CORNER
-    searched = loopbench.search(setting, "search")
+    searched = tuning.search(setting, "search")
     band = searched["band"]
-    tuned = loopbench.tune(setting, "tune", band)
-    calibrated = loopbench.gain(tuned)
-    code, vlock = calibrated["icp"], loopbench.lock_voltage(tuned)
-    load = loopbench.vctrl_load(setting, "load", vlock)
-    _, ref_delay = loopbench.reset_pulse(setting, "pfd")
-    wave, timing = loopbench.settling_run(setting, "lock", tuned, code, load, length=1.2e-6, vlock=vlock,
+    tuned = tuning.tune(setting, "tune", band)
+    calibrated = tuning.gain(tuned)
+    code, vlock = calibrated["icp"], tuning.lock_voltage(tuned)
+    load = block_runs.vctrl_load(setting, "load", vlock)
+    _, ref_delay = block_runs.reset_pulse(setting, "pfd")
+    wave, timing = settling.settling_run(setting, "lock", tuned, code, load, length=1.2e-6, vlock=vlock,
                                           pfd_delay=ref_delay)
     end = wave["time"][-1]
-    ripple = measure.tone(wave["time"], wave["vctrl"], loopbench.F_REF, start=end - 0.5e-6, stop=end)
-    lock = loopbench.lock_figures(wave, vdd, after=end - 1.0e-6, until=end, hold=0.5e-6)
+    ripple = measure.tone(wave["time"], wave["vctrl"], tuning.F_REF, start=end - 0.5e-6, stop=end)
+    lock = settling.lock_figures(wave, vdd, after=end - 1.0e-6, until=end, hold=0.5e-6)
 
     # The varactor sees only part of a 100 MHz ripple through its bias network.
-    s = 2j * math.pi * loopbench.F_REF
+    s = 2j * math.pi * tuning.F_REF
     passed = abs((1 + s / (2 * math.pi * tuned["zero_hz"])) / (1 + s / (2 * math.pi * tuned["pole_hz"])))
     kvco = calibrated["kvco_chord"] * passed
     print(f"band = {band}")
@@ -47,7 +47,7 @@ def main():
     print(f"in_lock = {int(lock['locked'])}")
     print(f"static_error_ps = {(lock['final_error'] - ref_delay) * 1e12:.3f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
-    print(f"spur_dbc = {measure.spur_dbc(ripple, kvco, loopbench.F_REF):.2f}")
+    print(f"spur_dbc = {measure.spur_dbc(ripple, kvco, tuning.F_REF):.2f}")
 
 
 if __name__ == "__main__":

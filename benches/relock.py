@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from daufrac import loopbench, measure, ngspice, oscillator  # noqa: E402
+from daufrac import block_runs, measure, ngspice, oscillator, settling, transistor_loop, tuning  # noqa: E402
 from model import loop, parameters  # noqa: E402
 
 EXIT_TRACE = ROOT / "tests/cases/standby_exit.json"
@@ -28,7 +28,7 @@ def exit_trace(path=EXIT_TRACE):
         raise measure.MeasureError(f"no standby exit trace {path}")
     trace = json.loads(path.read_text())
     period = trace["period_ps"] * 1e-12
-    if abs(period - 1 / loopbench.F_REF) > 1e-15:
+    if abs(period - 1 / tuning.F_REF) > 1e-15:
         raise measure.MeasureError(f"the trace's period of {period:g} s is not the reference's")
     initial, changes = trace["initial"], trace["changes"]
     wrong = {name: initial.get(name) for name, level in HOLD_STATE.items() if initial.get(name) != level}
@@ -61,14 +61,14 @@ def exit_trace(path=EXIT_TRACE):
 
 # LOCK POINT
 
-def lock_point(tuned, target=loopbench.F_TARGET):
+def lock_point(tuned, target=tuning.F_TARGET):
     """vctrl where a parabola through the three presets nearest the crossing reaches target."""
     levels, frequencies = np.array(tuned["presets"]), np.array(tuned["frequencies"])
     if np.any(np.diff(frequencies) <= 0) or not frequencies[0] <= target <= frequencies[-1]:
         raise measure.MeasureError(f"band {tuned['band']} reads {frequencies[0] / 1e9:.4f} to "
                                    f"{frequencies[-1] / 1e9:.4f} GHz over the presets, which misses "
                                    f"{target / 1e9:.4f} GHz")
-    linear = loopbench.lock_voltage(tuned, target)
+    linear = tuning.lock_voltage(tuned, target)
     middle = int(np.clip(np.argmin(np.abs(levels - linear)), 1, len(levels) - 2))
     chosen = slice(middle - 1, middle + 2)
     fit = np.polynomial.Polynomial.fit(levels[chosen], frequencies[chosen], 2)
@@ -119,12 +119,12 @@ def standby_exit(setting, name, trace, band, icp, vheld, tail):
     controls = [oscillator.steps_source(node, node, [vdd * level for level in levels],
                                         [0.0] + [REF_DELAY + time for time in times[1:]])
                 for node, (levels, times) in trace["controls"].items()]
-    first_fb = REF_DELAY + trace["release"] + loopbench.DIVIDER_LATENCY / loopbench.F_TARGET
+    first_fb = REF_DELAY + trace["release"] + transistor_loop.DIVIDER_LATENCY / tuning.F_TARGET
     stop = first_fb + (MEASURED_CYCLES + 0.5) * trace["period"]
     body = RELOCK.format(
         vdd=vdd, name=name, step=f"{STEP:.4g}", stop=stop, vheld=vheld, tail=tail, kick=REF_DELAY + trace["awake"] + 1e-9,
-        controls="\n".join(controls), reference=loopbench.reference(vdd, REF_DELAY),
-        bands=loopbench.codes("b", band, vdd, 6), pump=loopbench.codes("i", icp, vdd, 4))
+        controls="\n".join(controls), reference=settling.reference(vdd, REF_DELAY),
+        bands=oscillator.codes("b", band, vdd, 6), pump=oscillator.codes("i", icp, vdd, 4))
     ngspice.run(setting, name, body, levels=("vco", "pll_analog"))
     return measure.read_wrdata(setting["folder"] / f"{name}.txt", TRACES)
 
@@ -145,7 +145,7 @@ def exit_figures(wave, vdd, trace, ref_delay, vheld):
     if len(fb) < MEASURED_CYCLES + 1:
         raise measure.MeasureError(f"{len(fb) - 1} fb periods after the first fb edge, {MEASURED_CYCLES} needed")
     fb = fb[:MEASURED_CYCLES + 1]
-    counts, errors, pumped, moved = loopbench.correction_record(wave, vdd, fb, awake, detector)
+    counts, errors, pumped, moved = transistor_loop.correction_record(wave, vdd, fb, awake, detector)
     sign = float(np.mean(errors)) - ref_delay
     # taken back through the step's warping, as the loop bench reads the oscillator
     frequency = oscillator.unwarped(measure.frequency(time, tank, 0.0, start=fb[-LAST_CYCLES - 1], stop=fb[-1]), STEP)
@@ -159,9 +159,9 @@ def exit_figures(wave, vdd, trace, ref_delay, vheld):
         "cycles": len(counts), "count_min": min(counts), "count_max": max(counts),
         "first_error": float(errors[0]) - ref_delay, "mean_error": sign, "vctrl_move": moved,
         "right_sign": sign != 0 and np.sign(sign) == np.sign(pumped) == np.sign(after.mean() - before.mean()),
-        "right_count": all(count == loopbench.DIVIDE for count in counts),
-        "frequency_ppm": (frequency / loopbench.F_TARGET - 1) * 1e6,
-        "restart_ppm": (restarted / loopbench.F_TARGET - 1) * 1e6, "swing": swing, "held": float(held.mean()),
+        "right_count": all(count == tuning.DIVIDE for count in counts),
+        "frequency_ppm": (frequency / tuning.F_TARGET - 1) * 1e6,
+        "restart_ppm": (restarted / tuning.F_TARGET - 1) * 1e6, "swing": swing, "held": float(held.mean()),
         "first_fb": float(fb[0]) - release, "wake_vctrl": float(waking.mean()) - vheld,
         "integral_move": float(after.mean() - before.mean()), "ramp": float(ramp),
     }
@@ -174,22 +174,22 @@ def main():
     period = trace["period"]
 
     # CODES AND LOCK POINT, AS THE CONTROLLER FINDS THEM
-    searched = loopbench.search(setting, "search")
+    searched = tuning.search(setting, "search")
     if not searched["ok"]:
         raise measure.MeasureError(f"band search fails at the target (band {searched['band']})")
     band = searched["band"]
-    tuned = loopbench.tune(setting, "tune", band, dynamic=False)
-    calibrated = loopbench.gain(tuned)
+    tuned = tuning.tune(setting, "tune", band, dynamic=False)
+    calibrated = tuning.gain(tuned)
     if not calibrated["ok"]:
         raise measure.MeasureError(f"gain calibration fails on band {band}")
     icp, vlock = calibrated["icp"], lock_point(tuned)
 
     # DROOP OF 1 MS OF STANDBY
-    drift = loopbench.standby_leakage(setting, "standby", vlock, tuned["aac"]["held"])
+    drift = block_runs.standby_leakage(setting, "standby", vlock, tuned["aac"]["held"])
     droop = drift["vctrl_leak_v_per_s"] * loop.STANDBY_S
     tail_droop = drift["tail_leak_v_per_s"] * loop.STANDBY_S
     vheld = vlock + droop
-    _, ref_delay = loopbench.reset_pulse(setting, "pfd")
+    _, ref_delay = block_runs.reset_pulse(setting, "pfd")
 
     # The model's relock comes from the committed parameter set of the corner, which the bench does
     # not remake.
@@ -205,7 +205,7 @@ def main():
 
     # A trapezoidal run of 25 steps a cycle shows the oscillator slow, which lengthens every fb period
     # by this much against the oscillator's own frequency.
-    warp_ramp = period * (oscillator.unwarped(loopbench.F_TARGET, STEP) / loopbench.F_TARGET - 1)
+    warp_ramp = period * (oscillator.unwarped(tuning.F_TARGET, STEP) / tuning.F_TARGET - 1)
 
     # MODEL, SAME SET
     relocked = loop.relock(values)

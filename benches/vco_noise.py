@@ -5,12 +5,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from daufrac import ngspice, phase_noise  # noqa: E402
+from daufrac import ngspice, oscillator_noise, phase_noise  # noqa: E402
 
 
 def main():
     setting = ngspice.corner()
-    found = phase_noise.closed_loop(setting, "noise")
+    found = oscillator_noise.closed_loop(setting, "noise")
     level, corner, sources = phase_noise.summary(found["rates"])
     point, settled, noise = found["point"], found["settled"], found["noise"]
     vth = phase_noise.pair_threshold(noise["devices"], noise["sets"][0])
@@ -28,7 +28,7 @@ def main():
     print(f"swing_v = {settled['swing']:.4f}")
     print(f"vth_pair_v = {vth:.4f}")
     print(f"swing_to_vth = {settled['swing'] / vth:.3f}")
-    print(f"isf_rms = {phase_noise.normalised_isf_rms(found['isf'], settled['frequency'], settled['swing'], found['netlist']):.3f}")
+    print(f"isf_rms = {oscillator_noise.normalised_isf_rms(found['isf'], settled['frequency'], settled['swing'], found['netlist']):.3f}")
     print(f"isf_fit_residual_fs = {found['residual'] * 1e15:.2f}")
     print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.2f}")
     print(f"tail_gain_mhz_per_v = {point['tail_gain'] / 1e6:.2f}")

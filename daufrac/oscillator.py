@@ -64,6 +64,15 @@ def bit_sources(prefix, codes, times, vdd, width):
     return lines
 
 
+def edge(name, node, vdd, time, rising=True):
+    levels = [0.0, vdd] if rising else [vdd, 0.0]
+    return steps_source(name, node, levels, [0.0, time])
+
+
+def codes(prefix, code, vdd, width):
+    return "\n".join(bit_sources(prefix, [code], [0.0], vdd, width))
+
+
 # OSCILLATOR POINTS
 
 DECK = """

@@ -8,7 +8,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from daufrac import loopbench, measure, ngspice  # noqa: E402
+from daufrac import measure, ngspice, settling  # noqa: E402
 
 
 def bands(folder):
@@ -42,7 +42,7 @@ def lock(folder, output, run="", name="settling"):
     PFD's flip-flops by the ref delay that the run's pfd deck measured."""
     wave = measure.read_wrdata(Path(folder) / f"{name}.txt", ["ref", "fb", "vctrl", "up", "dn"])
     vdd = float(max(wave["ref"]))
-    times, errors = loopbench.phase_record(wave, vdd, 100e-9)
+    times, errors = settling.phase_record(wave, vdd, 100e-9)
     found = ngspice.values((Path(folder) / "pfd.log").read_text())
     if "ref_delayed" not in found or "ref_edge" not in found:
         raise measure.MeasureError(f"{folder}/pfd.log holds no ref delay")

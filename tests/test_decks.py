@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from benches import model as model_bench
-from daufrac import loopbench, oscillator, phase_noise
+from daufrac import block_runs, device_noise, oscillator, tuning
 
 SETTING = {"vdd": 1.8, "temperature": 27.0, "process": "tt", "name": "tt", "folder": Path(".")}
 
@@ -17,7 +17,7 @@ def test_oscillator_decks_use_klu():
 
 
 def test_noise_decks_keep_sparse():
-    for deck in (phase_noise.COPIES_DECK, phase_noise.BLOCKS_DECK):
+    for deck in (device_noise.COPIES_DECK, device_noise.BLOCKS_DECK):
         assert ".options sparse" in deck
         assert "klu" not in deck.lower()
 
@@ -36,20 +36,20 @@ def fake_tune(setting, name, band, temperature=None, dynamic=True):
 
 @pytest.fixture
 def blocks(monkeypatch):
-    monkeypatch.setattr(loopbench, "search", lambda setting, name: {"band": 21, "ok": True,
+    monkeypatch.setattr(tuning, "search", lambda setting, name: {"band": 21, "ok": True,
                                                                      "inverse_square": (1.1e-19, 2e-22)})
-    monkeypatch.setattr(loopbench, "tune", fake_tune)
-    monkeypatch.setattr(loopbench, "gain", lambda tuned: {"icp": 9, "kvco_chord": 39e6})
-    monkeypatch.setattr(loopbench, "lock_voltage", lambda tuned: 0.9)
-    monkeypatch.setattr(loopbench, "vctrl_load", lambda setting, name, level: 0.25e-12)
-    monkeypatch.setattr(loopbench, "pump_currents", lambda setting, name, level: [(150e-6, 150e-6)] * 16)
-    monkeypatch.setattr(loopbench, "reset_pulse", lambda setting, name: (270e-12, 820e-12))
-    monkeypatch.setattr(loopbench, "pump_charge", lambda *args: {"current": 130e-6, "offset_charge": -4e-15})
-    monkeypatch.setattr(loopbench, "pump_leakage", lambda *args: -4e-11)
-    monkeypatch.setattr(loopbench, "pump_noise", lambda *args: [[1e3, 1e-24]])
-    monkeypatch.setattr(loopbench, "filter_values", lambda setting, name: {
+    monkeypatch.setattr(tuning, "tune", fake_tune)
+    monkeypatch.setattr(tuning, "gain", lambda tuned: {"icp": 9, "kvco_chord": 39e6})
+    monkeypatch.setattr(tuning, "lock_voltage", lambda tuned: 0.9)
+    monkeypatch.setattr(block_runs, "vctrl_load", lambda setting, name, level: 0.25e-12)
+    monkeypatch.setattr(block_runs, "pump_currents", lambda setting, name, level: [(150e-6, 150e-6)] * 16)
+    monkeypatch.setattr(block_runs, "reset_pulse", lambda setting, name: (270e-12, 820e-12))
+    monkeypatch.setattr(block_runs, "pump_charge", lambda *args: {"current": 130e-6, "offset_charge": -4e-15})
+    monkeypatch.setattr(block_runs, "pump_leakage", lambda *args: -4e-11)
+    monkeypatch.setattr(block_runs, "pump_noise", lambda *args: [[1e3, 1e-24]])
+    monkeypatch.setattr(block_runs, "filter_values", lambda setting, name: {
         "r1_ohm": 35e3, "c1_f": 40e-12, "c2_f": 0.7e-12, "r3_ohm": 5.9e3, "c3_f": 0.35e-12})
-    monkeypatch.setattr(loopbench, "divider_timing", lambda setting, name: {"delay_s": 5e-12, "release_s": 1e-9,
+    monkeypatch.setattr(block_runs, "divider_timing", lambda setting, name: {"delay_s": 5e-12, "release_s": 1e-9,
                                                                            "period_s": 10e-9})
 
 
@@ -81,6 +81,6 @@ def test_a_failed_tune_beside_the_rest_fails_the_bench(blocks, monkeypatch):
             raise oscillator.measure.MeasureError("the band misses the target")
         return fake_tune(setting, name, band, temperature, dynamic)
 
-    monkeypatch.setattr(loopbench, "tune", failing)
+    monkeypatch.setattr(tuning, "tune", failing)
     with ThreadPoolExecutor(max_workers=1) as side, pytest.raises(oscillator.measure.MeasureError):
         model_bench.measure_blocks(SETTING, side=side)

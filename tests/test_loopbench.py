@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from daufrac import loopbench, measure, oscillator
+from daufrac import measure, oscillator, settling, transistor_loop, tuning
 
 VDD = 1.8
 
@@ -39,8 +39,8 @@ def test_warped_beyond_resolution_fails():
 # RUN TIMING AND REFERENCE
 
 def test_run_timing_places_fb_behind_the_delayed_ref():
-    timing = loopbench.run_timing(60e-9, 20e-12, 0.9e-9)
-    assert timing["frequency"] * loopbench.DIVIDE == pytest.approx(oscillator.warped(3e9, 2 * oscillator.STEP))
+    timing = transistor_loop.run_timing(60e-9, 20e-12, 0.9e-9)
+    assert timing["frequency"] * tuning.DIVIDE == pytest.approx(oscillator.warped(3e9, 2 * oscillator.STEP))
     assert timing["first_ref"] > 70e-9
     assert timing["first_fb"] - timing["first_ref"] == pytest.approx(0.92e-9)
     assert timing["clamp"] < timing["release"] < timing["first_ref"] < timing["first_fb"]
@@ -50,7 +50,7 @@ def test_reference_steps_its_phase_while_low():
     frequency = 99.5e6
     period = 1 / frequency
     step_time = 3e-9 + 4.75 * period
-    source = loopbench.reference(VDD, 3e-9, frequency, 100e-12, step_time)
+    source = settling.reference(VDD, 3e-9, frequency, 100e-12, step_time)
     assert evaluated(source, step_time) < 1e-3
     assert evaluated(source, 3e-9 + 2 * period + 10e-12) == pytest.approx(VDD / 2, abs=0.5)
     # an edge after the step comes 100 ps late
@@ -60,8 +60,8 @@ def test_reference_steps_its_phase_while_low():
 
 
 def test_reference_without_step_keeps_its_form():
-    assert loopbench.reference(VDD, 3e-9) == loopbench.reference(VDD, 3e-9, loopbench.F_REF)
-    assert "tanh((time" not in loopbench.reference(VDD, 3e-9)
+    assert settling.reference(VDD, 3e-9) == settling.reference(VDD, 3e-9, tuning.F_REF)
+    assert "tanh((time" not in settling.reference(VDD, 3e-9)
 
 
 # STEP RECORDS
@@ -69,14 +69,14 @@ def test_reference_without_step_keeps_its_form():
 def test_step_record_takes_the_held_error_off():
     times = np.arange(8) * 10e-9
     errors = np.array([20, 22, 21, 23, -77, -70, -64, -59]) * 1e-12
-    response = loopbench.step_record(times, errors, 37.5e-9, 3, before=2)
+    response = settling.step_record(times, errors, 37.5e-9, 3, before=2)
     assert response * 1e12 == pytest.approx([-99, -92, -86])
 
 
 def test_step_record_too_short_fails():
     times = np.arange(5) * 10e-9
     with pytest.raises(measure.MeasureError, match="before the phase step"):
-        loopbench.step_record(times, np.zeros(5), 7.5e-9, 3, before=2)
+        settling.step_record(times, np.zeros(5), 7.5e-9, 3, before=2)
 
 
 def test_step_correction_reads_a_run():
@@ -93,7 +93,7 @@ def test_step_correction_reads_a_run():
             "outp": VDD + 0.3 * np.sin(2 * math.pi * 3e9 * (time - 1e-12)), "outn": np.full_like(time, VDD)}
     run = {"period": period, "first_ref": first_ref, "clamp": 5e-9, "step_time": step_time, "cycles": cycles,
            "before": before}
-    record = loopbench.step_correction(wave, VDD, run)
+    record = transistor_loop.step_correction(wave, VDD, run)
     assert record["counts"] == [30] * cycles
     assert record["response"] * 1e12 == pytest.approx([-100] * (cycles + 1 - before), abs=0.5)
     assert record["pumped"] < 0 and record["moved"] < 0
@@ -106,4 +106,4 @@ def test_step_correction_without_fb_fails():
             "up": flat, "dn": flat, "outp": flat, "outn": flat}
     run = {"period": 10e-9, "first_ref": 20e-9, "clamp": 5e-9, "step_time": 37.5e-9, "cycles": 6, "before": 2}
     with pytest.raises(measure.MeasureError):
-        loopbench.step_correction(wave, VDD, run)
+        transistor_loop.step_correction(wave, VDD, run)

@@ -1,0 +1,186 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from daufrac import measure, ngspice, oscillator
+from daufrac.phase_noise import OFFSET, TARGET
+
+
+# OPERATING POINT
+# Runs at the tuning benches' 6.7 ps step with the AAC closed. The band run steps from code 48 to 32 (bit
+# 4 alone) at the middle preset, and a settling run holds the chosen band 0.1 V above the preset, both in
+# the AAC's fast gear. Two runs from its end state return to the preset and release the fast gear at
+# once, as the controller does at CLOSE, one of them with a small current step into the AAC's held node.
+# Their difference, cycle by cycle, is the lock gear's response to the AAC's own noise current. The fast
+# gear rings for about 200 ns after a change of band, so the settling run waits that long.
+
+SEARCH_CODES = (48, 32)
+KVCO_STEP = 0.1
+SETTLING = 160e-9
+HELD_STEP = 100e-9          # small enough for a linear response: about 1 mV on the held node
+RELEASE = 5e-9              # fast gear released, from the settled state
+HELD_START = 15e-9
+HELD_WATCH = 70e-9
+TAIL_SETTLE = 30e-9         # tank amplitude following the held node
+LOCK_GEAR = "vfast fast 0 0"
+AAC_STATE = ("held", "v1", "v2", "v3", "amp_out")   # AAC nodes set by .ic in the later runs
+STATE_SAVES = ["v(xvco.xtank.cs)"] + [f"v(xvco.xaac.{node})" for node in AAC_STATE]
+STATE_TRACES = oscillator.TRACES + ["cs", *AAC_STATE]
+
+
+def clear_of_grid(stop, step):
+    """A stop time half a step past a whole number of steps. The deck prints the stop to seven digits, and
+    a stop that rounds to just past a step leaves a last step of 1e-24 s, which ngspice rejects."""
+    return step * (math.floor(stop / step) + 0.5)
+
+
+def preset(state):
+    """A .ic line for the AAC's state. It goes after the deck, whose own .ic would otherwise win."""
+    return "\n.ic " + " ".join(f"v(xvco.xaac.{node})={value:.5f}" for node, value in state.items())
+
+
+def final_state(wave, width=8e-9):
+    last = wave["time"] >= wave["time"][-1] - width
+    return {node: float(np.mean(wave[node][last])) for node in AAC_STATE}
+
+
+def state_run(setting, name, code, vctrl, stop, state=None, extra="", fast=None):
+    vdd = setting["vdd"]
+    schedule = oscillator.Schedule([(code, vctrl)], [vdd], stop, 0.0, 0.0, 0.0)
+    body = oscillator.deck(setting, name, schedule, extra=extra, saves=STATE_SAVES,
+                           stop=clear_of_grid(stop, oscillator.STEP), fast=fast)
+    ngspice.run(setting, name, body + (preset(state) if state else ""))
+    return measure.read_wrdata(Path(setting["folder"]) / f"{name}.txt", STATE_TRACES)
+
+
+def late_frequency(wave, width=8e-9, step=oscillator.STEP):
+    end = wave["time"][-1]
+    return oscillator.unwarped(measure.frequency(wave["time"], wave["outp"] - wave["outn"], start=end - width,
+                                                 stop=end), step)
+
+
+def band_search(setting, name):
+    """Band nearest 3.000 GHz at the middle preset, and the AAC's state at the end of the run."""
+    vdd = setting["vdd"]
+    vmid = oscillator.presets(vdd)[2]
+    first, second = SEARCH_CODES
+    schedule = oscillator.Schedule([(first, vmid), (second, vmid)], [vdd] * 2, first=80e-9, settle=2e-9,
+                                   window=8e-9, retune=0.0)
+    ngspice.run(setting, name, oscillator.deck(setting, name, schedule, saves=STATE_SAVES,
+                                               stop=clear_of_grid(schedule.stop, oscillator.STEP)))
+    wave = measure.read_wrdata(Path(setting["folder"]) / f"{name}.txt", STATE_TRACES)
+    found = oscillator.read_points(wave, schedule)
+    (f_first, f_second) = (point["frequency"] for point in found)
+    code = oscillator.nearest_code((first, f_first), (second, f_second), TARGET)
+    predicted = (f_second ** -2 + (code - second) * (f_first ** -2 - f_second ** -2) / (first - second)) ** -0.5
+    return {"code": code, "frequency": predicted, "points": found, "state": final_state(wave)}
+
+
+def cycles(wave, step, names=("held",)):
+    """(cycle start times, frequency, {name: mean over each cycle}) of each whole cycle of outp - outn."""
+    time = wave["time"]
+    rises = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, "rise")
+    if len(rises) < 3:
+        raise measure.MeasureError("fewer than two whole cycles")
+    means = {}
+    for name in names:
+        integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[name][1:] + wave[name][:-1]) / 2)])
+        means[name] = np.diff(np.interp(rises, time, integral)) / np.diff(rises)
+    frequency = np.array([oscillator.unwarped(value, step) for value in 1 / np.diff(rises)])
+    return rises[:-1], frequency, means
+
+
+def operating_point(setting, name):
+    """Band, Kvco, the held node's closed-loop responses and the settled AAC state, at the band nearest
+    3.000 GHz and the middle preset."""
+    vmid = oscillator.presets(setting["vdd"])[2]
+    search = band_search(setting, f"{name}_band")
+    code = search["code"]
+    settling = state_run(setting, f"{name}_settle", code, vmid + KVCO_STEP, SETTLING, search["state"])
+    stop = HELD_START + HELD_WATCH
+    step = f"bheld_step 0 xvco.xaac.held i={{{HELD_STEP:.4g} * (1 + tanh((time - {HELD_START:.6e}) / 0.5n)) / 2}}"
+    release = oscillator.steps_source("fast", "fast", [setting["vdd"], 0.0], [0.0, RELEASE])
+    reference = state_run(setting, f"{name}_held", code, vmid, stop, final_state(settling), fast=release)
+    stepped = state_run(setting, f"{name}_held_step", code, vmid, stop, final_state(settling), step, release)
+    kvco = (late_frequency(settling) - late_frequency(reference)) / KVCO_STEP
+    if kvco <= 0:
+        raise measure.MeasureError(f"Kvco of {kvco:g} Hz/V at code {code}: the frequency must rise with vctrl")
+
+    # RESPONSE TO THE HELD NODE'S CURRENT
+    names = ("held", "v2", "v3")
+    (time, f_ref, ref), (_, f_step, stepped) = (cycles(wave, oscillator.STEP, names) for wave in (reference, stepped))
+    count = min(len(time), len(f_step))
+    if count < 100:
+        raise measure.MeasureError("the held-node runs hold too few cycles")
+    time = time[:count]
+    moved = {name: stepped[name][:count] - ref[name][:count] for name in names}
+    late = time >= HELD_START + TAIL_SETTLE
+    capacitance = held_capacitance(time, moved["held"], HELD_START, HELD_STEP)
+    return {"code": code, "frequency": late_frequency(reference), "search": search["points"], "kvco": kvco,
+            "tail_gain": slope_on(moved["held"], f_step[:count] - f_ref[:count], late),
+            "detector_gain": slope_on(moved["held"], moved["v3"] - moved["v2"], late),
+            "held_capacitance": capacitance, "state": final_state(reference)}
+
+
+def aac_loop(point, transconductance, offset=OFFSET):
+    """The lock gear's loop from the held node's capacitance, the detectors' gain from the held node to the
+    amplifier's inputs and the amplifier's transconductance, measured with the loop open: its conductance
+    G, unity-gain frequency G / (2 pi C), the transfer from a current into the held node to the frequency
+    at offset (Hz/A) and the share 1 / (1 + loop gain) of the tail's slow noise that remains there."""
+    capacitance, gain = point["held_capacitance"], point["detector_gain"]
+    if gain <= 0:
+        raise measure.MeasureError("the amplifier's inputs did not move with the held node: no negative feedback")
+    conductance = transconductance * gain
+    impedance = held_impedance(capacitance, conductance, offset)
+    return {"loop_conductance": conductance, "unity_gain": conductance / (2 * math.pi * capacitance),
+            "aac_gain": abs(point["tail_gain"] * impedance),
+            "suppression": float(abs(2j * math.pi * offset * capacitance * impedance))}
+
+
+
+def held_capacitance(time, change, start, current, early=10e-9):
+    """Capacitance of the AAC's held node from its response to a current step.
+
+    The node obeys C dV/dt = I - G V, where G is the amplifier's output current per volt of held node
+    through the oscillator and the detectors. The response is fitted in its integral form,
+    V = V0 + (I / C) t - (G / C) integral of V, from `early` after the step, once the tank's amplitude
+    and the detectors have followed, so that the loop's share does not bias C. G is not taken from the
+    fit: within a short record the lock gear's integral is too small a part of the response. change is
+    the difference from a run without the step, so the free drift of the held node is gone from it."""
+    time, change = np.asarray(time, dtype=float), np.asarray(change, dtype=float)
+    measure.checked(time, change)
+    if current <= 0:
+        raise measure.MeasureError("the held node's step needs a positive current")
+    late = time >= start + early
+    if late.sum() < 50:
+        raise measure.MeasureError("the held node's response holds too few points after the step")
+    since = time - start
+    area = np.concatenate([[0.0], np.cumsum(np.diff(since) * (change[1:] + change[:-1]) / 2)])
+    matrix = np.column_stack([np.ones(late.sum()), since[late], area[late]])
+    scale = np.max(np.abs(matrix), axis=0)
+    if np.any(scale == 0):
+        raise measure.MeasureError("the held node did not move after the step")
+    solution, *_ = np.linalg.lstsq(matrix / scale, change[late], rcond=None)
+    rate = solution[1] / scale[1]
+    if rate <= 0:
+        raise measure.MeasureError("the held node did not rise with a current into it")
+    return float(current / rate)
+
+
+def held_impedance(capacitance, conductance, offset=OFFSET):
+    """Closed-loop impedance of the held node at offset, 1 / (G + j w C)."""
+    return 1 / (conductance + 2j * math.pi * offset * capacitance)
+
+
+def slope_on(change, response, after):
+    """Slope of a response on the held node's change over the cycles selected by after: Hz per volt for
+    the frequency, volts per volt for the amplifier's inputs."""
+    change, response = np.asarray(change, dtype=float), np.asarray(response, dtype=float)
+    if change.shape != response.shape or after.sum() < 20:
+        raise measure.MeasureError("too few cycles to read a response to the held node")
+    if np.ptp(change[after]) <= 0:
+        raise measure.MeasureError("the held node did not move")
+    return float(np.polyfit(change[after], response[after], 1)[0])
+
+
