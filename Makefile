@@ -26,7 +26,7 @@ venv: $(VENV)/done
 
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet pip==26.3.1
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 

@@ -167,8 +167,16 @@ def error_response(found, kvco, icp, times):
     delay = 0.5 / found.reference_hz
     numerator = P.polymul(numerator, [1, -delay / 2, delay * delay / 12])
     denominator = P.polymul(denominator, [1, delay / 2, delay * delay / 12])
-    system = signal.lti(denominator[::-1], P.polymul(P.polyadd(denominator, numerator), [0, 1])[::-1])
-    return signal.impulse(system, T=times)[1]
+
+    # In s the coefficients span about 60 decades, which the solver can't take. With s = w0 p and time
+    # w0 t, where w0 is the reference's angular frequency, they span a few.
+    scale = 2 * math.pi * found.reference_hz
+    powers = scale ** np.arange(len(denominator))
+    numerator = np.pad(numerator, (0, len(denominator) - len(numerator))) * powers
+    denominator = denominator * powers
+    closed = P.polymul(P.polyadd(denominator, numerator), [0, 1])
+    system = signal.lti(denominator[::-1] / closed[-1], closed[::-1] / closed[-1])
+    return signal.impulse(system, T=scale * np.asarray(times))[1]
 
 
 def test_small_step_follows_the_linear_loop():
