@@ -17,7 +17,7 @@ RUN_LABEL = make plots at $(COMMIT)
 CROSSING_BENCHES := vco_open aac pfd cp lpf bias div2 div15 outbuf varactor_ac
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 
-.PHONY: all venv netlists layout layout-plot flow bench bank-sweep crossings loop loop-full relock standby-exit tune-check model-cases plots pytest signoff test clean
+.PHONY: all venv netlists layout layout-plot flow bench bank-sweep crossings loop loop-full relock standby-exit step-check pushing model-cases plots pytest signoff test clean
 
 all: netlists layout
 
@@ -114,9 +114,29 @@ standby-exit: venv
 loop-full: netlists layout venv
 	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/sim/loop_full-$(CORNER)
 
-# The tuning runs' frequency reading against 200 steps a cycle, once.
-tune-check: netlists layout venv
-	signoff sim $(CONFIG) tune_check --corner $(CORNER) --out build/sim/tune_check-$(CORNER)
+# Every bench with frequency reads, at 25 and at 200 steps a cycle at tt, ss and ff, without mismatch
+# samples, and each row's change against its margin. Run with make -j.
+STEP_CHECK_BENCHES := loop model aac_sweep pfd_cp vco_tune vco_noise
+STEP_CHECK_RUNS := $(foreach steps,200 25,$(foreach bench,$(STEP_CHECK_BENCHES),$(foreach corner,tt ss ff,\
+  build/step_check/$(bench)-$(corner)-$(steps)/spec/values.csv)))
+
+step-check: netlists layout venv
+	rm -rf build/step_check
+	$(MAKE) $(STEP_CHECK_RUNS)
+	set -o pipefail; $(PYTHON) -m daufrac.step_check build/step_check | tee build/step_check/table.txt
+
+# A run whose row is missed still leaves its values, which the table shows.
+build/step_check/%/spec/values.csv:
+	mkdir -p build/step_check
+	-DAUFRAC_STEPS_PER_CYCLE=$(word 3,$(subst -, ,$*)) signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
+	  --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/step_check/$* > build/step_check/$*.log 2>&1
+	test -s $@
+
+# Frequency against supply, the datasheet's pushing, at tt, ss and ff.
+pushing: netlists layout venv
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) pushing --corner $$corner --out build/sim/pushing-$$corner || exit 1; \
+	done
 
 # The model's parameter sets of each corner, for the controller's testbench.
 model-cases: netlists layout venv

@@ -1,5 +1,7 @@
 import json
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +13,8 @@ from model import loop
 from model.parameters import Parameters
 
 SETTLING_LENGTH = 2.5e-6
-RUN_STEP = 2 * oscillator.STEP     # 25 steps a cycle
+RUN_STEP = oscillator.LOOP_STEP
+START = 30e-9
 
 
 def loop_parameters(setting, tuned, searched, load, code, vlock, reset, ref_delay):
@@ -40,6 +43,18 @@ def loop_parameters(setting, tuned, searched, load, code, vlock, reset, ref_dela
     })
 
 
+def transistor_cycles(setting, band, code, vlock, kvco, ref_delay):
+    """The transistor oscillator's own lock at the run's step, found from the tuning run's lock voltage,
+    and the phase step on every block's transistors started there. The amplitude control starts as the
+    fast gear leaves it at that voltage, released as at CLOSE, and the first fb edge comes with ref as
+    the PFD sees it, after its ref delay."""
+    state = tuning.lock_state(setting, "lock_state", band, vlock)
+    searched_lock = transistor_loop.lock_search(setting, "lock_search", band, code, vlock, state, kvco,
+                                                start=START, pfd_delay=ref_delay, step=RUN_STEP)
+    wave, run = transistor_loop.transistor_run(setting, "transistors", band, code, searched_lock, state, step=RUN_STEP)
+    return searched_lock, state, wave, run
+
+
 def main():
     setting = ngspice.corner()
     vdd = setting["vdd"]
@@ -59,24 +74,24 @@ def main():
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
 
     # SETTLING RUN: OSCILLATOR AND DIVIDERS FITTED, THE REST ON TRANSISTORS
-    wave, timing = settling.settling_run(setting, "settling", tuned, code, load, length=SETTLING_LENGTH,
-                                         pfd_delay=ref_delay)
+    # It needs nothing from the transistor runs, so it runs beside them in a second process.
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as side:
+        settled = side.submit(settling.settling_run, setting, "settling", tuned, code, load, length=SETTLING_LENGTH,
+                              pfd_delay=ref_delay)
+        searched_lock, state, wave, run = transistor_cycles(setting, band, code, vlock, calibrated["kvco_chord"],
+                                                            ref_delay)
+        settled_wave, timing = settled.result()
+
     end = timing["close"] + SETTLING_LENGTH
-    lock = settling.lock_figures(wave, vdd, after=timing["close"], until=end, hold=0.5e-6)
-    _, vctrl_end = measure.window(wave["time"], wave["vctrl"], end - 0.3e-6, end)
-    vctrl_lock = float(vctrl_end.mean())
+    lock = settling.lock_figures(settled_wave, vdd, after=timing["close"], until=end, hold=0.5e-6)
+    _, vctrl_end = measure.window(settled_wave["time"], settled_wave["vctrl"], end - 0.3e-6, end)
     print(f"settling_locked = {int(lock['locked'])}")
     print(f"lock_time_us = {lock['lock_time'] * 1e6:.4f}")
     print(f"pfd_ref_delay_ps = {ref_delay * 1e12:.2f}")
     print(f"first_error_ps = {(lock['first_error'] - ref_delay) * 1e12:.2f}")
     print(f"phase_error_ps = {(lock['final_error'] - ref_delay) * 1e12:.2f}")
-    print(f"vctrl_lock_v = {vctrl_lock:.5f}")
+    print(f"vctrl_lock_v = {float(vctrl_end.mean()):.5f}")
 
-    # TRANSISTOR OSCILLATOR'S OWN LOCK, AT THE RUN'S STEP
-    # The amplitude control starts as the fast gear leaves it at the lock voltage, released as at CLOSE.
-    state = tuning.lock_state(setting, "lock_state", band, vctrl_lock)
-    searched_lock = transistor_loop.lock_search(setting, "lock_search", band, code, vctrl_lock, state,
-                                          calibrated["kvco_chord"], pfd_delay=ref_delay, step=RUN_STEP)
     for index, (level, frequency) in enumerate(searched_lock["probed"]):
         print(f"lock_search_{index}_v = {level:.5f}")
         print(f"lock_search_{index}_ppm = {(frequency / searched_lock['target'] - 1) * 1e6:.1f}")
@@ -84,8 +99,6 @@ def main():
     print(f"transistor_vctrl_v = {searched_lock['level']:.5f}")
 
     # PHASE STEP ON TRANSISTORS ALONE, STARTED IN LOCK
-    # The first fb edge comes with ref as the PFD sees it, after its ref delay.
-    wave, run = transistor_loop.transistor_run(setting, "transistors", band, code, searched_lock, state, step=RUN_STEP)
     record = transistor_loop.step_correction(wave, vdd, run)
     time = wave["time"]
     tank = wave["outp"] - wave["outn"]
@@ -106,7 +119,7 @@ def main():
                                    f"error of {first_error * 1e12:.0f} ps")
 
     # MODEL AGAINST THE TRANSISTORS, ON THE REFERENCE'S PHASE STEP
-    parameters = loop_parameters(setting, tuned, searched, load, code, vctrl_lock, reset, ref_delay)
+    parameters = loop_parameters(setting, tuned, searched, load, code, searched_lock["level"], reset, ref_delay)
     # both responses are taken from the error that each holds before the step
     held = loop.static_error(parameters, band, code)
     predicted = loop.phase_step(parameters, band, code, held - run["step"], len(transistors)) - held

@@ -7,6 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from daufrac import block_runs, measure, ngspice, oscillator, settling, tuning
 
 
+# The run starts in lock. Over 2.4 us at ff the spur read within 1.4 dB of its settled -82.8 dBc from
+# 0.3 us on, while the pump's amplifiers settled.
+LOCK_LENGTH = 0.6e-6
+RIPPLE_WINDOW = 0.5e-6
+
+
 def main():
     setting = ngspice.corner()
     vdd = setting["vdd"]
@@ -23,18 +29,18 @@ def main():
     print(f"icp_mismatch_pct = {worst:.3f}")
 
     # IN LOCK, WITH THE OSCILLATOR'S GAIN MEASURED AT THIS CORNER
-    searched = tuning.search(setting, "search")
+    searched = tuning.search(setting, "search", step=oscillator.COARSE_STEP)
     band = searched["band"]
-    tuned = tuning.tune(setting, "tune", band)
+    tuned = tuning.tune(setting, "tune", band, step=oscillator.COARSE_STEP)
     calibrated = tuning.gain(tuned)
     code, vlock = calibrated["icp"], tuning.lock_voltage(tuned)
     load = block_runs.vctrl_load(setting, "load", vlock)
     _, ref_delay = block_runs.reset_pulse(setting, "pfd")
-    wave, timing = settling.settling_run(setting, "lock", tuned, code, load, length=1.2e-6, vlock=vlock,
-                                          pfd_delay=ref_delay)
+    wave, timing = settling.settling_run(setting, "lock", tuned, code, load, length=LOCK_LENGTH, vlock=vlock,
+                                         pfd_delay=ref_delay)
     end = wave["time"][-1]
-    ripple = measure.tone(wave["time"], wave["vctrl"], tuning.F_REF, start=end - 0.5e-6, stop=end)
-    lock = settling.lock_figures(wave, vdd, after=end - 1.0e-6, until=end, hold=0.5e-6)
+    ripple = measure.tone(wave["time"], wave["vctrl"], tuning.F_REF, start=end - RIPPLE_WINDOW, stop=end)
+    lock = settling.lock_figures(wave, vdd, after=end - RIPPLE_WINDOW, until=end, hold=0.3e-6)
 
     # The varactor sees only part of a 100 MHz ripple through its bias network.
     s = 2j * math.pi * tuning.F_REF

@@ -14,7 +14,7 @@ EXIT_TRACE = ROOT / "tests/cases/standby_exit.json"
 REF_DELAY = 3e-9                # reference rises at REF_DELAY + k 10 ns, the trace's zero at the first
 MEASURED_CYCLES = 10
 LAST_CYCLES = 5                 # fb periods of the frequency reading
-STEP = 2 * oscillator.STEP
+STEP = oscillator.LOOP_STEP
 SWITCHES = ("en_bias", "en_vco", "hold", "aac_fast", "en_div", "rst_b", "en_pfd", "en_cp", "en_buf")
 HOLD_STATE = {"en_bias": 1, "en_vco": 0, "hold": 1, "aac_fast": 0, "en_div": 0, "rst_b": 0, "en_pfd": 0, "en_cp": 0, "en_buf": 0}
 

@@ -14,17 +14,13 @@ SETTLE = 30e-9
 def main():
     setting = ngspice.corner()
     vdd = setting["vdd"]
-    low, vmid, high = oscillator.presets(vdd)[0], oscillator.presets(vdd)[2], oscillator.presets(vdd)[-1]
+    low, high = oscillator.presets(vdd)[0], oscillator.presets(vdd)[-1]
 
-    # CARRIES AT THE HIGH END, THE VARACTOR'S SHARE AT THE LOW END, PUSHING AT VMID
-    sweep = [(code, high) for code in HIGH_SWEEP]
-    supplies = [vdd] * len(sweep)
-    sweep += [(32, vmid)] * 3 + [(32, low), (63, low)]
-    supplies += [vdd, vdd * 1.05, vdd * 0.95, vdd, vdd]
+    # CARRIES AT THE HIGH END, THE VARACTOR'S SHARE AT THE LOW END
+    sweep = [(code, high) for code in HIGH_SWEEP] + [(32, low), (63, low)]
     # The AAC's fast gear needs about 30 ns to settle the swing after a code change.
-    found = oscillator.points(setting, "tune", sweep, supplies, settle=SETTLE, probe=True)
+    found = oscillator.points(setting, "tune", sweep, settle=SETTLE, probe=True, step=oscillator.COARSE_STEP)
     highs = found[:len(HIGH_SWEEP)]
-    pushed = found[len(HIGH_SWEEP):len(HIGH_SWEEP) + 3]
     lows = found[-2:]
 
     # EVERY BAND FROM THE FITTED BANK
@@ -55,16 +51,12 @@ def main():
     print(f"tail_ma_max = {max(point['tail'] for point in found) * 1e3:.3f}")
     print(f"swing_v_min = {min(point['swing'] for point in found):.4f}")
     print(f"swing_v_max = {max(point['swing'] for point in found):.4f}")
-    # The swing against the pair's threshold, at the nominal supply, where the AAC holds it
-    held = [point for point in found if point["supply"] == vdd]
-    print(f"swing_to_vth_min = {min(point['swing'] / point['vth'] for point in held):.3f}")
-    print(f"swing_to_vth_max = {max(point['swing'] / point['vth'] for point in held):.3f}")
-    print(f"swing_drift_pct_max = {max(abs(point['swing_drift_pct']) for point in held):.2f}")
+    print(f"swing_to_vth_min = {min(point['swing'] / point['vth'] for point in found):.3f}")
+    print(f"swing_to_vth_max = {max(point['swing'] / point['vth'] for point in found):.3f}")
+    print(f"swing_drift_pct_max = {max(abs(point['swing_drift_pct']) for point in found):.2f}")
     band = min(range(oscillator.CODES), key=lambda code: abs(centres[code] - TARGET))
     print(f"band_3ghz = {band}")
     print(f"range_3ghz_mhz = {(band_highs[band] - band_lows[band]) / 1e6:.3f}")
-    pushing = (pushed[1]["frequency"] - pushed[2]["frequency"]) / (0.1 * vdd)
-    print(f"pushing_mhz_per_v = {pushing / 1e6:.3f}")
 
     with open(setting["folder"] / "bands.csv", "w") as table:
         table.write("code,f_low_hz,f_high_hz\n")

@@ -270,7 +270,7 @@ csclk sclk 0 200f
 xdiv15 clk15 rst_b fb vdd 0 div15_tspc
 brst rst_b 0 v={{{vdd} * (1 + tanh((time - {release:.4e}) / 25e-12)) / 2}}
 cfb fb 0 15f
-.tran 3p {stop:.4e} 0 3p
+.tran 6p {stop:.4e} 0 6p
 .control
 run
 wrdata {name}.txt v(outp) v(outn) v(div2_p) v(div2_n) v(rst_b) v(fb)
@@ -283,7 +283,7 @@ def divider_timing(setting, name):
     edge after rst_b rises, less 15 periods of the 1.5 GHz clock, after the clock edge that first sees
     rst_b high. Both at 3 GHz, and at fb, before the PFD's delay of ref, which the caller takes off."""
     vdd = setting["vdd"]
-    release, stop = 6.0e-9, 36e-9
+    release, stop = 6.0e-9, 29e-9
     body = DIVIDERS.format(vdd=vdd, release=release, stop=stop, name=name, wires=ngspice.wires("vco", "pll_analog"))
     ngspice.run(setting, name, body, levels=())
     wave = measure.read_wrdata(setting["folder"] / f"{name}.txt", ["outp", "outn", "clk_p", "clk_n", "rst_b", "fb"])
@@ -363,7 +363,7 @@ def restart(setting, name, band, level, held, tolerance_ppm=20, length=500e-9):
     hold = oscillator.steps_source("hold", "hold", [vdd, 0.0], [0.0, release])
     kick = f"ikick outn outp pulse(0 2u {release + 1e-9:.4e} 10p 10p 50p 1)"
     ngspice.run(setting, name, oscillator.deck(setting, name, schedule, extra=kick, hold=hold, held=held,
-                                               fast="vfast fast 0 0"))
+                                               fast="vfast fast 0 0", step=oscillator.COARSE_STEP))
     wave = measure.read_wrdata(setting["folder"] / f"{name}.txt", oscillator.TRACES)
     edges = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, start=release)
     edges = edges[np.append(True, np.diff(edges) > 0.2 / F_TARGET)]

@@ -11,6 +11,7 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.MULTILINE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)", re.MULTILINE)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -93,14 +94,26 @@ def run(setting, name, body, levels=("vco",)):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     now = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "cpu.csv", "a") as table:
-        table.write(f"{name},{now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime:.1f}\n")
     text = log.read_text(errors="replace")
+    points = sum(int(rows) for rows in DATA_ROWS.findall(text))
+    spent = now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime
+    with open(folder / "cpu.csv", "a") as table:
+        table.write(f"{name},{deck_kind(body)},{points},{spent:.1f}\n")
     found = FAILURE.search(text)
     if done.returncode != 0 or found:
         cause = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{deck.name}: {cause}; see {log}")
     return text
+
+
+def deck_kind(body):
+    """The kind of circuit a deck runs, whose time points cost alike: the whole loop, the oscillator with
+    its tank, or a block without it."""
+    if re.search(r"\bpll_analog\b", body):
+        return "loop"
+    if re.search(r"\b(vco|vco_tank)\b", body):
+        return "oscillator"
+    return "block"
 
 
 def values(text):

@@ -8,7 +8,7 @@ from daufrac.phase_noise import OFFSET, TARGET
 
 
 # OPERATING POINT
-# Runs at the tuning benches' 6.7 ps step with the AAC closed. The band run steps from code 48 to 32 (bit
+# Runs at the tuning benches' step with the AAC closed. The band run steps from code 48 to 32 (bit
 # 4 alone) at the middle preset, and a settling run holds the chosen band 0.1 V above the preset, both in
 # the AAC's fast gear. Two runs from its end state return to the preset and release the fast gear at
 # once, as the controller does at CLOSE, one of them with a small current step into the AAC's held node.

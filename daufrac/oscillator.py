@@ -1,10 +1,29 @@
 import math
+import os
 
 import numpy as np
 
 from daufrac import measure, ngspice
 
-STEP = 6.7e-12                              # 50 steps a cycle at 3 GHz
+
+def steps_per_cycle(text):
+    if not text.isdigit() or not 25 <= int(text) <= 400:
+        raise measure.MeasureError(f"DAUFRAC_STEPS_PER_CYCLE={text!r}: a whole number from 25 to 400 is needed")
+    return int(text)
+
+
+# STEPS
+# Frequency reads run at a fixed step, and unwarped takes the trapezoidal rule's slowing of the tank back
+# out. The corrected reading still moves with the step by about 200 ppm, because the AAC's detectors
+# settle the swing a little differently, and at ss that moves the searched band. The loop model's reads
+# and the noise benches' operating point therefore keep 50 steps a cycle; the tuning edges and the
+# pump's spur, whose rows have far more room, take 25. make step-check sets DAUFRAC_STEPS_PER_CYCLE=200
+# to rerun every read finer.
+LOOP_STEP = 13.4e-12                # the whole loop's transistor runs, about 25 steps a cycle
+FINE_STEPS = steps_per_cycle(os.environ.get("DAUFRAC_STEPS_PER_CYCLE", "50"))
+COARSE_STEPS = steps_per_cycle(os.environ.get("DAUFRAC_STEPS_PER_CYCLE", "25"))
+STEP = LOOP_STEP * 25 / FINE_STEPS
+COARSE_STEP = LOOP_STEP * 25 / COARSE_STEPS
 PRESETS = (0.35, 0.625, 0.9, 1.175, 1.45)   # ladder taps at 1.8 V; they scale with vdd
 CODES = 64
 
@@ -24,8 +43,8 @@ def presets(vdd):
 def unwarped(frequency, step=STEP):
     """Frequency of an LC oscillator from the one that a trapezoidal transient of a fixed step shows.
 
-    The trapezoidal rule maps a resonance at w to atan(w h / 2) 2 / h, which reads 0.13% low at 50 steps
-    a cycle. The inverse of that mapping is exact for the linear tank."""
+    The trapezoidal rule maps a resonance at w to atan(w h / 2) 2 / h, which reads 0.53% low at 25 steps
+    a cycle and 0.13% at 50. The inverse of that mapping is exact for the linear tank."""
     if not 0 < frequency * step < 0.25:
         raise measure.MeasureError(f"{frequency:g} Hz is not resolved by a {step:g} s step")
     return math.tan(math.pi * frequency * step) / (math.pi * step)

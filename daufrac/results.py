@@ -1,5 +1,6 @@
 """Results tables from the last `signoff run` of each configuration:
-python3 -m daufrac.results readme [README.md]  and  python3 -m daufrac.results datasheet [doc/datasheet.rst]."""
+python3 -m daufrac.results readme [README.md]  and  python3 -m daufrac.results datasheet [doc/datasheet.rst].
+python3 -m daufrac.results longest prints the CPU minutes, bench and corner of the longest bench run."""
 import csv
 import re
 import sys
@@ -8,6 +9,7 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff"]
+KINDS = ("oscillator", "loop", "block")
 
 # configuration files and the run folder that signoff leaves
 CONFIGURATIONS = {
@@ -135,16 +137,56 @@ def margin_text(entry):
     return f"{distance:.4g}{unit} ({corner})"
 
 
-def cpu_minutes(folder):
-    """CPU minutes of each command bench at each corner, from the per-run cpu.csv that daufrac.ngspice
-    writes (ngspice's own CPU time; deck benches have none)."""
-    spent, runs = defaultdict(float), defaultdict(int)
-    for table in (folder / "spec").glob("*/*/cpu.csv"):
-        bench, where = table.parent.parent.name, table.parent.name.split("_")[0]
-        with open(table) as file:
-            spent[bench, where] += sum(float(line.split(",")[-1]) for line in file if line.strip()) / 60
-        runs[bench, where] += 1
-    return spent, runs
+def cpu_runs(folder):
+    """{(bench, run folder): [(kind, time points, CPU seconds)]} of every ngspice run, from the cpu.csv
+    that daufrac.ngspice writes in each run folder (deck benches write none)."""
+    found = {}
+    for table in sorted((folder / "spec").glob("*/*/cpu.csv")):
+        entries = []
+        for line in table.read_text().splitlines():
+            fields = line.split(",")
+            if len(fields) != 4 or fields[1] not in KINDS:
+                raise ValueError(f"{table}: unreadable line {line!r}")
+            entries.append((fields[1], int(fields[2]), float(fields[3])))
+        found[table.parent.parent.name, table.parent.name] = entries
+    return found
+
+
+def step_costs(runs):
+    """CPU seconds a time point of each kind of deck, over the whole sign-off run."""
+    costs = {}
+    for kind in KINDS:
+        points = sum(entry[1] for entries in runs.values() for entry in entries if entry[0] == kind)
+        spent = sum(entry[2] for entries in runs.values() for entry in entries if entry[0] == kind)
+        if points:
+            costs[kind] = spent / points
+    return costs
+
+
+def cpu_table(folder):
+    """Per bench: CPU minutes at each corner, and its cap, the time points of its longest run at the
+    whole run's cost of a point of each kind."""
+    runs = cpu_runs(folder)
+    costs = step_costs(runs)
+    spent, count, longest = defaultdict(float), defaultdict(int), defaultdict(lambda: (0, 0.0, 0.0))
+    for (bench, where), entries in runs.items():
+        corner = where.split("_")[0]
+        minutes = sum(entry[2] for entry in entries) / 60
+        spent[bench, corner] += minutes
+        count[bench, corner] += 1
+        oscillator = sum(entry[1] for entry in entries if entry[0] == "oscillator")
+        cap = sum(entry[1] * costs[entry[0]] for entry in entries if entry[0] in costs) / 60
+        if cap > longest[bench][1]:
+            longest[bench] = (oscillator, cap, minutes)
+    lines = ["| Bench | tt | ss | ff | Oscillator steps, longest run | Cap, longest run | Measured, that run |",
+             "|---|---|---|---|---|---|---|"]
+    for bench in sorted({bench for bench, _ in spent}):
+        cells = [f"{spent[bench, corner]:.1f}" + (f" ({count[bench, corner]})" if count[bench, corner] > 1 else "")
+                 if (bench, corner) in spent else "—" for corner in CORNERS]
+        steps, cap, minutes = longest[bench]
+        lines.append(f"| `{bench}` | " + " | ".join(cells) + f" | {steps} | {cap:.1f} | {minutes:.1f} |")
+    cost = ", ".join(f"{kind} {costs[kind] * 1e3:.2f} ms" for kind in KINDS if kind in costs)
+    return lines, cost
 
 
 def readme_table():
@@ -155,13 +197,10 @@ def readme_table():
                      + " | ".join(figure(entry, corner) for corner in CORNERS)
                      + f" | {entry['status']} | {entry['source']} | `{entry['bench']}` |")
 
-    spent, runs = cpu_minutes(CONFIGURATIONS["daufrac"][1])
+    table, cost = cpu_table(CONFIGURATIONS["daufrac"][1])
     lines += ["", "CPU minutes of each command bench's ngspice runs at each corner (number of runs where more",
-              "than one):", "", "| Bench | tt | ss | ff |", "|---|---|---|---|"]
-    for bench in sorted({bench for bench, _ in spent}):
-        cells = [f"{spent[bench, corner]:.1f}" + (f" ({runs[bench, corner]})" if runs[bench, corner] > 1 else "")
-                 if (bench, corner) in spent else "—" for corner in CORNERS]
-        lines.append(f"| `{bench}` | " + " | ".join(cells) + " |")
+              "than one), and each bench's cap: the time points of its longest run times the cost of a time",
+              f"point of that kind of deck over the whole run ({cost}).", ""] + table
     return "\n".join(lines)
 
 
@@ -189,9 +228,22 @@ def rewrite(kind, path):
     Path(path).write_text(pattern.sub(lambda _: f"{begin}\n{table}\n{end}", text))
 
 
+def longest_run(folder):
+    """(bench, run folder, CPU minutes) of the command bench run that took the most CPU."""
+    runs = cpu_runs(folder)
+    if not runs:
+        raise SystemExit(f"{folder}: no bench runs with CPU records")
+    (bench, where), entries = max(runs.items(), key=lambda item: sum(entry[2] for entry in item[1]))
+    return bench, where, sum(entry[2] for entry in entries) / 60
+
+
 def main(kind="readme", path=None):
+    if kind == "longest":
+        bench, where, minutes = longest_run(CONFIGURATIONS["daufrac"][1])
+        print(f"{minutes:.1f} {bench} {where}")
+        return
     if kind not in MARKERS:
-        raise SystemExit(f"unknown table {kind}: readme or datasheet")
+        raise SystemExit(f"unknown table {kind}: readme, datasheet or longest")
     rewrite(kind, path or ("README.md" if kind == "readme" else "doc/datasheet.rst"))
 
 

@@ -37,8 +37,9 @@ cfclk_p fclk_p 0 150f
 cfclk_n fclk_n 0 150f
 csclk sclk 0 200f
 {clamp}
+{kick}
 * Filter at the lock voltage, the amplitude control as the tuning run left it and 10 mV across the coil,
-* so the oscillator runs from the start and settles within a few tens of ns.
+* so the oscillator runs from the start.
 .ic v(vctrl)={vlock} v(xpll.pump)={vlock} v(xpll.xlpf.nc1)={vlock} {aac}
 + v(xpll.outp)={tank_p} v(xpll.outn)={tank_n}
 .save v(ref) v(fb) v(vctrl) v(xpll.up) v(xpll.dn) v(xpll.outp) v(xpll.outn) i(vdd)
@@ -62,12 +63,23 @@ def clamp(level, release):
     return CLAMP.format(level=level, gate=oscillator.steps_source("clamp_on", "clamp_on", [1.0, 0.0], [0.0, release]))
 
 
+# A charge of 1.4 pC across the tank's 1.9 pF at 1 ns puts it near its full swing at once, so the run
+# needs only the tank's own settling of a few ns, not tens of ns of growth from 10 mV.
+KICK = "bkick xpll.outn xpll.outp i={{{height:.5e} * exp(-(time - 1e-9) * (time - 1e-9) / {spread:.4e})}}"
+KICK_CHARGE = 1.4e-12
+KICK_WIDTH = 50e-12
+
+
+def start_kick():
+    return KICK.format(height=KICK_CHARGE / (KICK_WIDTH * math.sqrt(2 * math.pi)), spread=2 * KICK_WIDTH ** 2)
+
+
 TRANSISTOR_TRACES = ["ref", "fb", "vctrl", "up", "dn", "outp", "outn", "idd"]
 DIVIDER_LATENCY = 15 * 2 + 1   # oscillator cycles from the release edge to the first fb edge, about
 REF_DELAY = 3e-9
 
 
-def run_timing(start, error, pfd_delay, step=2 * oscillator.STEP):
+def run_timing(start, error, pfd_delay, step=oscillator.LOOP_STEP):
     """Reference frequency and planned times of a transistor run: the first compared reference edge after
     start, the first fb edge error seconds behind it as the PFD sees it (pfd_delay behind the pin), the
     divider's release and the clamp's release."""
@@ -84,12 +96,12 @@ def transistor_deck(setting, name, band, code, level, aac, controls, clamped, re
     return TRANSISTORS.format(
         vdd=vdd, name=name, stop=stop, step=step, vlock=f"{level:.5f}",
         aac=" ".join(f"v(xpll.xvco.xaac.{node})={value:.5f}" for node, value in aac.items()),
-        reference=reference_text, controls="\n".join(controls), clamp=clamped,
+        reference=reference_text, controls="\n".join(controls), clamp=clamped, kick=start_kick(),
         tank_p=f"{vdd + 0.01:.5f}", tank_n=f"{vdd - 0.01:.5f}",
         bands=codes("b", band, vdd, 6), pump=codes("i", code, vdd, 4))
 
 
-def lock_search(setting, name, band, code, level, aac, kvco, error=0.0, start=60e-9, step=2 * oscillator.STEP,
+def lock_search(setting, name, band, code, level, aac, kvco, error=0.0, start=60e-9, step=oscillator.LOOP_STEP,
                 pfd_delay=0.0, tolerance_ppm=20):
     """The vctrl level at which the tank of a transistor run runs at its own lock once the clamp lets
     vctrl go, and where that run's first fb edge falls.
@@ -138,7 +150,7 @@ def lock_search(setting, name, band, code, level, aac, kvco, error=0.0, start=60
 
 
 def transistor_run(setting, name, band, code, searched, aac, cycles=10, before=2, step_size=100e-12,
-                   step=2 * oscillator.STEP):
+                   step=oscillator.LOOP_STEP):
     """Every block on transistors, started at the lock that lock_search found: the filter at its level,
     vctrl clamped there as in the probes, and the reference placed so that the PFD sees the first fb edge
     with the error given to lock_search. The detector is released in the low half cycle before the first
@@ -205,7 +217,7 @@ FULL = TRANSISTORS.replace("vp2 p2 0 0\n", "").replace(
     "* Filter at the lock voltage, the amplitude", "* Filter preset to the middle tap, the amplitude")
 
 
-def full_run(setting, name, band, code, aac, error=1e-9, close=0.3e-6, length=3.5e-6, step=2 * oscillator.STEP):
+def full_run(setting, name, band, code, aac, error=1e-9, close=0.3e-6, length=3.5e-6, step=oscillator.LOOP_STEP):
     """Every block on transistors from the middle preset, with the first feedback edge error seconds
     after a reference edge, timed as in the settling run. It runs at the ten transistor cycles' step
     and reference (run_timing), and its 3.5 us leave 1 us of hold after the 1.4 to 1.9 us that the
@@ -215,7 +227,7 @@ def full_run(setting, name, band, code, aac, error=1e-9, close=0.3e-6, length=3.
     first_ref, release = timing["first_ref"], timing["release"]
     enable = first_ref + error - 5e-9
     body = FULL.format(
-        vdd=vdd, name=name, stop=close + length, step=step, vlock="", clamp="",
+        vdd=vdd, name=name, stop=close + length, step=step, vlock="", clamp="", kick="",
         aac=" ".join(f"v(xpll.xvco.xaac.{node})={value:.5f}" for node, value in aac.items()),
         reference=reference(vdd, REF_DELAY, timing["frequency"]),
         controls="\n".join([edge("p2", "p2", vdd, close, rising=False), edge("rst", "rst_b", vdd, release),

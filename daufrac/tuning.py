@@ -23,11 +23,12 @@ def count(frequency, cycles):
 
 # BAND AND GAIN, AS THE CONTROLLER FINDS THEM
 
-def search(setting, name, temperature=None, target=F_TARGET):
+def search(setting, name, temperature=None, target=F_TARGET, step=oscillator.STEP):
     """Band from the controller's search arithmetic on counts computed from two measured codes at the
     middle preset, 1/f^2 being linear in the code."""
     vmid = oscillator.presets(setting["vdd"])[2]
-    found = oscillator.points(setting, name, [(code, vmid) for code in SEARCH_CODES], temperature=temperature)
+    found = oscillator.points(setting, name, [(code, vmid) for code in SEARCH_CODES], temperature=temperature,
+                              step=step)
     (code_a, code_b), (f_a, f_b) = SEARCH_CODES, [point["frequency"] for point in found]
     slope = (f_b ** -2 - f_a ** -2) / (code_b - code_a)
 
@@ -39,7 +40,7 @@ def search(setting, name, temperature=None, target=F_TARGET):
     return {"band": band, "ok": ok, "trace": trace, "points": found, "inverse_square": (f_a ** -2, slope)}
 
 
-def tune(setting, name, band, temperature=None, dynamic=True):
+def tune(setting, name, band, temperature=None, dynamic=True, step=oscillator.STEP):
     """The band at the five presets, then a small vctrl step at the middle preset read cycle by cycle."""
     levels = oscillator.presets(setting["vdd"])
     vmid = levels[2]
@@ -54,13 +55,13 @@ def tune(setting, name, band, temperature=None, dynamic=True):
         # The loop sees the oscillator in the AAC's lock gear, so the step is read there.
         release = schedule.starts[-1] - RELEASE_LEAD
         fast = oscillator.steps_source("fast", "fast", [setting["vdd"], 0.0], [0.0, release])
-    wave = oscillator.run(setting, name, schedule, temperature, states=True, fast=fast)
-    found = oscillator.read_points(wave, schedule)
+    wave = oscillator.run(setting, name, schedule, temperature, step=step, states=True, fast=fast)
+    found = oscillator.read_points(wave, schedule, step)
     by_level = {point["vctrl"]: point["frequency"] for point in found[:5]}
     result = {"band": band, "presets": levels, "frequencies": [by_level[level] for level in levels],
               "points": found, "aac": {node: float(wave[f"aac_{node}"][-1]) for node in oscillator.AAC_NODES}}
     if dynamic:
-        result.update(step_response(wave, schedule.starts[-1], schedule.ends[-1], STEP_VOLTS))
+        result.update(step_response(wave, schedule.starts[-1], schedule.ends[-1], STEP_VOLTS, step))
     return result
 
 
@@ -76,7 +77,7 @@ def lock_state(setting, name, band, level, settle=150e-9, release=RELEASE_LEAD):
     return {node: float(wave[f"aac_{node}"][-1]) for node in oscillator.AAC_NODES}
 
 
-def step_response(wave, start, stop, volts):
+def step_response(wave, start, stop, volts, step=oscillator.STEP):
     """Static and dynamic gain from a vctrl step: the frequency of each cycle after the step follows
     f_end - (f_end - f_start) (1 - r) exp(-t / tau), where r is the share of the step that passes the
     varactor's bias network at once. Its pole is 1 / (2 pi tau) and its zero that over r."""
@@ -84,7 +85,7 @@ def step_response(wave, start, stop, volts):
     edges = measure.crossings(time, difference, 0.0, start=start - 20e-9, stop=stop)
     periods = np.diff(edges)
     centres = (edges[:-1] + edges[1:]) / 2
-    cycle = np.array([oscillator.unwarped(1 / period) for period in periods])
+    cycle = np.array([oscillator.unwarped(1 / period, step) for period in periods])
     before = cycle[centres < start]
     after = centres > start + 50e-12
     if len(before) < 10 or after.sum() < 60:

@@ -16,6 +16,15 @@ def test_oscillator_decks_use_klu():
     assert ".options klu" in oscillator.deck(SETTING, "tune", schedule)
 
 
+def test_steps_per_cycle_setting():
+    assert oscillator.steps_per_cycle("200") == 200
+    assert oscillator.STEP == pytest.approx(6.7e-12)
+    assert oscillator.COARSE_STEP == pytest.approx(13.4e-12)
+    for text in ("", "abc", "12", "2.5e2", "-200", "1000"):
+        with pytest.raises(oscillator.measure.MeasureError):
+            oscillator.steps_per_cycle(text)
+
+
 def test_noise_decks_keep_sparse():
     for deck in (device_noise.COPIES_DECK, device_noise.BLOCKS_DECK):
         assert ".options sparse" in deck

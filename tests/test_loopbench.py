@@ -25,7 +25,7 @@ def evaluated(source, time):
 # STEP WARPING
 
 def test_warped_inverts_unwarped():
-    step = 2 * oscillator.STEP
+    step = oscillator.LOOP_STEP
     shown = oscillator.warped(3e9, step)
     assert shown == pytest.approx(3e9 * (1 - 0.0053), rel=2e-4)
     assert oscillator.unwarped(shown, step) == pytest.approx(3e9, rel=1e-12)
@@ -40,7 +40,7 @@ def test_warped_beyond_resolution_fails():
 
 def test_run_timing_places_fb_behind_the_delayed_ref():
     timing = transistor_loop.run_timing(60e-9, 20e-12, 0.9e-9)
-    assert timing["frequency"] * tuning.DIVIDE == pytest.approx(oscillator.warped(3e9, 2 * oscillator.STEP))
+    assert timing["frequency"] * tuning.DIVIDE == pytest.approx(oscillator.warped(3e9, oscillator.LOOP_STEP))
     assert timing["first_ref"] > 70e-9
     assert timing["first_fb"] - timing["first_ref"] == pytest.approx(0.92e-9)
     assert timing["clamp"] < timing["release"] < timing["first_ref"] < timing["first_fb"]

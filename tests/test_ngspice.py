@@ -62,3 +62,10 @@ def test_missing_kit_fails(project, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(project["folder"]))
     with pytest.raises(ngspice.SimulationError):
         ngspice.schematic_cells(project, ["bias"])
+
+
+def test_deck_kind_by_the_circuit_it_runs():
+    assert ngspice.deck_kind("xpll ref fclk_p fclk_n fb vdd 0 pll_analog") == "loop"
+    assert ngspice.deck_kind("xvco outp outn vctrl vdd 0 vco\nxdiv2 outp outn vdd 0 div2_cml") == "oscillator"
+    assert ngspice.deck_kind("xtank outp outn vtail vdd 0 vco_tank") == "oscillator"
+    assert ngspice.deck_kind("xcp up dn out vdd 0 cp\nxvco_bias en vdd 0 bias_beta") == "block"

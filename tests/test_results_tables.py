@@ -44,3 +44,31 @@ def test_rewrite_needs_markers(tmp_path):
     page.write_text("no markers here\n")
     with pytest.raises(SystemExit):
         results.rewrite("datasheet", page)
+
+
+def cpu_folder(tmp_path, tables):
+    for (bench, where), lines in tables.items():
+        folder = tmp_path / "spec" / bench / where
+        folder.mkdir(parents=True)
+        (folder / "cpu.csv").write_text("".join(f"{line}\n" for line in lines))
+    return tmp_path
+
+
+def test_caps_from_time_points_at_the_run_cost_of_a_point(tmp_path):
+    folder = cpu_folder(tmp_path, {
+        ("tune", "tt"): ["tune,oscillator,1000,1.0", "pump,block,100,0.5"],
+        ("tune", "ss"): ["tune,oscillator,3000,6.0", "pump,block,100,0.5"],
+        ("sweep", "tt_temp_105.0"): ["kicks,oscillator,2000,5.0"],
+        ("sweep", "tt_temp_-40.0"): ["kicks,oscillator,2000,3.0"]})
+    costs = results.step_costs(results.cpu_runs(folder))
+    assert costs == {"oscillator": pytest.approx(15.0 / 8000), "block": pytest.approx(1.0 / 200)}
+    lines, cost = results.cpu_table(folder)
+    assert lines[2] == f"| `sweep` | 0.1 (2) | — | — | 2000 | {2000 * 15 / 8000 / 60:.1f} | 0.1 |"
+    assert lines[3].startswith("| `tune` | 0.0 | 0.1 | — | 3000 |")
+    assert "oscillator 1.88 ms" in cost
+
+
+def test_garbled_cpu_line_fails(tmp_path):
+    folder = cpu_folder(tmp_path, {("tune", "tt"): ["tune,1.0"]})
+    with pytest.raises(ValueError):
+        results.cpu_runs(folder)
