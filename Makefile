@@ -114,23 +114,31 @@ standby-exit: venv
 loop-full: netlists layout venv
 	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/sim/loop_full-$(CORNER)
 
-# Every bench with frequency reads, at 25 and at 200 steps a cycle at tt, ss and ff, without mismatch
-# samples, and each row's change against its margin. Run with make -j.
+# Every bench with frequency reads, at its own steps and with every read at 200 steps a cycle, at tt, ss
+# and ff without mismatch samples, and each row's change against its margin. Run with make -j.
 STEP_CHECK_BENCHES := loop model aac_sweep pfd_cp vco_tune vco_noise
-STEP_CHECK_RUNS := $(foreach steps,200 25,$(foreach bench,$(STEP_CHECK_BENCHES),$(foreach corner,tt ss ff,\
+STEP_CHECK_RUNS := $(foreach steps,200 own,$(foreach bench,$(STEP_CHECK_BENCHES),$(foreach corner,tt ss ff,\
   build/step_check/$(bench)-$(corner)-$(steps)/spec/values.csv)))
+
+# The runs at 200 steps take up to eight times as long, so their configuration gives every bench eight
+# times the patience.
+STEP_CHECK_CONFIG := build/step_check/config.toml
 
 step-check: netlists layout venv
 	rm -rf build/step_check
 	$(MAKE) $(STEP_CHECK_RUNS)
 	set -o pipefail; $(PYTHON) -m daufrac.step_check build/step_check | tee build/step_check/table.txt
 
-# A run whose row is missed still leaves its values, which the table shows.
-build/step_check/%/spec/values.csv:
+$(STEP_CHECK_CONFIG):
 	mkdir -p build/step_check
-	-DAUFRAC_STEPS_PER_CYCLE=$(word 3,$(subst -, ,$*)) signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) \
+	printf 'include = "$(CONFIG)"\npatience = 24\n' > $@
+
+# A run whose row is missed still leaves its values, which the table shows.
+build/step_check/%/spec/values.csv: | $(STEP_CHECK_CONFIG)
+	-$(if $(filter 200,$(word 3,$(subst -, ,$*))),DAUFRAC_STEPS_PER_CYCLE=200) \
+	  signoff sim $(STEP_CHECK_CONFIG) $(word 1,$(subst -, ,$*)) \
 	  --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/step_check/$* > build/step_check/$*.log 2>&1
-	test -s $@
+	grep -q '[0-9]' $@
 
 # Frequency against supply, the datasheet's pushing, at tt, ss and ff.
 pushing: netlists layout venv

@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-STEPS = (25, 200)
+STEPS = ("own", "200")        # the benches' own steps, and every frequency read at 200 a cycle
 SHARE = 0.1          # largest change allowed, as a share of the row's margin
 
 
@@ -73,7 +73,7 @@ def main(folder, config="signoff/daufrac.toml"):
     runs = sorted({path.name.rsplit("-", 1)[0] for path in Path(folder).glob("*-*-*") if path.is_dir()})
     if not runs:
         raise StepCheckError(f"{folder}: no runs")
-    print(f"{'Row':<36} {'Where':<16} {'25 steps':>10} {'200 steps':>10} {'Change':>9} {'Margin':>9} "
+    print(f"{'Row':<36} {'Where':<16} {'Own step':>10} {'200 steps':>10} {'Change':>9} {'Margin':>9} "
           f"{'Change/margin':>14}")
     worst, over = 0.0, []
     for run in runs:

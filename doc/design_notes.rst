@@ -601,8 +601,8 @@ simulations, as CI does.
   simulated ones.
 - A trapezoidal transient of 50 steps a cycle reads an LC oscillator 0.13% low. Every frequency is now
   taken back through the inverse of that warping, tan(π f h)/(π h). At tt the corrected 50-step reading
-  of band 32 was 10 ppm from the corrected 200-step one, where the raw reading was 1300 ppm low. The
-  check is kept as ``make tune-check``.
+  of band 32 was 10 ppm from the corrected 200-step one, where the raw reading was 1300 ppm low. That
+  check is now part of ``make step-check`` (below).
 - The settling run at a 25 ps step took 892 s for 5.2 µs. A 100 ps step let the detector see edges up
   to a step late and the loop never settled. The reference and the fitted oscillator are now XSPICE
   oscillators (``d_osc``), which know their next edge and post it as a breakpoint, so a 500 ps step is

@@ -39,8 +39,8 @@ First review
        transient reads up to 0.13% low.
      - serious
      - Bank span of at least 2.78 to 3.25 GHz at tt.
-     - ``vco_tune`` at ss and ff. The 50-step reading against 200 steps a cycle is
-       ``make tune-check`` (``tune_check`` bench), recorded in the design notes.
+     - ``vco_tune`` at ss and ff. Every frequency read against the same read at 200 steps a cycle is
+       ``make step-check``, recorded in the design notes.
    * - DR-4
      - 1024-cycle counts at vmid ± 0.2 V read Kvco up to 42% wrong, away from the lock point.
      - serious
@@ -94,7 +94,7 @@ First review
      - A varactor referred to the centre tap moves with vdd at about Kvco.
      - moderate
      - Varactor MIM-coupled and biased from a filtered reference.
-     - ``vco_tune`` prints pushing.
+     - ``make pushing`` (``pushing`` bench) prints it at tt, ss and ff, and the datasheet gives it.
    * - DR-12
      - The mismatch row ran at 27 °C, while the detector offset is largest against the swing at
        105 °C.
@@ -300,3 +300,59 @@ Fourth review
        prints the shortest half period of each change against the faster setting's (within 27 ps of
        it at every change and corner in the run of 03ade79). The fault ``tap_load_unqualified``,
        which loads the word without waiting for the strobe, is caught by ``tap_count``.
+
+Fifth review
+------------
+
+One reviewer, given the specification, the changed architecture and the present design to read,
+worked cases through the AAC's set point and lock gear, the CPU caps and the time-step rule, and the
+drawn ÷2's row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The first caps add up to 115 CPU minutes, but ``aac_sweep`` took 4.7 a run against 3 (52 over
+       its 11 runs), ``loop`` about 13 a corner, the pump's standby fault reran ``model`` at ss, and
+       the rest took 27, about 190 in all.
+     - serious
+     - Caps restated from each bench's time points and the run's cost of a point. Frequency reads at
+       25 steps a cycle where ``make step-check`` shows every row within a tenth of its margin of the
+       200-step read, settles shortened only from a run of the figure against the settle at the
+       worst corner, the pump's fault on a short bench of standby droop.
+     - The README's CPU table (measured minutes and caps per bench), ``.ci/run``'s two-core
+       estimate, the step-check table and the settle runs in the design notes. The whole run still
+       takes more than 150 CPU minutes, which ``ci_cpu_minutes`` in ``signoff/pending`` carries.
+   * - R5-2
+     - Half the lock mirror's current took the lock gear at ff and −40 °C from 52 to 26 kHz but the
+       AAC's share only from 7.4 to 9.7 dB under the oscillator's own, so part of it is not shaped
+       by the lock loop.
+     - serious
+     - Find the unshaped part and lower it at its source, then size the lock gear from the 10 dB
+       line at ff and −40 °C with coil Q 12.
+     - Pending: ``aac_noise_margin``.
+   * - R5-3
+     - The sweep's best lies at 1.033 Vth at ff and −40 °C and at 1.134 Vth at ss and −40 °C, while
+       a set point at a fixed ratio to the threshold, biased from resistor-referenced currents, moves
+       the other way.
+     - serious
+     - A set point that follows the best over process, stated in numbers at ff, tt and ss first.
+     - Pending: ``aac_optimum``.
+   * - R5-4
+     - A slower lock gear hides an offset between the gears from the ``aac`` bench's 0.1 µs look.
+     - serious
+     - The offset read statically, within 1 mV at every corner and mismatch sample.
+     - Pending: ``aac_gear_offset``.
+   * - R5-5
+     - At ss and −40 °C with high resistance the bias gives 13.5 µA, where the schematic ÷2 and
+       converter gave 83.7% duty at 3.12 GHz, inside the band search's range.
+     - moderate
+     - ``div2_range`` biases the drawn ÷2 from the real ``bias_beta`` at both temperature ends, and a
+       project row holds the converter's duty and the ÷15's count at the bank's top.
+     - Pending: ``div2_cml_drawn``.

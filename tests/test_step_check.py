@@ -56,12 +56,12 @@ def test_table_prints_the_worst_share_and_a_missing_run_fails(tmp_path, capsys):
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "edge"\nfigure = "b.f"\nmax = 3.0\n'
                       '[[spec]]\nname = "window"\nfigure = "b.g"\nmin = 0.8\nmax = 1.6\n')
-    run(tmp_path, "b-tt-25", ["edge,tt,2.95,GHz,schematic", "window,tt,1.2,MHz,schematic"])
+    run(tmp_path, "b-tt-own", ["edge,tt,2.95,GHz,schematic", "window,tt,1.2,MHz,schematic"])
     run(tmp_path, "b-tt-200", ["edge,tt,2.9,GHz,schematic", "window,tt,1.19,MHz,schematic"])
     step_check.main(tmp_path, config)
     printed = capsys.readouterr().out
     assert "worst change over margin: 0.500" in printed
     assert "over 0.1 of the margin: edge at tt" in printed
-    run(tmp_path, "c-ss-25", ["edge,ss,2.9,GHz,schematic"])
+    run(tmp_path, "c-ss-own", ["edge,ss,2.9,GHz,schematic"])
     with pytest.raises(step_check.StepCheckError):
         step_check.main(tmp_path, config)
