@@ -85,12 +85,13 @@ def main():
     end = timing["close"] + SETTLING_LENGTH
     lock = settling.lock_figures(settled_wave, vdd, after=timing["close"], until=end, hold=0.5e-6)
     _, vctrl_end = measure.window(settled_wave["time"], settled_wave["vctrl"], end - 0.3e-6, end)
+    vctrl_lock = float(vctrl_end.mean())
     print(f"settling_locked = {int(lock['locked'])}")
     print(f"lock_time_us = {lock['lock_time'] * 1e6:.4f}")
     print(f"pfd_ref_delay_ps = {ref_delay * 1e12:.2f}")
     print(f"first_error_ps = {(lock['first_error'] - ref_delay) * 1e12:.2f}")
     print(f"phase_error_ps = {(lock['final_error'] - ref_delay) * 1e12:.2f}")
-    print(f"vctrl_lock_v = {float(vctrl_end.mean()):.5f}")
+    print(f"vctrl_lock_v = {vctrl_lock:.5f}")
 
     for index, (level, frequency) in enumerate(searched_lock["probed"]):
         print(f"lock_search_{index}_v = {level:.5f}")
@@ -119,7 +120,9 @@ def main():
                                    f"error of {first_error * 1e12:.0f} ps")
 
     # MODEL AGAINST THE TRANSISTORS, ON THE REFERENCE'S PHASE STEP
-    parameters = loop_parameters(setting, tuned, searched, load, code, searched_lock["level"], reset, ref_delay)
+    # The model's pump figures are taken at the settling run's lock voltage. At ff the pump's charge per
+    # pulse read 13% higher at the transistor run's level, 23 mV lower, and the model error 19% for 14%.
+    parameters = loop_parameters(setting, tuned, searched, load, code, vctrl_lock, reset, ref_delay)
     # both responses are taken from the error that each holds before the step
     held = loop.static_error(parameters, band, code)
     predicted = loop.phase_step(parameters, band, code, held - run["step"], len(transistors)) - held
