@@ -53,8 +53,8 @@ def margin(value, low, high):
 
 
 def compare(coarse, fine, limits):
-    """[(row, where, coarse, fine, margin at the fine step, change over margin or None)] of every row
-    that both runs give."""
+    """[(row, where, coarse, fine, margin at the fine step, change over margin)] of every row that both
+    runs give. The share is None where the fine run misses the row."""
     if set(coarse) != set(fine):
         raise StepCheckError(f"the runs give different rows: {sorted(set(coarse) ^ set(fine))}")
     table = []
@@ -63,7 +63,14 @@ def compare(coarse, fine, limits):
             raise StepCheckError(f"{row} is not a row of the configuration")
         low, high, _ = limits[row]
         room = margin(fine[(row, where)], low, high)
-        share = abs(value - fine[(row, where)]) / room if room > 0 else None
+        change = abs(value - fine[(row, where)])
+        if room > 0:
+            share = change / room
+        elif room == 0:
+            # A pass-or-fail figure on its limit holds only if it does not change.
+            share = 0.0 if change == 0 else float("inf")
+        else:
+            share = None
         table.append((row, where, value, fine[(row, where)], room, share))
     return table
 

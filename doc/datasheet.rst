@@ -653,6 +653,15 @@ The noise budget holds the in-band floor at −104 dBc/Hz, which ss misses by 2.
 ``signoff/pending``.
 
 
+Supply pushing
+--------------
+
+The oscillator's frequency against its supply at band 32 and the middle preset, from vdd × 0.95 to
+vdd × 1.05 with the AAC closed, is 3.80, 4.32 and 3.78 MHz/V at tt, ss and ff (``make pushing`` at
+commit 342f2f1, schematic with the tank extracted). The varactor is MIM-coupled to the tank and biased
+from a filtered reference, so the figure is about a tenth of Kvco, and the loop takes supply
+noise below its bandwidth out.
+
 Blocks
 ------
 

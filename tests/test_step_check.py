@@ -65,3 +65,9 @@ def test_table_prints_the_worst_share_and_a_missing_run_fails(tmp_path, capsys):
     run(tmp_path, "c-ss-own", ["edge,ss,2.9,GHz,schematic"])
     with pytest.raises(step_check.StepCheckError):
         step_check.main(tmp_path, config)
+
+
+def test_figure_on_its_limit_holds_only_unchanged():
+    limits = {"lock": (1, None, False)}
+    assert step_check.compare({("lock", "ss"): 1}, {("lock", "ss"): 1}, limits)[0][5] == 0.0
+    assert step_check.compare({("lock", "ss"): 0}, {("lock", "ss"): 1}, limits)[0][5] == float("inf")

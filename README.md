@@ -142,14 +142,19 @@ Other targets: `make bench BENCH=vco_tune CORNER=ss` runs one bench at one corne
 makes the tuning (extracted and schematic), phase-noise and lock plots, `make layout-plot` draws
 `doc/plots/layout.png`, `make standby-exit` records the controller's standby exit for the relock
 bench, `make model-cases` refits the model's parameter files
-of `tests/cases/` at tt, ss and ff, `make tune-check` compares the tuning runs' frequency reading
-with 200 steps a cycle, `make crossings` runs the block benches at the crossings of the ranges, and
-`make bank-sweep` simulates every band against the fitted bank. These are too long for CI, and
-their results are recorded in `doc/design_notes.rst`. `make loop-full` runs the whole loop on
+of `tests/cases/` at tt, ss and ff, `make -j8 step-check` reruns every bench with frequency reads at
+tt, ss and ff with those reads at 200 steps a cycle and prints each row's change against its margin,
+`make pushing` gives the oscillator's supply pushing at tt, ss and ff, `make crossings` runs the
+block benches at the crossings of the ranges, and `make bank-sweep` simulates every band against the
+fitted bank. These are too long for CI, and their results are recorded in `doc/design_notes.rst`. `make loop-full` runs the whole loop on
 transistors from the preset to lock; at 403dd78 it locked at tt 2.20 µs after the close, in 49 CPU minutes
 for the run itself. `python3 -m daufrac.results readme` and
-`python3 -m daufrac.results datasheet` rewrite the results tables from the last sign-off run. `bash .ci/run` is what CI runs: it calls `make test`,
-which builds `build/venv` from `requirements.txt` itself, and prints the CI time, its CPU minutes and
+`python3 -m daufrac.results datasheet` rewrite the results tables from the last sign-off run.
+
+`bash .ci/run` is what CI runs. It calls `make test`, which builds `build/venv` with the `python3`
+on PATH and installs the exact versions of `requirements.txt` into it; they install on Python 3.11
+and 3.13 alike, and both were run. It then prints the CI time, its CPU minutes, an estimate of the
+time on two cores (half the CPU minutes, or the longest bench run if that is longer) and
 `signoff/pending`.
 
 ## Layout of the repository
