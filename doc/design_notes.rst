@@ -642,6 +642,209 @@ simulations, as CI does.
   CPU minutes (rows 193.3, faults 16.3), so the total moves by about 5% with the machine's load. The
   200 CPU minutes are still missed, and the row stays in ``signoff/pending``.
 
+Sign-off cost
+-------------
+
+The CI run of f9c7861 took 236.2 CPU minutes, and a clean-clone run of 0dacab9 on a machine 1.3 to
+1.6 times slower a step timed out in ``loop``, whose one sequential chain took about 29 of its 30
+minutes. An oscillator time step costs the same whatever its length, so every cut below lowers a
+count of steps or of runs. Each figure change is against the CI run of f9c7861, and the benches were
+run alone at one corner (``signoff sim``) on this machine with six to fourteen other simulations
+beside them.
+
+Frequency reads and their step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The trapezoidal rule slows the simulated tank by a known factor, which ``oscillator.unwarped``
+  takes back out, so a read at 25 steps a cycle should cost half of one at 50. The corrected read
+  still moves with the step, because the AAC's detectors conduct only near the peaks and settle the
+  swing a little differently at a coarser step, and the frequency follows the swing:
+
+  ===================================================== ============ ============ ============
+  Figure at ss (model and aac_sweep at -40 °C)           25 steps     50 steps     200 steps
+  ===================================================== ============ ============ ============
+  searched band                                          7            8            8
+  pump code                                              8            9            9
+  ``loop_bandwidth`` (MHz)                               0.8653       0.9169       0.919
+  ``phase_margin`` (deg)                                 60.095       61.137       61.148
+  ``jitter`` (ps)                                        0.8543       0.8886       0.89
+  ``aac_optimum``, operating point at that step (dB)     1.25         0.93         0.88
+  ===================================================== ============ ============ ============
+
+  At 25 steps the band search at ss lands one band lower, the code one lower, and the bandwidth row
+  moves by 0.44 of its margin. The AAC point of ``aac_sweep`` inherits the swing that its operating
+  point's run settled, since the lock gear can't move it within the kick run, so the penalty moved
+  0.37 dB, 0.6 of its margin. The loop bench at 25 steps found band 7 and code 8 at ss, and its
+  settling run locked at 2.013 µs, too late for the 0.5 µs hold within its 2.5 µs, so ``lock`` read 0.
+  The loop model's reads (``model``, ``loop``) and the noise benches' operating point therefore keep
+  50 steps a cycle. ``vco_tune``, the search and tuning of ``pfd_cp``, ``make pushing`` and the
+  restart run take 25. The ``pfd_cp`` spur at ss follows the band: −80.18 dBc on band 7 at 25
+  steps, −81.93 on band 8 at 200, both in the 0.6 µs run below, and −83.44 on band 8 in the CI run
+  of f9c7861.
+- ``make step-check`` reruns ``vco_tune``, ``vco_noise``, ``aac_sweep`` (both temperatures, no
+  mismatch samples), ``model``, ``pfd_cp`` and ``loop`` at tt, ss and ff, once at the benches' own
+  steps and once with every frequency read at 200 steps a cycle (``DAUFRAC_STEPS_PER_CYCLE=200``),
+  and prints each row's two figures against its margin at 200 steps.
+
+  The table of ``make -j8 step-check`` with the benches of commit ed03408 (schematic, tank
+  extracted; "Own step" is the bench as CI runs it, "200 steps" every frequency read at 200 steps
+  a cycle; the margin is the 200-step figure's, and stretch rows count in no worst):
+
+  ::
+
+    Row                                  Where              Own step  200 steps    Change    Margin  Change/margin
+    aac_optimum                          ff temp=-40            2.09       2.19      -0.1     -0.69         missed
+    aac_optimum                          ff temp=105           -0.22      -0.23      0.01      1.73          0.006
+    aac_optimum                          ss temp=-40            0.93       0.88      0.05      0.62          0.081
+    aac_optimum                          ss temp=105           -0.23      -0.22     -0.01      1.72          0.006
+    aac_optimum                          tt temp=-40           -0.67      -0.59     -0.08      2.09          0.038
+    aac_optimum                          tt temp=105           -0.11      -0.12      0.01      1.62          0.006
+    lock                                 ff                        1          1         0         0          0.000
+    lock_typical                         ff                        1          1         0         0          0.000
+    model_agreement                      ff                   14.089     13.346     0.743     6.654          0.112
+    power                                ff                   22.284     22.305    -0.021      17.7          0.001
+    lock                                 ss                        1          1         0         0          0.000
+    lock_typical                         ss                        1          1         0         0          0.000
+    model_agreement                      ss                    4.519      4.362     0.157     15.64          0.010
+    power                                ss                   19.435     19.447    -0.012     20.55          0.001
+    lock                                 tt                        1          1         0         0          0.000
+    lock_typical                         tt                        1          1         0         0          0.000
+    model_agreement                      tt                    9.894     10.314     -0.42     9.686          0.043
+    power                                tt                   20.057     20.073    -0.016     19.93          0.001
+    bandwidth_cases_high (stretch)       ff                   1.3579     1.3349     0.023    0.0651          0.353
+    bandwidth_cases_low (stretch)        ff                   1.1087     1.1101   -0.0014    0.2101          0.007
+    loop_bandwidth                       ff                   1.3579     1.3349     0.023    0.2651          0.087
+    phase_margin                         ff                   62.664     62.825    -0.161     12.83          0.013
+    relock                               ff                        2       1.99      0.01      1.01          0.010
+    standby_relock_hot                   ff                        2       1.99      0.01      1.01          0.010
+    bandwidth_cases_high (stretch)       ss                   1.1412     1.1391    0.0021    0.2609          0.008
+    bandwidth_cases_low (stretch)        ss                   0.9169      0.919   -0.0021     0.019          0.111
+    jitter                               ss                   0.8886       0.89   -0.0014      0.61          0.002
+    jitter_stretch (stretch)             ss                   0.8886       0.89   -0.0014      0.11          0.013
+    loop_bandwidth                       ss                   0.9169      0.919   -0.0021     0.119          0.018
+    phase_margin                         ss                   61.137     61.148    -0.011     11.15          0.001
+    relock                               ss                     2.29       2.29         0      0.71          0.000
+    standby_relock_hot                   ss                     2.29       2.29         0      0.71          0.000
+    bandwidth_cases_high (stretch)       tt                    1.267     1.2699   -0.0029    0.1301          0.022
+    bandwidth_cases_low (stretch)        tt                   1.0718     1.0759   -0.0041    0.1759          0.023
+    loop_bandwidth                       tt                   1.0718     1.0759   -0.0041    0.2759          0.015
+    phase_margin                         tt                   60.933     60.885     0.048     10.88          0.004
+    relock                               tt                     1.45       1.47     -0.02      1.53          0.013
+    standby_relock_hot                   tt                     1.45       1.47     -0.02      1.53          0.013
+    reference_spur                       ff                   -82.28     -82.23     -0.05     42.23          0.001
+    reference_spur_stretch (stretch)     ff                   -82.28     -82.23     -0.05     37.23          0.001
+    reference_spur                       ss                   -80.18     -81.93      1.75     41.93          0.042
+    reference_spur_stretch (stretch)     ss                   -80.18     -81.93      1.75     36.93          0.047
+    reference_spur                       tt                   -81.69     -81.54     -0.15     41.54          0.004
+    reference_spur_stretch (stretch)     tt                   -81.69     -81.54     -0.15     36.54          0.004
+    vco_phase_noise                      ff coil_q=10        -120.51     -120.5     -0.01      10.5          0.001
+    vco_phase_noise                      ss coil_q=10        -119.32    -119.31     -0.01      9.31          0.001
+    vco_phase_noise                      tt coil_q=10        -120.89    -120.88     -0.01     10.88          0.001
+    band_overlap                         ff                   289.75     288.62      1.13     258.6          0.004
+    vco_high_edge                        ff                   3.3346     3.3355  -0.00097    0.2605          0.004
+    vco_low_edge                         ff                   2.8533     2.8539  -0.00052   0.07114          0.007
+    band_overlap                         ss                   170.81     168.73      2.08     138.7          0.015
+    vco_high_edge                        ss                   3.0908     3.0916  -0.00082   0.01664          0.049
+    vco_low_edge                         ss                   2.5516     2.5516    -4e-05    0.3734          0.000
+    band_overlap                         tt                   242.14     239.46      2.68     209.5          0.013
+    vco_high_edge                        tt                   3.2077     3.2088  -0.00106    0.1338          0.008
+    vco_low_edge                         tt                   2.6951     2.6954  -0.00028    0.2296          0.001
+    worst change over margin: 0.112
+    over 0.1 of the margin: model_agreement at ff
+
+  The one share over a tenth is ``model_agreement`` at ff, 0.74 points of 6.65. The loop's
+  reads stay at the 50 steps of the last CI runs, so that share is not a coarser step's, and the
+  figure carries about that much numerical spread: a 10 ppm move of the bias network's fitted
+  pole moved it 0.9 points at tt (above). ``vco_high_edge`` at ss, the row that the 25-step
+  reads of ``vco_tune`` come nearest, moves 0.82 MHz of 16.6, and the spur at ss, where the
+  25-step search takes band 7 and the 200-step one band 8, 1.75 dB of 41.9.
+
+Settles
+~~~~~~~
+
+- ``pfd_cp``'s run starts in lock, and was 1.2 µs long with the spur read over its last 0.5 µs. A
+  2.4 µs run at ff, the corner with the least margin, gave the spur against the end of the window
+  (close at 0.1 µs):
+
+  =============== ============ ============ ============
+  Window end (µs)  0.2 µs wide  0.3 µs wide  0.5 µs wide
+  =============== ============ ============ ============
+  0.4              −82.63       —            —
+  0.6              −81.43       −81.91       —
+  0.7              −81.66       −81.59       −82.28
+  0.9              −82.59       −82.36       −82.07
+  1.3              −82.72       −82.60       −82.64
+  1.7              −82.57       −82.78       −82.74
+  2.5              —            —            −82.77
+  =============== ============ ============ ============
+
+  The spur wanders by up to 1.4 dB while the pump's amplifiers settle over the first microsecond and
+  stays within 0.2 dB of −82.77 dBc after 1.3 µs, so the 1.2 µs run was settled to 0.13 dB. The run
+  is now 0.6 µs with the spur over its last 0.5 µs, 0.5 dB from the settled figure and 1.2% of the
+  row's margin, which saves 0.6 µs of the pump, filter and PFD at every corner.
+- The divider timing run stopped at 36 ns at a 3 ps step. Its second fb edge comes at 27.04 ns at tt
+  and 26.56 ns at ss, so it now stops at 29 ns, at a 6 ps step. Delay and release latency moved
+  from 169.83 and 628.31 ps to 170.12 and 628.58 ps at tt, and from 18.78 and 135.56 ps to 19.00
+  and 135.74 ps at ss (ss at its own 105 °C). Both enter the loop against a 10 ns period.
+- The transistor runs of ``loop`` grew the tank from 10 mV for 60 ns before the divider's release.
+  A 1.4 pC charge kick across the tank at 1 ns now puts it near its full swing at once, and the
+  runs start 30 ns ahead. The probes and the run simulate about 220 ns in place of 310 ns. Against
+  the CI run of f9c7861, whose runs started 60 ns ahead without the kick:
+
+  ================================= ============ ============ ============ ============ ============ ============
+  Figure                             tt, 60 ns    tt, 30 ns    ss, 60 ns    ss, 30 ns    ff, 60 ns    ff, 30 ns
+  ================================= ============ ============ ============ ============ ============ ============
+  ``lock_search_0_ppm``              273.5        270.1        −443.9       −454.8       295.3        303.2
+  ``transistor_start_ppm``           —            14.1         −0.1         −0.8         −14.5        0.4
+  ``transistor_before_step_ppm``     —            −41.5        —            −15.0        −68.3        −62.3
+  ``model_error_pct``                10.085       9.894        4.876        4.519        13.932       14.089
+  ``power_mw``                       20.056       20.057       —            19.435       22.294       22.284
+  ================================= ============ ============ ============ ============ ============ ============
+
+  The 30 ns columns are the own-step runs of the step check, and the ff 60 ns column a run of
+  0dacab9 at ff made beside it, which read the CI run's figures. The
+  transistor runs now also start from the tuning run's lock voltage, not the settling run's, since
+  the settling run runs beside them. The model's pump figures stay at the settling run's lock
+  voltage: taken at the transistor run's level, 23 mV lower at ff, the pump's charge per pulse read
+  13% higher (278 against 246 µA at code 9) and the model error 19.29%, where the transistors'
+  response moved by under 1 ps a cycle. That sensitivity of the pump's charge to its level is not
+  settled either and is not followed further here.
+- The tail sweep of ``aac_sweep`` keeps its 6 ns of settle a level and ten kicks on outp, and is
+  not settled (attempts not kept, below).
+
+Structure
+~~~~~~~~~
+
+- ``vco_tune``'s three pushing points (564 ns that no row read) are now ``make pushing``; at
+  342f2f1 it read 3.798, 4.316 and 3.781 MHz/V at tt, ss and ff (schematic, tank extracted).
+- The loop bench runs its settling run in a second process beside the transistor chain, which now
+  starts from the tuning run's lock voltage instead of the settling run's. The probes still find
+  the transistor deck's own lock, and the model's pump figures are taken at that level.
+- The pump's standby fault reran the whole ``model`` bench at ss after every row (about 13 CPU
+  minutes). The project row ``standby_droop`` now holds vctrl's drift in standby, filter floating
+  and pump and oscillator off, at every preset, within 15 mV/ms: the model's relock at ss reaches
+  3 µs near 30 mV/ms. It reads 0.6, 3.9 and 2.55 mV/ms at tt, ss and ff, and with the fault 13.35,
+  205.1 and 2.65 mV/ms, so the fault is caught at ss by a bench of about 6 CPU seconds a corner.
+  The fault still moves the model's relock row, which ``standby_relock_hot`` keeps at ss.
+- ``daufrac.ngspice`` records each run's time points and the kind of deck (oscillator, whole loop,
+  block) beside its CPU seconds, from which the README's table gives each bench's cap.
+
+Attempts not kept
+~~~~~~~~~~~~~~~~~
+
+1. Eight kicks on outp instead of ten in the tail sweep and its AAC point, which fit three
+   harmonics instead of four and would save about 7% of ``aac_sweep``. A refit of the kicks of one
+   waveform with the first eight read 0.956 dB at ss and −40 °C against 0.929, and 2.052 against
+   2.095 at ff and −40 °C. The real run with eight kicks, whose levels each end 2.7 ns sooner, read
+   1.29 and 1.87 dB.
+2. A longer settle of each sweep level, to see whether the sweep was settled: 6, 12 and 24 ns read
+   0.93, 0.66 and 1.02 dB at ss and −40 °C and 2.10, 2.04 and 2.33 dB at ff and −40 °C. The figure
+   moves by up to 0.36 dB with the settle, so the sweep was not settled at 6 ns either. The
+   detectors' coupled nodes carry each level's history into the next, and the sweep's best depends
+   on df/dI read from neighbouring levels. The rows stay judged at 6 ns, and
+   ``aac_sweep_settle`` stands in ``signoff/pending`` until the sweep is rebuilt.
+3. 25 steps a cycle for the loop model's reads and the noise operating point (above).
+
 Loop model against the transistors
 ----------------------------------
 
