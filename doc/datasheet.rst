@@ -253,7 +253,7 @@ row's unit. The source says where a figure comes from:
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
 has no periodic noise analysis and its devices are silent in transient. The table is written by
-``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit f9c7861 on
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 4a41a18 on
 2026-12-24, in which both configurations ended in SIGNOFF OPEN with every failing item in
 ``signoff/pending``. The flow rows run once and give the worst of the routed controller's slow and
 fast corners.
@@ -275,28 +275,28 @@ fast corners.
      - Bench
    * - vco_low_edge
      - ≤ 2.925 GHz
-     - 2.69534
-     - 2.55163
-     - 2.85374
-     - 0.07126 GHz (ff)
+     - 2.69511
+     - 2.55159
+     - 2.85334
+     - 0.07166 GHz (ff)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - vco_high_edge
      - ≥ 3.075 GHz
-     - 3.20855
-     - 3.09145
-     - 3.33527
-     - 0.01645 GHz (ss)
+     - 3.20774
+     - 3.09082
+     - 3.33455
+     - 0.01582 GHz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - band_overlap
      - ≥ 30 %
-     - 240.24
-     - 169.23
-     - 288.46
-     - 139.2 % (ss)
+     - 242.14
+     - 170.81
+     - 289.75
+     - 140.8 % (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
@@ -312,9 +312,9 @@ fast corners.
    * - aac_optimum
      - ≤ 1.5 dB
      - -0.11 (temp=105)
-     - 0.92 (temp=-40)
-     - 2.1 (temp=-40)
-     - -0.6 dB (ff)
+     - 0.93 (temp=-40)
+     - 2.09 (temp=-40)
+     - -0.59 dB (ff)
      - missed
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
@@ -365,28 +365,28 @@ fast corners.
      - ``daufrac: model``
    * - relock
      - ≤ 3 us
-     - 1.48
+     - 1.45
      - 2.29
-     - 2.01
+     - 2
      - 0.71 us (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - reference_spur
      - ≤ -40 dBc
-     - -82.65
-     - -83.44
-     - -82.54
-     - 42.54 dBc (ff)
+     - -81.69
+     - -80.18
+     - -82.28
+     - 40.18 dBc (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
    * - reference_spur_stretch (stretch)
      - ≤ -45 dBc
-     - -82.65
-     - -83.44
-     - -82.54
-     - 37.54 dBc (ff)
+     - -81.69
+     - -80.18
+     - -82.28
+     - 35.18 dBc (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
@@ -410,16 +410,16 @@ fast corners.
      - ``daufrac: loop``
    * - model_agreement
      - ≤ 20 %
-     - 10.085
-     - 4.876
-     - 13.932
-     - 6.068 % (ff)
+     - 9.894
+     - 4.519
+     - 14.089
+     - 5.911 % (ff)
      - met
      - model against the transistors (every block, tank extracted)
      - ``daufrac: loop``
    * - power
      - ≤ 40 mW
-     - 20.056
+     - 20.057
      - —
      - —
      - 19.94 mW (tt)
@@ -534,6 +534,15 @@ fast corners.
      - met
      - schematic
      - ``daufrac: tap``
+   * - standby_droop
+     - ≤ 15 mV/ms
+     - 0.6
+     - 3.9
+     - 2.55
+     - 11.1 mV/ms (ss)
+     - met
+     - schematic (tank extracted)
+     - ``daufrac: standby``
    * - standby_relock_hot
      - ≤ 3 us
      - —
@@ -593,8 +602,9 @@ jitter, so the whole jitter is given there. The bandwidth range covers every cas
 evaluates (three lock points, calibration at one temperature end and run at the other, every count
 rounding), and the project's goal keeps it within 0.9 to 1.4 MHz. The last rows come from the
 ``loop`` bench, whose run with every block on transistors starts at its own lock and takes a 100 ps
-step of the reference's phase. Figures are from the CI runs of d93f32e and f9c7861, which read the
-same (model, and schematic with the tank extracted).
+step of the reference's phase. The model's figures are from the CI runs of d93f32e, f9c7861 and
+4a41a18, which read the same, and the loop bench's from the run of 4a41a18 (model, and schematic
+with the tank extracted).
 
 .. list-table::
    :header-rows: 1
@@ -641,13 +651,13 @@ same (model, and schematic with the tank extracted).
      - 61.1
      - 62.7
    * - Transistor run's start against its lock (ppm)
+     - 14.1
+     - −0.8
      - 0.4
-     - −0.1
-     - −14.5
    * - Model against the transistors (%)
-     - 10.1
-     - 4.9
-     - 13.9
+     - 9.9
+     - 4.5
+     - 14.1
 
 The noise budget holds the in-band floor at −104 dBc/Hz, which ss misses by 2.6 dB. It stands in
 ``signoff/pending``.
@@ -759,7 +769,8 @@ LVS merges them. The drawing adds about 250 fF a side to outp and outn, most of 
 source node, across the fixed MIM's edge and to the units' own bottom plates. The fixed MIM and the
 unit MIM were sized on the extracted tank (20.06 µm and 3.70 µm).
 
-Band edges (``vco_tune``, varactor at its ends; extracted: clean-clone CI run of c5e7b7b; schematic
+Band edges (``vco_tune``, varactor at its ends; extracted: clean-clone CI run of 4a41a18, read at
+25 steps a cycle with the trapezoidal rule's warping taken out; schematic
 of the same sizes without wiring: ``make plots`` runs at c5e7b7b for tt, and at 4f06ec7, before the
 two-gear AAC, for ss and ff):
 
@@ -774,20 +785,20 @@ two-gear AAC, for ss and ff):
      - Schematic high edge (GHz)
    * - tt
      - 2.695
-     - 3.209
-     - 240
+     - 3.208
+     - 242
      - 2.791
      - 3.529
    * - ss
      - 2.552
      - 3.091
-     - 169
+     - 171
      - 2.632
      - 3.384
    * - ff
-     - 2.854
+     - 2.853
      - 3.335
-     - 288
+     - 290
      - 2.970
      - 3.697
 

@@ -794,7 +794,7 @@ Settles
   ================================= ============ ============ ============ ============ ============ ============
   Figure                             tt, 60 ns    tt, 30 ns    ss, 60 ns    ss, 30 ns    ff, 60 ns    ff, 30 ns
   ================================= ============ ============ ============ ============ ============ ============
-  ``lock_search_0_ppm``              273.5        270.1        −443.9       −454.8       295.3        303.2
+  first probe off lock (ppm)         273.5        270.1        −443.9       −454.8       295.3        303.2
   ``transistor_start_ppm``           —            14.1         −0.1         −0.8         −14.5        0.4
   ``transistor_before_step_ppm``     —            −41.5        —            −15.0        −68.3        −62.3
   ``model_error_pct``                10.085       9.894        4.876        4.519        13.932       14.089
@@ -828,6 +828,37 @@ Structure
   The fault still moves the model's relock row, which ``standby_relock_hot`` keeps at ss.
 - ``daufrac.ngspice`` records each run's time points and the kind of deck (oscillator, whole loop,
   block) beside its CPU seconds, from which the README's table gives each bench's cap.
+
+Cost before and after
+~~~~~~~~~~~~~~~~~~~~~
+
+CPU minutes of each bench's ngspice runs at each corner in the clean-clone CI runs of f9c7861 and
+4a41a18 (number of runs where more than one):
+
+============== ============ ============ ============ ============ ============ ============
+Bench          tt, f9c7861  tt, 4a41a18  ss, f9c7861  ss, 4a41a18  ff, f9c7861  ff, 4a41a18
+============== ============ ============ ============ ============ ============ ============
+``aac_sweep``  32.8 (7)     34.5 (7)     9.3 (2)      9.5 (2)      9.4 (2)      9.6 (2)
+``loop``       16.2         18.3         16.2         17.7         18.9         19.6
+``model``      13.2         13.4         13.1         13.0         11.5         11.1
+``pfd_cp``     7.7          4.6          7.4          4.4          8.4          5.6
+``vco_tune``   6.1          2.5          6.1          2.4          6.3          2.8
+``vco_noise``  2.4          2.5          2.4          2.5          2.6          2.6
+``tap``        1.1          1.3          1.0          1.2          1.4          1.9
+``standby``    —            0.1          —            0.1          —            0.4
+============== ============ ============ ============ ============ ============ ============
+
+The rows' ngspice runs took 181.7 CPU minutes against 193.3 and the faults' 4.0 against 16.3; the
+whole run 215.2 against 236.2, and 32 minutes on 8 cores against 45. The run of 4a41a18 saw 1.22 ms
+a step of an oscillator deck, about a third more than the 0.65 to 0.95 ms of quieter runs, so the
+benches whose step counts did not change (``model``, ``loop``'s search and tune, ``aac_sweep``,
+``vco_noise``) read the same or more. ``loop`` at ff took 14.6 minutes from start to end under a full
+load, within half of its 30-minute time-out, and is the longest chain; the estimate on two cores
+is 108 minutes. The run is still over 150 CPU minutes, so ``ci_cpu_minutes`` stays in
+``signoff/pending``: what remains is the search and tune that ``model`` and ``loop`` each repeat
+at 50 steps a cycle (about 4.5 CPU minutes a corner each), the model's tunes at the other
+temperature (about 2.8 a corner), the loop's settling run (about 6 a corner) and the tail sweep's
+kicks at 200 steps a cycle (about 2.4 a run over 11 runs).
 
 Attempts not kept
 ~~~~~~~~~~~~~~~~~
@@ -916,7 +947,7 @@ Loop model against the transistors
   Figure                         tt         ss         ff
   ============================== ========== ========== ==========
   transistor_vctrl_v             0.77783    1.05046    0.84623
-  lock_search_0_ppm              273.5      −443.9     293.6
+  first probe off lock (ppm)     273.5      −443.9     293.6
   transistor_start_ppm           0.6        −0.0       −14.7
   transistor_before_step_ppm     −52.8      −18.4      −64.8
   step_last_error_ps             −58.59     −70.25     −51.07

@@ -327,8 +327,9 @@ drawn ÷2's row.
        200-step read, settles shortened only from a run of the figure against the settle at the
        worst corner, the pump's fault on a short bench of standby droop.
      - The README's CPU table (measured minutes and caps per bench), ``.ci/run``'s two-core
-       estimate, the step-check table and the settle runs in the design notes. The whole run still
-       takes more than 150 CPU minutes, which ``ci_cpu_minutes`` in ``signoff/pending`` carries.
+       estimate, the step-check table and the settle runs in the design notes. The clean-clone CI
+       run of 4a41a18 took 215.2 CPU minutes (236.2 at f9c7861) and 32 minutes on 8 cores, still
+       over the 150, which ``ci_cpu_minutes`` in ``signoff/pending`` carries.
    * - R5-2
      - Half the lock mirror's current took the lock gear at ff and −40 °C from 52 to 26 kHz but the
        AAC's share only from 7.4 to 9.7 dB under the oscillator's own, so part of it is not shaped

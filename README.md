@@ -33,7 +33,7 @@ lists every unmet figure.
 ## Results
 
 The table is written by `python3 -m daufrac.results readme` from the last `signoff run
-signoff/daufrac.toml` (the clean-clone CI run of commit f9c7861 on 2026-12-24). Each figure is the
+signoff/daufrac.toml` (the clean-clone CI run of commit 4a41a18 on 2026-12-24). Each figure is the
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
@@ -47,23 +47,23 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 <!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | ≤ 2.925 GHz | 2.69534 | 2.55163 | 2.85374 | met | schematic (tank extracted) | `vco_tune` |
-| vco_high_edge | ≥ 3.075 GHz | 3.20855 | 3.09145 | 3.33527 | met | schematic (tank extracted) | `vco_tune` |
-| band_overlap | ≥ 30 % | 240.24 | 169.23 | 288.46 | met | schematic (tank extracted) | `vco_tune` |
+| vco_low_edge | ≤ 2.925 GHz | 2.69511 | 2.55159 | 2.85334 | met | schematic (tank extracted) | `vco_tune` |
+| vco_high_edge | ≥ 3.075 GHz | 3.20774 | 3.09082 | 3.33455 | met | schematic (tank extracted) | `vco_tune` |
+| band_overlap | ≥ 30 % | 242.14 | 170.81 | 289.75 | met | schematic (tank extracted) | `vco_tune` |
 | vco_phase_noise | ≤ -110 dBc/Hz | -120.89 (coil_q=10) | -119.32 (coil_q=10) | -120.51 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
-| aac_optimum | ≤ 1.5 dB | -0.11 (temp=105) | 0.92 (temp=-40) | 2.1 (temp=-40) | missed | schematic (tank extracted) | `aac_sweep` |
+| aac_optimum | ≤ 1.5 dB | -0.11 (temp=105) | 0.93 (temp=-40) | 2.09 (temp=-40) | missed | schematic (tank extracted) | `aac_sweep` |
 | aac_optimum_mismatch | ≤ 1.5 dB | 0.4 (temp=105 sample 1) | — | — | met | schematic (tank extracted) | `aac_sweep` |
 | loop_bandwidth | 0.8 to 1.6 MHz | 1.0718 | 0.9169 | 1.3579 | met | model (tank extracted) | `model` |
 | phase_margin | ≥ 50 deg | 60.933 | 61.137 | 62.664 | met | model (tank extracted) | `model` |
 | jitter | ≤ 1.5 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
 | jitter_stretch (stretch) | ≤ 1 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
-| relock | ≤ 3 us | 1.48 | 2.29 | 2.01 | met | model (tank extracted) | `model` |
-| reference_spur | ≤ -40 dBc | -82.65 | -83.44 | -82.54 | met | schematic (tank extracted) | `pfd_cp` |
-| reference_spur_stretch (stretch) | ≤ -45 dBc | -82.65 | -83.44 | -82.54 | met | schematic (tank extracted) | `pfd_cp` |
+| relock | ≤ 3 us | 1.45 | 2.29 | 2 | met | model (tank extracted) | `model` |
+| reference_spur | ≤ -40 dBc | -81.69 | -80.18 | -82.28 | met | schematic (tank extracted) | `pfd_cp` |
+| reference_spur_stretch (stretch) | ≤ -45 dBc | -81.69 | -80.18 | -82.28 | met | schematic (tank extracted) | `pfd_cp` |
 | lock_typical | ≥ 1 | 1 | — | — | met | schematic (tank extracted) | `loop` |
 | lock | ≥ 1 | 1 | 1 | 1 | met | schematic (tank extracted) | `loop` |
-| model_agreement | ≤ 20 % | 10.085 | 4.876 | 13.932 | met | model against the transistors (every block, tank extracted) | `loop` |
-| power | ≤ 40 mW | 20.056 | — | — | met | schematic (tank extracted) | `loop` |
+| model_agreement | ≤ 20 % | 9.894 | 4.519 | 14.089 | met | model against the transistors (every block, tank extracted) | `loop` |
+| power | ≤ 40 mW | 20.057 | — | — | met | schematic (tank extracted) | `loop` |
 | logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
 | logic_cases | ≥ 6 | 17 | — | — | met | RTL and model | `logic` |
 | logic_reset | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
@@ -76,23 +76,26 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 | tap_glitch | ≥ 600 ps | 648 | 655.2 | 639.6 | met | schematic | `tap` |
 | tap_fclk_shift | ≤ 5 ps | 0.126 | 0.164 | 0.069 | met | schematic | `tap` |
 | tap_power | ≤ 3 mW | 0.865 | — | — | met | schematic | `tap` |
+| standby_droop | ≤ 15 mV/ms | 0.6 | 3.9 | 2.55 | met | schematic (tank extracted) | `standby` |
 | standby_relock_hot | ≤ 3 us | — | 2.29 | — | met | model (tank extracted) | `model` |
 | varactor_bias_pole | ≥ 0.95 | 0.99954 | 0.999401 | 0.999687 | met | schematic | `varactor_ac` |
 | bandwidth_cases_low (stretch) | ≥ 0.9 MHz | 1.0718 | 0.9169 | 1.1087 | met | model (tank extracted) | `model` |
 | bandwidth_cases_high (stretch) | ≤ 1.4 MHz | 1.267 | 1.1412 | 1.3579 | met | model (tank extracted) | `model` |
 
 CPU minutes of each command bench's ngspice runs at each corner (number of runs where more
-than one):
+than one), and each bench's cap: the time points of its longest run times the cost of a time
+point of that kind of deck over the whole run (oscillator 1.22 ms, loop 18.16 ms, block 6.18 ms).
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `aac_sweep` | 32.8 (7) | 9.3 (2) | 9.4 (2) |
-| `loop` | 16.2 | 16.2 | 18.9 |
-| `model` | 13.2 | 13.1 | 11.5 |
-| `pfd_cp` | 7.7 | 7.4 | 8.4 |
-| `tap` | 1.1 | 1.0 | 1.4 |
-| `vco_noise` | 2.4 | 2.4 | 2.6 |
-| `vco_tune` | 6.1 | 6.1 | 6.3 |
+| Bench | tt | ss | ff | Oscillator steps, longest run | Cap, longest run | Measured, that run |
+|---|---|---|---|---|---|---|
+| `aac_sweep` | 34.5 (7) | 9.5 (2) | 9.6 (2) | 244919 | 5.0 | 4.8 |
+| `loop` | 18.3 | 17.7 | 19.6 | 264950 | 17.4 | 19.6 |
+| `model` | 13.4 | 13.0 | 11.1 | 558239 | 13.8 | 13.4 |
+| `pfd_cp` | 4.6 | 4.4 | 5.6 | 121285 | 4.2 | 5.6 |
+| `standby` | 0.1 | 0.1 | 0.4 | 613 | 0.0 | 0.4 |
+| `tap` | 1.3 | 1.2 | 1.9 | 0 | 3.4 | 1.9 |
+| `vco_noise` | 2.5 | 2.5 | 2.6 | 128001 | 2.6 | 2.5 |
+| `vco_tune` | 2.5 | 2.4 | 2.8 | 115262 | 2.3 | 2.8 |
 <!-- end of results -->
 
 The drawn tank has its own configuration, `signoff/vco_tank.toml`. In the same run it ended in
@@ -102,16 +105,16 @@ goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of
 (the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
 cell's area is 16953 µm².
 
-The run of commit f9c7861 took 45 minutes on an 8-core machine and 236.2 CPU minutes, of which the
-ngspice runs of `signoff/daufrac.toml` took 193.3 for the rows and 16.3 for its four faults, and the
-controller's flow, the builds and the tests the rest. The rows took 36 minutes and the faults 8, where
-the run of 03ade79 took 39 and 14: the oscillator decks run on KLU, the model bench runs the
-oscillator's noise and the other temperature's tune in a second process, and the pump's standby
-fault, which reruns the model bench at ss after every row, follows it. The longest chain is the
-`loop` bench at ff, which starts at 17 minutes, once the oscillator sweeps and the model and pump
-benches have taken the workers, and ends at 36. The run of d93f32e an hour earlier, with the same
-benches and figures, read 223.9 CPU minutes, so the total moves with the machine's load. It is
-still over the 200 CPU minutes that the project allows a run, and the row `ci_cpu_minutes` in
+The run of commit 4a41a18 took 32 minutes on an 8-core machine and 215.2 CPU minutes, of which the
+ngspice runs of `signoff/daufrac.toml` took 181.7 for the rows and 4.0 for its four faults, and the
+controller's flow, the builds, the logic bench and the tests the rest; its estimate on two cores is
+108 minutes. The rows took 28 minutes and the faults 2.4, where the run of f9c7861 took 36 and 8
+(236.2 CPU minutes, 45 minutes): the frequency reads of `vco_tune` and `pfd_cp` run at 25 steps a
+cycle with the trapezoidal rule's warping taken out, `vco_tune`'s supply pushing is a make target,
+`pfd_cp` holds its spur on a 0.6 µs lock, and the pump's standby fault is caught by the `standby`
+bench in under a CPU minute instead of a rerun of the model bench. The longest chain is the `loop`
+bench at ff, 14.6 minutes from its start to its end (its time-out is 30) and 19.6 CPU minutes. The
+run is still over the 150 CPU minutes that the project allows, and the row `ci_cpu_minutes` in
 `signoff/pending` carries it with the attempts to cut it. Both configurations ended in SIGNOFF OPEN,
 with every failing item in `signoff/pending`.
 
