@@ -856,9 +856,9 @@ benches whose step counts did not change (``model``, ``loop``'s search and tune,
 load, within half of its 30-minute time-out, and is the longest chain; the estimate on two cores
 is 108 minutes. The run is still over 150 CPU minutes, so ``ci_cpu_minutes`` stays in
 ``signoff/pending``: what remains is the search and tune that ``model`` and ``loop`` each repeat
-at 50 steps a cycle (about 4.5 CPU minutes a corner each), the model's tunes at the other
-temperature (about 2.8 a corner), the loop's settling run (about 6 a corner) and the tail sweep's
-kicks at 200 steps a cycle (about 2.4 a run over 11 runs).
+at 50 steps a cycle (4.6 to 5.4 CPU minutes a corner each), the model's tunes at the other
+temperatures (about 2.8 a tune, two at tt and one at ss and ff), the loop's settling run (about 6 a
+corner) and the tail sweep's kick runs at 200 steps a cycle (about 3 a run over 11 runs).
 
 Attempts not kept
 ~~~~~~~~~~~~~~~~~
