@@ -118,6 +118,9 @@ let lock_ugf_khz = (1 - slope_late/slope_early)/0.4u/(2*pi)/1e3
 let held_pf = 50n/slope_early*1e12
 let release_step_mv = (v_release_after - v_release_before)*1e3
 let walk_mv_per_us = walk*1e-3
+* The gears' offset, read statically: the lock gear's current at the fast gear's balance (C times the
+* free walk) over its conductance (2 pi C times its unity-gain frequency).
+let gear_offset_mv = walk/(2*pi*lock_ugf_khz*1e3)*1e3
 
 * Step at hold entry (positive up), droop over the hold (positive down) and step at restart (positive up)
 let hold_step_mv = (v_hold_start - v_hold_before)*1e3
@@ -130,7 +133,7 @@ let settle_us = (vecmax(time*outside*(time lt 0.8u)) - 10.1n)*1e6
 let outside_after = abs(v(xaac.held) - v_after) gt 3m
 let resettle_us = (vecmax(time*outside_after*(time gt 2.4u)) - 2.4u)*1e6
 
-print tail_ma swing_pp_v vth_v swing_to_vth swing_to_vth_lock freq_ghz settle_us aac_ua fast_ugf_mhz lock_ugf_khz held_pf release_step_mv walk_mv_per_us hold_step_mv droop_mv restart_step_mv resettle_us
+print tail_ma swing_pp_v vth_v swing_to_vth swing_to_vth_lock freq_ghz settle_us aac_ua fast_ugf_mhz lock_ugf_khz held_pf release_step_mv walk_mv_per_us gear_offset_mv hold_step_mv droop_mv restart_step_mv resettle_us
 .endc
 
 .end

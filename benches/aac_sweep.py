@@ -34,12 +34,16 @@ def main():
     print(f"swing_best_v = {best_swing:.4f}")
     print(f"vth_pair_v = {aac['vth']:.4f}")
     print(f"swing_to_vth_aac = {aac['swing'] / aac['vth']:.3f}")
+    # The best's swing over the AAC point's threshold (the probe reads it within 0.1% over the sweep).
+    print(f"swing_to_vth_best = {best_swing / aac['vth']:.3f}")
+    print(f"swing_aac_to_best = {aac['swing'] / best_swing:.3f}")
     for source in phase_noise.SOURCES:
         print(f"est_pn_aac_point_{source}_1mhz_dbc = {sources[source]:.2f}")
     print(f"tail_gain_aac_mhz_per_v = {found['point']['tail_gain'] / 1e6:.2f}")
     print(f"aac_loop_suppression_db = {20 * math.log10(found['point']['suppression']):.1f}")
     print(f"aac_margin_db = {phase_noise.aac_margin(sources):.1f}")
     print(f"aac_lock_ugf_khz = {found['point']['unity_gain'] / 1e3:.1f}")
+    print(f"aac_gear_offset_mv = {found['point']['gear_offset'] * 1e3:.3f}")
 
     # SWEEP
     for index, (point, point_level) in enumerate(zip(points, levels), 1):

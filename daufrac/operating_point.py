@@ -13,11 +13,15 @@ from daufrac.phase_noise import OFFSET, TARGET
 # the AAC's fast gear. Two runs from its end state return to the preset and release the fast gear at
 # once, as the controller does at CLOSE, one of them with a small current step into the AAC's held node.
 # Their difference, cycle by cycle, is the lock gear's response to the AAC's own noise current. The fast
-# gear rings for about 200 ns after a change of band, so the settling run waits that long.
+# gear rings for about 200 ns after a change of band, so the settling run waits that long. At ss and
+# -40 C, where the bias is lowest, the fast gear is still on its way back from the band run's overshoot
+# then, so while the held node still moves, the settling run is continued from its end, twice at most.
 
 SEARCH_CODES = (48, 32)
 KVCO_STEP = 0.1
 SETTLING = 160e-9
+MORE_SETTLING = 2           # further settling runs at most, each SETTLING long
+SETTLED = 0.5e-3            # held node's move between the last two 15 ns of a settled run (V)
 HELD_STEP = 100e-9          # small enough for a linear response: about 1 mV on the held node
 RELEASE = 5e-9              # fast gear released, from the settled state
 HELD_START = 15e-9
@@ -38,6 +42,17 @@ def clear_of_grid(stop, step):
 def preset(state):
     """A .ic line for the AAC's state. It goes after the deck, whose own .ic would otherwise win."""
     return "\n.ic " + " ".join(f"v(xvco.xaac.{node})={value:.5f}" for node, value in state.items())
+
+
+def held_move(wave, width=15e-9):
+    """The held node's mean over the run's last width against its mean over the width before it (V)."""
+    time, held = wave["time"], wave["held"]
+    end = time[-1]
+    last = time >= end - width
+    before = (time >= end - 2 * width) & ~last
+    if last.sum() < 10 or before.sum() < 10:
+        raise measure.MeasureError("the settling run is too short to tell whether the held node settled")
+    return float(np.mean(held[last]) - np.mean(held[before]))
 
 
 def final_state(wave, width=8e-9):
@@ -98,6 +113,11 @@ def operating_point(setting, name):
     search = band_search(setting, f"{name}_band")
     code = search["code"]
     settling = state_run(setting, f"{name}_settle", code, vmid + KVCO_STEP, SETTLING, search["state"])
+    for index in range(1, MORE_SETTLING + 1):
+        if abs(held_move(settling)) <= SETTLED:
+            break
+        settling = state_run(setting, f"{name}_settle_{index}", code, vmid + KVCO_STEP, SETTLING,
+                             final_state(settling))
     stop = HELD_START + HELD_WATCH
     step = f"bheld_step 0 xvco.xaac.held i={{{HELD_STEP:.4g} * (1 + tanh((time - {HELD_START:.6e}) / 0.5n)) / 2}}"
     release = oscillator.steps_source("fast", "fast", [setting["vdd"], 0.0], [0.0, RELEASE])
@@ -117,10 +137,14 @@ def operating_point(setting, name):
     moved = {name: stepped[name][:count] - ref[name][:count] for name in names}
     late = time >= HELD_START + TAIL_SETTLE
     capacitance = held_capacitance(time, moved["held"], HELD_START, HELD_STEP)
+    # With the fast gear released at the fast gear's balance, the held node drifts at the lock gear's
+    # current over the capacitance, towards the lock gear's own balance.
+    free = time >= HELD_START
+    drift = float(np.polyfit(time[free], ref["held"][free], 1)[0])
     return {"code": code, "frequency": late_frequency(reference), "search": search["points"], "kvco": kvco,
             "tail_gain": slope_on(moved["held"], f_step[:count] - f_ref[:count], late),
             "detector_gain": slope_on(moved["held"], moved["v3"] - moved["v2"], late),
-            "held_capacitance": capacitance, "state": final_state(reference)}
+            "held_capacitance": capacitance, "lock_drift": drift, "state": final_state(reference)}
 
 
 def aac_loop(point, transconductance, offset=OFFSET):
@@ -135,7 +159,17 @@ def aac_loop(point, transconductance, offset=OFFSET):
     impedance = held_impedance(capacitance, conductance, offset)
     return {"loop_conductance": conductance, "unity_gain": conductance / (2 * math.pi * capacitance),
             "aac_gain": abs(point["tail_gain"] * impedance),
-            "suppression": float(abs(2j * math.pi * offset * capacitance * impedance))}
+            "suppression": float(abs(2j * math.pi * offset * capacitance * impedance)),
+            "gear_offset": gear_offset(point, conductance)}
+
+
+def gear_offset(point, conductance):
+    """The offset between the gears, read statically: the lock gear's current at the fast gear's balance,
+    C dV/dt of the held node's free drift once the fast gear is released, over the lock gear's
+    conductance. It is where the lock gear would take the held node, from the fast gear's value (V)."""
+    if conductance <= 0:
+        raise measure.MeasureError("the lock gear's conductance must be positive")
+    return point["held_capacitance"] * point["lock_drift"] / conductance
 
 
 

@@ -1,5 +1,6 @@
 """Results tables from the last `signoff run` of each configuration:
 python3 -m daufrac.results readme [README.md]  and  python3 -m daufrac.results datasheet [doc/datasheet.rst].
+python3 -m daufrac.results aac [doc/datasheet.rst] writes the AAC's set point against the tail sweep's best.
 python3 -m daufrac.results longest prints the CPU minutes, bench and corner of the longest bench run."""
 import csv
 import re
@@ -29,7 +30,17 @@ MARKERS = {
                "<!-- end of results -->"),
     "datasheet": (".. results: written by daufrac/results.py from the last signoff run; do not edit by hand",
                   ".. end of results"),
+    "aac": (".. aac set point: written by daufrac/results.py from the last signoff run; do not edit by hand",
+            ".. end of aac set point"),
 }
+
+# aac_sweep's figures for the set-point table: (heading, printed name, format)
+AAC_COLUMNS = [("Best (Vth)", "swing_to_vth_best", "{:.3f}"), ("AAC (Vth)", "swing_to_vth_aac", "{:.3f}"),
+               ("AAC / best", "swing_aac_to_best", "{:.3f}"), ("Penalty (dB)", "pn_penalty_db", "{:.2f}"),
+               ("Lock gear (kHz)", "aac_lock_ugf_khz", "{:.1f}"),
+               ("AAC's share (dBc/Hz)", "est_pn_aac_point_aac_1mhz_dbc", "{:.1f}"),
+               ("AAC margin (dB)", "aac_margin_db", "{:.1f}")]
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def drawn_benches(config):
@@ -218,13 +229,49 @@ def datasheet_table():
     return "\n".join(lines + [""])
 
 
+def aac_table():
+    """The AAC's held swing against the tail sweep's best, at each corner and temperature end, from
+    aac_sweep's own lines in its runs' logs; the mismatch samples as a range."""
+    folder = CONFIGURATIONS["daufrac"][1] / "spec" / "aac_sweep"
+    rows = []
+    for corner in CORNERS:
+        for temperature in ("-40", "105"):
+            runs = [folder / f"{corner}_temp_{temperature}"]
+            samples = sorted(folder.glob(f"{corner}_temp_{temperature}_sample_*"))
+            for label, group in ((f"{corner}, {temperature} °C", runs),
+                                 (f"{corner}, {temperature} °C, {len(samples)} samples", samples)):
+                if not group:
+                    continue
+                printed = []
+                for run in group:
+                    log = run / "command.log"
+                    if not log.exists():
+                        raise SystemExit(f"{log}: no aac_sweep log")
+                    found = dict(PRINTED.findall(log.read_text()))
+                    missing = [name for _, name, _ in AAC_COLUMNS if name not in found]
+                    if missing:
+                        raise SystemExit(f"{log}: aac_sweep printed no {', '.join(missing)}")
+                    printed.append({name: float(found[name]) for _, name, _ in AAC_COLUMNS})
+                cells = []
+                for _, name, form in AAC_COLUMNS:
+                    low, high = min(run[name] for run in printed), max(run[name] for run in printed)
+                    cells.append(form.format(low) if low == high else f"{form.format(low)} to {form.format(high)}")
+                rows.append([label] + cells)
+    if not rows:
+        raise SystemExit(f"{folder}: no aac_sweep runs")
+    lines = ["", ".. list-table::", "   :header-rows: 1", "   :widths: 22 9 9 9 9 9 11 10", ""]
+    for row in [["Corner"] + [heading for heading, _, _ in AAC_COLUMNS]] + rows:
+        lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(row)]
+    return "\n".join(lines + [""])
+
+
 def rewrite(kind, path):
     begin, end = MARKERS[kind]
     text = Path(path).read_text()
     pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
     if not pattern.search(text):
         raise SystemExit(f"{path} holds no results markers")
-    table = readme_table() if kind == "readme" else datasheet_table()
+    table = {"readme": readme_table, "datasheet": datasheet_table, "aac": aac_table}[kind]()
     Path(path).write_text(pattern.sub(lambda _: f"{begin}\n{table}\n{end}", text))
 
 
@@ -243,7 +290,7 @@ def main(kind="readme", path=None):
         print(f"{minutes:.1f} {bench} {where}")
         return
     if kind not in MARKERS:
-        raise SystemExit(f"unknown table {kind}: readme, datasheet or longest")
+        raise SystemExit(f"unknown table {kind}: readme, datasheet, aac or longest")
     rewrite(kind, path or ("README.md" if kind == "readme" else "doc/datasheet.rst"))
 
 

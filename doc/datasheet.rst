@@ -848,18 +848,17 @@ lock gear's unity-gain frequency with the loop broken at the amplifier's input.
      - 1.068
      - 1.092
      - 1.070
-   * - ``aac_sweep``: penalty (dB) at −40, 105 °C
-     - −0.67, −0.12
-     - 0.93, −0.23
-     - 2.13, −0.21
-   * - ``aac_sweep``: AAC margin (dB) at −40, 105 °C
-     - 18.5, 22.8
-     - 12.5, 45.7
-     - 7.4, 23.0
 
-The five mismatch samples at tt and 105 °C hold the swing at 1.015 to 1.093 Vth, with penalties of
-−0.14 to 0.40 dB and AAC margins of 13.6 to 24.5 dB. The penalty at ff and −40 °C and the AAC margin
-at ff stand in ``signoff/pending``.
+Set point against the best (``aac_sweep``, schematic with the tank extracted, at each corner and
+both temperature ends, and the five mismatch samples at tt and 105 °C): the swing of the tail
+sweep's best and the AAC's swing, both over the pair's threshold, their ratio, the penalty at 1 MHz,
+the lock gear's unity gain, the AAC's own share of phase noise at 1 MHz and its margin under the
+pair, tail and coil together. The table is written by ``python3 -m daufrac.results aac`` from the
+last sign-off run; the run is named below it.
+
+.. aac set point: written by daufrac/results.py from the last signoff run; do not edit by hand
+.. end of aac set point
+
 
 The ``aac`` bench (``make bench BENCH=aac CORNER=...``, schematic, tank extracted, runs at
 c5e7b7b) steps the held node's current in each gear, releases the fast gear at

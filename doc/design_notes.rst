@@ -266,6 +266,72 @@ frequency that the band search predicts, not the one the oscillator runs at, so 
 plan from the frequency measured at the end of the hold-node runs, and attempt 5 ran there. Attempt 3 is kept, because its only miss is at ff and
 −40 °C and its mismatch samples keep the most room. ``aac_optimum`` stays in ``signoff/pending``.
 
+Set point over process
+----------------------
+
+The law that the set point has to follow, from the tail sweeps with the AAC quiet (clean-clone CI run
+of 4a41a18, tank extracted): the sweep's best swing and its excess over the pair's threshold.
+
+======== ============= ============= ============= =============
+Corner   best, −40 °C  excess        best, 105 °C  excess
+======== ============= ============= ============= =============
+ff       0.785 V       0.033 Vth     0.710 V       0.064 Vth
+tt       0.841 V       0.087 Vth     0.734 V       0.094 Vth
+ss       0.890 V       0.130 Vth     0.769 V       0.139 Vth
+======== ============= ============= ============= =============
+
+The penalty is lopsided about the best. From the same sweeps, 3.7% of swing above it cost 2.09 dB at
+ff and −40 °C, while 5 to 7% below it cost about 1 dB at ss, and at tt and 105 °C 12% below cost
+2.2 dB. A set point that stays 0 to 5% under the best meets 1.5 dB everywhere.
+
+- The AAC's swing at ss and −40 °C in that run, 1.054 Vth, was not its settled swing. In its fast
+  gear the AAC rang there with a period of about 0.8 µs (0.55 to 0.95 V of swing over 1.2 µs, in a
+  settle run from the sweep's own start state), and the benches read it 160 ns after the band
+  search, on the way down. Two delays made it ring: the OTA's diode nodes, loaded by the 8/2 µm
+  fast mirrors and the lock mirror, slewed on the input pair's 1.35 µA for 60 to 80 ns after the
+  error changed sign, and the detectors' hold capacitors (2 pF on v1, 0.5 pF on v2) drooped at only
+  2.7 mV/ns on the bias of 13.5 µA there. The fix: C3 0.5 pF and C4 0.24 pF, the load diodes M15 and
+  M16 1/1 µm and the fast mirrors M17 and M20 4/1 µm (same ratios, a quarter of the gate). In a
+  0.5 µs settle run from the same start the swing then stays within ±1.5% of 0.87 V (1.11 Vth) from
+  0.3 µs on. Settled, the AAC's swing does follow process: 1.056 Vth at ff and 1.11 to 1.12 Vth at
+  ss at −40 °C, an excess that doubles from ff to ss where the best's quadruples.
+- M6 at 20 µA instead of 18 lowers the swing by about 1.5% at −40 °C and 3% at 105 °C. At 21 µA it
+  lowered the swing by 2% at −40 °C but by 4% at 105 °C, which put ff and 105 °C 7.9% under its
+  best: the follower's current has the wrong temperature slope to correct ff and −40 °C alone. M12
+  at L = 0.5 µm (a threshold shift rather than a current ratio) moved the swing by 160 to 200 mV,
+  no more at −40 °C than at 105 °C. At 20 µA the settled swing (settle runs of 0.3 to 0.4 µs) is
+  1.4% over the best at ff and −40 °C and 1.7 to 6.6% under it elsewhere, where the penalty is
+  cheap.
+- A faster fast gear rings more. An 8x fast mirror (16/2 µm) or twice the OTA's tail current, each
+  on top of the faster detectors, took the swing at ss and −40 °C down to 0.2 V before it turned.
+- From the preset at ss and −40 °C the held node rises at about 0.55 mV/ns, which the fast gear's
+  current on 11.3 pF sets: a native NMOS in the hold switch, which kept the amplifier's output
+  within 10 mV of the held node, did not start the oscillator sooner (0.3 µs after ``en``). M22 is
+  4/1 µm (standard threshold, off hard in standby) instead of 0.42/1 µm, so that the amplifier's
+  output need not rise 0.45 V over the held node to drive it.
+
+Each attempt below is a different circuit, judged first by settle runs of 0.3 to 0.6 µs at the six
+corner and temperature ends (swing against the sweep's best), then by ``aac_sweep`` (penalty in dB
+at −40 and 105 °C, then the worst of the mismatch samples at tt and 105 °C).
+
+=================================================================== ============ ============ ============ ========
+Attempt                                                             tt           ss           ff           samples
+=================================================================== ============ ============ ============ ========
+1: lvt hold switch in a p-well on the held node, faster detectors   —            rang         —            —
+2: as 1, with the faster OTA nodes and M6 19 µA                     −0.45, −0.15 0.76, −0.21  1.29, −0.04  0.56
+3 (kept): standard hold switch, M22 4/1 µm, M6 20 µA                CI_TT        CI_SS        CI_FF        CI_MM
+=================================================================== ============ ============ ============ ========
+
+Attempt 1 still rang at ss and −40 °C (the OTA's diode nodes). Attempt 2's switch was not kept: its
+p-well, tied to the held node, meets the amplifier's output in a diode, which a floating output in
+standby would forward-bias, and the settle runs showed the standard switch settling as fast once the
+OTA's nodes were quick. Attempt 2's run at ss and −40 °C read the AAC at 0.825 V, 7.1% under the
+best, on the way down from the band search's overshoot; the penalty there, 0.76 dB, is for that
+reading. At ff and 105 °C its mismatch samples reached 1.41 dB (a range the specification judges at
+tt only). Attempt 2 read 1.29 dB at ff and −40 °C, 3.1% over the best, where the AAC's share of
+phase noise came within 9.3 dB of the oscillator's own (tail gain −124 MHz/V): the nearer the set
+point lies to the best, the smaller df/dI, and the quieter the AAC.
+
 Phase detector and pump
 -----------------------
 

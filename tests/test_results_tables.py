@@ -72,3 +72,41 @@ def test_garbled_cpu_line_fails(tmp_path):
     folder = cpu_folder(tmp_path, {("tune", "tt"): ["tune,1.0"]})
     with pytest.raises(ValueError):
         results.cpu_runs(folder)
+
+
+AAC_FIGURES = {"swing_to_vth_best": 1.031, "swing_to_vth_aac": 1.057, "swing_aac_to_best": 1.026,
+               "pn_penalty_db": 0.49, "aac_lock_ugf_khz": 45.6, "est_pn_aac_point_aac_1mhz_dbc": -131.2,
+               "aac_margin_db": 10.3}
+
+
+def aac_runs(tmp_path, monkeypatch, runs):
+    for where, figures in runs.items():
+        folder = tmp_path / "spec" / "aac_sweep" / where
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    monkeypatch.setitem(results.CONFIGURATIONS, "daufrac", (results.CONFIGURATIONS["daufrac"][0], tmp_path))
+
+
+def test_aac_table_gives_each_end_and_the_samples_as_a_range(tmp_path, monkeypatch):
+    ends = {f"{corner}_temp_{temperature}": AAC_FIGURES for corner in ("tt", "ss", "ff") for temperature in ("-40", "105")}
+    aac_runs(tmp_path, monkeypatch, {
+        **ends,
+        "tt_temp_105_sample_1": {**AAC_FIGURES, "pn_penalty_db": 0.99},
+        "tt_temp_105_sample_2": {**AAC_FIGURES, "pn_penalty_db": -0.14}})
+    table = results.aac_table()
+    assert "ff, -40 °C" in table and "0.49" in table and "10.3" in table
+    assert "tt, 105 °C, 2 samples" in table and "-0.14 to 0.99" in table
+
+
+def test_aac_table_fails_on_a_missing_run(tmp_path, monkeypatch):
+    aac_runs(tmp_path, monkeypatch, {"ff_temp_-40": AAC_FIGURES})
+    with pytest.raises(SystemExit):
+        results.aac_table()
+
+
+def test_aac_table_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    figures = dict(AAC_FIGURES)
+    del figures["aac_margin_db"]
+    aac_runs(tmp_path, monkeypatch, {"tt_temp_-40": figures})
+    with pytest.raises(SystemExit):
+        results.aac_table()

@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 320 750 0 0 {name=l24 lab=vdd}
 T {2 uA lower detector source} 340 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=M6
 L=1
-W=18
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 320 870 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l26 lab=v3}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l27 lab=pbias}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l28 lab=vdd}
-T {18 uA follower bias: M12 at 2.25 uA/um against M10's 1 uA/um puts the swing at 1.04 to 1.10 Vth over the corners, near the phase-noise best of a tail sweep} 340 880 0 0 0.2 0.2 {}
+T {20 uA follower bias: M12 at 2.5 uA/um against M10's 1 uA/um puts the settled swing at 0.99 to 1.10 Vth over the corners, from 6.5% under to 1.5% over the phase-noise best of a tail sweep, where the penalty is least lopsided} 340 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1050 0 0 {name=M7
 L=1
 W=4
@@ -261,10 +261,10 @@ C {devices/lab_pin.sym} 1520 180 0 0 {name=l56 lab=v1}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l57 lab=detn}
 C {devices/lab_pin.sym} 1520 150 0 0 {name=l58 lab=v1}
 T {matched to M8} 1540 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l59 lab=v1}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l60 lab=vss}
-T {2 pF: 4 V/us droop, 1.3 mV ripple a cycle} 1540 280 0 0 0.2 0.2 {}
+T {0.5 pF: 11 V/us droop at 5.4 uA (ss, -40 C), so v1 follows the swing down as fast as the fast gear moves it; 5 mV ripple a cycle} 1540 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 450 0 0 {name=M10
 L=0.35
 W=2
@@ -303,10 +303,10 @@ C {devices/lab_pin.sym} 1520 630 0 0 {name=l66 lab=v2}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l67 lab=detn}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l68 lab=v2}
 T {matched to M10} 1540 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 720 0 0 {name=l69 lab=v2}
 C {devices/lab_pin.sym} 1500 780 0 0 {name=l70 lab=vss}
-T {0.5 pF: 4 V/us, as C3} 1540 730 0 0 0.2 0.2 {}
+T {0.24 pF: 5.6 V/us at 1.35 uA (ss, -40 C), as C3} 1540 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 900 0 0 {name=M12
 L=0.35
 W=8
@@ -366,8 +366,8 @@ C {devices/lab_pin.sym} 2080 150 0 0 {name=l81 lab=v2}
 C {devices/lab_pin.sym} 2120 150 0 0 {name=l82 lab=vss}
 T {matched to M13} 2140 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 300 0 0 {name=M15
-L=2
-W=2
+L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,10 +383,10 @@ C {devices/lab_pin.sym} 2120 270 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 2120 330 0 0 {name=l84 lab=amp_left}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l85 lab=amp_left}
 C {devices/lab_pin.sym} 2120 300 0 0 {name=l86 lab=vdd}
-T {lvt load diode keeps the input pair saturated} 2140 280 0 0 0.2 0.2 {}
+T {lvt load diode keeps the input pair saturated; 1/1 um, a quarter of the gate of 2/2 um, so the diode nodes follow the input pair within the fast gear's settling at ss and -40 C} 2140 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 450 0 0 {name=M16
-L=2
-W=2
+L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,8 +404,8 @@ C {devices/lab_pin.sym} 2080 450 0 0 {name=l89 lab=amp_right}
 C {devices/lab_pin.sym} 2120 450 0 0 {name=l90 lab=vdd}
 T {matched to M15} 2140 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M17
-L=2
-W=8
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} 2120 570 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l92 lab=amp_mirror}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l93 lab=gate_left}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l94 lab=vdd}
-T {fast gear: 4x to the output, 16 uA into the hold, settles in about 0.3 us without ringing} 2140 580 0 0 0.2 0.2 {}
+T {fast gear: 4x to the output, 16 uA into the hold; 4/1 um against 8/2 um quarters the gate on amp_left, whose slew had delayed the fast gear's turn by 60 ns and made it ring for 1.5 us at ss and -40 C} 2140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=M18
 L=2
 W=1.5
@@ -461,8 +461,8 @@ C {devices/lab_pin.sym} 2080 900 0 0 {name=l101 lab=amp_mirror}
 C {devices/lab_pin.sym} 2120 900 0 0 {name=l102 lab=vss}
 T {matched to M18} 2140 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1050 0 0 {name=M20
-L=2
-W=8
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -480,8 +480,27 @@ C {devices/lab_pin.sym} 2080 1050 0 0 {name=l105 lab=gate_right}
 C {devices/lab_pin.sym} 2120 1050 0 0 {name=l106 lab=vdd}
 T {fast gear, as M17; pulls the tail gate high while no swing is seen} 2140 1030 0 0 0.2 0.2 {}
 T {HOLD} 2680 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M21
-L=0.15
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -150 0 0 {name=M66
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -180 0 0 {name=l304 lab=vdd}
+C {devices/lab_pin.sym} 2720 -120 0 0 {name=l305 lab=amp_out}
+C {devices/lab_pin.sym} 2680 -150 0 0 {name=l306 lab=hold_b}
+C {devices/lab_pin.sym} 2720 -150 0 0 {name=l307 lab=vdd}
+T {pulls the amplifier's output to vdd in standby, where the amplifier is off, so that the native M21 stays off with its source on the held node. L=1: at L=0.15 it leaks 3.6 nA at ff and 105 C into the amplifier's output and so into the held node, against 1 pA at L=1} 2740 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2700 0 0 0 {name=M21
+L=0.5
 W=2
 nf=1
 mult=1
@@ -491,14 +510,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l107 lab=amp_out}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l108 lab=held}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l109 lab=hold_b}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l110 lab=vss}
-T {standard Vt, off hard in standby. W=2: carries the fast gear's 16 uA while the held node slews at start-up, at ss and -40 C too} 2740 -20 0 0 0.2 0.2 {}
+T {native (threshold near 0 V): a standard device, with its body at vss and its source near 0.95 V, was nearly off at ss and -40 C, and the held node followed the amplifier down at 0.35 mV/ns. Off hard in standby, its gate 0.9 V under its source; L=0.5 is the device's shortest} 2740 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=M22
 L=1
 W=0.42
@@ -517,7 +536,7 @@ C {devices/lab_pin.sym} 2720 120 0 0 {name=l111 lab=held}
 C {devices/lab_pin.sym} 2720 180 0 0 {name=l112 lab=amp_out}
 C {devices/lab_pin.sym} 2680 150 0 0 {name=l113 lab=hold}
 C {devices/lab_pin.sym} 2720 150 0 0 {name=l114 lab=vdd}
-T {L=1, standard Vt: sees vdd in standby, where a short device leaks nA at 105 C} 2740 130 0 0 0.2 0.2 {}
+T {L=1, standard Vt: sees vdd in standby, where a short or lvt device leaks nA at 105 C. Small, since its channel charge lands on the held node when hold rises (about 20 fC at 4/1 um, 2 mV on the held node); the native M21 carries the current} 2740 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M23
 L=0.5
 W=0.42
