@@ -39,7 +39,7 @@ AAC_COLUMNS = [("Best (Vth)", "swing_to_vth_best", "{:.3f}"), ("AAC (Vth)", "swi
                ("AAC / best", "swing_aac_to_best", "{:.3f}"), ("Penalty (dB)", "pn_penalty_db", "{:.2f}"),
                ("Lock gear (kHz)", "aac_lock_ugf_khz", "{:.1f}"),
                ("AAC's share (dBc/Hz)", "est_pn_aac_point_aac_1mhz_dbc", "{:.1f}"),
-               ("AAC margin (dB)", "aac_margin_db", "{:.1f}")]
+               ("AAC margin (dB)", "aac_margin_db", "{:.1f}"), ("Gears' offset (mV)", "aac_gear_offset_mv", "{:.2f}")]
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
@@ -259,7 +259,7 @@ def aac_table():
                 rows.append([label] + cells)
     if not rows:
         raise SystemExit(f"{folder}: no aac_sweep runs")
-    lines = ["", ".. list-table::", "   :header-rows: 1", "   :widths: 22 9 9 9 9 9 11 10", ""]
+    lines = ["", ".. list-table::", "   :header-rows: 1", "   :widths: 20 8 8 8 8 8 11 9 9", ""]
     for row in [["Corner"] + [heading for heading, _, _ in AAC_COLUMNS]] + rows:
         lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(row)]
     return "\n".join(lines + [""])

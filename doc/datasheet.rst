@@ -253,9 +253,11 @@ row's unit. The source says where a figure comes from:
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
 has no periodic noise analysis and its devices are silent in transient. The table is written by
-``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 4a41a18 on
-2026-12-24, in which both configurations ended in SIGNOFF OPEN with every failing item in
-``signoff/pending``. The flow rows run once and give the worst of the routed controller's slow and
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 4e571d3 on
+2026-12-24. There ``signoff/daufrac.toml`` ended in SIGNOFF FAIL, because the new rows
+``aac_gear_offset`` and ``aac_gear_offset_mismatch`` missed before they were listed in
+``signoff/pending`` and the pending row of ``aac_optimum``, met in that run, was still listed; the
+figures are the same either way. ``signoff/vco_tank.toml`` ended in SIGNOFF OPEN on its wiring goal. The flow rows run once and give the worst of the routed controller's slow and
 fast corners.
 
 .. results: written by daufrac/results.py from the last signoff run; do not edit by hand
@@ -275,73 +277,73 @@ fast corners.
      - Bench
    * - vco_low_edge
      - ≤ 2.925 GHz
-     - 2.69511
-     - 2.55159
-     - 2.85334
-     - 0.07166 GHz (ff)
+     - 2.69531
+     - 2.55152
+     - 2.85332
+     - 0.07168 GHz (ff)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - vco_high_edge
      - ≥ 3.075 GHz
-     - 3.20774
-     - 3.09082
-     - 3.33455
-     - 0.01582 GHz (ss)
+     - 3.20768
+     - 3.09076
+     - 3.33653
+     - 0.01576 GHz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - band_overlap
      - ≥ 30 %
-     - 242.14
-     - 170.81
-     - 289.75
-     - 140.8 % (ss)
+     - 240.88
+     - 173.19
+     - 299.21
+     - 143.2 % (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_tune``
    * - vco_phase_noise
      - ≤ -110 dBc/Hz
-     - -120.89 (coil_q=10)
-     - -119.32 (coil_q=10)
-     - -120.51 (coil_q=10)
-     - 9.32 dBc/Hz (ss)
+     - -120.82 (coil_q=10)
+     - -119.29 (coil_q=10)
+     - -121.49 (coil_q=10)
+     - 9.29 dBc/Hz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_noise``
    * - aac_optimum
      - ≤ 1.5 dB
-     - -0.11 (temp=105)
-     - 0.93 (temp=-40)
-     - 2.09 (temp=-40)
-     - -0.59 dB (ff)
-     - missed
+     - -0.08 (temp=105)
+     - -0.15 (temp=105)
+     - 0.49 (temp=-40)
+     - 1.01 dB (ff)
+     - met
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
    * - aac_optimum_mismatch
      - ≤ 1.5 dB
-     - 0.4 (temp=105 sample 1)
+     - 0.96 (temp=105 sample 1)
      - —
      - —
-     - 1.1 dB (tt)
+     - 0.54 dB (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
    * - loop_bandwidth
      - 0.8 to 1.6 MHz
-     - 1.0718
-     - 0.9169
-     - 1.3579
-     - 0.1169 MHz (ss)
+     - 1.078
+     - 0.963
+     - 1.3643
+     - 0.163 MHz (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - phase_margin
      - ≥ 50 deg
-     - 60.933
-     - 61.137
-     - 62.664
-     - 10.93 deg (tt)
+     - 60.978
+     - 62.256
+     - 62.644
+     - 10.98 deg (tt)
      - met
      - model (tank extracted)
      - ``daufrac: model``
@@ -365,28 +367,28 @@ fast corners.
      - ``daufrac: model``
    * - relock
      - ≤ 3 us
-     - 1.45
-     - 2.29
-     - 2
-     - 0.71 us (ss)
+     - 1.41
+     - 2.18
+     - 1.81
+     - 0.82 us (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - reference_spur
      - ≤ -40 dBc
-     - -81.69
-     - -80.18
-     - -82.28
-     - 40.18 dBc (ss)
+     - -81.93
+     - -80.17
+     - -82.3
+     - 40.17 dBc (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
    * - reference_spur_stretch (stretch)
      - ≤ -45 dBc
-     - -81.69
-     - -80.18
-     - -82.28
-     - 35.18 dBc (ss)
+     - -81.93
+     - -80.17
+     - -82.3
+     - 35.17 dBc (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
@@ -410,19 +412,19 @@ fast corners.
      - ``daufrac: loop``
    * - model_agreement
      - ≤ 20 %
-     - 9.894
-     - 4.519
-     - 14.089
-     - 5.911 % (ff)
+     - 9.95
+     - 7.076
+     - 12.678
+     - 7.322 % (ff)
      - met
      - model against the transistors (every block, tank extracted)
      - ``daufrac: loop``
    * - power
      - ≤ 40 mW
-     - 20.057
+     - 20.1
      - —
      - —
-     - 19.94 mW (tt)
+     - 19.9 mW (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: loop``
@@ -534,11 +536,29 @@ fast corners.
      - met
      - schematic
      - ``daufrac: tap``
+   * - aac_gear_offset
+     - -1 to 1 mV
+     - 2.778 (temp=105)
+     - 1.448 (temp=105)
+     - 12.414 (temp=105)
+     - -11.41 mV (ff)
+     - missed
+     - schematic (tank extracted)
+     - ``daufrac: aac_sweep``
+   * - aac_gear_offset_mismatch
+     - -1 to 1 mV
+     - 2.929 (temp=105 sample 4)
+     - —
+     - —
+     - -1.929 mV (tt)
+     - missed
+     - schematic (tank extracted)
+     - ``daufrac: aac_sweep``
    * - standby_droop
      - ≤ 15 mV/ms
      - 0.6
      - 3.9
-     - 2.55
+     - 2.895
      - 11.1 mV/ms (ss)
      - met
      - schematic (tank extracted)
@@ -546,9 +566,9 @@ fast corners.
    * - standby_relock_hot
      - ≤ 3 us
      - —
-     - 2.29
+     - 2.18
      - —
-     - 0.71 us (ss)
+     - 0.82 us (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
@@ -563,28 +583,28 @@ fast corners.
      - ``daufrac: varactor_ac``
    * - bandwidth_cases_low (stretch)
      - ≥ 0.9 MHz
-     - 1.0718
-     - 0.9169
-     - 1.1087
-     - 0.0169 MHz (ss)
+     - 1.078
+     - 0.963
+     - 1.1066
+     - 0.063 MHz (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - bandwidth_cases_high (stretch)
      - ≤ 1.4 MHz
-     - 1.267
-     - 1.1412
-     - 1.3579
-     - 0.0421 MHz (ff)
+     - 1.2627
+     - 1.0658
+     - 1.3643
+     - 0.0357 MHz (ff)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - tank_high_edge
      - ≥ 3.075 GHz
-     - 3.20855
-     - 3.09145
-     - 3.33527
-     - 0.01645 GHz (ss)
+     - 3.20848
+     - 3.0914
+     - 3.33725
+     - 0.0164 GHz (ss)
      - met
      - extracted layout
      - ``vco_tank: tank``
@@ -817,12 +837,14 @@ reaches the node through two mirrors. The lock gear, always on, mirrors 1/32 of 
 and gives a loop that crosses unity at tens of kHz, so that the AAC's own noise stays under the
 oscillator's at 1 MHz. The fast gear adds a 4x mirror while ``aac_fast`` is high (start-up, band
 search, gain calibration) and for about 0.3 µs after ``hold`` falls (restart timer). Only mirror
-gates switch, so the hold node keeps its capacitance in both gears.
+gates switch, so the hold node keeps its capacitance in both gears. The OTA's output reaches the
+held node through a native NMOS, which stays on down to 1.71 V at ss and −40 °C; in standby a small
+PMOS holds the OTA's output at vdd, so the switch stays off 0.9 V under its source.
 
-Closed-loop figures with the AAC in its lock gear (clean-clone CI run of c5e7b7b, schematic, tank
-extracted; ``vco_noise`` with a coil Q of 10 at each corner's temperature, ``aac_sweep`` at −40 and
-105 °C): the AAC's share of phase noise at 1 MHz against the pair, tail and coil together, and the
-lock gear's unity-gain frequency with the loop broken at the amplifier's input.
+Closed-loop figures with the AAC in its lock gear (clean-clone CI run of 4e571d3, schematic, tank
+extracted; ``vco_noise`` with a coil Q of 10 at each corner's temperature): the AAC's share of phase
+noise at 1 MHz against the pair, tail and coil together, and the lock gear's unity-gain frequency
+with the loop broken at the amplifier's input.
 
 .. list-table::
    :header-rows: 1
@@ -833,30 +855,109 @@ lock gear's unity-gain frequency with the loop broken at the amplifier's input.
      - ss
      - ff
    * - Phase noise at 1 MHz (dBc/Hz, ``vco_noise``)
-     - −120.89
-     - −119.32
-     - −120.52
+     - −120.82
+     - −119.29
+     - −121.49
    * - AAC's share (dBc/Hz), margin (dB)
-     - −151.0, 29.3
-     - −166.2, 45.9
-     - −131.2, 9.9
+     - −152.8, 31.2
+     - −156.5, 36.2
+     - −136.0, 13.8
    * - Lock gear's unity gain (kHz)
-     - 25.8
+     - 23.8
      - 13.1
-     - 49.6
+     - 41.9
    * - Swing over the pair's threshold
-     - 1.068
-     - 1.092
-     - 1.070
+     - 1.058
+     - 1.087
+     - 1.057
 
 Set point against the best (``aac_sweep``, schematic with the tank extracted, at each corner and
 both temperature ends, and the five mismatch samples at tt and 105 °C): the swing of the tail
 sweep's best and the AAC's swing, both over the pair's threshold, their ratio, the penalty at 1 MHz,
 the lock gear's unity gain, the AAC's own share of phase noise at 1 MHz and its margin under the
-pair, tail and coil together. The table is written by ``python3 -m daufrac.results aac`` from the
-last sign-off run; the run is named below it.
+pair, tail and coil together, and the offset between the gears, read statically (the lock gear's
+current at the fast gear's balance over its conductance). The table is written by
+``python3 -m daufrac.results aac`` from the clean-clone CI run of commit 4e571d3.
 
 .. aac set point: written by daufrac/results.py from the last signoff run; do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 8 8 8 11 9 9
+
+   * - Corner
+     - Best (Vth)
+     - AAC (Vth)
+     - AAC / best
+     - Penalty (dB)
+     - Lock gear (kHz)
+     - AAC's share (dBc/Hz)
+     - AAC margin (dB)
+     - Gears' offset (mV)
+   * - tt, -40 °C
+     - 1.087
+     - 1.075
+     - 0.989
+     - -0.66
+     - 32.8
+     - -142.7
+     - 19.3
+     - 0.60
+   * - tt, 105 °C
+     - 1.094
+     - 1.045
+     - 0.955
+     - -0.08
+     - 16.1
+     - -158.7
+     - 38.5
+     - 2.78
+   * - tt, 105 °C, 5 samples
+     - 1.092 to 1.093
+     - 0.994 to 1.083
+     - 0.911 to 0.991
+     - -0.13 to 0.96
+     - 14.8 to 17.2
+     - -143.9 to -133.6
+     - 14.4 to 23.9
+     - -1.89 to 2.93
+   * - ss, -40 °C
+     - 1.129
+     - 1.092
+     - 0.968
+     - -0.66
+     - 22.7
+     - -157.8
+     - 34.0
+     - 1.24
+   * - ss, 105 °C
+     - 1.139
+     - 1.087
+     - 0.954
+     - -0.15
+     - 13.1
+     - -156.5
+     - 36.1
+     - 1.45
+   * - ff, -40 °C
+     - 1.031
+     - 1.057
+     - 1.026
+     - 0.49
+     - 45.6
+     - -132.2
+     - 10.3
+     - 0.34
+   * - ff, 105 °C
+     - 1.066
+     - 0.999
+     - 0.937
+     - 0.29
+     - 19.0
+     - -137.9
+     - 18.2
+     - 12.41
+
 .. end of aac set point
 
 

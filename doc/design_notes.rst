@@ -226,8 +226,8 @@ source. ``aac_optimum`` missed at every corner (up to 6.83 dB at ff and 105 °C)
   the pair, tail and coil together at tt, ss and ff (``vco_noise``, coil Q 10), and 12.5 to 45.7 dB
   in ``aac_sweep`` except at ff and −40 °C, 7.4 dB (−128.0 dBc/Hz). The lock gear's unity gain is
   13 to 37 kHz elsewhere and 50 to 54 kHz at ff and −40 °C, where the mirror's NMOS half and the
-  detectors run fastest, and the share grows with it. It stands in ``signoff/pending``
-  (``aac_noise_margin``). Three lock-gear designs were judged on this margin: the first (5.4 pF,
+  detectors run fastest, and the share grows with it. It stood in ``signoff/pending`` until the
+  set point moved to the best's low side (see "Set point over process"). Three lock-gear designs were judged on this margin: the first (5.4 pF,
   7.1 dB at tt), the kept one, and a probe with the lock mirror's PMOS devices M49 and M52 doubled in
   length by a second 0.5/16 µm device in series (the kit's lvt model has no 32 µm bin), which
   halves the lock gear's current. That probe, on an edited netlist at ff only, read a margin of
@@ -269,6 +269,12 @@ plan from the frequency measured at the end of the hold-node runs, and attempt 5
 Set point over process
 ----------------------
 
+The kept design's figures below are from the clean-clone CI run of 4e571d3 (schematic, tank
+extracted); the datasheet's set-point table gives the rest. In that run ``aac_optimum`` and its
+mismatch row are met at every corner, temperature end and sample, and the AAC's share of phase noise
+lies at least 10.3 dB under the oscillator's own, so neither stands in ``signoff/pending`` any more;
+the bullets of the sections above describe the AAC before this change.
+
 The law that the set point has to follow, from the tail sweeps with the AAC quiet (clean-clone CI run
 of 4a41a18, tank extracted): the sweep's best swing and its excess over the pair's threshold.
 
@@ -305,32 +311,72 @@ ff and −40 °C, while 5 to 7% below it cost about 1 dB at ss, and at tt and 10
 - A faster fast gear rings more. An 8x fast mirror (16/2 µm) or twice the OTA's tail current, each
   on top of the faster detectors, took the swing at ss and −40 °C down to 0.2 V before it turned.
 - From the preset at ss and −40 °C the held node rises at about 0.55 mV/ns, which the fast gear's
-  current on 11.3 pF sets: a native NMOS in the hold switch, which kept the amplifier's output
-  within 10 mV of the held node, did not start the oscillator sooner (0.3 µs after ``en``). M22 is
-  4/1 µm (standard threshold, off hard in standby) instead of 0.42/1 µm, so that the amplifier's
-  output need not rise 0.45 V over the held node to drive it.
+  current on 11.3 pF sets. The hold switch's standard NMOS, its body at vss and its source near
+  0.95 V there, was nearly off, and its PMOS (standard threshold, about 1.2 V at ss and −40 °C) too:
+  the amplifier's output ran 0.45 V above the held node to drive it up, and 0.15 V below it, in
+  subthreshold, to drive it down, which held the settling run's descent to 0.35 mV/ns. M21 is now a
+  native NMOS (nfet_03v3_nvt, 2/0.5 µm), which keeps the amplifier's output within 10 mV of the held
+  node. In standby the amplifier is off and its output floats; M66 (0.42/1 µm) pulls it to vdd there,
+  so that M21, its gate at 0 V, stays 0.9 V under its source. At L = 0.15 µm M66 would leak 3.6 nA
+  into the held node at ff and 105 °C in operation (1 pA at L = 1 µm). A 4/1 µm M22 was tried and
+  not kept: its channel charge, about 20 fC, lands on the held node when hold rises.
+- Even settled in circuit, the fast gear at ss and −40 °C is still on its way back from the band
+  run's overshoot when the benches' 160 ns settling run ends (the held node moved 2.1 mV over its
+  last 15 ns). The operating point now continues the settling run from its end while the held node
+  moves more than 0.5 mV over the last 15 ns, twice at most (48,000 steps more, at ss and −40 °C
+  only in the runs so far). There the AAC's swing read 1.092 Vth, 3.2% under the best, and the
+  penalty −0.66 dB, against 1.041 Vth and 1.17 dB from the single settling run.
 
 Each attempt below is a different circuit, judged first by settle runs of 0.3 to 0.6 µs at the six
 corner and temperature ends (swing against the sweep's best), then by ``aac_sweep`` (penalty in dB
-at −40 and 105 °C, then the worst of the mismatch samples at tt and 105 °C).
+at −40 and 105 °C, then the worst of the mismatch samples at tt and 105 °C; attempts 2 and 3 with
+the single settling run).
 
 =================================================================== ============ ============ ============ ========
 Attempt                                                             tt           ss           ff           samples
 =================================================================== ============ ============ ============ ========
 1: lvt hold switch in a p-well on the held node, faster detectors   —            rang         —            —
 2: as 1, with the faster OTA nodes and M6 19 µA                     −0.45, −0.15 0.76, −0.21  1.29, −0.04  0.56
-3 (kept): standard hold switch, M22 4/1 µm, M6 20 µA                CI_TT        CI_SS        CI_FF        CI_MM
+3: standard hold switch, M22 4/1 µm, M6 20 µA                       −0.66, −0.09 1.07, −0.24  0.49, 0.29   0.99
+4 (kept): native hold switch M21, standby pull-up M66, M22 0.42/1   −0.66, −0.08 −0.66, −0.15 0.49, 0.29   0.96
 =================================================================== ============ ============ ============ ========
 
 Attempt 1 still rang at ss and −40 °C (the OTA's diode nodes). Attempt 2's switch was not kept: its
 p-well, tied to the held node, meets the amplifier's output in a diode, which a floating output in
-standby would forward-bias, and the settle runs showed the standard switch settling as fast once the
-OTA's nodes were quick. Attempt 2's run at ss and −40 °C read the AAC at 0.825 V, 7.1% under the
-best, on the way down from the band search's overshoot; the penalty there, 0.76 dB, is for that
-reading. At ff and 105 °C its mismatch samples reached 1.41 dB (a range the specification judges at
-tt only). Attempt 2 read 1.29 dB at ff and −40 °C, 3.1% over the best, where the AAC's share of
-phase noise came within 9.3 dB of the oscillator's own (tail gain −124 MHz/V): the nearer the set
-point lies to the best, the smaller df/dI, and the quieter the AAC.
+standby would forward-bias. Attempts 2 and 3 read the AAC at ss and −40 °C 7.1 and 7.6% under the
+best, on the way down from the band run's overshoot. Attempt 2 read 1.29 dB at ff and −40 °C, 3.1%
+over the best, where the AAC's share of phase noise came within 9.3 dB of the oscillator's own
+(tail gain −124 MHz/V); at 20 µA in M6 (attempt 3) the AAC sits 2.6% over the best there, and the
+margin is 10.3 dB (−102 MHz/V): the nearer the set point lies to the best, the smaller df/dI, and
+the quieter the AAC. At ff and 105 °C the mismatch samples of attempts 2 and 3 reached 1.41 and
+1.79 dB, a case that the specification judges at tt only.
+
+At the crossings (``make crossings``' ``aac`` bench with the kept design, an ideal 20 µA bias and the
+tank's schematic) the fast gear holds 1.053, 0.970, 1.087 and 1.017 Vth and the lock gear 1.077,
+0.973, 1.089 and 1.016 Vth at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high. No tail sweep runs at
+the crossings, so ``crossing_aac_swing`` stays in ``signoff/pending`` with these figures. From the
+preset at ss_cold the fast gear settles 0.73 µs after ``en``. The held node steps 0.45 to 2.19 mV
+when ``hold`` rises, and 4.5 to 10.8 mV 30 to 80 ns after the restart, while the restart timer's fast
+gear answers the oscillator's start; it is back within 0.08 to 0.21 µs.
+
+Gears' offset
+~~~~~~~~~~~~~
+
+``aac_sweep`` reads the offset between the gears statically: once the fast gear is released at its
+balance, the held node drifts at the lock gear's current over its capacitance, and that current over
+the lock gear's conductance (from the loop broken at the amplifier's input) is how far the lock gear
+would take the held node. ``aac.sp`` prints the same from its own walk and unity gain. The rows
+``aac_gear_offset`` and ``aac_gear_offset_mismatch`` hold it within 1 mV. The design of 4a41a18,
+read from its CI run's own held-node runs after the fact, had −2.1 to +4.1 mV at the corners' ends
+(−8.7 mV at ss and −40 °C, where its fast gear had not settled) and +0.2 to +3.7 mV over the
+mismatch samples: the offset is not new. In the clean-clone CI run of 4e571d3 it is 0.34 and
+12.41 mV at ff (−40 and 105 °C), 0.60 and 2.78 mV at tt, 1.24 and 1.45 mV at ss, and −1.89 to
++2.93 mV over the samples; both rows stand in ``signoff/pending``. The 12.4 mV at ff and 105 °C is
+3.1 times that of the earlier AAC there. The standby pull-up M66 at L = 0.15 µm would have leaked
+3.6 nA into the held node there; at L = 1 µm (1 pA) the figure stayed, so its cause is not found.
+The lock gear's current at the fast gear's balance is up to 17 nA there against its 60 nA, so the mismatch
+of the two gears' mirrors' drain voltages (the fast mirrors M17 and M20 now at L = 1 µm) is the
+first place to look.
 
 Phase detector and pump
 -----------------------

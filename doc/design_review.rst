@@ -238,8 +238,8 @@ Fourth review
      - The ``aac`` bench prints the held node's step at the gear's release and the loop's unity-gain
        frequency in each gear. ``vco_noise`` and ``aac_sweep`` measure in the lock gear after
        settling in the fast gear. The controller's cocotb bench checks the gear in every state. The
-       AAC's share lies 29.3, 45.9 and 9.9 dB under the pair, tail and coil at tt, ss and ff
-       (``vco_noise``); the ff figure stands in ``signoff/pending`` (``aac_noise_margin``).
+       AAC's share lies 31.2, 36.2 and 13.8 dB under the pair, tail and coil at tt, ss and ff
+       (``vco_noise``, clean-clone CI run of 4e571d3; 9.9 dB at ff before the set point moved).
    * - R4-2
      - At ÷8 the tap needs up to 7 ns of its own clock to stop, but the SLEEP phase of standby drops
        ``en_vco`` and ``en_div`` on the same edge. The tail discharges in a few ns and the tank decays
@@ -336,20 +336,34 @@ drawn ÷2's row.
        by the lock loop.
      - serious
      - Find the unshaped part and lower it at its source, then size the lock gear from the 10 dB
-       line at ff and −40 °C with coil Q 12.
-     - Pending: ``aac_noise_margin``.
+       line at ff and −40 °C with coil Q 12. Not done as such: the AAC's share scales with the tail
+       gain df/dV at its set point, which is largest where the set point lies above the best (ff
+       and −40 °C), and the set point moved to the best's low side instead (see R5-3).
+     - ``aac_sweep`` and ``vco_noise`` in the clean-clone CI run of 4e571d3: the AAC's share lies 10.3
+       dB under the oscillator's own at ff and −40 °C (lock gear 45.6 kHz, tail gain −102 MHz/V)
+       and 13.8 dB in ``vco_noise`` at ff, 14.4 dB or more elsewhere. Met, without margin at ff and
+       −40 °C; the share inside and outside the lock loop at half and quarter lock current was not
+       printed.
    * - R5-3
      - The sweep's best lies at 1.033 Vth at ff and −40 °C and at 1.134 Vth at ss and −40 °C, while
        a set point at a fixed ratio to the threshold, biased from resistor-referenced currents, moves
        the other way.
      - serious
      - A set point that follows the best over process, stated in numbers at ff, tt and ss first.
-     - Pending: ``aac_optimum``.
+       The law is in the design notes ("Set point over process"). The AAC's swing at ss and −40 °C
+       had been read before its fast gear settled there; settled, it follows process with half the
+       best's spread, and a set point 1.5% over to 6.5% under the best, where the penalty is least
+       lopsided, meets the row everywhere. The controller's trim was not built.
+     - ``aac_sweep`` in the clean-clone CI run of 4e571d3: ``aac_optimum`` −0.66 to 0.49 dB at tt, ss
+       and ff at both temperature ends, ``aac_optimum_mismatch`` −0.13 to 0.96 dB; the crossings'
+       ``aac`` bench (``make crossings``) in the design notes.
    * - R5-4
      - A slower lock gear hides an offset between the gears from the ``aac`` bench's 0.1 µs look.
      - serious
      - The offset read statically, within 1 mV at every corner and mismatch sample.
-     - Pending: ``aac_gear_offset``.
+     - ``aac_sweep`` prints it at every corner's ends and mismatch sample, judged by the project's rows
+       ``aac_gear_offset`` and ``aac_gear_offset_mismatch``; ``aac.sp`` prints it too. Missed: up to
+       12.4 mV at ff and 105 °C in the run of 4e571d3, pending.
    * - R5-5
      - At ss and −40 °C with high resistance the bias gives 13.5 µA, where the schematic ÷2 and
        converter gave 83.7% duty at 3.12 GHz, inside the band search's range.

@@ -76,7 +76,7 @@ def test_garbled_cpu_line_fails(tmp_path):
 
 AAC_FIGURES = {"swing_to_vth_best": 1.031, "swing_to_vth_aac": 1.057, "swing_aac_to_best": 1.026,
                "pn_penalty_db": 0.49, "aac_lock_ugf_khz": 45.6, "est_pn_aac_point_aac_1mhz_dbc": -131.2,
-               "aac_margin_db": 10.3}
+               "aac_margin_db": 10.3, "aac_gear_offset_mv": 0.34}
 
 
 def aac_runs(tmp_path, monkeypatch, runs):

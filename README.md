@@ -33,7 +33,7 @@ lists every unmet figure.
 ## Results
 
 The table is written by `python3 -m daufrac.results readme` from the last `signoff run
-signoff/daufrac.toml` (the clean-clone CI run of commit 4a41a18 on 2026-12-24). Each figure is the
+signoff/daufrac.toml` (the clean-clone CI run of commit 4e571d3 on 2026-12-24). Each figure is the
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
@@ -47,23 +47,23 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 <!-- results: written by daufrac/results.py from the last signoff run; do not edit by hand -->
 | Row | Limit | tt | ss | ff | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| vco_low_edge | ≤ 2.925 GHz | 2.69511 | 2.55159 | 2.85334 | met | schematic (tank extracted) | `vco_tune` |
-| vco_high_edge | ≥ 3.075 GHz | 3.20774 | 3.09082 | 3.33455 | met | schematic (tank extracted) | `vco_tune` |
-| band_overlap | ≥ 30 % | 242.14 | 170.81 | 289.75 | met | schematic (tank extracted) | `vco_tune` |
-| vco_phase_noise | ≤ -110 dBc/Hz | -120.89 (coil_q=10) | -119.32 (coil_q=10) | -120.51 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
-| aac_optimum | ≤ 1.5 dB | -0.11 (temp=105) | 0.93 (temp=-40) | 2.09 (temp=-40) | missed | schematic (tank extracted) | `aac_sweep` |
-| aac_optimum_mismatch | ≤ 1.5 dB | 0.4 (temp=105 sample 1) | — | — | met | schematic (tank extracted) | `aac_sweep` |
-| loop_bandwidth | 0.8 to 1.6 MHz | 1.0718 | 0.9169 | 1.3579 | met | model (tank extracted) | `model` |
-| phase_margin | ≥ 50 deg | 60.933 | 61.137 | 62.664 | met | model (tank extracted) | `model` |
+| vco_low_edge | ≤ 2.925 GHz | 2.69531 | 2.55152 | 2.85332 | met | schematic (tank extracted) | `vco_tune` |
+| vco_high_edge | ≥ 3.075 GHz | 3.20768 | 3.09076 | 3.33653 | met | schematic (tank extracted) | `vco_tune` |
+| band_overlap | ≥ 30 % | 240.88 | 173.19 | 299.21 | met | schematic (tank extracted) | `vco_tune` |
+| vco_phase_noise | ≤ -110 dBc/Hz | -120.82 (coil_q=10) | -119.29 (coil_q=10) | -121.49 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
+| aac_optimum | ≤ 1.5 dB | -0.08 (temp=105) | -0.15 (temp=105) | 0.49 (temp=-40) | met | schematic (tank extracted) | `aac_sweep` |
+| aac_optimum_mismatch | ≤ 1.5 dB | 0.96 (temp=105 sample 1) | — | — | met | schematic (tank extracted) | `aac_sweep` |
+| loop_bandwidth | 0.8 to 1.6 MHz | 1.078 | 0.963 | 1.3643 | met | model (tank extracted) | `model` |
+| phase_margin | ≥ 50 deg | 60.978 | 62.256 | 62.644 | met | model (tank extracted) | `model` |
 | jitter | ≤ 1.5 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
 | jitter_stretch (stretch) | ≤ 1 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
-| relock | ≤ 3 us | 1.45 | 2.29 | 2 | met | model (tank extracted) | `model` |
-| reference_spur | ≤ -40 dBc | -81.69 | -80.18 | -82.28 | met | schematic (tank extracted) | `pfd_cp` |
-| reference_spur_stretch (stretch) | ≤ -45 dBc | -81.69 | -80.18 | -82.28 | met | schematic (tank extracted) | `pfd_cp` |
+| relock | ≤ 3 us | 1.41 | 2.18 | 1.81 | met | model (tank extracted) | `model` |
+| reference_spur | ≤ -40 dBc | -81.93 | -80.17 | -82.3 | met | schematic (tank extracted) | `pfd_cp` |
+| reference_spur_stretch (stretch) | ≤ -45 dBc | -81.93 | -80.17 | -82.3 | met | schematic (tank extracted) | `pfd_cp` |
 | lock_typical | ≥ 1 | 1 | — | — | met | schematic (tank extracted) | `loop` |
 | lock | ≥ 1 | 1 | 1 | 1 | met | schematic (tank extracted) | `loop` |
-| model_agreement | ≤ 20 % | 9.894 | 4.519 | 14.089 | met | model against the transistors (every block, tank extracted) | `loop` |
-| power | ≤ 40 mW | 20.057 | — | — | met | schematic (tank extracted) | `loop` |
+| model_agreement | ≤ 20 % | 9.95 | 7.076 | 12.678 | met | model against the transistors (every block, tank extracted) | `loop` |
+| power | ≤ 40 mW | 20.1 | — | — | met | schematic (tank extracted) | `loop` |
 | logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
 | logic_cases | ≥ 6 | 17 | — | — | met | RTL and model | `logic` |
 | logic_reset | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
@@ -76,47 +76,50 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 | tap_glitch | ≥ 600 ps | 648 | 655.2 | 639.6 | met | schematic | `tap` |
 | tap_fclk_shift | ≤ 5 ps | 0.126 | 0.164 | 0.069 | met | schematic | `tap` |
 | tap_power | ≤ 3 mW | 0.865 | — | — | met | schematic | `tap` |
-| standby_droop | ≤ 15 mV/ms | 0.6 | 3.9 | 2.55 | met | schematic (tank extracted) | `standby` |
-| standby_relock_hot | ≤ 3 us | — | 2.29 | — | met | model (tank extracted) | `model` |
+| aac_gear_offset | -1 to 1 mV | 2.778 (temp=105) | 1.448 (temp=105) | 12.414 (temp=105) | missed | schematic (tank extracted) | `aac_sweep` |
+| aac_gear_offset_mismatch | -1 to 1 mV | 2.929 (temp=105 sample 4) | — | — | missed | schematic (tank extracted) | `aac_sweep` |
+| standby_droop | ≤ 15 mV/ms | 0.6 | 3.9 | 2.895 | met | schematic (tank extracted) | `standby` |
+| standby_relock_hot | ≤ 3 us | — | 2.18 | — | met | model (tank extracted) | `model` |
 | varactor_bias_pole | ≥ 0.95 | 0.99954 | 0.999401 | 0.999687 | met | schematic | `varactor_ac` |
-| bandwidth_cases_low (stretch) | ≥ 0.9 MHz | 1.0718 | 0.9169 | 1.1087 | met | model (tank extracted) | `model` |
-| bandwidth_cases_high (stretch) | ≤ 1.4 MHz | 1.267 | 1.1412 | 1.3579 | met | model (tank extracted) | `model` |
+| bandwidth_cases_low (stretch) | ≥ 0.9 MHz | 1.078 | 0.963 | 1.1066 | met | model (tank extracted) | `model` |
+| bandwidth_cases_high (stretch) | ≤ 1.4 MHz | 1.2627 | 1.0658 | 1.3643 | met | model (tank extracted) | `model` |
 
 CPU minutes of each command bench's ngspice runs at each corner (number of runs where more
 than one), and each bench's cap: the time points of its longest run times the cost of a time
-point of that kind of deck over the whole run (oscillator 1.22 ms, loop 18.16 ms, block 6.18 ms).
+point of that kind of deck over the whole run (oscillator 1.16 ms, loop 13.05 ms, block 5.21 ms).
 
 | Bench | tt | ss | ff | Oscillator steps, longest run | Cap, longest run | Measured, that run |
 |---|---|---|---|---|---|---|
-| `aac_sweep` | 34.5 (7) | 9.5 (2) | 9.6 (2) | 244919 | 5.0 | 4.8 |
-| `loop` | 18.3 | 17.7 | 19.6 | 264950 | 17.4 | 19.6 |
-| `model` | 13.4 | 13.0 | 11.1 | 558239 | 13.8 | 13.4 |
-| `pfd_cp` | 4.6 | 4.4 | 5.6 | 121285 | 4.2 | 5.6 |
-| `standby` | 0.1 | 0.1 | 0.4 | 613 | 0.0 | 0.4 |
-| `tap` | 1.3 | 1.2 | 1.9 | 0 | 3.4 | 1.9 |
-| `vco_noise` | 2.5 | 2.5 | 2.6 | 128001 | 2.6 | 2.5 |
-| `vco_tune` | 2.5 | 2.4 | 2.8 | 115262 | 2.3 | 2.8 |
+| `aac_sweep` | 33.6 (7) | 11.0 (2) | 9.7 (2) | 292404 | 5.7 | 5.8 |
+| `loop` | 14.6 | 14.3 | 16.4 | 264950 | 14.6 | 16.4 |
+| `model` | 12.3 | 12.8 | 10.5 | 571013 | 13.1 | 12.8 |
+| `pfd_cp` | 4.7 | 4.4 | 4.8 | 121285 | 3.8 | 4.8 |
+| `standby` | 0.1 | 0.1 | 0.3 | 625 | 0.0 | 0.3 |
+| `tap` | 1.1 | 0.9 | 1.2 | 0 | 2.9 | 1.2 |
+| `vco_noise` | 2.2 | 2.7 | 2.4 | 151890 | 2.9 | 2.7 |
+| `vco_tune` | 2.3 | 2.2 | 2.5 | 115233 | 2.2 | 2.5 |
 <!-- end of results -->
 
 The drawn tank has its own configuration, `signoff/vco_tank.toml`. In the same run it ended in
 SIGNOFF OPEN: DRC (Magic and the kit's KLayout deck) and LVS clean, the extracted top edge
-`tank_high_edge` at 3.209, 3.091 and 3.335 GHz at tt, ss and ff (at least 3.075, and the project's
+`tank_high_edge` at 3.208, 3.091 and 3.337 GHz at tt, ss and ff (at least 3.075, and the project's
 goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of 40 fF a side open
 (the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
 cell's area is 16953 µm².
 
-The run of commit 4a41a18 took 32 minutes on an 8-core machine and 215.2 CPU minutes, of which the
-ngspice runs of `signoff/daufrac.toml` took 181.7 for the rows and 4.0 for its four faults, and the
-controller's flow, the builds, the logic bench and the tests the rest; its estimate on two cores is
-108 minutes. The rows took 28 minutes and the faults 2.4, where the run of f9c7861 took 36 and 8
-(236.2 CPU minutes, 45 minutes): the frequency reads of `vco_tune` and `pfd_cp` run at 25 steps a
-cycle with the trapezoidal rule's warping taken out, `vco_tune`'s supply pushing is a make target,
-`pfd_cp` holds its spur on a 0.6 µs lock, and the pump's standby fault is caught by the `standby`
-bench in under a CPU minute instead of a rerun of the model bench. The longest chain is the `loop`
-bench at ff, 14.6 minutes from its start to its end (its time-out is 30) and 19.6 CPU minutes. The
-run is still over the 150 CPU minutes that the project allows, and the row `ci_cpu_minutes` in
-`signoff/pending` carries it with the attempts to cut it. Both configurations ended in SIGNOFF OPEN,
-with every failing item in `signoff/pending`.
+The run of commit 4e571d3 took 31 minutes on an 8-core machine and 199.0 CPU minutes, of which the
+ngspice runs of `signoff/daufrac.toml`'s rows took 167.0, and its faults, the controller's flow, the
+builds, the logic bench and the tests the rest; its estimate on two cores is 100 minutes. The run of
+4a41a18 took 215.2 CPU minutes and 32 minutes; its loop bench read 55.6 CPU minutes over the three
+corners against 45.3 here at the same count of steps, so most of the difference is the machine's
+load, not the design. `aac_sweep` now continues the oscillator's settling run while the AAC's held
+node still moves, which added about a CPU minute at ss and −40 °C. The longest chain is the `loop`
+bench at ff, 16.4 CPU minutes (its time-out is 30). The run is still over the 150 CPU minutes that
+the project allows, and the row `ci_cpu_minutes` in `signoff/pending` carries it with the attempts
+to cut it. `signoff/daufrac.toml` ended in SIGNOFF FAIL in that run, because the new rows
+`aac_gear_offset` and `aac_gear_offset_mismatch` missed and were not yet in `signoff/pending`, and
+the pending row of `aac_optimum`, now met, was still there; `signoff/pending` now lists the two
+rows and no longer `aac_optimum`. `signoff/vco_tank.toml` ended in SIGNOFF OPEN on its wiring goal.
 
 The plots are made by `make plots` and `make loop` at c5e7b7b and `make layout-plot`. Tuning at tt
 comes from the extracted tank and the schematic, the phase-noise estimate and the lock transient
