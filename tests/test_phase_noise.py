@@ -233,11 +233,11 @@ def test_held_capacitance_of_a_short_record_fails():
 
 def test_aac_loop_of_a_20_khz_lock_gear():
     """G = gm A: 0.5 uS times a detector gain of 2.8 on 11.2 pF is 19.9 kHz; at 1 MHz the held node is
-    its capacitance within 0.04%, and the tail keeps its slow noise. A free drift of 5 mV/us after the
-    fast gear's release is 56 pA of lock-gear current, 40 uV over its 1.4 uS."""
-    point = {"held_capacitance": 11.2e-12, "detector_gain": 2.8, "tail_gain": 70e6, "lock_drift": 5e3}
+    its capacitance within 0.04%, and the tail keeps its slow noise. A free drift of 0.1 mV/us after the
+    fast gear's release is 1.12 nA of lock-gear current, 0.8 mV over its 1.4 uS."""
+    point = {"held_capacitance": 11.2e-12, "detector_gain": 2.8, "tail_gain": 70e6, "lock_drift": 100.0}
     found = operating_point.aac_loop(point, 0.5e-6)
-    assert found["gear_offset"] == pytest.approx(11.2e-12 * 5e3 / (0.5e-6 * 2.8))
+    assert found["gear_offset"] == pytest.approx(0.8e-3)
     assert found["unity_gain"] == pytest.approx(0.5e-6 * 2.8 / (2 * math.pi * 11.2e-12))
     assert found["aac_gain"] == pytest.approx(70e6 / (2 * math.pi * 1e6 * 11.2e-12), rel=1e-3)
     assert found["suppression"] == pytest.approx(1.0, abs=1e-3)

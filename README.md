@@ -114,12 +114,14 @@ builds, the logic bench and the tests the rest; its estimate on two cores is 100
 corners against 45.3 here at the same count of steps, so most of the difference is the machine's
 load, not the design. `aac_sweep` now continues the oscillator's settling run while the AAC's held
 node still moves, which added about a CPU minute at ss and −40 °C. The longest chain is the `loop`
-bench at ff, 16.4 CPU minutes (its time-out is 30). The run is still over the 150 CPU minutes that
+bench at ff, 16.4 CPU minutes (its time-out is 30). The run of 719ab52, with the same steps, took
+33 minutes and 218.8 CPU minutes (109 estimated on two cores, `loop` at ff 17.8). The run is still over the 150 CPU minutes that
 the project allows, and the row `ci_cpu_minutes` in `signoff/pending` carries it with the attempts
 to cut it. `signoff/daufrac.toml` ended in SIGNOFF FAIL in that run, because the new rows
 `aac_gear_offset` and `aac_gear_offset_mismatch` missed and were not yet in `signoff/pending`, and
 the pending row of `aac_optimum`, now met, was still there; `signoff/pending` now lists the two
-rows and no longer `aac_optimum`. `signoff/vco_tank.toml` ended in SIGNOFF OPEN on its wiring goal.
+rows and no longer `aac_optimum`, and the run of 719ab52 ended in SIGNOFF OPEN with every failing
+item in `signoff/pending`. `signoff/vco_tank.toml` ended in SIGNOFF OPEN on its wiring goal.
 
 The plots are made by `make plots` and `make loop` at c5e7b7b and `make layout-plot`. Tuning at tt
 comes from the extracted tank and the schematic, the phase-noise estimate and the lock transient
