@@ -838,7 +838,8 @@ and gives a loop that crosses unity at tens of kHz, so that the AAC's own noise 
 oscillator's at 1 MHz. The fast gear adds a 4x mirror while ``aac_fast`` is high (start-up, band
 search, gain calibration) and for about 0.3 µs after ``hold`` falls (restart timer). Only mirror
 gates switch, so the hold node keeps its capacitance in both gears. The OTA's output reaches the
-held node through a native NMOS, which stays on down to 1.71 V at ss and −40 °C; in standby a small
+held node through a native NMOS, which stays on at 1.71 V, ss and −40 °C, where a standard one did
+not; in standby a small
 PMOS holds the OTA's output at vdd, so the switch stays off 0.9 V under its source.
 
 Closed-loop figures with the AAC in its lock gear (clean-clone CI run of 4e571d3, schematic, tank

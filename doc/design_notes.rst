@@ -287,8 +287,9 @@ ss       0.890 V       0.130 Vth     0.769 V       0.139 Vth
 ======== ============= ============= ============= =============
 
 The penalty is lopsided about the best. From the same sweeps, 3.7% of swing above it cost 2.09 dB at
-ff and −40 °C, while 5 to 7% below it cost about 1 dB at ss, and at tt and 105 °C 12% below cost
-2.2 dB. A set point that stays 0 to 5% under the best meets 1.5 dB everywhere.
+ff and −40 °C, while 7.4% below it cost 0.93 dB at ss and −40 °C and 12% below cost 2.2 dB at tt and
+105 °C (at ff and −40 °C, 5.8% below cost 1.58 dB). A set point a little under the best is
+therefore the safe side.
 
 - The AAC's swing at ss and −40 °C in that run, 1.054 Vth, was not its settled swing. In its fast
   gear the AAC rang there with a period of about 0.8 µs (0.55 to 0.95 V of swing over 1.2 µs, in a
@@ -298,33 +299,36 @@ ff and −40 °C, while 5 to 7% below it cost about 1 dB at ss, and at tt and 10
   error changed sign, and the detectors' hold capacitors (2 pF on v1, 0.5 pF on v2) drooped at only
   2.7 mV/ns on the bias of 13.5 µA there. The fix: C3 0.5 pF and C4 0.24 pF, the load diodes M15 and
   M16 1/1 µm and the fast mirrors M17 and M20 4/1 µm (same ratios, a quarter of the gate). In a
-  0.5 µs settle run from the same start the swing then stays within ±1.5% of 0.87 V (1.11 Vth) from
-  0.3 µs on. Settled, the AAC's swing does follow process: 1.056 Vth at ff and 1.11 to 1.12 Vth at
+  0.5 µs settle run from the same start the swing then stays within ±1.5% of 0.88 V (1.12 Vth) from
+  0.25 µs on. Settled, the AAC's swing does follow process: 1.056 Vth at ff and 1.11 to 1.12 Vth at
   ss at −40 °C, an excess that doubles from ff to ss where the best's quadruples.
-- M6 at 20 µA instead of 18 lowers the swing by about 1.5% at −40 °C and 3% at 105 °C. At 21 µA it
+- M6 at 20 µA instead of 18 lowers the swing by about 1.3% at −40 °C and 2 to 3% at 105 °C. At 21 µA it
   lowered the swing by 2% at −40 °C but by 4% at 105 °C, which put ff and 105 °C 7.9% under its
   best: the follower's current has the wrong temperature slope to correct ff and −40 °C alone. M12
   at L = 0.5 µm (a threshold shift rather than a current ratio) moved the swing by 160 to 200 mV,
   no more at −40 °C than at 105 °C. At 20 µA the settled swing (settle runs of 0.3 to 0.4 µs) is
-  1.4% over the best at ff and −40 °C and 1.7 to 6.6% under it elsewhere, where the penalty is
-  cheap.
-- A faster fast gear rings more. An 8x fast mirror (16/2 µm) or twice the OTA's tail current, each
-  on top of the faster detectors, took the swing at ss and −40 °C down to 0.2 V before it turned.
+  1.4% over the best at ff and −40 °C and 1.7 to 6.6% under it elsewhere (ss and −40 °C not yet
+  settled in those runs), where the penalty is cheap.
+- A faster fast gear rings more. From the same start at ss and −40 °C, an 8x fast mirror (16/2 µm)
+  with attempt 1's switch took the swing down to 0.22 V before it turned, twice the OTA's tail current
+  down to 0.20 V, and twice the tail current with the faster detectors and OTA nodes down to 0.60 V.
 - From the preset at ss and −40 °C the held node rises at about 0.55 mV/ns, which the fast gear's
   current on 11.3 pF sets. The hold switch's standard NMOS, its body at vss and its source near
   0.95 V there, was nearly off, and its PMOS (standard threshold, about 1.2 V at ss and −40 °C) too:
-  the amplifier's output ran 0.45 V above the held node to drive it up, and 0.15 V below it, in
-  subthreshold, to drive it down, which held the settling run's descent to 0.35 mV/ns. M21 is now a
-  native NMOS (nfet_03v3_nvt, 2/0.5 µm), which keeps the amplifier's output within 10 mV of the held
-  node. In standby the amplifier is off and its output floats; M66 (0.42/1 µm) pulls it to vdd there,
+  the amplifier's output ran 0.45 V above the held node to drive it up, and 0.15 V below it to
+  drive it down. M21 is now a native NMOS (nfet_03v3_nvt, 2/0.5 µm), which keeps the amplifier's
+  output within 10 mV of the held node. It did not make the held node faster: with it, the settling
+  run at ss and −40 °C still descends at 0.35 mV/ns, which the fast gear's current on the bias of
+  13.5 µA sets. In standby the amplifier is off and its output floats; M66 (0.42/1 µm) pulls it to vdd there,
   so that M21, its gate at 0 V, stays 0.9 V under its source. At L = 0.15 µm M66 would leak 3.6 nA
   into the held node at ff and 105 °C in operation (1 pA at L = 1 µm). A 4/1 µm M22 was tried and
-  not kept: its channel charge, about 20 fC, lands on the held node when hold rises.
+  not kept: its channel charge, about 20 fC by estimate, lands on the held node when hold rises.
 - Even settled in circuit, the fast gear at ss and −40 °C is still on its way back from the band
   run's overshoot when the benches' 160 ns settling run ends (the held node moved 2.1 mV over its
   last 15 ns). The operating point now continues the settling run from its end while the held node
-  moves more than 0.5 mV over the last 15 ns, twice at most (48,000 steps more, at ss and −40 °C
-  only in the runs so far). There the AAC's swing read 1.092 Vth, 3.2% under the best, and the
+  moves more than 0.5 mV over the last 15 ns, twice at most. In the CI run of 719ab52 that happened
+  at ss only: twice in ``aac_sweep`` at −40 °C, once at 105 °C, once in ``vco_noise`` and once in
+  the model bench, 24,000 steps each, about 2.5 CPU minutes in all. There the AAC's swing read 1.092 Vth, 3.2% under the best, and the
   penalty −0.66 dB, against 1.041 Vth and 1.17 dB from the single settling run.
 
 Each attempt below is a different circuit, judged first by settle runs of 0.3 to 0.6 µs at the six

@@ -352,8 +352,8 @@ drawn ÷2's row.
      - A set point that follows the best over process, stated in numbers at ff, tt and ss first.
        The law is in the design notes ("Set point over process"). The AAC's swing at ss and −40 °C
        had been read before its fast gear settled there; settled, it follows process with half the
-       best's spread, and a set point 1.5% over to 6.5% under the best, where the penalty is least
-       lopsided, meets the row everywhere. The controller's trim was not built.
+       best's spread, and a set point from 2.6% over to 6.3% under the best at the corners' ends (8.9%
+       under in one mismatch sample), where the penalty is least lopsided, meets the row everywhere. The controller's trim was not built.
      - ``aac_sweep`` in the clean-clone CI run of 4e571d3: ``aac_optimum`` −0.66 to 0.49 dB at tt, ss
        and ff at both temperature ends, ``aac_optimum_mismatch`` −0.13 to 0.96 dB; the crossings'
        ``aac`` bench (``make crossings``) in the design notes.

@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 320 870 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l26 lab=v3}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l27 lab=pbias}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l28 lab=vdd}
-T {20 uA follower bias: M12 at 2.5 uA/um against M10's 1 uA/um puts the settled swing at 0.99 to 1.10 Vth over the corners, from 6.5% under to 1.5% over the phase-noise best of a tail sweep, where the penalty is least lopsided} 340 880 0 0 0.2 0.2 {}
+T {20 uA follower bias: M12 at 2.5 uA/um against M10's 1 uA/um puts the settled swing at 1.00 to 1.09 Vth over the corners, from 6% under to 3% over the phase-noise best of a tail sweep, where the penalty is least lopsided} 340 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1050 0 0 {name=M7
 L=1
 W=4

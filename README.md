@@ -113,7 +113,8 @@ builds, the logic bench and the tests the rest; its estimate on two cores is 100
 4a41a18 took 215.2 CPU minutes and 32 minutes; its loop bench read 55.6 CPU minutes over the three
 corners against 45.3 here at the same count of steps, so most of the difference is the machine's
 load, not the design. `aac_sweep` now continues the oscillator's settling run while the AAC's held
-node still moves, which added about a CPU minute at ss and −40 °C. The longest chain is the `loop`
+node still moves, which added about 2.5 CPU minutes at ss (`aac_sweep` at both ends, `vco_noise` and the model
+bench). The longest chain is the `loop`
 bench at ff, 16.4 CPU minutes (its time-out is 30). The run of 719ab52, with the same steps, took
 33 minutes and 218.8 CPU minutes (109 estimated on two cores, `loop` at ff 17.8). The run is still over the 150 CPU minutes that
 the project allows, and the row `ci_cpu_minutes` in `signoff/pending` carries it with the attempts
