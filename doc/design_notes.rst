@@ -1137,6 +1137,17 @@ Tunes
   plates through their pull-downs, and the code-48 read falls by 56 ppm between 160 and 260 ns and by
   19 ppm more by 550 ns, which puts the unit capacitance 0.025% low, a tenth of a search count at the
   end bands.
+- Not kept: the loop bench's and the model's own tunes on presets 1 to 3 with the step (129,262
+  points for 168,963, first segment 300 ns), with the outer presets tuned in a second run wherever the
+  pump code, a model case, the relock or the model comparison would read them. Every row stayed within
+  a tenth of its margin, but the saving is about 3.5 CPU minutes a CI run, the relock at ss needs
+  preset 0 (it swings vctrl down to 0.49 V, under preset 1) and saves nothing there, and the guards
+  that a three-point tank needs through the model's relock and phase step are more code than the cut
+  is worth. The relock at ff moved from 1.81 to 1.90 µs, a tenth of its margin being 0.12, through a
+  restart time that is bimodal there: 0.13 µs later the restart's frequency sits 14 to 21 ppm from its
+  final value against a 20 ppm tolerance, and held starts a few tenths of a millivolt apart read 0.13
+  or 0.30 µs. With a 200 ns first segment, preset 1's first read at ss was 4.9 ppm low, because
+  ``oscillator.HELD_START`` holds 0.932 V for ss where the tunes settle at 0.896 V.
 - The vctrl step's fit (``tuning.step_response``) is ill-conditioned at 25 steps a cycle: at ff
   ``pfd_cp``'s pole and zero read 42.9 and 55.3 MHz before and 85 to 90 and 126 to 146 MHz with only the
   presets before the step changed, while the cycle frequencies after the step agree within about
