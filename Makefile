@@ -14,7 +14,7 @@ CROSSINGS := benches/crossings.toml
 # plots name the commit whose circuits made them
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 RUN_LABEL = make plots at $(COMMIT)
-CROSSING_BENCHES := vco_open aac pfd cp lpf bias div2 div15 outbuf varactor_ac
+CROSSING_BENCHES := vco_open aac pfd cp lpf bias div2 div15 outbuf varactor_ac tap
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 
 .PHONY: all venv netlists layout layout-plot flow bench bank-sweep crossings loop loop-full relock standby-exit step-check sweep-settle pushing model-cases plots pytest signoff test clean

@@ -30,6 +30,30 @@ print vth_pair
 .endc
 """
 
+WRITE = """
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vinp inp 0 {vdd}
+vinn inn 0 {vdd}
+vword word_source 0 pwl(0 0 {ramp:.2e} {vdd} {end:.2e} 0)
+rword word_source word 200
+xtap inp inn en word word word word sclk vdd 0 tap
+csclk sclk 0 200f
+
+* The load clock is held open and the counter's clock low, so that each latch follows its input
+* through the open pass gate until its keeper gives way.
+vload xtap.load 0 {vdd}
+vload_b xtap.load_b 0 0
+vclk xtap.clk 0 0
+.tran 2n {end:.2e} 0 2n
+.control
+run
+wrdata tap_write.txt v(word) v(xtap.act_b) v(xtap.r0_b) v(xtap.r1_b) v(xtap.seen_b)
+.endc
+"""
+LATCHES = ("act", "r0", "r1", "seen")
+RAMP = 1e-6
+
 DECK = """
 vdd vdd 0 {vdd}
 vtap vdd_tap 0 {vdd}
@@ -156,6 +180,12 @@ def main():
     vth = found["vth_pair"]
     amplitude = SWING_TO_VTH * vth / 2
 
+    # LATCH WRITE
+    ngspice.run(setting, "tap_write", WRITE.format(vdd=vdd, ramp=RAMP, end=2 * RAMP), levels=())
+    ramp = measure.read_wrdata(setting["folder"] / "tap_write.txt", ["word", *LATCHES])
+    for name, value in write_levels(ramp, vdd).items():
+        print(f"{name} = {value:.3f}")
+
     # TRANSIENT
     sources, strobe, toggles, disable = sequence(vdd)
     arm = disable + 1e-9
@@ -173,6 +203,26 @@ def main():
     figures(wave, vdd, toggles)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+def write_levels(ramp, vdd):
+    """Input levels at which each word and strobe latch takes a 1 on the rising ramp and a 0 on the
+    falling one, read where its inverted output crosses half the supply, as {figure: value}."""
+    time, word = ramp["time"], ramp["word"]
+    turn = time[np.argmax(word)]
+    found, highs, lows = {}, [], []
+    for name in LATCHES:
+        falls = measure.crossings(time, ramp[name], vdd / 2, "fall")
+        rises = measure.crossings(time, ramp[name], vdd / 2, "rise")
+        if len(falls) != 1 or falls[0] > turn or len(rises) != 1 or rises[0] < turn:
+            raise measure.MeasureError(f"the {name} latch did not take a 1 and then a 0 once each on its "
+                                       f"input's ramp ({len(falls)} and {len(rises)} changes)")
+        highs.append(float(np.interp(falls[0], time, word)))
+        lows.append(float(np.interp(rises[0], time, word)))
+        found[f"write_{name}_high_v"], found[f"write_{name}_low_v"] = highs[-1], lows[-1]
+    found["write_high_v"], found["write_low_v"] = max(highs), min(lows)
+    found["write_margin_v"] = min(vdd - max(highs), min(lows))
+    return found
 
 
 def figures(wave, vdd, toggles):

@@ -1121,6 +1121,9 @@ fabric and feedback clocks do not move when it starts or changes ratio.
   into static latches in the first half of the next count. The new word takes effect at the next
   all-low point, so the old ratio ends with a whole high time and the new one starts with a whole
   low time.
+* Each latch's pass gate (1 µm) writes over a keeper 2 µm long. A 1 is taken from an input of
+  1.29 V at ss, −40 °C and 1.71 V, and a 0 from 0.72 V, so the write margin there is 0.42 V
+  (0.72 V or more at tt, ss and ff).
 * The tap stops within 8.5 ns of the strobe at the worst ÷8 count, inside the two reference cycles
   that the controller leaves before ``en_div`` falls. ``en_div`` low holds ``sclk`` low statically.
   After ``rst_n`` the ÷2 stops at once, so the last ``sclk`` pulse may be cut short.
@@ -1157,6 +1160,10 @@ fabric and feedback clocks do not move when it starts or changes ratio.
      - 8.54
      - 8.53
      - 8.53
+   * - Latch write margin, nearer rail (V)
+     - 0.84
+     - 0.72
+     - 0.86
 
 Shortest half period through each change of ratio (ps), against the faster setting's half
 period:
@@ -1193,7 +1200,9 @@ disables the tap at the worst ÷8 count with the ÷2 stopped 20 ns later. Its su
 so the edge move comes through the ÷2's outputs alone. The loop bench's transistor cycles hold
 the tap off, so the ``power`` row includes the tap's converter and counter but not its output.
 Figures from the ``tap`` bench at tt, ss and ff (schematic) in the clean-clone CI run of 03ade79,
-0.9 to 1.3 CPU minutes a corner.
+0.9 to 1.3 CPU minutes a corner, and the write margin from ``make bench BENCH=tap`` at the commit
+that sized the latches. At the four crossings of the ranges (``make crossings``) the tap counts
+every ratio exactly, with duty cycles of 45.3 to 50.0% and write margins of 0.42 to 0.86 V.
 
 Controller implementation
 -------------------------

@@ -561,6 +561,32 @@ Second output tap
   comes through the divide-by-2's outputs alone. Supply coupling is not covered.
 - The first tap logic in the controller routed with one li1 fault that the router did not report.
   The same behaviour written as one 2-bit counter routes clean (``doc/controller.rst``).
+- At ss, −40 °C and 1.71 V (resistors and MIM high) ``sclk`` never left 0 V. The pass gates of the
+  word and strobe latches (0.42/0.15 µm) could not pull the latch over its keeper (0.42/1 µm): in
+  each load pulse ``act`` and ``seen`` rose to 0.68 V and fell back, so no word was taken and the
+  strobe was never marked as seen. The ``tap`` bench ran only at tt, ss (105 °C) and ff (−40 °C),
+  and ``make crossings`` did not run it. It now does, with the tap's count, duty and write-margin
+  rows, and on the old latches it stopped there with no ``sclk`` pulse.
+- Fix: pass gates 1 µm wide and keepers 2 µm long. The ``tap`` bench now ramps every latch input
+  with the load clock held open and prints the input levels that write a 1 and a 0, and the project
+  row ``tap_write_margin`` holds the nearer one at least 0.3 V from its rail. Figures from ``signoff
+  sim`` of the ``tap`` bench (schematic), write levels of the worst latch in V:
+
+  ============================ ======================== ========================
+  Corner                       0.42/0.15 pass, L = 1    1/0.15 pass, L = 2
+  ============================ ======================== ========================
+  tt                           1.478 and 0.742 (0.32)   0.950 and 0.843 (0.84)
+  ss (105 °C)                  1.420 and 0.681 (0.29)   0.987 and 0.826 (0.72)
+  ff (−40 °C)                  1.463 and 0.812 (0.43)   0.895 and 0.856 (0.86)
+  ss_cold                      no 1 written at 1.71 V   1.292 and 0.715 (0.42)
+  ============================ ======================== ========================
+
+  The margin in brackets is the nearer of vdd less the level that writes a 1 and the level that
+  writes a 0. The old latches would have missed the row at ss. On a 0.5 µs ramp of the cell alone
+  at ss_cold, pass gates of 1.26 and 1.5 µm with L = 2 keepers wrote a 1 from 1.25 and 1.22 V, and
+  1 µm with L = 3 keepers from 1.24 V (1 µm with L = 2 from 1.29 V, as in the bench). Those gain less than 0.07 V for more load on the load clock's drivers, so
+  1 µm and L = 2 were kept. The other tap rows at tt, ss and ff did not move (``tap_fclk_shift``
+  0.116 against 0.126 ps at tt).
 
 Divide-by-15
 ------------
@@ -1338,7 +1364,9 @@ transistors with cold, low resistance and low capacitance. ``make crossings`` ru
 bench once at the four crossings of those ranges, outside CI, with the corners of
 ``benches/crossings.toml``: ss at −40 °C (1.71 V, res and cap high), ff at 105 °C and 1.71 V (res
 and cap low), ss with res and cap low (105 °C, 1.71 V) and ff with res and cap high (−40 °C,
-1.89 V). The last run took 33 CPU minutes, and its 12 rows were met.
+1.89 V). The last run took 33 CPU minutes, and its 12 rows were met. The ``tap`` bench joined the
+crossings later and was run there alone (``signoff sim benches/crossings.toml tap``, 1.4 to 2.2 CPU
+minutes a crossing), and its four rows were met at each.
 
 ============================================ ========= ========== ========= ========== ==============
 Bench and figure                             ss_cold   ff_hot_low ss_rc_low ff_rc_high tt, ss, ff
@@ -1360,8 +1388,13 @@ div15 ratio, either release phase            15        15         15        15  
 outbuf swing, single-ended (mV)              508       329        358       500        388 to 462
 outbuf turn-on (ns)                          28.4      18.4       22.1      16.4       16.1 to 22.4
 varactor_ac gain ratio at 1 MHz              0.9994    0.9997     0.9997    0.9993     0.9994 to 0.9997
+tap period errors                            0         0          0         0          0
+tap duty (%)                                 45.3–49.1 49.7–50.0  49.1–50.0 48.0–49.6  48.0 to 50.0
+tap write margin (V)                         0.42      0.84       0.72      0.86       0.72 to 0.86
 ============================================ ========= ========== ========= ========== ==============
 
+- At ss_cold the duty of ``sclk`` at ÷2 is 45.3%, 0.3 points inside the tap's duty row, because
+  its output rises more slowly there than it falls. It is not mended.
 - Both dividers counted exactly, the ÷15 released on either phase in 15 cycles, and the PFD's
   pulses ended on its reset at every crossing. The oscillator started everywhere, and its bands
   still cover 2.925 to 3.075 GHz with the crossing's own capacitance.

@@ -4,7 +4,7 @@ Design review
 The architecture as first written was reviewed before any design work, by reviewers who had only
 the specification and the architecture. It was reviewed again against the specification, after the
 changes for layout, standby and the model, and after the AAC's gears, the second output tap and the
-drawn ÷2 were added. Each finding below is a failing case worked by hand, with nothing simulated.
+drawn ÷2 were added. Each review finding is a failing case worked by hand, with nothing simulated.
 The table keeps the fix and the run that covers it. "Pending" names the part that will bring the
 cover, and every pending item also stands in ``signoff/pending``.
 
@@ -371,3 +371,22 @@ drawn ÷2's row.
      - ``div2_range`` biases the drawn ÷2 from the real ``bias_beta`` at both temperature ends, and a
        project row holds the converter's duty and the ÷15's count at the bank's top.
      - Pending: ``div2_cml_drawn``.
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - At ss, −40 °C and 1.71 V the tap's latch pass gates lost to their keepers, and ``sclk`` stayed
+       low.
+     - serious
+     - Pass gates 1 µm wide, keepers 2 µm long.
+     - ``tap`` at the crossings, and ``tap_write_margin``.
