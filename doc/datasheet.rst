@@ -1006,8 +1006,9 @@ The broken-loop figure of ``vco_noise`` above (13.1 kHz) stands for the lock gea
 Start-up and lock
 -----------------
 
-The oscillator starts within 0.3 µs of ``en_vco``, with the hold node preset from the bias while
-``en_vco`` and ``hold`` are both low. After a change of the band code the oscillator needs up to
+The oscillator starts within 0.3 µs of ``en_vco`` at tt, ss and ff, and within about 0.6 µs at ss
+and −40 °C (``make crossings``), with the hold node preset from the bias while ``en_vco`` and
+``hold`` are both low. After a change of the band code the oscillator needs up to
 0.3 µs to settle (bit 5), so the controller waits 2.56 µs after a band change and 5.12 µs after a
 preset before it counts. The pump is enabled before the detector. The detector is released half a
 reference period before the first fb edge, so that no stale UP from standby is compared. The
