@@ -253,12 +253,11 @@ row's unit. The source says where a figure comes from:
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice
 has no periodic noise analysis and its devices are silent in transient. The table is written by
-``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 4e571d3 on
-2026-12-24. There ``signoff/daufrac.toml`` ended in SIGNOFF FAIL, because the new rows
-``aac_gear_offset`` and ``aac_gear_offset_mismatch`` missed before they were listed in
-``signoff/pending`` and the pending row of ``aac_optimum``, met in that run, was still listed; the
-figures are the same either way. ``signoff/vco_tank.toml`` ended in SIGNOFF OPEN on its wiring goal. The flow rows run once and give the worst of the routed controller's slow and
-fast corners.
+``python3 -m daufrac.results datasheet`` from the clean-clone CI run of commit 1a9eb9f on
+2026-12-25. There ``signoff/daufrac.toml`` ended in SIGNOFF OPEN, with ``aac_gear_offset`` and
+``aac_gear_offset_mismatch`` missed and listed in ``signoff/pending``, and ``signoff/vco_tank.toml``
+in SIGNOFF OPEN on its wiring goal. The flow rows run once and give the worst of the routed
+controller's slow and fast corners.
 
 .. results: written by daufrac/results.py from the last signoff run; do not edit by hand
 
@@ -304,43 +303,43 @@ fast corners.
      - ``daufrac: vco_tune``
    * - vco_phase_noise
      - ≤ -110 dBc/Hz
-     - -120.82 (coil_q=10)
-     - -119.29 (coil_q=10)
-     - -121.49 (coil_q=10)
-     - 9.29 dBc/Hz (ss)
+     - -120.73 (coil_q=10)
+     - -119.17 (coil_q=10)
+     - -121.42 (coil_q=10)
+     - 9.17 dBc/Hz (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: vco_noise``
    * - aac_optimum
      - ≤ 1.5 dB
-     - -0.08 (temp=105)
-     - -0.15 (temp=105)
-     - 0.49 (temp=-40)
-     - 1.01 dB (ff)
+     - -0.17 (temp=105)
+     - -0.13 (temp=105)
+     - 1.17 (temp=-40)
+     - 0.33 dB (ff)
      - met
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
    * - aac_optimum_mismatch
      - ≤ 1.5 dB
-     - 0.96 (temp=105 sample 1)
+     - 0.88 (temp=105 sample 1)
      - —
      - —
-     - 0.54 dB (tt)
+     - 0.62 dB (tt)
      - met
      - schematic (tank extracted)
      - ``daufrac: aac_sweep``
    * - loop_bandwidth
      - 0.8 to 1.6 MHz
-     - 1.078
-     - 0.963
+     - 1.0779
+     - 0.9627
      - 1.3643
-     - 0.163 MHz (ss)
+     - 0.1627 MHz (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - phase_margin
      - ≥ 50 deg
-     - 60.978
+     - 60.979
      - 62.256
      - 62.644
      - 10.98 deg (tt)
@@ -350,18 +349,18 @@ fast corners.
    * - jitter
      - ≤ 1.5 ps
      - —
-     - 0.8886
+     - 0.8889
      - —
-     - 0.6114 ps (ss)
+     - 0.6111 ps (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - jitter_stretch (stretch)
      - ≤ 1 ps
      - —
-     - 0.8886
+     - 0.8889
      - —
-     - 0.1114 ps (ss)
+     - 0.1111 ps (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
@@ -376,19 +375,19 @@ fast corners.
      - ``daufrac: model``
    * - reference_spur
      - ≤ -40 dBc
-     - -81.93
-     - -80.17
-     - -82.3
-     - 40.17 dBc (ss)
+     - -81.82
+     - -80.33
+     - -82.9
+     - 40.33 dBc (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
    * - reference_spur_stretch (stretch)
      - ≤ -45 dBc
-     - -81.93
-     - -80.17
-     - -82.3
-     - 35.17 dBc (ss)
+     - -81.82
+     - -80.33
+     - -82.9
+     - 35.33 dBc (ss)
      - met
      - schematic (tank extracted)
      - ``daufrac: pfd_cp``
@@ -412,10 +411,10 @@ fast corners.
      - ``daufrac: loop``
    * - model_agreement
      - ≤ 20 %
-     - 9.95
-     - 7.076
-     - 12.678
-     - 7.322 % (ff)
+     - 9.944
+     - 7.083
+     - 12.676
+     - 7.324 % (ff)
      - met
      - model against the transistors (every block, tank extracted)
      - ``daufrac: loop``
@@ -520,9 +519,9 @@ fast corners.
      - ``daufrac: tap``
    * - tap_fclk_shift
      - ≤ 5 ps
-     - 0.126
+     - 0.116
      - 0.164
-     - 0.069
+     - 0.067
      - 4.836 ps (ss)
      - met
      - schematic
@@ -581,18 +580,27 @@ fast corners.
      - met
      - schematic
      - ``daufrac: varactor_ac``
+   * - tap_write_margin
+     - ≥ 0.3 V
+     - 0.843
+     - 0.723
+     - 0.856
+     - 0.423 V (ss)
+     - met
+     - schematic
+     - ``daufrac: tap``
    * - bandwidth_cases_low (stretch)
      - ≥ 0.9 MHz
-     - 1.078
-     - 0.963
-     - 1.1066
-     - 0.063 MHz (ss)
+     - 1.0779
+     - 0.9627
+     - 1.1064
+     - 0.0627 MHz (ss)
      - met
      - model (tank extracted)
      - ``daufrac: model``
    * - bandwidth_cases_high (stretch)
      - ≤ 1.4 MHz
-     - 1.2627
+     - 1.2626
      - 1.0658
      - 1.3643
      - 0.0357 MHz (ff)
@@ -878,7 +886,7 @@ sweep's best and the AAC's swing, both over the pair's threshold, their ratio, t
 the lock gear's unity gain, the AAC's own share of phase noise at 1 MHz and its margin under the
 pair, tail and coil together, and the offset between the gears, read statically (the lock gear's
 current at the fast gear's balance over its conductance). The table is written by
-``python3 -m daufrac.results aac`` from the clean-clone CI run of commit 4e571d3.
+``python3 -m daufrac.results aac`` from the clean-clone CI run of commit 1a9eb9f.
 
 .. aac set point: written by daufrac/results.py from the last signoff run; do not edit by hand
 
@@ -896,67 +904,67 @@ current at the fast gear's balance over its conductance). The table is written b
      - AAC margin (dB)
      - Gears' offset (mV)
    * - tt, -40 °C
-     - 1.087
-     - 1.075
+     - 1.091
+     - 1.079
      - 0.989
-     - -0.66
+     - -0.39
      - 32.8
      - -142.7
-     - 19.3
+     - 19.1
      - 0.60
    * - tt, 105 °C
-     - 1.094
-     - 1.045
-     - 0.955
-     - -0.08
+     - 1.088
+     - 1.047
+     - 0.961
+     - -0.17
      - 16.1
      - -158.7
-     - 38.5
+     - 38.4
      - 2.78
    * - tt, 105 °C, 5 samples
-     - 1.092 to 1.093
-     - 0.994 to 1.083
-     - 0.911 to 0.991
-     - -0.13 to 0.96
+     - 1.086 to 1.088
+     - 0.996 to 1.084
+     - 0.917 to 0.996
+     - -0.23 to 0.88
      - 14.8 to 17.2
      - -143.9 to -133.6
-     - 14.4 to 23.9
+     - 14.3 to 23.7
      - -1.89 to 2.93
    * - ss, -40 °C
-     - 1.129
-     - 1.092
-     - 0.968
-     - -0.66
+     - 1.130
+     - 1.096
+     - 0.970
+     - -0.52
      - 22.7
      - -157.8
      - 34.0
      - 1.24
    * - ss, 105 °C
-     - 1.139
-     - 1.087
-     - 0.954
-     - -0.15
+     - 1.135
+     - 1.086
+     - 0.957
+     - -0.13
      - 13.1
      - -156.5
      - 36.1
      - 1.45
    * - ff, -40 °C
-     - 1.031
-     - 1.057
-     - 1.026
-     - 0.49
+     - 1.032
+     - 1.061
+     - 1.027
+     - 1.17
      - 45.6
      - -132.2
      - 10.3
      - 0.34
    * - ff, 105 °C
-     - 1.066
-     - 0.999
-     - 0.937
-     - 0.29
+     - 1.059
+     - 1.000
+     - 0.944
+     - 0.21
      - 19.0
      - -137.9
-     - 18.2
+     - 18.1
      - 12.41
 
 .. end of aac set point
@@ -1150,7 +1158,7 @@ fabric and feedback clocks do not move when it starts or changes ratio.
      - 655.2
      - 639.6
    * - Move of the fabric and feedback clock edges (ps)
-     - 0.13
+     - 0.12
      - 0.16
      - 0.07
    * - Tap power at ÷2, tap off, ``en_div`` low
@@ -1178,16 +1186,16 @@ period:
      - ss
      - ff
    * - ÷8 to ÷2, ÷2 to ÷4, ÷4 to ÷2, ÷2 to ÷8 (against 666.7)
-     - 648.1 to 648.3
-     - 655.2 to 655.3
+     - 648.1 to 648.2
+     - 655.2 to 655.4
      - 639.7
    * - ÷4 to ÷8, ÷8 to ÷4 (against 1333.3)
      - 1319.1 to 1319.2
-     - 1331.9 to 1332.0
+     - 1332.0
      - 1309.2 to 1309.3
    * - off to ÷8, ÷8 to off (against 2666.7)
-     - 2652.6
-     - 2665.6 to 2665.9
+     - 2652.6 to 2652.7
+     - 2665.6 to 2665.8
      - 2642.3 to 2642.6
 
 The half periods sit up to 27 ps under the nominal ones because the retiming flip-flop's rising and
@@ -1200,10 +1208,10 @@ windows), passes through every change of ratio, and
 disables the tap at the worst ÷8 count with the ÷2 stopped 20 ns later. Its supplies are ideal,
 so the edge move comes through the ÷2's outputs alone. The loop bench's transistor cycles hold
 the tap off, so the ``power`` row includes the tap's converter and counter but not its output.
-Figures from the ``tap`` bench at tt, ss and ff (schematic) in the clean-clone CI run of 03ade79,
-0.9 to 1.3 CPU minutes a corner, and the write margin from ``make bench BENCH=tap`` at the commit
-that sized the latches. At the four crossings of the ranges (``make crossings``) the tap counts
-every ratio exactly, with duty cycles of 45.3 to 50.0% and write margins of 0.42 to 0.86 V.
+Figures from the ``tap`` bench at tt, ss and ff (schematic) in the clean-clone CI run of 1a9eb9f,
+1.1 to 1.4 CPU minutes a corner. At the four crossings of the ranges (the ``tap`` bench of ``make
+crossings``, run on its own) the tap counts every ratio exactly, with duty cycles of 45.3 to 50.0%
+and write margins of 0.42 to 0.86 V.
 
 Controller implementation
 -------------------------

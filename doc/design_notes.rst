@@ -586,7 +586,7 @@ Second output tap
   at ss_cold, pass gates of 1.26 and 1.5 µm with L = 2 keepers wrote a 1 from 1.25 and 1.22 V, and
   1 µm with L = 3 keepers from 1.24 V (1 µm with L = 2 from 1.29 V, as in the bench). Those gain less than 0.07 V for more load on the load clock's drivers, so
   1 µm and L = 2 were kept. The other tap rows at tt, ss and ff did not move (``tap_fclk_shift``
-  0.116 against 0.126 ps at tt).
+  0.116 against 0.126 ps at tt). The write ramp adds about 5 CPU seconds a corner.
 
 Divide-by-15
 ------------

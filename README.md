@@ -33,7 +33,7 @@ lists every unmet figure.
 ## Results
 
 The table is written by `python3 -m daufrac.results readme` from the last `signoff run
-signoff/daufrac.toml` (the clean-clone CI run of commit 4e571d3 on 2026-12-24). Each figure is the
+signoff/daufrac.toml` (the clean-clone CI run of commit 1a9eb9f on 2026-12-25). Each figure is the
 worst at its corner; where a row holds over temperatures or mismatch samples, the case is named.
 "schematic (tank extracted)" figures come from transistor-level simulation in which the drawn tank
 is its capacitance-only extraction and every other block its schematic, "model" figures from the
@@ -50,19 +50,19 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 | vco_low_edge | ≤ 2.925 GHz | 2.69531 | 2.55152 | 2.85332 | met | schematic (tank extracted) | `vco_tune` |
 | vco_high_edge | ≥ 3.075 GHz | 3.20768 | 3.09076 | 3.33653 | met | schematic (tank extracted) | `vco_tune` |
 | band_overlap | ≥ 30 % | 240.88 | 173.19 | 299.21 | met | schematic (tank extracted) | `vco_tune` |
-| vco_phase_noise | ≤ -110 dBc/Hz | -120.82 (coil_q=10) | -119.29 (coil_q=10) | -121.49 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
-| aac_optimum | ≤ 1.5 dB | -0.08 (temp=105) | -0.15 (temp=105) | 0.49 (temp=-40) | met | schematic (tank extracted) | `aac_sweep` |
-| aac_optimum_mismatch | ≤ 1.5 dB | 0.96 (temp=105 sample 1) | — | — | met | schematic (tank extracted) | `aac_sweep` |
-| loop_bandwidth | 0.8 to 1.6 MHz | 1.078 | 0.963 | 1.3643 | met | model (tank extracted) | `model` |
-| phase_margin | ≥ 50 deg | 60.978 | 62.256 | 62.644 | met | model (tank extracted) | `model` |
-| jitter | ≤ 1.5 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
-| jitter_stretch (stretch) | ≤ 1 ps | — | 0.8886 | — | met | model (tank extracted) | `model` |
+| vco_phase_noise | ≤ -110 dBc/Hz | -120.73 (coil_q=10) | -119.17 (coil_q=10) | -121.42 (coil_q=10) | met | schematic (tank extracted) | `vco_noise` |
+| aac_optimum | ≤ 1.5 dB | -0.17 (temp=105) | -0.13 (temp=105) | 1.17 (temp=-40) | met | schematic (tank extracted) | `aac_sweep` |
+| aac_optimum_mismatch | ≤ 1.5 dB | 0.88 (temp=105 sample 1) | — | — | met | schematic (tank extracted) | `aac_sweep` |
+| loop_bandwidth | 0.8 to 1.6 MHz | 1.0779 | 0.9627 | 1.3643 | met | model (tank extracted) | `model` |
+| phase_margin | ≥ 50 deg | 60.979 | 62.256 | 62.644 | met | model (tank extracted) | `model` |
+| jitter | ≤ 1.5 ps | — | 0.8889 | — | met | model (tank extracted) | `model` |
+| jitter_stretch (stretch) | ≤ 1 ps | — | 0.8889 | — | met | model (tank extracted) | `model` |
 | relock | ≤ 3 us | 1.41 | 2.18 | 1.81 | met | model (tank extracted) | `model` |
-| reference_spur | ≤ -40 dBc | -81.93 | -80.17 | -82.3 | met | schematic (tank extracted) | `pfd_cp` |
-| reference_spur_stretch (stretch) | ≤ -45 dBc | -81.93 | -80.17 | -82.3 | met | schematic (tank extracted) | `pfd_cp` |
+| reference_spur | ≤ -40 dBc | -81.82 | -80.33 | -82.9 | met | schematic (tank extracted) | `pfd_cp` |
+| reference_spur_stretch (stretch) | ≤ -45 dBc | -81.82 | -80.33 | -82.9 | met | schematic (tank extracted) | `pfd_cp` |
 | lock_typical | ≥ 1 | 1 | — | — | met | schematic (tank extracted) | `loop` |
 | lock | ≥ 1 | 1 | 1 | 1 | met | schematic (tank extracted) | `loop` |
-| model_agreement | ≤ 20 % | 9.95 | 7.076 | 12.678 | met | model against the transistors (every block, tank extracted) | `loop` |
+| model_agreement | ≤ 20 % | 9.944 | 7.083 | 12.676 | met | model against the transistors (every block, tank extracted) | `loop` |
 | power | ≤ 40 mW | 20.1 | — | — | met | schematic (tank extracted) | `loop` |
 | logic_bench | ≤ 0 | 0 | — | — | met | RTL and model | `logic` |
 | logic_cases | ≥ 6 | 17 | — | — | met | RTL and model | `logic` |
@@ -74,30 +74,31 @@ datasheet (`doc/datasheet.rst`) gives each row's worst margin as well.
 | tap_duty_low | ≥ 45 % | 48.6 | 49.13 | 47.97 | met | schematic | `tap` |
 | tap_duty_high | ≤ 55 % | 49.74 | 50.02 | 49.55 | met | schematic | `tap` |
 | tap_glitch | ≥ 600 ps | 648 | 655.2 | 639.6 | met | schematic | `tap` |
-| tap_fclk_shift | ≤ 5 ps | 0.126 | 0.164 | 0.069 | met | schematic | `tap` |
+| tap_fclk_shift | ≤ 5 ps | 0.116 | 0.164 | 0.067 | met | schematic | `tap` |
 | tap_power | ≤ 3 mW | 0.865 | — | — | met | schematic | `tap` |
 | aac_gear_offset | -1 to 1 mV | 2.778 (temp=105) | 1.448 (temp=105) | 12.414 (temp=105) | missed | schematic (tank extracted) | `aac_sweep` |
 | aac_gear_offset_mismatch | -1 to 1 mV | 2.929 (temp=105 sample 4) | — | — | missed | schematic (tank extracted) | `aac_sweep` |
 | standby_droop | ≤ 15 mV/ms | 0.6 | 3.9 | 2.895 | met | schematic (tank extracted) | `standby` |
 | standby_relock_hot | ≤ 3 us | — | 2.18 | — | met | model (tank extracted) | `model` |
 | varactor_bias_pole | ≥ 0.95 | 0.99954 | 0.999401 | 0.999687 | met | schematic | `varactor_ac` |
-| bandwidth_cases_low (stretch) | ≥ 0.9 MHz | 1.078 | 0.963 | 1.1066 | met | model (tank extracted) | `model` |
-| bandwidth_cases_high (stretch) | ≤ 1.4 MHz | 1.2627 | 1.0658 | 1.3643 | met | model (tank extracted) | `model` |
+| tap_write_margin | ≥ 0.3 V | 0.843 | 0.723 | 0.856 | met | schematic | `tap` |
+| bandwidth_cases_low (stretch) | ≥ 0.9 MHz | 1.0779 | 0.9627 | 1.1064 | met | model (tank extracted) | `model` |
+| bandwidth_cases_high (stretch) | ≤ 1.4 MHz | 1.2626 | 1.0658 | 1.3643 | met | model (tank extracted) | `model` |
 
 CPU minutes of each command bench's ngspice runs at each corner (number of runs where more
 than one), and each bench's cap: the time points of its longest run times the cost of a time
-point of that kind of deck over the whole run (oscillator 1.16 ms, loop 13.05 ms, block 5.21 ms).
+point of that kind of deck over the whole run (oscillator 1.24 ms, loop 15.09 ms, block 4.01 ms).
 
 | Bench | tt | ss | ff | Oscillator steps, longest run | Cap, longest run | Measured, that run |
 |---|---|---|---|---|---|---|
-| `aac_sweep` | 33.6 (7) | 11.0 (2) | 9.7 (2) | 292404 | 5.7 | 5.8 |
-| `loop` | 14.6 | 14.3 | 16.4 | 264950 | 14.6 | 16.4 |
-| `model` | 12.3 | 12.8 | 10.5 | 571013 | 13.1 | 12.8 |
-| `pfd_cp` | 4.7 | 4.4 | 4.8 | 121285 | 3.8 | 4.8 |
+| `aac_sweep` | 37.9 (7) | 10.9 (2) | 9.2 (2) | 290071 | 6.0 | 5.8 |
+| `loop` | 12.8 | 11.9 | 17.7 | 264950 | 14.2 | 17.7 |
+| `model` | 13.5 | 12.8 | 8.5 | 530887 | 12.5 | 12.8 |
+| `pfd_cp` | 2.6 | 2.4 | 3.1 | 79046 | 2.8 | 3.1 |
 | `standby` | 0.1 | 0.1 | 0.3 | 625 | 0.0 | 0.3 |
-| `tap` | 1.1 | 0.9 | 1.2 | 0 | 2.9 | 1.2 |
-| `vco_noise` | 2.2 | 2.7 | 2.4 | 151890 | 2.9 | 2.7 |
-| `vco_tune` | 2.3 | 2.2 | 2.5 | 115233 | 2.2 | 2.5 |
+| `tap` | 1.4 | 1.1 | 1.4 | 0 | 2.3 | 1.4 |
+| `vco_noise` | 2.1 | 2.5 | 2.2 | 144003 | 3.0 | 2.5 |
+| `vco_tune` | 2.5 | 2.4 | 2.6 | 115233 | 2.4 | 2.6 |
 <!-- end of results -->
 
 The drawn tank has its own configuration, `signoff/vco_tank.toml`. In the same run it ended in
@@ -107,22 +108,15 @@ goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of
 (the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
 cell's area is 16953 µm².
 
-The run of commit 4e571d3 took 31 minutes on an 8-core machine and 199.0 CPU minutes, of which the
-ngspice runs of `signoff/daufrac.toml`'s rows took 167.0, and its faults, the controller's flow, the
-builds, the logic bench and the tests the rest; its estimate on two cores is 100 minutes. The run of
-4a41a18 took 215.2 CPU minutes and 32 minutes; its loop bench read 55.6 CPU minutes over the three
-corners against 45.3 here at the same count of steps, so most of the difference is the machine's
-load, not the design. `aac_sweep` now continues the oscillator's settling run while the AAC's held
-node still moves, which added about 2.5 CPU minutes at ss (`aac_sweep` at both ends, `vco_noise` and the model
-bench). The longest chain is the `loop`
-bench at ff, 16.4 CPU minutes (its time-out is 30). The run of 719ab52, with the same steps, took
-33 minutes and 218.8 CPU minutes (109 estimated on two cores, `loop` at ff 17.8). The run is still over the 150 CPU minutes that
-the project allows, and the row `ci_cpu_minutes` in `signoff/pending` carries it with the attempts
-to cut it. `signoff/daufrac.toml` ended in SIGNOFF FAIL in that run, because the new rows
-`aac_gear_offset` and `aac_gear_offset_mismatch` missed and were not yet in `signoff/pending`, and
-the pending row of `aac_optimum`, now met, was still there; `signoff/pending` now lists the two
-rows and no longer `aac_optimum`, and the run of 719ab52 ended in SIGNOFF OPEN with every failing
-item in `signoff/pending`. `signoff/vco_tank.toml` ended in SIGNOFF OPEN on its wiring goal.
+The run of commit 1a9eb9f, on a clean clone pinned to two cores with an empty HOME, took 102
+minutes and 198.7 CPU minutes, of which the ngspice runs of `signoff/daufrac.toml`'s rows took
+162.0, and its faults, the controller's flow, the builds, the logic bench and the tests the rest.
+The longest chain is the `loop` bench at ff, 17.7 CPU minutes (its time-out is 30). The run is over
+the 150 CPU minutes that the project allows and near the 120 minutes at which CI stops, and the row
+`ci_cpu_minutes` in `signoff/pending` carries it with the attempts to cut it.
+`signoff/daufrac.toml` ended in SIGNOFF OPEN, with the two rows `aac_gear_offset` and
+`aac_gear_offset_mismatch` missed and listed in `signoff/pending`, and `signoff/vco_tank.toml` in
+SIGNOFF OPEN on its wiring goal.
 
 The plots are made by `make plots` and `make loop` at c5e7b7b and `make layout-plot`. Tuning at tt
 comes from the extracted tank and the schematic, the phase-noise estimate and the lock transient
