@@ -880,6 +880,13 @@ with the loop broken at the amplifier's input.
      - 1.087
      - 1.057
 
+The penalty counts the tail transistor's slow (flicker) noise, which reaches the carrier through
+the oscillator's frequency against tail current (df/dI). The sweep steps the tail from 0.55 to 1.65
+times the AAC's own current (1.6 to 6.4 mA over the corners and temperature ends), where df/dI falls
+from +21 to +26 MHz/mA to −18 to −24 MHz/mA and crosses zero between 0.9 and 1.1 times the AAC's
+current at every corner, end and sample, so the AAC point and the best both sit near df/dI = 0
+(clean-clone CI run of 1a9eb9f).
+
 Set point against the best (``aac_sweep``, schematic with the tank extracted, at each corner and
 both temperature ends, and the five mismatch samples at tt and 105 °C): the swing of the tail
 sweep's best and the AAC's swing, both over the pair's threshold, their ratio, the penalty at 1 MHz,
