@@ -566,7 +566,10 @@ Second output tap
   each load pulse ``act`` and ``seen`` rose to 0.68 V and fell back, so no word was taken and the
   strobe was never marked as seen. The ``tap`` bench ran only at tt, ss (105 °C) and ff (−40 °C),
   and ``make crossings`` did not run it. It now does, with the tap's count, duty and write-margin
-  rows, and on the old latches it stopped there with no ``sclk`` pulse.
+  rows. On the old latches the bench stopped there with no ``sclk`` pulse, and its write ramp
+  (below) found the r0, r1 and seen latches never written to 1. The act latch took a 1 from 0.75 V
+  on that slow ramp, but not in the 2.6 ns load pulses, so the ramp's row alone does not prove a
+  write in the pulse, which the transient's count rows judge.
 - Fix: pass gates 1 µm wide and keepers 2 µm long. The ``tap`` bench now ramps every latch input
   with the load clock held open and prints the input levels that write a 1 and a 0, and the project
   row ``tap_write_margin`` holds the nearer one at least 0.3 V from its rail. Figures from ``signoff
@@ -583,10 +586,12 @@ Second output tap
 
   The margin in brackets is the nearer of vdd less the level that writes a 1 and the level that
   writes a 0. The old latches would have missed the row at ss. On a 0.5 µs ramp of the cell alone
-  at ss_cold, pass gates of 1.26 and 1.5 µm with L = 2 keepers wrote a 1 from 1.25 and 1.22 V, and
-  1 µm with L = 3 keepers from 1.24 V (1 µm with L = 2 from 1.29 V, as in the bench). Those gain less than 0.07 V for more load on the load clock's drivers, so
-  1 µm and L = 2 were kept. The other tap rows at tt, ss and ff did not move (``tap_fclk_shift``
-  0.116 against 0.126 ps at tt). The write ramp adds about 5 CPU seconds a corner.
+  at ss_cold, in plain ngspice without the sign-off's simulator settings, pass gates of 1.26 and
+  1.5 µm with L = 2 keepers wrote a 1 from 1.25 and 1.22 V, 1 µm with L = 3 keepers from 1.24 V and
+  the kept 1 µm with L = 2 from 1.29 V. Those gain less than 0.07 V for more load on the load
+  clock's drivers, so 1 µm and L = 2 were kept. The other tap rows at tt, ss and ff did not move
+  (``tap_fclk_shift`` 0.116 against 0.126 ps at tt). The write ramp adds about 5 CPU seconds a
+  corner.
 
 Divide-by-15
 ------------
