@@ -563,7 +563,8 @@ Second output tap
   The same behaviour written as one 2-bit counter routes clean (``doc/controller.rst``).
 - At ss, −40 °C and 1.71 V (resistors and MIM high) ``sclk`` never left 0 V. The pass gates of the
   word and strobe latches (0.42/0.15 µm) could not pull the latch over its keeper (0.42/1 µm): in
-  each load pulse ``act`` and ``seen`` rose to 0.68 V and fell back, so no word was taken and the
+  each load pulse ``act`` and ``seen`` rose to 0.68 V and fell back (a copy of the bench's deck in
+  plain ngspice), so no word was taken and the
   strobe was never marked as seen. The ``tap`` bench ran only at tt, ss (105 °C) and ff (−40 °C),
   and ``make crossings`` did not run it. It now does, with the tap's count, duty and write-margin
   rows. On the old latches the bench stopped there with no ``sclk`` pulse, and its write ramp
@@ -588,10 +589,10 @@ Second output tap
   writes a 0. The old latches would have missed the row at ss. On a 0.5 µs ramp of the cell alone
   at ss_cold, in plain ngspice without the sign-off's simulator settings, pass gates of 1.26 and
   1.5 µm with L = 2 keepers wrote a 1 from 1.25 and 1.22 V, 1 µm with L = 3 keepers from 1.24 V and
-  the kept 1 µm with L = 2 from 1.29 V. Those gain less than 0.07 V for more load on the load
-  clock's drivers, so 1 µm and L = 2 were kept. The other tap rows at tt, ss and ff did not move
-  (``tap_fclk_shift`` 0.116 against 0.126 ps at tt). The write ramp adds about 5 CPU seconds a
-  corner.
+  the kept 1 µm with L = 2 from 1.29 V. Those gain at most 0.07 V for more load on the load
+  clock's drivers, so 1 µm and L = 2 were kept. The other tap rows at tt, ss and ff read as before
+  but for ``tap_fclk_shift``, 0.116 against 0.126 ps at tt and 0.067 against 0.069 ps at ff. The
+  write ramp adds about 5 CPU seconds a corner.
 
 Divide-by-15
 ------------

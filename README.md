@@ -108,12 +108,13 @@ goal of 3.085 at ss met), the layout fault caught by LVS, and the wiring goal of
 (the extraction's figure is 1390 fF over every net, about 250 fF a side on outp and outn). The
 cell's area is 16953 µm².
 
-The run of commit 1a9eb9f, on a clean clone pinned to two cores with an empty HOME, took 102
-minutes and 198.7 CPU minutes, of which the ngspice runs of `signoff/daufrac.toml`'s rows took
+The run of commit 1a9eb9f, on a clean clone pinned to two cores with an empty HOME (`taskset -c 0,1
+bash .ci/run`), took 102 minutes and 198.7 CPU minutes, of which the ngspice runs of `signoff/daufrac.toml`'s rows took
 162.0, and its faults, the controller's flow, the builds, the logic bench and the tests the rest.
 The longest chain is the `loop` bench at ff, 17.7 CPU minutes (its time-out is 30). The run is over
-the 150 CPU minutes that the project allows and near the 120 minutes at which CI stops, and the row
-`ci_cpu_minutes` in `signoff/pending` carries it with the attempts to cut it.
+the 75 minutes on two cores and the 150 CPU minutes that the project allows, and near the 120
+minutes at which CI stops, and the row `ci_cpu_minutes` in `signoff/pending` carries it with the
+attempts to cut it.
 `signoff/daufrac.toml` ended in SIGNOFF OPEN, with the two rows `aac_gear_offset` and
 `aac_gear_offset_mismatch` missed and listed in `signoff/pending`, and `signoff/vco_tank.toml` in
 SIGNOFF OPEN on its wiring goal.
